@@ -1,0 +1,73 @@
+# Peaklatch: build every layout and netlist from source, sign off, test.
+#   make          layouts, then `signoff run` on every configuration
+#   make check    the same, plus the project's own tests, then prints signoff/pending
+# Safe under make -j: each artefact has one rule, and a cell's run only reads what its
+# prerequisites made.
+SHELL := bash
+.SHELLFLAGS := -eu -o pipefail -c
+.DELETE_ON_ERROR:
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PYTHON ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+LIB := $(wildcard lib/peaklatch/*.tcl) lib/pcell/npn13g2.py
+LOG := build/log
+
+# Devices from the kit's PCells (one per size the primitives use).
+NPN_NX1 := build/gds/dev/pl_npn13g2_le0p90_nx1.gds
+DEVICES := $(NPN_NX1)
+# Signed-off primitive cells: one layout script each under layout/.
+PRIMITIVES := build/gds/pl_diffpair_n4_nx1.gds build/gds/pl_diffpair_n8_nx1.gds \
+              build/gds/pl_guardring_diffpair_n4_nx1.gds
+LAYOUTS := $(PRIMITIVES)
+CONFIGS := primitives
+
+.PHONY: all layout signoff test check pending clean
+all: signoff
+layout: $(LAYOUTS)
+
+# A Magic run: the script draws the cell; Magic keeps going after a Tcl error, so the log is read.
+define run_magic
+	@mkdir -p $(LOG)
+	rm -f $@
+	$(1) $(MAGIC) $(2) </dev/null >$(LOG)/$(notdir $@).log 2>&1
+	@if grep -q -E '^Error|Error parsing|^couldn.t' $(LOG)/$(notdir $@).log; then \
+	  grep -E '^Error|Error parsing|^couldn.t' $(LOG)/$(notdir $@).log; exit 1; fi
+	@test -s $@ || { echo "$@ was not written; see $(LOG)/$(notdir $@).log"; exit 1; }
+endef
+
+$(NPN_NX1): layout/device.tcl $(LIB)
+	@rm -f $(basename $@).tcl build/layout/$(notdir $(basename $@)).mag
+	$(call run_magic,NX=1 LE=0.9,layout/device.tcl)
+
+build/gds/pl_diffpair_n4_nx1.gds: layout/diffpair_n4.tcl $(LIB) $(DEVICES)
+	$(call run_magic,,$<)
+build/gds/pl_diffpair_n8_nx1.gds: layout/diffpair_n8.tcl $(LIB) $(DEVICES)
+	$(call run_magic,,$<)
+build/gds/pl_guardring_diffpair_n4_nx1.gds: layout/guardring_pair.tcl $(LIB) build/gds/pl_diffpair_n4_nx1.gds
+	$(call run_magic,,$<)
+
+# Sign-off: each configuration whole. SIGNOFF FAIL or ERROR exits non-zero and stops make;
+# SIGNOFF OPEN passes only for items in signoff/pending. The verdict file is written on success.
+SIGNOFF_INPUTS := $(wildcard cells/*.spice benches/*.sp benches/*.py benches/lib/* measure/*.py) \
+                  signoff/pending
+build/verdict/%.txt: signoff/%.toml signoff/%.limits.toml $(LAYOUTS) $(SIGNOFF_INPUTS)
+	@mkdir -p $(LOG) $(dir $@)
+	signoff run $< | tee $(LOG)/signoff-$*.txt
+	tail -n 1 $(LOG)/signoff-$*.txt > $@
+signoff: $(foreach c,$(CONFIGS),build/verdict/$(c).txt)
+
+test:
+	$(PYTHON) -m pytest -q -rxX tests
+
+pending:
+	@echo "== signoff/pending: what is not met or not built yet"
+	@cat signoff/pending
+
+check: signoff test
+	@$(MAKE) --no-print-directory pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,153 @@
+# pl::diffpair: an npn13G2 differential pair in one row, interdigitated, a dummy device at each end.
+#
+#   row:  D  A B A B ... A B  D      (pattern abab; abba gives D A B B A A B B A ... D)
+#   A devices: collector C1, base B1; B devices: C2, B2; all emitters on E; dummies tied to VSS.
+#
+# The kit's npn13G2 carries a p+ substrate ring; neighbours share it (pitch = ring width less one
+# ring side), and the cell contacts that ring all round with Metal1 on VSS: the cell's own
+# substrate tie, so Magic puts no bulk on the global sub!.
+# Wiring, mirror-symmetric about the row's centre (A at position k maps to B at 2N-1-k in abab):
+#   collectors: Via1 on each collector bar, a Metal2 stub up to Metal3 buses above the row;
+#   bases:      the same downwards to Metal3 buses below the row;
+#   every stub runs to the outer bus, so each side's stubs cross the other side's bus once and
+#   the two sides carry equal Metal2 and equal crossings; emitters: one Metal2 strap through the
+#   emitter pads of the active devices (the dummies' pads are strapped to the ring instead).
+# Ports, in order: C1 C2 B1 B2 E VSS. Cell name: pl_diffpair_n<units>_nx<Nx>, then _le<le> when
+# le is not 0.9 and _abba for that pattern.
+proc pl::diffpair {args} {
+    array set p {-units 4 -nx 1 -le 0.9 -pattern abab -bus_w 0.4 -bus_s 1.0}
+    foreach {k v} $args {
+        if {![info exists p($k)]} { error "pl::diffpair: unknown parameter $k" }
+        set p($k) $v
+    }
+    set n $p(-units)
+    if {$n < 1 || $n != int($n)} { error "pl::diffpair: -units must be a whole number >= 1" }
+    if {$p(-pattern) ni {abab abba}} { error "pl::diffpair: -pattern is abab or abba" }
+    if {$p(-pattern) eq "abba" && $n % 2} { error "pl::diffpair: abba needs an even number of units" }
+
+    set name "pl_diffpair_n${n}_nx$p(-nx)"
+    if {abs($p(-le) - 0.9) > 1e-9} { append name "_le[pl::numtag $p(-le)]" }
+    if {$p(-pattern) eq "abba"} { append name "_abba" }
+
+    set dev [pl::npn $p(-nx) $p(-le)]
+    lassign [pl::geom $dev ring] rx1 ry1 rx2 ry2
+    set rw [pl::geom $dev ring_w]
+    lassign [pl::geom $dev C] cx1 cy1 cx2 cy2
+    lassign [pl::geom $dev B] bx1 by1 bx2 by2
+    lassign [pl::geom $dev E] ex1 ey1 ex2 ey2
+    lassign [pl::geom $dev psd] px1 py1 px2 py2
+    set pitch [expr {$rx2 - $rx1 - $rw}]       ;# neighbours share one ring side
+    set ndev [expr {2 * $n + 2}]
+    set bw $p(-bus_w)
+    set bs $p(-bus_s)
+    if {$bs < [pl::r mx_s_wide]} { error "pl::diffpair: -bus_s below Mn.e ([pl::r mx_s_wide])" }
+    set via [pl::r via]
+    set venc [pl::r via_enc_end]
+    set stub_w [expr {$via + 2 * $venc + 0.01}] ;# Metal2 stub: via plus Mn.c1 both sides, on grid
+    set stub_half [expr {$stub_w / 2.0}]
+
+    # Side of each active position k = 0..2n-1.
+    set side {}
+    for {set k 0} {$k < 2 * $n} {incr k} {
+        if {$p(-pattern) eq "abab"} {
+            lappend side [expr {$k % 2 ? "B" : "A"}]
+        } else {
+            lappend side [expr {($k % 4 == 0 || $k % 4 == 3) ? "A" : "B"}]
+        }
+    }
+
+    pl::newcell $name
+    for {set i 0} {$i < $ndev} {incr i} {
+        pl::place $dev [expr {$i * $pitch}] 0 q$i
+    }
+    set xl [expr {$rx1 + $rw / 2.0}]                          ;# centre of the first ring side
+    set xr [expr {($ndev - 1) * $pitch + $rx2 - $rw / 2.0}]   ;# centre of the last
+    set yb [expr {$ry1 + $rw / 2.0}]
+    set yt [expr {$ry2 - $rw / 2.0}]
+
+    # Substrate tie on the shared ring: contacts along each ring side, Metal1 over them.
+    set ch [expr {([pl::r cont] + 0.04) / 2.0}]   ;# contact area: one cut across (Cnt.a)
+    set mh [expr {$rw / 2.0 - 0.05}]              ;# Metal1 inside the ring's Activ
+    for {set i 0} {$i <= $ndev} {incr i} {
+        set x [expr {$xl + $i * $pitch}]
+        pl::rect psc [expr {$x - $ch}] [expr {$yb - $ch}] [expr {$x + $ch}] [expr {$yt + $ch}]
+        pl::rect m1 [expr {$x - $mh}] [expr {$yb - $mh}] [expr {$x + $mh}] [expr {$yt + $mh}]
+    }
+    foreach y [list $yb $yt] {
+        pl::rect psc [expr {$xl - $ch}] [expr {$y - $ch}] [expr {$xr + $ch}] [expr {$y + $ch}]
+        pl::rect m1 [expr {$xl - $mh}] [expr {$y - $mh}] [expr {$xr + $mh}] [expr {$y + $mh}]
+    }
+
+    # Buses: Metal3, collectors above the substrate ring's pSD, bases below it.
+    set yc_in  [expr {$py2 + $bs + $bw / 2.0}]
+    set yc_out [expr {$yc_in + $bw + $bs}]
+    set yb_in  [expr {$py1 - $bs - $bw / 2.0}]
+    set yb_out [expr {$yb_in - $bw - $bs}]
+    set xa [expr {1 * $pitch - $stub_half}]
+    set xz [expr {2 * $n * $pitch + $stub_half}]
+    foreach y [list $yc_in $yc_out $yb_in $yb_out] {
+        pl::rect m3 $xa [expr {$y - $bw / 2.0}] $xz [expr {$y + $bw / 2.0}]
+    }
+
+    # Active devices: stubs and vias.
+    set ccy [expr {($cy1 + $cy2) / 2.0}]
+    set bcy [expr {($by1 + $by2) / 2.0}]
+    set ccx [expr {($cx1 + $cx2) / 2.0}]
+    set bcx [expr {($bx1 + $bx2) / 2.0}]
+    for {set k 0} {$k < 2 * $n} {incr k} {
+        set x0 [expr {($k + 1) * $pitch}]
+        set s [lindex $side $k]
+        # collector
+        set x [expr {$x0 + $ccx}]
+        pl::via via1 $x $ccy
+        pl::rect m2 [expr {$x - $stub_half}] [expr {$ccy - $via / 2.0 - $venc}] \
+            [expr {$x + $stub_half}] [expr {$yc_out + $bw / 2.0}]
+        pl::via via2 $x [expr {$s eq "A" ? $yc_out : $yc_in}]
+        # base
+        set x [expr {$x0 + $bcx}]
+        pl::via via1 $x $bcy
+        pl::rect m2 [expr {$x - $stub_half}] [expr {$yb_out - $bw / 2.0}] \
+            [expr {$x + $stub_half}] [expr {$bcy + $via / 2.0 + $venc}]
+        pl::via via2 $x [expr {$s eq "A" ? $yb_out : $yb_in}]
+    }
+
+    # Emitter strap through the active devices' pads (Metal2, inside the pads' height).
+    set ecy [expr {($ey1 + $ey2) / 2.0}]
+    set eh [expr {min(0.3, ($ey2 - $ey1) / 2.0)}]
+    set ecx [expr {($ex1 + $ex2) / 2.0}]
+    pl::rect m2 [expr {$pitch + $ecx}] [expr {$ecy - $eh}] [expr {2 * $n * $pitch + $ecx}] [expr {$ecy + $eh}]
+
+    # Dummies: collector and base bars joined to the outer ring side on Metal1, emitter pad
+    # strapped on Metal2 to a Via1 on that ring side.
+    foreach {i dir} [list 0 -1 [expr {$ndev - 1}] 1] {
+        set x0 [expr {$i * $pitch}]
+        set xring [expr {$dir < 0 ? $x0 + $rx1 + $rw / 2.0 : $x0 + $rx2 - $rw / 2.0}]
+        foreach {y1 y2 bx1_ bx2_} [list $cy1 $cy2 $cx1 $cx2 $by1 $by2 $bx1 $bx2] {
+            if {$dir < 0} {
+                pl::rect m1 $xring $y1 [expr {$x0 + $bx1_ + 0.05}] $y2
+            } else {
+                pl::rect m1 [expr {$x0 + $bx2_ - 0.05}] $y1 $xring $y2
+            }
+        }
+        if {$dir < 0} {
+            pl::rect m2 [expr {$xring - $stub_half}] [expr {$ecy - $eh}] [expr {$x0 + $ecx}] [expr {$ecy + $eh}]
+        } else {
+            pl::rect m2 [expr {$x0 + $ecx}] [expr {$ecy - $eh}] [expr {$xring + $stub_half}] [expr {$ecy + $eh}]
+        }
+        pl::via via1 $xring $ecy
+    }
+
+    # Ports, in the documented order.
+    set xm [expr {($xa + $xz) / 2.0}]
+    set lw 0.2
+    pl::pin C1 m3 [expr {$xm - $lw}] [expr {$yc_out - $lw}] [expr {$xm + $lw}] [expr {$yc_out + $lw}] 1
+    pl::pin C2 m3 [expr {$xm - $lw}] [expr {$yc_in - $lw}] [expr {$xm + $lw}] [expr {$yc_in + $lw}] 2
+    pl::pin B1 m3 [expr {$xm - $lw}] [expr {$yb_out - $lw}] [expr {$xm + $lw}] [expr {$yb_out + $lw}] 3
+    pl::pin B2 m3 [expr {$xm - $lw}] [expr {$yb_in - $lw}] [expr {$xm + $lw}] [expr {$yb_in + $lw}] 4
+    set xe [expr {($n + 0.5) * $pitch + $ecx}]
+    pl::pin E m2 [expr {$xe - $lw}] [expr {$ecy - $lw}] [expr {$xe + $lw}] [expr {$ecy + $lw}] 5
+    pl::pin VSS m1 [expr {$xl - $mh}] [expr {$yb - $mh}] [expr {$xl + $mh}] [expr {$yb + $mh}] 6
+    set bbox [list $px1 [expr {min($py1, $yb_out - $bw / 2.0)}] \
+        [expr {($ndev - 1) * $pitch + $px2}] [expr {max($py2, $yc_out + $bw / 2.0)}]]
+    return [pl::writecell $name $bbox]
+}

@@ -1,0 +1,120 @@
+# Drawing helpers shared by the primitives. Coordinates in um.
+
+# Snap a value to the 5 nm grid (rounding to nearest).
+proc pl::snap {v} {
+    variable grid
+    return [format %.3f [expr {round($v / $grid) * $grid}]]
+}
+
+# Set Magic's box to a rectangle given in um.
+proc pl::setbox {x1 y1 x2 y2} {
+    foreach v {x1 y1 x2 y2} { set $v [pl::snap [set $v]] }
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "pl::setbox: empty rectangle $x1 $y1 $x2 $y2"
+    }
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+}
+
+# Paint one Magic layer over a rectangle.
+proc pl::rect {layer x1 y1 x2 y2} {
+    pl::setbox $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# A via of one cut (Via1 or Via2) centred at x y, with metal below and above enclosing it by
+# via_enc_end in x and y (so the two-side end rule holds either way).
+proc pl::via {kind x y} {
+    set h [expr {[pl::r via] / 2.0 + 0.005}]     ;# Magic's via border is 5 nm (squares-grid)
+    set e [expr {[pl::r via] / 2.0 + [pl::r via_enc_end]}]
+    switch -- $kind {
+        via1 { set lo m1; set hi m2 }
+        via2 { set lo m2; set hi m3 }
+        via3 { set lo m3; set hi m4 }
+        default { error "pl::via: unknown via kind $kind" }
+    }
+    pl::rect $lo [expr {$x - $e}] [expr {$y - $e}] [expr {$x + $e}] [expr {$y + $e}]
+    pl::rect $hi [expr {$x - $e}] [expr {$y - $e}] [expr {$x + $e}] [expr {$y + $e}]
+    pl::rect $kind [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# A port (pin): a label on metal in the top cell, made a port (Magic writes the pin shape, purpose 2,
+# and the text, purpose 25). index fixes the port order.
+proc pl::pin {name layer x1 y1 x2 y2 index} {
+    variable curpins
+    pl::setbox $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+    dict set curpins $name [list $layer $x1 $y1 $x2 $y2 $index]
+}
+
+# Start a new cell: create it (discarding any earlier one of that name) and load it.
+proc pl::newcell {name} {
+    variable curpins
+    set curpins [dict create]
+    if {[lsearch -exact [cellname list allcells] $name] >= 0} {
+        cellname delete $name
+    }
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+}
+
+# Write the loaded cell as build/layout/NAME.mag and build/gds/NAME.gds, and its pins and drawn
+# extent (bbox, um, given by the primitive) as build/layout/NAME.info.tcl, which pl::usecell reads
+# when a later cell places this one. Only this cell's .mag is written: its subcells have their own
+# (a device's is written where the device is made), so parallel builds never write one file twice.
+proc pl::writecell {name {bbox {}}} {
+    variable builddir
+    variable curpins
+    variable cellinfo
+    dict set cellinfo $name [dict create pins $curpins bbox $bbox]
+    set dir [file normalize [file join $builddir layout]]
+    file mkdir $dir [file join $builddir gds]
+    select top cell
+    gds write [file join $builddir gds $name.gds]
+    cellname filepath $name $dir
+    save
+    set f [open [file join $dir $name.info.tcl] w]
+    puts $f "# written by pl::writecell (lib/peaklatch/util.tcl) with $name"
+    puts $f [list dict set ::pl::cellinfo $name [dict get $cellinfo $name]]
+    close $f
+    return $name
+}
+
+# Place a cell that an earlier run drew: read its GDS as it was written (gds readonly, so the
+# signed-off shapes are placed unchanged) and its pins and extent.
+proc pl::usecell {name} {
+    variable builddir
+    set gds [file join $builddir gds $name.gds]
+    set info [file join $builddir layout $name.info.tcl]
+    foreach f [list $gds $info] {
+        if {![file exists $f]} { error "pl::usecell: $f is missing; build $name first" }
+    }
+    source $info
+    if {[lsearch -exact [cellname list allcells] $name] < 0} {
+        set here [cellname list self]
+        gds readonly true
+        gds read $gds
+        if {$here ne "" && $here ne "(UNNAMED)"} { load $here }
+    }
+    return $name
+}
+
+# Info on a cell drawn in this session: pl::cellget NAME pins|bbox
+proc pl::cellget {name key} {
+    variable cellinfo
+    return [dict get $cellinfo $name $key]
+}
+
+# Label a placed cell's pins again in the current cell, moved by dx dy (ports must be in the top cell).
+proc pl::repin {cell dx dy} {
+    dict for {pin spec} [pl::cellget $cell pins] {
+        lassign $spec layer x1 y1 x2 y2 index
+        pl::pin $pin $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}] $index
+    }
+}
+
+# Format a length for a cell name: 0.9 -> 0p90.
+proc pl::numtag {v} {
+    return [string map {. p} [format %.2f $v]]
+}

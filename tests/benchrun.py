@@ -1,0 +1,50 @@
+"""Runs a project bench deck in plain ngspice, outside signoff, for the project's own tests.
+
+The deck is assembled as signoff assembles it (title, the kit's model sections for a corner, the
+cells, then the deck's body) with the schematic cells from cells/ or a test's own subcircuits.
+One run folder per call, one ngspice thread, and every ngspice error fails the call.
+"""
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "ihp-sg13g2"
+MODELS = KIT / "libs.tech" / "ngspice" / "models"
+NUMBER = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+
+def header(temp=27, hbt="hbt_typ"):
+    if not (MODELS / "cornerHBT.lib").is_file():
+        raise FileNotFoundError(f"the kit's models are not at {MODELS}")
+    return (f".lib {MODELS}/cornerHBT.lib {hbt}\n"
+            f".lib {MODELS}/cornerRES.lib res_typ\n"
+            f".temp {temp}\n.param vdd=2.5\n")
+
+
+def run(deck: Path, folder: Path, cells: str, extra: str = "", temp=27):
+    """Run the bench `deck` with `cells` (SPICE text) and `extra` lines in `folder`; return
+    ({name: value} printed as 'name = number', the log text)."""
+    if shutil.which("ngspice") is None:
+        raise FileNotFoundError("ngspice is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    lines = deck.read_text().splitlines(keepends=True)
+    text = lines[0] + header(temp) + cells + "\n" + extra + "\n" + "".join(lines[1:])
+    (folder / "run.sp").write_text(text)
+    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
+                          capture_output=True, text=True, timeout=300)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    if done.returncode != 0 or re.search(r"(?m)^Error|error:", log):
+        raise RuntimeError(f"ngspice failed in {folder}:\n{log[-2000:]}")
+    return {k: float(v) for k, v in NUMBER.findall(done.stdout)}, log
+
+
+def cells(*names):
+    """The schematic text of the named cells from cells/."""
+    return "".join((ROOT / "cells" / f"{name}.spice").read_text() for name in names)

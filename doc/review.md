@@ -1,0 +1,22 @@
+# Review table
+
+Each finding of the plan's design review (F1..F11, `design-review.md` beside the project) and the
+test or run of this project that covers it, or the part not built yet that will carry it. A row
+names what was run; "not built yet" means nothing of it runs today, and its part stands in
+`signoff/pending`. Figures name the run that made them: "primitives run" is
+`signoff run signoff/primitives.toml` in `make check` (report: `build/signoff/primitives/report.json`).
+The second review's cases are in `doc/design_review.rst`.
+
+| finding | what it asked | covered by | state |
+|---|---|---|---|
+| F1 | track pair driven straight from OP/ON (VCE ~ VBE + dV); a stack table at every corner, held to a schematic .op within 30 mV | `benches/pair.sp` holds both reference pairs at that operating point (collectors 0.2 V above the bases) and row `vce_pair` reads 0.90 to 1.05 V over tt, slow_hot, fast_cold (primitives run). The slice, `design/size_slice.py` and its stack table test | partly; the slice is not built yet |
+| F2 | `slice_row5` measured at its middle slice; the averaging-open fault in one link, two entries (lvs, offset_systematic) | the slice, `slice_row5` and fault `averaging_segment_open` | not built yet |
+| F3 | a decision is correct only at the receiving stage's valid level; latch-tail fault a listed miss if it still clears it | the slice's decide bench and fault `latch_tail_halved`; the level (125 mV, one receiving npn13G2 pair at 0.3 mA, 50 fF) is derived in `doc/design_review.rst` case 1 from `study/review2/ecl_pair_*.sp` | not built yet |
+| F4 | offset by clocked bisection over +-32 mV to 0.05 mV, same history, both sides, checked against +-0.6 mV series offsets | the slice's offset bench and the trip search in `measure/`; the bisection stop with mismatch on is set by review 2 case 3 | not built yet |
+| F5 | the VCE meter reads only op, dc and tran plots and fails on a run with only .ac or noise plots | `measure/vce.py`; `tests/test_vce.py::test_ac_only_fails`, `::test_noise_only_fails`, `::test_ac_beside_op_is_skipped_and_named`; every bench calls it as its post script (`benches/pair.sp` so far) | covered for the meter |
+| F6 | kickback with VIN held static, feedthrough printed apart | the slice's kick bench | not built yet |
+| F7 | each primitive ties its own substrate; the guard ring held by `rules/guardring.drc` with tests; fault `guard_ring_deleted` | `pl::diffpair` contacts its devices' shared substrate ring on VSS (LVS of `pl_diffpair_n4_nx1`, `pl_diffpair_n8_nx1` passes with no global substrate net, primitives run); `pl::guardring` and `pl_guardring_diffpair_n4_nx1` (DRC, LVS, extraction pass, primitives run). `rules/guardring.drc` and the fault | partly; the rule deck and the fault are not built yet |
+| F8 | wiring asymmetry shows as extracted capacitance: pair_cap_balance, load_cap_balance within 2 % | `benches/pair.sp` figure `cimb_pct` (row `pair_cap_balance`: 0.17 to 0.20 % over the three corners, primitives run) and the project's row `pair4_cap_balance`; the capacitance method is checked against a known 20 fF within 1 % and the 2 % bar from both sides in `tests/test_pair_bench.py`. `load_cap_balance` waits for `pl::rload` | partly; the load pair is not built yet |
+| F9 | CI within 60 minutes on 2 cores, per-bench budget, measured at each review with `taskset -c 0,1` | the primitive benches run 123 simulations (3 corners and 40 mismatch samples at tt) in about 11 s on 8 cores (primitives run); the whole CI time is in the closing note of each issue. The slice and bank budgets are not measured yet | partly |
+| F10 | offset budget at slow_hot, root-sum-square <= 1.6 mV, linear sum beside it | `study/offset_budget.py`; the pair bench gives the pair's mismatch at tt only (rows `pair_offset_sigma`, `pair4_offset_sigma`, stretch, 40 samples) | not built yet |
+| F11 | the stack table covers all three corners; -40 C is the tight one | `design/size_slice.py`; the pair rows run at tt, slow_hot and fast_cold, and `vce_pair` is highest at fast_cold (1.05 V, primitives run) | not built yet for the slice |
