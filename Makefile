@@ -17,9 +17,11 @@ LOG := build/log
 
 # Devices from the kit's PCells (one per size the primitives use).
 NPN_NX1 := build/gds/dev/pl_npn13g2_le0p90_nx1.gds
-DEVICES := $(NPN_NX1)
+NPN_NX2 := build/gds/dev/pl_npn13g2_le0p90_nx2.gds
+DEVICES := $(NPN_NX1) $(NPN_NX2)
 # Signed-off primitive cells: one layout script each under layout/.
 PRIMITIVES := build/gds/pl_diffpair_n4_nx1.gds build/gds/pl_diffpair_n8_nx1.gds \
+              build/gds/pl_diffpair_n4_nx1_abba.gds build/gds/pl_diffpair_n2_nx2.gds \
               build/gds/pl_guardring_diffpair_n4_nx1.gds
 LAYOUTS := $(PRIMITIVES)
 CONFIGS := primitives
@@ -41,10 +43,17 @@ endef
 $(NPN_NX1): layout/device.tcl $(LIB)
 	@rm -f $(basename $@).tcl build/layout/$(notdir $(basename $@)).mag
 	$(call run_magic,NX=1 LE=0.9,layout/device.tcl)
+$(NPN_NX2): layout/device.tcl $(LIB)
+	@rm -f $(basename $@).tcl build/layout/$(notdir $(basename $@)).mag
+	$(call run_magic,NX=2 LE=0.9,layout/device.tcl)
 
 build/gds/pl_diffpair_n4_nx1.gds: layout/diffpair_n4.tcl $(LIB) $(DEVICES)
 	$(call run_magic,,$<)
 build/gds/pl_diffpair_n8_nx1.gds: layout/diffpair_n8.tcl $(LIB) $(DEVICES)
+	$(call run_magic,,$<)
+build/gds/pl_diffpair_n4_nx1_abba.gds: layout/diffpair_n4_abba.tcl $(LIB) $(DEVICES)
+	$(call run_magic,,$<)
+build/gds/pl_diffpair_n2_nx2.gds: layout/diffpair_n2_nx2.tcl $(LIB) $(DEVICES)
 	$(call run_magic,,$<)
 build/gds/pl_guardring_diffpair_n4_nx1.gds: layout/guardring_pair.tcl $(LIB) build/gds/pl_diffpair_n4_nx1.gds
 	$(call run_magic,,$<)

@@ -5,6 +5,10 @@
 # which keeps the PCell's layers as drawn (Magic's own npn generator gives GDS that the kit's
 # DRC deck refuses). The script also writes NAME.tcl with the device's ring and pin boxes,
 # which the primitives read so that they draw around any Nx and le.
+# Seen here: `gds write` of a cell that places these devices prints "N problems occurred" (25 for
+# one pair of units), each a sliver 0.03 um wide at the seam where the PCell's substrate-ring
+# polygon closes on itself. Magic copies the readonly device's GDS unchanged, and the kit's DRC
+# deck and the LVS of every signed-off pair pass on the written file.
 
 # The cell name of an npn13G2 of the given size: pl_npn13g2_le0p90_nx1.
 proc pl::npn_name {nx le} {

@@ -83,8 +83,12 @@ proc pl::diffpair {args} {
     set yc_out [expr {$yc_in + $bw + $bs}]
     set yb_in  [expr {$py1 - $bs - $bw / 2.0}]
     set yb_out [expr {$yb_in - $bw - $bs}]
-    set xa [expr {1 * $pitch - $stub_half}]
-    set xz [expr {2 * $n * $pitch + $stub_half}]
+    # the buses run from the first active device's stubs to the last one's (a device's pins need
+    # not be centred on its origin: the PCell grows to the right with Nx)
+    set ccx [expr {([lindex [pl::geom $dev C] 0] + [lindex [pl::geom $dev C] 2]) / 2.0}]
+    set bcx [expr {([lindex [pl::geom $dev B] 0] + [lindex [pl::geom $dev B] 2]) / 2.0}]
+    set xa [expr {1 * $pitch + min($ccx, $bcx) - $stub_half}]
+    set xz [expr {2 * $n * $pitch + max($ccx, $bcx) + $stub_half}]
     foreach y [list $yc_in $yc_out $yb_in $yb_out] {
         pl::rect m3 $xa [expr {$y - $bw / 2.0}] $xz [expr {$y + $bw / 2.0}]
     }
@@ -92,8 +96,6 @@ proc pl::diffpair {args} {
     # Active devices: stubs and vias.
     set ccy [expr {($cy1 + $cy2) / 2.0}]
     set bcy [expr {($by1 + $by2) / 2.0}]
-    set ccx [expr {($cx1 + $cx2) / 2.0}]
-    set bcx [expr {($bx1 + $bx2) / 2.0}]
     for {set k 0} {$k < 2 * $n} {incr k} {
         set x0 [expr {($k + 1) * $pitch}]
         set s [lindex $side $k]
