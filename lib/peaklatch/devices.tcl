@@ -31,8 +31,19 @@ proc pl::npn {{nx 1} {le 0.9}} {
             error "pl::npn: PDK_ROOT is not set; the npn13G2 PCell cannot be drawn"
         }
         set ::env(KLAYOUT_PATH) [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
-        exec klayout -zz -r [file join $libdir .. pcell npn13g2.py] \
-            -rd nx=$nx -rd le=$le -rd out=$gds >@ stdout 2>@ stderr
+        # The kit's PCell library writes preprocessed modules to the temp folder under fixed names
+        # (via_stack_code_pre.py) and deletes them, so two KLayout runs at once break each other:
+        # give each run a folder of its own.
+        set tmp [file normalize [file join $builddir tmp $name]]
+        file mkdir $tmp
+        set saved [array get ::env TMPDIR]
+        set ::env(TMPDIR) $tmp
+        set failed [catch {exec klayout -zz -r [file join $libdir .. pcell npn13g2.py] \
+            -rd nx=$nx -rd le=$le -rd out=$gds >@ stdout 2>@ stderr} err]
+        unset ::env(TMPDIR)
+        array set ::env $saved
+        file delete -force $tmp
+        if {$failed} { error "pl::npn: KLayout failed on the npn13G2 PCell: $err" }
         set made 1
     }
     if {![dict exists $devgeom $name]} {
