@@ -26,9 +26,20 @@ PRIMITIVES := build/gds/pl_diffpair_n4_nx1.gds build/gds/pl_diffpair_n8_nx1.gds 
 LAYOUTS := $(PRIMITIVES)
 CONFIGS := primitives
 
-.PHONY: all layout signoff test check pending clean
+.PHONY: all layout signoff test check pending clean setup
 all: signoff
 layout: $(LAYOUTS)
+
+# Set-up: the Python packages that measure/ and the tests import, into the python3 that runs
+# them (pip, from PyPI). The stamp is written once they import.
+SETUP := build/setup.stamp
+setup: $(SETUP)
+$(SETUP):
+	@mkdir -p $(dir $@)
+	$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	$(PYTHON) -c "import numpy, scipy, pytest"
+	touch $@
 
 # A Magic run: the script draws the cell; Magic keeps going after a Tcl error, so the log is read.
 define run_magic
@@ -62,13 +73,13 @@ build/gds/pl_guardring_diffpair_n4_nx1.gds: layout/guardring_pair.tcl $(LIB) bui
 # SIGNOFF OPEN passes only for items in signoff/pending. The verdict file is written on success.
 SIGNOFF_INPUTS := $(wildcard cells/*.spice benches/*.sp benches/*.py benches/lib/* measure/*.py) \
                   signoff/pending
-build/verdict/%.txt: signoff/%.toml signoff/%.limits.toml $(LAYOUTS) $(SIGNOFF_INPUTS)
+build/verdict/%.txt: signoff/%.toml signoff/%.limits.toml $(LAYOUTS) $(SIGNOFF_INPUTS) | $(SETUP)
 	@mkdir -p $(LOG) $(dir $@)
 	signoff run $< | tee $(LOG)/signoff-$*.txt
 	tail -n 1 $(LOG)/signoff-$*.txt > $@
 signoff: $(foreach c,$(CONFIGS),build/verdict/$(c).txt)
 
-test:
+test: $(SETUP)
 	$(PYTHON) -m pytest -q -rxX tests
 
 pending:

@@ -16,8 +16,8 @@ On a machine with the tools below, from the project's root:
     make            # builds every layout and netlist from source, then `signoff run` on each configuration
     make check      # the same, plus the project's own tests (pytest), then prints signoff/pending
 
-`bash .ci/run` installs the Python packages the tests use (numpy, scipy, pytest) and runs
-`make check`; it is what CI runs.
+Both install the Python packages the project imports (numpy, scipy, pytest, with pip into the
+`python3` on PATH) the first time. `bash .ci/run` runs `make check`; it is what CI runs.
 
 Tools it needs (all on the `chip` machine image): Magic 8.3 with the kit's Magic tech files,
 KLayout 0.30 (the kit's PCells, loaded with `KLAYOUT_PATH`), ngspice 45 with the kit's models,
