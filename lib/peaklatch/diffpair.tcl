@@ -12,6 +12,9 @@
 #   every stub runs to the outer bus, so each side's stubs cross the other side's bus once and
 #   the two sides carry equal Metal2 and equal crossings; emitters: one Metal2 strap through the
 #   emitter pads of the active devices (the dummies' pads are strapped to the ring instead).
+# Parameters: -units (devices a side), -nx (emitters per device, the PCell's Nx), -le (emitter
+# length, um), -pattern abab|abba, -bus_w and -bus_s (the Metal3 buses' width and spacing, um;
+# 1 um apart keeps the two sides' coupling to a few fF).
 # Ports, in order: C1 C2 B1 B2 E VSS. Cell name: pl_diffpair_n<units>_nx<Nx>, then _le<le> when
 # le is not 0.9 and _abba for that pattern.
 proc pl::diffpair {args} {
@@ -66,8 +69,8 @@ proc pl::diffpair {args} {
     set yt [expr {$ry2 - $rw / 2.0}]
 
     # Substrate tie on the shared ring: contacts along each ring side, Metal1 over them.
-    set ch [expr {([pl::r cont] + 0.04) / 2.0}]   ;# contact area: one cut across (Cnt.a)
-    set mh [expr {$rw / 2.0 - 0.05}]              ;# Metal1 inside the ring's Activ
+    set ch [expr {([pl::r cont] + 0.04) / 2.0}]   ;# contact area: one cut across (Cnt.a), 20 nm spare a side
+    set mh [expr {$rw / 2.0 - 0.05}]              ;# Metal1 0.05 um inside the ring's Activ
     for {set i 0} {$i <= $ndev} {incr i} {
         set x [expr {$xl + $i * $pitch}]
         pl::rect psc [expr {$x - $ch}] [expr {$yb - $ch}] [expr {$x + $ch}] [expr {$yt + $ch}]
@@ -115,7 +118,7 @@ proc pl::diffpair {args} {
 
     # Emitter strap through the active devices' pads (Metal2, inside the pads' height).
     set ecy [expr {($ey1 + $ey2) / 2.0}]
-    set eh [expr {min(0.3, ($ey2 - $ey1) / 2.0)}]
+    set eh [expr {min(0.3, ($ey2 - $ey1) / 2.0)}]   ;# a 0.6 um strap, or the pad's height if less
     set ecx [expr {($ex1 + $ex2) / 2.0}]
     pl::rect m2 [expr {$pitch + $ecx}] [expr {$ecy - $eh}] [expr {2 * $n * $pitch + $ecx}] [expr {$ecy + $eh}]
 
@@ -124,11 +127,12 @@ proc pl::diffpair {args} {
     foreach {i dir} [list 0 -1 [expr {$ndev - 1}] 1] {
         set x0 [expr {$i * $pitch}]
         set xring [expr {$dir < 0 ? $x0 + $rx1 + $rw / 2.0 : $x0 + $rx2 - $rw / 2.0}]
+        set ov [pl::r via_enc_end]   ;# the strap overlaps the bar by M1.c1's end length
         foreach {y1 y2 bx1_ bx2_} [list $cy1 $cy2 $cx1 $cx2 $by1 $by2 $bx1 $bx2] {
             if {$dir < 0} {
-                pl::rect m1 $xring $y1 [expr {$x0 + $bx1_ + 0.05}] $y2
+                pl::rect m1 $xring $y1 [expr {$x0 + $bx1_ + $ov}] $y2
             } else {
-                pl::rect m1 [expr {$x0 + $bx2_ - 0.05}] $y1 $xring $y2
+                pl::rect m1 [expr {$x0 + $bx2_ - $ov}] $y1 $xring $y2
             }
         }
         if {$dir < 0} {
@@ -141,7 +145,7 @@ proc pl::diffpair {args} {
 
     # Ports, in the documented order.
     set xm [expr {($xa + $xz) / 2.0}]
-    set lw 0.2
+    set lw 0.2   ;# half the pin box: 0.4 um, inside every wire it labels
     pl::pin C1 m3 [expr {$xm - $lw}] [expr {$yc_out - $lw}] [expr {$xm + $lw}] [expr {$yc_out + $lw}] 1
     pl::pin C2 m3 [expr {$xm - $lw}] [expr {$yc_in - $lw}] [expr {$xm + $lw}] [expr {$yc_in + $lw}] 2
     pl::pin B1 m3 [expr {$xm - $lw}] [expr {$yb_out - $lw}] [expr {$xm + $lw}] [expr {$yb_out + $lw}] 3

@@ -33,7 +33,7 @@ proc pl::guardring {args} {
     }
     # Contacts along the ring's centre line, Metal1 over the whole ring.
     set c [expr {$w / 2.0}]
-    set ch [expr {([pl::r cont] + 0.04) / 2.0}]
+    set ch [expr {([pl::r cont] + 0.04) / 2.0}]   ;# contact area: one cut across (Cnt.a), 20 nm spare a side
     set lines [list \
         [list [expr {$ox - $c}] [expr {$oy - $c}] [expr {$ix + $c}] [expr {$oy - $c}]] \
         [list [expr {$ox - $c}] [expr {$iy + $c}] [expr {$ix + $c}] [expr {$iy + $c}]] \

@@ -21,8 +21,9 @@ proc pl::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# A via of one cut (Via1 or Via2) centred at x y, with metal below and above enclosing it by
-# via_enc_end in x and y (so the two-side end rule holds either way).
+# A via of one cut (Via1, Via2 or Via3) centred at x y, with metal below and above enclosing it
+# by via_enc_end in x and y (so the two-side end rule holds either way). The pads alone are
+# smaller than the minimum metal areas (M1.d, Mn.d): the caller's wires on both layers supply them.
 proc pl::via {kind x y} {
     set h [expr {[pl::r via] / 2.0 + 0.005}]     ;# Magic's via border is 5 nm (squares-grid)
     set e [expr {[pl::r via] / 2.0 + [pl::r via_enc_end]}]
