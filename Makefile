@@ -51,12 +51,10 @@ define run_magic
 	@test -s $@ || { echo "$@ was not written; see $(LOG)/$(notdir $@).log"; exit 1; }
 endef
 
-$(NPN_NX1): layout/device.tcl $(LIB)
+# One rule for every Nx at le = 0.9 um: the stem is Nx.
+build/gds/dev/pl_npn13g2_le0p90_nx%.gds: layout/device.tcl $(LIB)
 	@rm -f $(basename $@).tcl build/layout/$(notdir $(basename $@)).mag
-	$(call run_magic,NX=1 LE=0.9,layout/device.tcl)
-$(NPN_NX2): layout/device.tcl $(LIB)
-	@rm -f $(basename $@).tcl build/layout/$(notdir $(basename $@)).mag
-	$(call run_magic,NX=2 LE=0.9,layout/device.tcl)
+	$(call run_magic,NX=$* LE=0.9,layout/device.tcl)
 
 build/gds/pl_diffpair_n4_nx1.gds: layout/diffpair_n4.tcl $(LIB) $(DEVICES)
 	$(call run_magic,,$<)

@@ -50,8 +50,9 @@ ERROR stops the build. `signoff/pending` lists every row not met and every part 
 
 Cells built so far, each with DRC, LVS and extraction in `signoff/primitives.toml`:
 `pl_diffpair_n4_nx1`, `pl_diffpair_n8_nx1` (npn13G2 pairs, 4 and 8 unit devices a side,
-interdigitated, a dummy at each end) and `pl_guardring_diffpair_n4_nx1` (the substrate guard ring
-around the 4-unit pair).
+interdigitated, a dummy at each end), `pl_diffpair_n4_nx1_abba` (common-centroid pattern),
+`pl_diffpair_n2_nx2` (two emitters a device) and `pl_guardring_diffpair_n4_nx1` (the substrate
+guard ring around the 4-unit pair).
 
 ### Using a primitive
 

@@ -17,6 +17,6 @@ The second review's cases are in `doc/design_review.rst`.
 | F6 | kickback with VIN held static, feedthrough printed apart | the slice's kick bench | not built yet |
 | F7 | each primitive ties its own substrate; the guard ring held by `rules/guardring.drc` with tests; fault `guard_ring_deleted` | `pl::diffpair` contacts its devices' shared substrate ring on VSS (LVS of `pl_diffpair_n4_nx1`, `pl_diffpair_n8_nx1` passes with no global substrate net, primitives run); `pl::guardring` and `pl_guardring_diffpair_n4_nx1` (DRC, LVS, extraction pass, primitives run). `rules/guardring.drc` and the fault | partly; the rule deck and the fault are not built yet |
 | F8 | wiring asymmetry shows as extracted capacitance: pair_cap_balance, load_cap_balance within 2 % | `benches/pair.sp` figure `cimb_pct` (row `pair_cap_balance`: 0.17 to 0.20 % over the three corners, primitives run) and the project's row `pair4_cap_balance`; the capacitance method is checked against a known 20 fF within 1 % and the 2 % bar from both sides in `tests/test_pair_bench.py`. `load_cap_balance` waits for `pl::rload` | partly; the load pair is not built yet |
-| F9 | CI within 60 minutes on 2 cores, per-bench budget, measured at each review with `taskset -c 0,1` | the primitive benches run 123 simulations (3 corners and 40 mismatch samples at tt) in about 11 s on 8 cores (primitives run); the whole CI time is in the closing note of each issue. The slice and bank budgets are not measured yet | partly |
-| F10 | offset budget at slow_hot, root-sum-square <= 1.6 mV, linear sum beside it | `study/offset_budget.py`, not built yet. Its inputs for the HBT pairs run now: stretch rows `pair_offset_sigma_slow_hot` and `pair4_offset_sigma_slow_hot` (40 samples at slow_hot: 2.24 and 2.24 mV, primitives run) beside the locked tt row (1.66 and 1.67 mV). Seeds 1..40 scatter: the same extracted netlists rerun in plain ngspice at tt over seeds 1..200 (a run outside CI, this issue's session) gave 1.39 mV (8 units) and 1.95 mV (4 units), and seeds 1..40 of that rerun gave signoff's 1.66 and 1.67 mV | not built yet; its pair inputs are measured |
+| F9 | CI within 60 minutes on 2 cores, per-bench budget, measured at each review with `taskset -c 0,1` | the primitive benches run 163 simulations (3 corners, 40 mismatch samples at tt and 40 at slow_hot): signoff's spec check took 22.9 s on 8 cores and 93.1 s pinned to 2 cores (primitives run in `bash .ci/run` on a clean clone, this issue); the whole CI time is in the closing note of each issue. The slice and bank budgets are not measured yet | partly |
+| F10 | offset budget at slow_hot, root-sum-square <= 1.6 mV, linear sum beside it | `study/offset_budget.py`, not built yet. Its inputs for the HBT pairs run now: stretch rows `pair_offset_sigma_slow_hot` and `pair4_offset_sigma_slow_hot` (40 samples at slow_hot: 2.24 and 2.24 mV, primitives run) beside the locked tt row (1.66 and 1.67 mV). A 40-sample sigma scatters by about 11 %, so the 8- and 4-unit figures lying close together is not yet a ratio of the pairs | not built yet; its pair inputs are measured |
 | F11 | the stack table covers all three corners; -40 C is the tight one | `design/size_slice.py`; the pair rows run at tt, slow_hot and fast_cold, and `vce_pair` is highest at fast_cold (1.05 V, primitives run) | not built yet for the slice |
