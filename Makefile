@@ -12,17 +12,25 @@ export PDK_ROOT
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-LIB := $(wildcard lib/peaklatch/*.tcl) lib/pcell/npn13g2.py
+LIB := $(wildcard lib/peaklatch/*.tcl) lib/pcell/npn13g2.py lib/pcell/rppd_gds.py
 LOG := build/log
 
 # Devices from the kit's PCells (one per size the primitives use).
 NPN_NX1 := build/gds/dev/pl_npn13g2_le0p90_nx1.gds
 NPN_NX2 := build/gds/dev/pl_npn13g2_le0p90_nx2.gds
+# rppd from Magic's generator (one per w and l the primitives use); the stem is w<w>_l<l>.
+RPPD_R0 := build/gds/dev/pl_rppd_w1p00_l5p86.gds
+RPPD_RL := build/gds/dev/pl_rppd_w1p00_l7p42.gds
+RPPD_SEG := build/gds/dev/pl_rppd_w2p00_l0p50.gds
+RPPD_LAD := build/gds/dev/pl_rppd_w4p00_l0p50.gds
 DEVICES := $(NPN_NX1) $(NPN_NX2)
 # Signed-off primitive cells: one layout script each under layout/.
 PRIMITIVES := build/gds/pl_diffpair_n4_nx1.gds build/gds/pl_diffpair_n8_nx1.gds \
               build/gds/pl_diffpair_n4_nx1_abba.gds build/gds/pl_diffpair_n2_nx2.gds \
-              build/gds/pl_guardring_diffpair_n4_nx1.gds
+              build/gds/pl_guardring_diffpair_n4_nx1.gds \
+              build/gds/pl_rload_w1p00_l5p86_u4.gds build/gds/pl_rload_w1p00_l7p42_u4_abba.gds \
+              build/gds/pl_rseg_w2p00_l0p50.gds build/gds/pl_rseg_w4p00_l0p50.gds \
+              build/gds/pl_rseg_chain4_w2p00_l0p50.gds
 LAYOUTS := $(PRIMITIVES)
 CONFIGS := primitives
 
@@ -56,6 +64,11 @@ build/gds/dev/pl_npn13g2_le0p90_nx%.gds: layout/device.tcl $(LIB)
 	@rm -f $(basename $@).tcl build/layout/$(notdir $(basename $@)).mag
 	$(call run_magic,NX=$* LE=0.9,layout/device.tcl)
 
+# One rule for every rppd: the stem is w<w>_l<l> (layout/device.tcl reads it).
+build/gds/dev/pl_rppd_%.gds: layout/device.tcl $(LIB)
+	@rm -f $(basename $@).tcl build/layout/$(notdir $(basename $@)).mag
+	$(call run_magic,RPPD=$*,layout/device.tcl)
+
 build/gds/pl_diffpair_n4_nx1.gds: layout/diffpair_n4.tcl $(LIB) $(DEVICES)
 	$(call run_magic,,$<)
 build/gds/pl_diffpair_n8_nx1.gds: layout/diffpair_n8.tcl $(LIB) $(DEVICES)
@@ -65,6 +78,16 @@ build/gds/pl_diffpair_n4_nx1_abba.gds: layout/diffpair_n4_abba.tcl $(LIB) $(DEVI
 build/gds/pl_diffpair_n2_nx2.gds: layout/diffpair_n2_nx2.tcl $(LIB) $(DEVICES)
 	$(call run_magic,,$<)
 build/gds/pl_guardring_diffpair_n4_nx1.gds: layout/guardring_pair.tcl $(LIB) build/gds/pl_diffpair_n4_nx1.gds
+	$(call run_magic,,$<)
+build/gds/pl_rload_w1p00_l5p86_u4.gds: layout/rload_r0.tcl $(LIB) $(RPPD_R0)
+	$(call run_magic,,$<)
+build/gds/pl_rload_w1p00_l7p42_u4_abba.gds: layout/rload_rl.tcl $(LIB) $(RPPD_RL)
+	$(call run_magic,,$<)
+build/gds/pl_rseg_w2p00_l0p50.gds: layout/rseg_w2.tcl $(LIB) $(RPPD_SEG)
+	$(call run_magic,,$<)
+build/gds/pl_rseg_w4p00_l0p50.gds: layout/rseg_w4.tcl $(LIB) $(RPPD_LAD)
+	$(call run_magic,,$<)
+build/gds/pl_rseg_chain4_w2p00_l0p50.gds: layout/rseg_chain4.tcl $(LIB) build/gds/pl_rseg_w2p00_l0p50.gds
 	$(call run_magic,,$<)
 
 # Sign-off: each configuration whole. SIGNOFF FAIL or ERROR exits non-zero and stops make;
@@ -76,6 +99,21 @@ build/verdict/%.txt: signoff/%.toml signoff/%.limits.toml $(LAYOUTS) $(SIGNOFF_I
 	signoff run $< | tee $(LOG)/signoff-$*.txt
 	tail -n 1 $(LOG)/signoff-$*.txt > $@
 signoff: $(foreach c,$(CONFIGS),build/verdict/$(c).txt)
+
+# The project's own guard-ring rule (rules/guardring.drc, KLayout) on every signed-off cell that
+# carries a guard ring. The stamp of a cell is the deck's pass line, kept only when the deck
+# passes; `check` needs the stamps, the sign-off does not. klayout -b leaves HOME alone (run with
+# a fresh empty HOME).
+RING_CELLS := pl_guardring_diffpair_n4_nx1
+RING_STAMPS := $(foreach c,$(RING_CELLS),build/rules/$(c).guardring.txt)
+.PHONY: guardring
+guardring: $(RING_STAMPS)
+build/rules/%.guardring.txt: build/gds/%.gds rules/guardring.drc
+	@mkdir -p $(dir $@)
+	klayout -b -r rules/guardring.drc -rd gds=$< | tee $@
+check: $(RING_STAMPS)
+# tests/test_guardring_rules.py reads the ring cell and the bare pair from the build
+test: build/gds/pl_guardring_diffpair_n4_nx1.gds build/gds/pl_diffpair_n4_nx1.gds
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -q -rxX tests

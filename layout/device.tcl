@@ -1,5 +1,14 @@
-# Makes one npn13G2 device cell (GDS, geometry, .mag) for the build: NX and LE from the environment.
+# Makes one device cell (GDS, geometry, .mag) for the build, from the environment:
+#   NX and LE: an npn13G2 from the kit's PCell;
+#   RPPD=w1p00_l5p86: an rppd from Magic's generator (w and l in um, p for the point).
 lappend auto_path [file join [pwd] lib]
 package require peaklatch
-pl::npn $env(NX) $env(LE)
+if {[info exists env(RPPD)]} {
+    if {![regexp {^w([0-9]+)p([0-9]+)_l([0-9]+)p([0-9]+)$} $env(RPPD) -> wi wf li lf]} {
+        error "layout/device.tcl: RPPD=$env(RPPD) is not of the form w1p00_l5p86"
+    }
+    pl::rppd $wi.$wf $li.$lf
+} else {
+    pl::npn $env(NX) $env(LE)
+}
 quit -noprompt

@@ -17,23 +17,30 @@ MODELS = KIT / "libs.tech" / "ngspice" / "models"
 NUMBER = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
-def header(temp=27, hbt="hbt_typ"):
+def header(temp=27, hbt="hbt_typ", res="res_typ", seed=None):
+    """The model sections, temperature and supply, as signoff writes them; with `seed`, the
+    mismatch sections and `.option seed`, as in one of signoff's mismatch samples."""
     if not (MODELS / "cornerHBT.lib").is_file():
         raise FileNotFoundError(f"the kit's models are not at {MODELS}")
-    return (f".lib {MODELS}/cornerHBT.lib {hbt}\n"
-            f".lib {MODELS}/cornerRES.lib res_typ\n"
-            f".temp {temp}\n.param vdd=2.5\n")
+    if seed is not None:
+        hbt, res = f"{hbt}_mismatch", f"{res}_mismatch"
+    text = (f".lib {MODELS}/cornerHBT.lib {hbt}\n"
+            f".lib {MODELS}/cornerRES.lib {res}\n")
+    if seed is not None:
+        text += f".option seed={int(seed)}\n"
+    return text + f".temp {temp}\n.param vdd=2.5\n"
 
 
-def run(deck: Path, folder: Path, cells: str, extra: str = "", temp=27):
+def run(deck: Path, folder: Path, cells: str, extra: str = "", temp=27, seed=None):
     """Run the bench `deck` with `cells` (SPICE text) and `extra` lines in `folder`; return
-    ({name: value} printed as 'name = number', the log text)."""
+    ({name: value} printed as 'name = number', the log text). With `seed`, the run is that
+    mismatch sample."""
     if shutil.which("ngspice") is None:
         raise FileNotFoundError("ngspice is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     lines = deck.read_text().splitlines(keepends=True)
-    text = lines[0] + header(temp) + cells + "\n" + extra + "\n" + "".join(lines[1:])
+    text = lines[0] + header(temp, seed=seed) + cells + "\n" + extra + "\n" + "".join(lines[1:])
     (folder / "run.sp").write_text(text)
     env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,

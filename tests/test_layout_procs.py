@@ -31,31 +31,86 @@ def magic(tmp_path, body):
     return out
 
 
-@pytest.mark.parametrize("call,says", [
+WRONG = [
     ("pl::diffpair -units 3 -pattern abba", "abba needs an even number"),
     ("pl::diffpair -units 0", "-units must be a whole number"),
     ("pl::diffpair -units 2 -pattern abc", "-pattern is abab or abba"),
     ("pl::diffpair -unit 2", "unknown parameter -unit"),
     ("pl::diffpair -units 2 -bus_s 0.2", "-bus_s below Mn.e"),
+    # le: the kit's npn13G2 card scales with Nx only, and its PCell breaks at le = 0.5 um
+    ("pl::diffpair -units 2 -le 0.5", "-le 0.5 is not modelled"),
+    ("pl::diffpair -units 2 -le 1.5", "-le 1.5 is not modelled"),
+    ("pl::diffpair -units 2 -le 0.905", "-le 0.905 is not modelled"),
+    ("pl::diffpair -units 2 -le abc", "-le abc is not modelled"),
     ("pl::guardring -box {0 0 10 10} -width 0.25", "below 0.3"),
     ("pl::guardring -box {0 0 0 10}", "empty box"),
     ("pl::guardring -box {0 0 10 10} -widht 1", "unknown parameter -widht"),
     ("pl::usecell pl_no_such_cell", "is missing"),
-])
-def test_wrong_parameters_stop_the_procedure(tmp_path, call, says):
-    out = magic(tmp_path, f"{call}\nputs OUT:drawn")
-    assert out and out[0].startswith("ERROR"), out
-    assert says in out[0]
+    # rppd sizes the kit cannot draw or model, and segment counts under 1
+    ("pl::rppd 0.45 2", "-w 0.45 is below 0.5 um (Rppd.a"),
+    ("pl::rppd 1 0.49", "-l 0.49 is below 0.5 um (Rppd.e"),
+    ("pl::rppd 1.005 2", "-w 1.005 is not a multiple of 0.01 um"),
+    ("pl::rppd 1 abc", "-l abc is below 0.5 um"),
+    ("pl::rload -units 0", "-units 0 must be a whole number >= 1"),
+    ("pl::rload -units 2.5", "-units 2.5 must be a whole number >= 1"),
+    ("pl::rload -units 2 -pattern abba", "abba needs units a multiple of 4"),
+    ("pl::rload -w 0.4", "pl::rload: -w 0.4 is below 0.5 um (Rppd.a"),
+    ("pl::rload -l 0.3", "pl::rload: -l 0.3 is below 0.5 um (Rppd.e"),
+    ("pl::rload -pattern aabb", "-pattern is abab or abba"),
+    ("pl::rload -unit 2", "unknown parameter -unit"),
+    ("pl::rseg -w 0.45", "pl::rseg: -w 0.45 is below 0.5 um (Rppd.a"),
+    ("pl::rseg -l 0.2", "pl::rseg: -l 0.2 is below 0.5 um (Rppd.e"),
+    ("pl::rseg -length 2", "unknown parameter -length"),
+]
+
+
+@pytest.fixture(scope="module")
+def wrong_calls(tmp_path_factory):
+    """Every call of WRONG in one Magic run (a Magic start takes a second or two): each call in
+    its own catch, its error or 'drawn' printed on a line of its own, in order."""
+    body = "\n".join(
+        f"if {{[catch {{{call}}} err]}} {{ puts \"OUT:[lindex {{{i}}} 0] ERROR $err\" }} "
+        f"else {{ puts \"OUT:{i} drawn\" }}" for i, (call, _) in enumerate(WRONG))
+    out = magic(tmp_path_factory.mktemp("wrong"), body)
+    return {int(line.split(" ", 1)[0]): line.split(" ", 1)[1] for line in out}
+
+
+@pytest.mark.parametrize("index", range(len(WRONG)), ids=[c for c, _ in WRONG])
+def test_wrong_parameters_stop_the_procedure(wrong_calls, index):
+    call, says = WRONG[index]
+    got = wrong_calls.get(index, "nothing printed")
+    assert got.startswith("ERROR"), (call, got)
+    assert says in got, (call, got)
 
 
 def test_names_encode_the_parameters(tmp_path):
-    out = magic(tmp_path, "puts OUT:[pl::diffpair -units 1 -le 1.5]\n"
+    out = magic(tmp_path, "puts OUT:[pl::diffpair -units 1 -le 0.9]\n"
                           "puts OUT:[pl::diffpair -units 2 -pattern abba]\n"
                           "puts OUT:[pl::guardring -box {0 0 12.5 4} -width 0.6]")
-    assert out == ["pl_diffpair_n1_nx1_le1p50", "pl_diffpair_n2_nx1_abba", "pl_guardring_12p50x4p00_w0p60"]
+    assert out == ["pl_diffpair_n1_nx1", "pl_diffpair_n2_nx1_abba", "pl_guardring_12p50x4p00_w0p60"]
     for name in out:
         assert (tmp_path / "build" / "gds" / f"{name}.gds").stat().st_size > 0
         assert (tmp_path / "build" / "layout" / f"{name}.mag").stat().st_size > 0
+
+
+def test_rppd_names_encode_the_parameters_and_the_device_carries_extblock(tmp_path):
+    # one rppd size for the three cells, so the generator and the GDS step run once
+    out = magic(tmp_path, "puts OUT:[pl::rload -w 1 -l 2 -units 1]\n"
+                          "puts OUT:[pl::rload -w 1 -l 2 -units 4 -pattern abba]\n"
+                          "puts OUT:[pl::rseg -w 1 -l 2]")
+    assert out == ["pl_rload_w1p00_l2p00_u1", "pl_rload_w1p00_l2p00_u4_abba", "pl_rseg_w1p00_l2p00"]
+    for name in out + ["pl_rppd_w1p00_l2p00"]:
+        sub = "gds/dev" if name.startswith("pl_rppd") else "gds"
+        assert (tmp_path / "build" / sub / f"{name}.gds").stat().st_size > 0
+        assert (tmp_path / "build" / "layout" / f"{name}.mag").stat().st_size > 0
+    # Magic writes rppd without EXTBlock (111/0); the GDS step adds it around the GatPoly (Rppd.d)
+    geom = (tmp_path / "build" / "gds" / "dev" / "pl_rppd_w1p00_l2p00.tcl").read_text()
+    poly = [float(v) for v in re.search(r"poly \{([^}]*)\}", geom).group(1).split()]
+    ext = [float(v) for v in re.search(r"ext \{([^}]*)\}", geom).group(1).split()]
+    assert ext == pytest.approx([poly[0] - 0.18, poly[1] - 0.18, poly[2] + 0.18, poly[3] + 0.18])
+    gds = (tmp_path / "build" / "gds" / "dev" / "pl_rppd_w1p00_l2p00.gds").read_bytes()
+    # a GDS BOUNDARY's LAYER record (0x0d02) for layer 111, then its DATATYPE record 0
+    assert b"\x00\x06\x0d\x02\x00\x6f\x00\x06\x0e\x02\x00\x00" in gds
 
 
 def test_mag_view_extracts_the_devices_and_ports(tmp_path):

@@ -46,6 +46,79 @@ proc pl::npn {{nx 1} {le 0.9}} {
         if {$failed} { error "pl::npn: KLayout failed on the npn13G2 PCell: $err" }
         set made 1
     }
+    return [pl::readdevice $name $gds $tcl $made]
+}
+
+# rppd comes from Magic's own generator (sg13g2::rppd_draw, the kit's Magic device library) with
+# 'bar 0' (CntB.h1), its guard ring off ('guard 0': every Peaklatch cell ties its own substrate),
+# no port labels and no vias (the primitives wire the heads). Magic writes rppd without EXTBlock
+# (111/0), so lib/pcell/rppd_gds.py adds it (Rppd.d) to the GDS and writes the geometry; Magic
+# then reads that GDS after `gds readonly true`, like the npn13G2, and extraction sees the
+# resistor (the kit's cifinput makes rppd only under EXTBlock).
+# Sizes the kit cannot draw or model are refused with one line naming the rule: w >= 0.5 um
+# (Rppd.a), l >= 0.5 um (Rppd.e, the SalBlock length), both on a 10 nm step so that the
+# generator's centred body and heads fall on the 5 nm grid.
+proc pl::rppd_check {w l {who pl::rppd}} {
+    if {![string is double -strict $w] || $w < 0.5 - 1e-9} {
+        error "$who: -w $w is below 0.5 um (Rppd.a, the kit's minimum rppd width)"
+    }
+    if {![string is double -strict $l] || $l < 0.5 - 1e-9} {
+        error "$who: -l $l is below 0.5 um (Rppd.e, the kit's minimum rppd length)"
+    }
+    foreach {k v} [list w $w l $l] {
+        if {abs($v * 100 - round($v * 100)) > 1e-6} {
+            error "$who: -$k $v is not a multiple of 0.01 um (its half must lie on the 5 nm grid)"
+        }
+    }
+}
+
+# The cell name of an rppd of the given size: pl_rppd_w1p00_l5p86.
+proc pl::rppd_name {w l} {
+    return "pl_rppd_w[pl::numtag $w]_l[pl::numtag $l]"
+}
+
+# Make sure the rppd device's GDS and geometry exist (draw them if not, and then its .mag too),
+# read it into Magic once, and return its cell name. Its geometry is in pl::devgeom: poly, body,
+# psd, ext (EXTBlock) and the Metal1 heads T1 (top) and T2 (bottom), in um about its centre.
+proc pl::rppd {w l} {
+    variable builddir
+    variable devgeom
+    variable libdir
+    pl::rppd_check $w $l
+    set name [pl::rppd_name $w $l]
+    set gds [file join $builddir gds dev $name.gds]
+    set tcl [file join $builddir gds dev $name.tcl]
+    set made 0
+    if {![file exists $gds] || ![file exists $tcl]} {
+        set here [cellname list self]
+        set tmp [file normalize [file join $builddir tmp $name]]
+        file mkdir $tmp [file dirname $gds]
+        set draft ${name}_draft
+        if {[lsearch -exact [cellname list allcells] $draft] >= 0} { cellname delete $draft }
+        cellname create $draft
+        load $draft
+        box values 0 0 0 0
+        set p [dict merge [sg13g2::rppd_defaults] \
+            [list w $w l $l guard 0 bar 0 doports 0 vias 0 m 1 nx 1]]
+        sg13g2::rppd_draw [sg13g2::rppd_check $p]
+        select top cell
+        gds write [file join $tmp draft.gds]
+        if {$here ne "" && $here ne "(UNNAMED)"} { load $here }
+        cellname delete $draft
+        set failed [catch {exec klayout -zz -r [file join $libdir .. pcell rppd_gds.py] \
+            -rd src=[file join $tmp draft.gds] -rd out=$gds >@ stdout 2>@ stderr} err]
+        file delete -force $tmp
+        if {$failed} { error "pl::rppd: the GDS step failed for $name: $err" }
+        set made 1
+    }
+    return [pl::readdevice $name $gds $tcl $made]
+}
+
+# Read a device's geometry (once) and its GDS into Magic after `gds readonly true`, which keeps
+# the shapes as the kit's PCell or the GDS step wrote them; save its .mag when this run made it.
+proc pl::readdevice {name gds tcl made} {
+    variable builddir
+    variable devgeom
     if {![dict exists $devgeom $name]} {
         source $tcl
     }
@@ -54,7 +127,7 @@ proc pl::npn {{nx 1} {le 0.9}} {
         gds readonly true
         gds read $gds
         if {[lsearch -exact [cellname list allcells] $name] < 0} {
-            error "pl::npn: $gds holds no cell $name"
+            error "pl::readdevice: $gds holds no cell $name"
         }
         if {$made} {
             set dir [file normalize [file join $builddir layout]]

@@ -13,10 +13,14 @@
 #   the two sides carry equal Metal2 and equal crossings; emitters: one Metal2 strap through the
 #   emitter pads of the active devices (the dummies' pads are strapped to the ring instead).
 # Parameters: -units (devices a side), -nx (emitters per device, the PCell's Nx), -le (emitter
-# length, um), -pattern abab|abba, -bus_w and -bus_s (the Metal3 buses' width and spacing, um;
-# 1 um apart keeps the two sides' coupling to a few fF).
-# Ports, in order: C1 C2 B1 B2 E VSS. Cell name: pl_diffpair_n<units>_nx<Nx>, then _le<le> when
-# le is not 0.9 and _abba for that pattern.
+# length, um: 0.9 only, see below), -pattern abab|abba, -bus_w and -bus_s (the Metal3 buses' width
+# and spacing, um; 1 um apart keeps the two sides' coupling to a few fF).
+# le is no design parameter: the kit's npn13G2 card scales with Nx only (its El is computed and
+# never used), so a drawn le other than the card's own would simulate as le = 0.9 um, and the
+# kit's PCell draws a broken device at le = 0.5 um (LVS found no emitter, DRC V1.b, V1.c1, M2.c1
+# in the first review's random draw). Every le but 0.9 um is refused with a one-line error.
+# Ports, in order: C1 C2 B1 B2 E VSS. Cell name: pl_diffpair_n<units>_nx<Nx>, then _abba for that
+# pattern.
 proc pl::diffpair {args} {
     array set p {-units 4 -nx 1 -le 0.9 -pattern abab -bus_w 0.4 -bus_s 1.0}
     foreach {k v} $args {
@@ -27,9 +31,11 @@ proc pl::diffpair {args} {
     if {$n < 1 || $n != int($n)} { error "pl::diffpair: -units must be a whole number >= 1" }
     if {$p(-pattern) ni {abab abba}} { error "pl::diffpair: -pattern is abab or abba" }
     if {$p(-pattern) eq "abba" && $n % 2} { error "pl::diffpair: abba needs an even number of units" }
+    if {![string is double -strict $p(-le)] || abs($p(-le) - 0.9) > 1e-9} {
+        error "pl::diffpair: -le $p(-le) is not modelled: the kit's npn13G2 scales with Nx only; le is 0.9 um"
+    }
 
     set name "pl_diffpair_n${n}_nx$p(-nx)"
-    if {abs($p(-le) - 0.9) > 1e-9} { append name "_le[pl::numtag $p(-le)]" }
     if {$p(-pattern) eq "abba"} { append name "_abba" }
 
     set dev [pl::npn $p(-nx) $p(-le)]

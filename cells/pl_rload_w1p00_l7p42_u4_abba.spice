@@ -1,0 +1,17 @@
+* pl_rload_w1p00_l7p42_u4_abba: matched rppd load pair, 500 ohm a side at tt: four segments of w = 1 um,
+* l = 7.42 um in parallel a side, common-centroid A B B A | B A A B (in row order), one dummy
+* segment at each end with both heads and substrate on VSS. Written apart from the layout.
+* Ports: A B TOP VSS (TOP is the common supply end; VSS the resistors' substrate terminal)
+.subckt pl_rload_w1p00_l7p42_u4_abba A B TOP VSS
+XRA1 TOP A VSS rppd w=1u l=7.42u m=1 b=0
+XRB1 TOP B VSS rppd w=1u l=7.42u m=1 b=0
+XRB2 TOP B VSS rppd w=1u l=7.42u m=1 b=0
+XRA2 TOP A VSS rppd w=1u l=7.42u m=1 b=0
+XRB3 TOP B VSS rppd w=1u l=7.42u m=1 b=0
+XRA3 TOP A VSS rppd w=1u l=7.42u m=1 b=0
+XRA4 TOP A VSS rppd w=1u l=7.42u m=1 b=0
+XRB4 TOP B VSS rppd w=1u l=7.42u m=1 b=0
+* end dummies: both heads on VSS, so they only give the end segments their neighbours
+XRD1 VSS VSS VSS rppd w=1u l=7.42u m=1 b=0
+XRD2 VSS VSS VSS rppd w=1u l=7.42u m=1 b=0
+.ends pl_rload_w1p00_l7p42_u4_abba

@@ -1,0 +1,54 @@
+"""The segment bench's own measurements (benches/rseg.sp), run on the schematic segments in plain
+ngspice: each resistance against the kit's sheet and head resistance (tests/rppd_card.py), the
+chain against four segments, a planted series resistance read with its size, and a missing or
+garbled DUT, which must fail the run."""
+import pytest
+
+import rppd_card
+from benchrun import ROOT, cells, run
+
+DECK = ROOT / "benches" / "rseg.sp"
+SEG, LADDER, CHAIN = "pl_rseg_w2p00_l0p50", "pl_rseg_w4p00_l0p50", "pl_rseg_chain4_w2p00_l0p50"
+SEGS = cells(SEG, LADDER, CHAIN)
+
+
+@pytest.fixture(scope="module")
+def plain(tmp_path_factory):
+    values, _ = run(DECK, tmp_path_factory.mktemp("plain"), SEGS)
+    return values
+
+
+def test_segments_are_the_cards(plain):
+    # 260 ohm/sq x 0.5 / 2.012 + 2 x 35 / 2 = 99.6 ohm; 260 x 0.5 / 4.012 + 2 x 35 / 4 = 49.9 ohm
+    assert plain["r_ohm"] == pytest.approx(rppd_card.segment_ohm(2.0, 0.5), rel=2e-3)
+    assert plain["r_ladder_ohm"] == pytest.approx(rppd_card.segment_ohm(4.0, 0.5), rel=2e-3)
+
+
+def test_chain_is_four_segments(plain):
+    assert plain["r_chain_ohm"] == pytest.approx(4 * plain["r_ohm"], rel=1e-4)
+
+
+def test_a_planted_series_resistance_is_read(plain, tmp_path):
+    # 10 ohm more in the 100 ohm segment: r_ohm moves by 10 ohm, the others not at all
+    core = cells(SEG).replace(SEG, "core")
+    planted = core + f"""
+.subckt {SEG} A B VSS
+Rplant A Ai 10
+Xcore Ai B VSS core
+.ends
+""" + cells(LADDER, CHAIN)
+    values, _ = run(DECK, tmp_path, planted)
+    assert values["r_ohm"] - plain["r_ohm"] == pytest.approx(10.0, rel=1e-3)
+    assert values["r_ladder_ohm"] == pytest.approx(plain["r_ladder_ohm"], rel=1e-6)
+    # the chain is built of the same cell, so it carries the plant four times
+    assert values["r_chain_ohm"] - plain["r_chain_ohm"] == pytest.approx(40.0, rel=1e-3)
+
+
+def test_missing_dut_fails_the_run(tmp_path):
+    with pytest.raises(RuntimeError):
+        run(DECK, tmp_path, cells(SEG, LADDER))
+
+
+def test_garbled_dut_fails_the_run(tmp_path):
+    with pytest.raises(RuntimeError):
+        run(DECK, tmp_path, SEGS.replace("XR1 A B VSS rppd", "XR1 A B VSS nokit_rppd", 1))

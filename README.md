@@ -37,11 +37,12 @@ ERROR stops the build. `signoff/pending` lists every row not met and every part 
 
 | folder | what |
 |---|---|
-| `lib/peaklatch/` | the Tcl package (`package require peaklatch`): `pl::diffpair`, `pl::guardring`, the npn13G2 device layer |
-| `lib/pcell/` | `npn13g2.py`: writes the kit's npn13G2 PCell to GDS under `klayout -zz -r` |
+| `lib/peaklatch/` | the Tcl package (`package require peaklatch`): `pl::diffpair`, `pl::guardring`, `pl::rload`, `pl::rseg`, the device layer (`pl::npn`, `pl::rppd`) |
+| `lib/pcell/` | `npn13g2.py`: writes the kit's npn13G2 PCell to GDS under `klayout -zz -r`; `rppd_gds.py`: adds EXTBlock to the rppd that Magic's generator drew |
+| `rules/` | the project's own KLayout rule deck `guardring.drc` (the substrate guard ring), with its tests in `tests/` |
 | `layout/` | one Magic script per signed-off cell, calling the primitives |
 | `cells/` | the schematics, one SPICE `.subckt` per cell, written apart from the layout |
-| `benches/` | ngspice decks named as in the specification (`pair.sp`) |
+| `benches/` | ngspice decks named as in the specification (`pair.sp`, `rload.sp`, `rseg.sp`) |
 | `measure/` | Python support for benches: `vce.py`, the VCE meter |
 | `signoff/` | the configurations, the locked limits' copies, `pending` |
 | `study/` | studies and review runs, with short reports |
@@ -51,8 +52,20 @@ ERROR stops the build. `signoff/pending` lists every row not met and every part 
 Cells built so far, each with DRC, LVS and extraction in `signoff/primitives.toml`:
 `pl_diffpair_n4_nx1`, `pl_diffpair_n8_nx1` (npn13G2 pairs, 4 and 8 unit devices a side,
 interdigitated, a dummy at each end), `pl_diffpair_n4_nx1_abba` (common-centroid pattern),
-`pl_diffpair_n2_nx2` (two emitters a device) and `pl_guardring_diffpair_n4_nx1` (the substrate
-guard ring around the 4-unit pair).
+`pl_diffpair_n2_nx2` (two emitters a device), `pl_guardring_diffpair_n4_nx1` (the substrate
+guard ring around the 4-unit pair), the rppd load pairs `pl_rload_w1p00_l5p86_u4` (the preamp
+load R0, 400 ohm a side, abab) and `pl_rload_w1p00_l7p42_u4_abba` (the latch load RL, 500 ohm a
+side, common-centroid), the segments `pl_rseg_w2p00_l0p50` (the averaging chain's half segment,
+100 ohm) and `pl_rseg_w4p00_l0p50` (a ladder segment, 50 ohm), and
+`pl_rseg_chain4_w2p00_l0p50` (four chain segments joined by abutment alone). The rppd cells are
+extracted with wire resistance (`parasitics = "rc"`); the npn13G2 cells with capacitance only.
+
+Figures of the primitives run in `make check` (`signoff run signoff/primitives.toml`, report
+`build/signoff/primitives/report.json`) on the issue that added the rppd cells: load_cap_balance
+0.22 % and the latch load's own row 0.19 % at worst over the three corners; at tt after
+extraction R0 400.1 ohm, RL 500.3 ohm, the chain segment 100.2 ohm, the ladder segment 50.6 ohm,
+the four-segment chain 400.6 ohm; load_mismatch_sigma 0.53 % (R0) and 0.50 % (RL), 40 samples at
+tt, against 0.51 % and 0.46 % from the kit's mismatch card.
 
 ### Using a primitive
 
@@ -62,5 +75,17 @@ guard ring around the 4-unit pair).
     % pl::diffpair -units 8 -nx 1 -pattern abab      ;# writes build/layout/ and build/gds/pl_diffpair_n8_nx1.*
     % pl::guardring -box {0 0 60 15} -width 0.5
 
+    % pl::rload -w 1 -l 5.86 -units 4 -pattern abab  ;# pl_rload_w1p00_l5p86_u4: 400 ohm a side
+    % pl::rseg -w 2 -l 0.5                          ;# pl_rseg_w2p00_l0p50: 100 ohm; abut copies one pitch apart
+
 `pl::diffpair` ports, in order: `C1 C2 B1 B2 E VSS` (A devices on C1/B1, B devices on C2/B2,
-emitters common); `pl::guardring`: `VSS`.
+emitters common); `pl::guardring`: `VSS`; `pl::rload`: `A B TOP VSS` (TOP the common supply
+end; each side `units` equal rppd segments in parallel, a dummy segment at each end);
+`pl::rseg`: `A B VSS` (A left, B right; segments placed one cell width apart share their heads'
+Metal1 and their substrate tie, so a chain needs no wiring).
+
+Sizes the kit cannot draw or model are refused with a one-line error naming the rule: rppd w or
+l under 0.5 um (Rppd.a, Rppd.e), or off a 10 nm step; a segment count under 1; abba loads whose
+units are not a multiple of 4. `pl::diffpair` takes le = 0.9 um only: the kit's npn13G2 card
+scales with Nx alone (le is not a model parameter) and its PCell draws a broken device at
+le = 0.5 um, so every other le is refused.
