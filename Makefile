@@ -92,7 +92,8 @@ build/gds/pl_rseg_chain4_w2p00_l0p50.gds: layout/rseg_chain4.tcl $(LIB) build/gd
 
 # Sign-off: each configuration whole. SIGNOFF FAIL or ERROR exits non-zero and stops make;
 # SIGNOFF OPEN passes only for items in signoff/pending. The verdict file is written on success.
-SIGNOFF_INPUTS := $(wildcard cells/*.spice benches/*.sp benches/*.py benches/lib/* measure/*.py) \
+SIGNOFF_INPUTS := $(wildcard cells/*.spice benches/*.sp benches/*.py benches/lib/* measure/*.py \
+                  rules/*.drc tests/faults/*.patch) \
                   signoff/pending
 build/verdict/%.txt: signoff/%.toml signoff/%.limits.toml $(LAYOUTS) $(SIGNOFF_INPUTS) | $(SETUP)
 	@mkdir -p $(LOG) $(dir $@)

@@ -39,7 +39,7 @@ ERROR stops the build. `signoff/pending` lists every row not met and every part 
 |---|---|
 | `lib/peaklatch/` | the Tcl package (`package require peaklatch`): `pl::diffpair`, `pl::guardring`, `pl::rload`, `pl::rseg`, the device layer (`pl::npn`, `pl::rppd`) |
 | `lib/pcell/` | `npn13g2.py`: writes the kit's npn13G2 PCell to GDS under `klayout -zz -r`; `rppd_gds.py`: adds EXTBlock to the rppd that Magic's generator drew |
-| `rules/` | the project's own KLayout rule deck `guardring.drc` (the substrate guard ring), with its tests in `tests/` |
+| `rules/` | the project's own KLayout rule deck `guardring.drc` (the substrate guard ring: `klayout -b -r rules/guardring.drc -rd gds=FILE`; `make guardring` runs it on every cell with a ring, and `make check` does too), with its tests in `tests/` |
 | `layout/` | one Magic script per signed-off cell, calling the primitives |
 | `cells/` | the schematics, one SPICE `.subckt` per cell, written apart from the layout |
 | `benches/` | ngspice decks named as in the specification (`pair.sp`, `rload.sp`, `rseg.sp`) |
