@@ -12,7 +12,7 @@ export PDK_ROOT
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-LIB := $(wildcard lib/peaklatch/*.tcl) lib/pcell/npn13g2.py lib/pcell/rppd_gds.py
+LIB := $(wildcard lib/peaklatch/*.tcl lib/pcell/*.py)
 LOG := build/log
 
 # Devices from the kit's PCells (one per size the primitives use).

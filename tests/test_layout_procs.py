@@ -61,6 +61,7 @@ WRONG = [
     ("pl::rseg -w 0.45", "pl::rseg: -w 0.45 is below 0.5 um (Rppd.a"),
     ("pl::rseg -l 0.2", "pl::rseg: -l 0.2 is below 0.5 um (Rppd.e"),
     ("pl::rseg -length 2", "unknown parameter -length"),
+    ("pl::rseg -w", "pl::rseg: parameters come as -name value pairs"),
 ]
 
 

@@ -79,7 +79,8 @@ proc pl::rppd_name {w l} {
 
 # Make sure the rppd device's GDS and geometry exist (draw them if not, and then its .mag too),
 # read it into Magic once, and return its cell name. Its geometry is in pl::devgeom: poly, body,
-# psd, ext (EXTBlock) and the Metal1 heads T1 (top) and T2 (bottom), in um about its centre.
+# psd, ext (EXTBlock) and the Metal1 heads T1 (top) and T2 (bottom), in um about its centre;
+# body is the SalBlock over the body (0.2 um wider than the poly each side).
 proc pl::rppd {w l} {
     variable builddir
     variable devgeom

@@ -22,11 +22,7 @@
 # Ports, in order: C1 C2 B1 B2 E VSS. Cell name: pl_diffpair_n<units>_nx<Nx>, then _abba for that
 # pattern.
 proc pl::diffpair {args} {
-    array set p {-units 4 -nx 1 -le 0.9 -pattern abab -bus_w 0.4 -bus_s 1.0}
-    foreach {k v} $args {
-        if {![info exists p($k)]} { error "pl::diffpair: unknown parameter $k" }
-        set p($k) $v
-    }
+    array set p [pl::options pl::diffpair {-units 4 -nx 1 -le 0.9 -pattern abab -bus_w 0.4 -bus_s 1.0} $args]
     set n $p(-units)
     if {$n < 1 || $n != int($n)} { error "pl::diffpair: -units must be a whole number >= 1" }
     if {$p(-pattern) ni {abab abba}} { error "pl::diffpair: -pattern is abab or abba" }

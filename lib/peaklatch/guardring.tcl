@@ -5,11 +5,7 @@
 # Port: VSS (Metal1). Cell name: pl_guardring_<W>x<H>_w<width>, W and H the box's size.
 # The cell's origin is the box's lower-left corner, so a caller places it with the same offset.
 proc pl::guardring {args} {
-    array set p {-box {0 0 10 10} -width 0.5}
-    foreach {k v} $args {
-        if {![info exists p($k)]} { error "pl::guardring: unknown parameter $k" }
-        set p($k) $v
-    }
+    array set p [pl::options pl::guardring {-box {0 0 10 10} -width 0.5} $args]
     lassign $p(-box) x1 y1 x2 y2
     set w $p(-width)
     set minw [expr {[pl::r cont] + 2 * [pl::r cont_activ_enc]}]   ;# Cnt.a + 2 Cnt.c

@@ -34,11 +34,7 @@
 # extraction) in series with it.
 # Ports, in order: A B TOP VSS. Cell name: pl_rload_w<w>_l<l>_u<units>, then _abba for that pattern.
 proc pl::rload {args} {
-    array set p {-w 1.0 -l 5.86 -units 4 -pattern abab -bus_w 0.4 -bus_s 1.0}
-    foreach {k v} $args {
-        if {![info exists p($k)]} { error "pl::rload: unknown parameter $k" }
-        set p($k) $v
-    }
+    array set p [pl::options pl::rload {-w 1.0 -l 5.86 -units 4 -pattern abab -bus_w 0.4 -bus_s 1.0} $args]
     set n $p(-units)
     if {![string is integer -strict $n] || $n < 1} {
         error "pl::rload: -units $n must be a whole number >= 1 (segments a resistor)"

@@ -17,11 +17,7 @@
 # Cell name: pl_rseg_w<w>_l<l>. Its pitch (the abutment step, um) is the bbox's width; the info
 # file gives it as the first and third bbox values.
 proc pl::rseg {args} {
-    array set p {-w 2.0 -l 0.5}
-    foreach {k v} $args {
-        if {![info exists p($k)]} { error "pl::rseg: unknown parameter $k" }
-        set p($k) $v
-    }
+    array set p [pl::options pl::rseg {-w 2.0 -l 0.5} $args]
     pl::rppd_check $p(-w) $p(-l) pl::rseg
     set name "pl_rseg_w[pl::numtag $p(-w)]_l[pl::numtag $p(-l)]"
     set dev [pl::rppd $p(-w) $p(-l)]

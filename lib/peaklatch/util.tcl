@@ -6,6 +6,17 @@ proc pl::snap {v} {
     return [format %.3f [expr {round($v / $grid) * $grid}]]
 }
 
+# A primitive's named parameters: the defaults (a dict of -name value) overridden by the call's
+# arguments; a name not among the defaults stops the procedure `who` with one line.
+proc pl::options {who defaults arglist} {
+    if {[llength $arglist] % 2} { error "$who: parameters come as -name value pairs" }
+    foreach {k v} $arglist {
+        if {![dict exists $defaults $k]} { error "$who: unknown parameter $k" }
+        dict set defaults $k $v
+    }
+    return $defaults
+}
+
 # Set Magic's box to a rectangle given in um.
 proc pl::setbox {x1 y1 x2 y2} {
     foreach v {x1 y1 x2 y2} { set $v [pl::snap [set $v]] }
