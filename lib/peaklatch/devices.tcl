@@ -20,7 +20,6 @@ proc pl::npn_name {nx le} {
 # The build makes each device first (layout/device.tcl), so parallel cell runs only read it.
 proc pl::npn {{nx 1} {le 0.9}} {
     variable builddir
-    variable devgeom
     variable libdir
     set name [pl::npn_name $nx $le]
     set gds [file join $builddir gds dev $name.gds]
@@ -83,7 +82,6 @@ proc pl::rppd_name {w l} {
 # body is the SalBlock over the body (0.2 um wider than the poly each side).
 proc pl::rppd {w l} {
     variable builddir
-    variable devgeom
     variable libdir
     pl::rppd_check $w $l
     set name [pl::rppd_name $w $l]

@@ -7,11 +7,12 @@
 # The resistor lies across the cell; the Metal1 over each head runs to the cell's edge, so the B
 # head of one segment and the A head of the next, placed one pitch apart, share their Metal1. The
 # pitch leaves end_gap between the two heads' GatPoly, which lets their pSD and EXTBlock overlap
-# (one merged region, EXTB.b) while SalBlock, which stops at the body, stays 0.86 um apart (Sal.b).
+# (one merged region, EXTB.b) while SalBlock, which stops at the body, stays end_gap plus two
+# heads (0.43 um each) apart, over Sal.b (0.42).
 # Below the resistor runs the cell's own p+ substrate tie (Activ in pSD, contacts, Metal1) from
 # edge to edge, so abutted segments also share one tie. It sits tie_gap from the GatPoly:
-# the tie's pSD then stays 0.31 um clear of the resistor's EXTBlock (EXTB.c) and its Activ 0.35 um
-# clear of SalBlock (Sal.d).
+# the tie's pSD then stays 0.34 um clear of the resistor's EXTBlock (EXTB.c asks 0.31) and its
+# Activ 0.35 um clear of SalBlock (Sal.d asks 0.20).
 # Parameters: -w, -l (the rppd's width and length, um; the kit's limits in pl::rppd_check).
 # Ports, in order: A B VSS (A left head, B right head, VSS the tie), all Metal1.
 # Cell name: pl_rseg_w<w>_l<l>. Its pitch (the abutment step, um) is the bbox's width; the info
