@@ -11,8 +11,8 @@
 # 2N-1-k), so each side has the same neighbours, dummies included. abba is common-centroid: its
 # first half runs A B B A A B B A .., its second half is the first's mirror image with A and B
 # exchanged (A B B A | B A A B for 4 units); that needs units a multiple of 4. (The plain
-# A B B A A B B A puts A at both ends, beside the dummies, and gives A more capacitance: 5 % more
-# in a first extraction of the 500 ohm cell.)
+# A B B A A B B A puts A at both ends, beside the dummies, and gives A more capacitance; with the
+# bus asymmetry below, A read 5.0 % more than B in a first extraction of the 500 ohm cell.)
 # Wiring, mirror-symmetric in the same way:
 #   top heads:    one Metal1 bar over the active segments' top heads: TOP;
 #   bottom heads: Via1 on each head, a Metal2 stub down to two Metal3 buses below the row (B inner,
