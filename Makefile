@@ -30,7 +30,9 @@ PRIMITIVES := build/gds/pl_diffpair_n4_nx1.gds build/gds/pl_diffpair_n8_nx1.gds 
               build/gds/pl_guardring_diffpair_n4_nx1.gds \
               build/gds/pl_rload_w1p00_l5p86_u4.gds build/gds/pl_rload_w1p00_l7p42_u4_abba.gds \
               build/gds/pl_rseg_w2p00_l0p50.gds build/gds/pl_rseg_w4p00_l0p50.gds \
-              build/gds/pl_rseg_chain4_w2p00_l0p50.gds
+              build/gds/pl_rseg_chain4_w2p00_l0p50.gds \
+              build/gds/pl_tailmirror_w10p00_l1p50_r1_8_12_3_3.gds build/gds/pl_follower_u1_nx1.gds \
+              build/gds/pl_clockpair_n2_nx1_sig.gds
 LAYOUTS := $(PRIMITIVES)
 CONFIGS := primitives
 
@@ -88,6 +90,12 @@ build/gds/pl_rseg_w2p00_l0p50.gds: layout/rseg_w2.tcl $(LIB) $(RPPD_SEG)
 build/gds/pl_rseg_w4p00_l0p50.gds: layout/rseg_w4.tcl $(LIB) $(RPPD_LAD)
 	$(call run_magic,,$<)
 build/gds/pl_rseg_chain4_w2p00_l0p50.gds: layout/rseg_chain4.tcl $(LIB) build/gds/pl_rseg_w2p00_l0p50.gds
+	$(call run_magic,,$<)
+build/gds/pl_tailmirror_w10p00_l1p50_r1_8_12_3_3.gds: layout/tailmirror.tcl $(LIB)
+	$(call run_magic,,$<)
+build/gds/pl_follower_u1_nx1.gds: layout/follower.tcl $(LIB) $(NPN_NX1)
+	$(call run_magic,,$<)
+build/gds/pl_clockpair_n2_nx1_sig.gds: layout/clockpair.tcl $(LIB) $(NPN_NX1)
 	$(call run_magic,,$<)
 
 # Sign-off: each configuration whole. SIGNOFF FAIL or ERROR exits non-zero and stops make;

@@ -17,30 +17,35 @@ MODELS = KIT / "libs.tech" / "ngspice" / "models"
 NUMBER = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
-def header(temp=27, hbt="hbt_typ", res="res_typ", seed=None):
+def header(temp=27, hbt="hbt_typ", res="res_typ", seed=None, mos="mos_tt"):
     """The model sections, temperature and supply, as signoff writes them; with `seed`, the
-    mismatch sections and `.option seed`, as in one of signoff's mismatch samples."""
+    mismatch sections and `.option seed`, as in one of signoff's mismatch samples. `mos` is the
+    section of the kit's sg13_hv_nmos/pmos corner library (cornerMOShv.lib)."""
     if not (MODELS / "cornerHBT.lib").is_file():
         raise FileNotFoundError(f"the kit's models are not at {MODELS}")
     if seed is not None:
-        hbt, res = f"{hbt}_mismatch", f"{res}_mismatch"
+        hbt, res, mos = f"{hbt}_mismatch", f"{res}_mismatch", f"{mos}_mismatch"
     text = (f".lib {MODELS}/cornerHBT.lib {hbt}\n"
-            f".lib {MODELS}/cornerRES.lib {res}\n")
+            f".lib {MODELS}/cornerRES.lib {res}\n"
+            f".lib {MODELS}/cornerMOShv.lib {mos}\n")
     if seed is not None:
         text += f".option seed={int(seed)}\n"
     return text + f".temp {temp}\n.param vdd=2.5\n"
 
 
-def run(deck: Path, folder: Path, cells: str, extra: str = "", temp=27, seed=None):
+def run(deck: Path, folder: Path, cells: str, extra: str = "", temp=27, seed=None, mos="mos_tt"):
     """Run the bench `deck` with `cells` (SPICE text) and `extra` lines in `folder`; return
     ({name: value} printed as 'name = number', the log text). With `seed`, the run is that
-    mismatch sample."""
+    mismatch sample; `mos` is the MOS corner section (header). `$ROOT` in the deck (as in
+    `.include $ROOT/benches/lib/...`) is replaced with the project's root path (signoff inlines
+    such an include)."""
     if shutil.which("ngspice") is None:
         raise FileNotFoundError("ngspice is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     lines = deck.read_text().splitlines(keepends=True)
-    text = lines[0] + header(temp, seed=seed) + cells + "\n" + extra + "\n" + "".join(lines[1:])
+    body = "".join(lines[1:]).replace("$ROOT", str(ROOT))
+    text = lines[0] + header(temp, seed=seed, mos=mos) + cells + "\n" + extra + "\n" + body
     (folder / "run.sp").write_text(text)
     env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,

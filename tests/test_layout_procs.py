@@ -62,6 +62,40 @@ WRONG = [
     ("pl::rseg -l 0.2", "pl::rseg: -l 0.2 is below 0.5 um (Rppd.e"),
     ("pl::rseg -length 2", "unknown parameter -length"),
     ("pl::rseg -w", "pl::rseg: parameters come as -name value pairs"),
+    # pl::follower
+    ("pl::follower -units 0", "pl::follower: -units 0 must be a whole number >= 1"),
+    ("pl::follower -units 1.5", "pl::follower: -units 1.5 must be a whole number >= 1"),
+    ("pl::follower -units two", "pl::follower: -units two must be a whole number >= 1"),
+    ("pl::follower -nx 0", "pl::follower: -nx 0 must be a whole number >= 1"),
+    ("pl::follower -nx 1.5", "pl::follower: -nx 1.5 must be a whole number >= 1"),
+    ("pl::follower -nx 11", "pl::follower: -nx 11 is outside the kit's npn13G2 range 1..10"),
+    ("pl::follower -le 0.5", "pl::follower: -le 0.5 is not modelled"),
+    ("pl::follower -le 1.5", "pl::follower: -le 1.5 is not modelled"),
+    ("pl::follower -bus_w 0.1", "pl::follower: -bus_w 0.1 is below Mn.a"),
+    ("pl::follower -unit 2", "pl::follower: unknown parameter -unit"),
+    ("pl::follower -units", "pl::follower: parameters come as -name value pairs"),
+    # sg13_hv_nmos sizes the kit cannot draw or model, and mirror legs that are not whole units
+    ("pl::hvnmos 10 0.44 2", "pl::hvnmos: -l 0.44 is below 0.45 um (Gat.a3"),
+    ("pl::hvnmos 0.1 1 2", "pl::hvnmos: -w 0.1 is below 0.15 um (Act.a"),
+    ("pl::hvnmos 10.005 1 2", "pl::hvnmos: -w 10.005 is not a multiple of 0.01 um"),
+    ("pl::hvnmos 10 1 0", "pl::hvnmos: 0 fingers: the finger count must be a whole number >= 1"),
+    ("pl::tailmirror -l 0.3", "pl::tailmirror: -l 0.3 is below 0.45 um (Gat.a3"),
+    ("pl::tailmirror -w abc", "pl::tailmirror: -w abc is below 0.15 um"),
+    ("pl::tailmirror -ng 3", "pl::tailmirror: -ng 3 must be an even whole number >= 2"),
+    ("pl::tailmirror -ng 1", "pl::tailmirror: -ng 1 must be an even whole number >= 2"),
+    ("pl::tailmirror -ref 1.5", "leg sizes must be whole numbers of units >= 1, not 1.5"),
+    ("pl::tailmirror -legs {8 0}", "leg sizes must be whole numbers of units >= 1, not 0"),
+    ("pl::tailmirror -legs {}", "pl::tailmirror: -legs needs at least one output leg"),
+    ("pl::tailmirror -bus_s 0.2", "pl::tailmirror: -bus_s below Mn.e"),
+    ("pl::tailmirror -bus_w 0.1", "pl::tailmirror: -bus_w below Mn.a"),
+    ("pl::tailmirror -bar_w 0.5", "leaves no room for the substrate tie"),
+    ("pl::tailmirror -legs {8 12} -rat 2", "pl::tailmirror: unknown parameter -rat"),
+    # pl::clockpair
+    ("pl::clockpair -signal 2", "pl::clockpair: -signal is 0 or 1"),
+    ("pl::clockpair -shield_w 0.1", "pl::clockpair: -shield_w 0.1 is below Mn.a"),
+    ("pl::clockpair -bus_s 0.8", "pl::clockpair: -bus_s 0.8 leaves no room for the inner shield"),
+    ("pl::clockpair -units 3 -pattern abba", "pl::clockpair: unknown parameter -pattern"),
+    ("pl::clockpair -le 0.5", "pl::clockpair: unknown parameter -le"),
 ]
 
 
@@ -132,3 +166,21 @@ def test_mag_view_extracts_the_devices_and_ports(tmp_path):
             if line.startswith("x") and line.endswith(" pl_npn13g2_le0p90_nx1")]
     assert sorted(map(sorted, uses)) == sorted(
         [["b1", "c1", "e", "vss"]] * 2 + [["b2", "c2", "e", "vss"]] * 2 + [["vss"]] * 2)
+
+
+def test_mirror_and_clock_pair_names_encode_the_parameters(tmp_path):
+    # a small mirror (reference 1 unit, one leg of 2) and the smallest clock pair
+    out = magic(tmp_path, "puts OUT:[pl::tailmirror -w 2 -l 0.5 -ref 1 -legs {2}]\n"
+                          "puts OUT:[pl::tailmirror -w 2 -l 0.5 -ng 4 -ref 2 -legs {2 3 3}]\n"
+                          "puts OUT:[pl::clockpair -units 1]\n"
+                          "puts OUT:[pl::clockpair -units 1 -signal 1]")
+    assert out == ["pl_tailmirror_w2p00_l0p50_r1_2", "pl_tailmirror_w2p00_l0p50_r2_2_3_3_ng4",
+                   "pl_clockpair_n1_nx1", "pl_clockpair_n1_nx1_sig"]
+    for name in out + ["pl_hvnmos_w2p00_l0p50_nf10", "pl_hvnmos_w2p00_l0p50_nf48"]:
+        sub = "gds/dev" if name.startswith("pl_hvnmos") else "gds"
+        assert (tmp_path / "build" / sub / f"{name}.gds").stat().st_size > 0
+        assert (tmp_path / "build" / "layout" / f"{name}.mag").stat().st_size > 0
+    # the device row: one finger list, one pad per finger, one strip more than fingers
+    geom = (tmp_path / "build" / "gds" / "dev" / "pl_hvnmos_w2p00_l0p50_nf10.tcl").read_text()
+    assert len(re.findall(r"\{[-0-9.]+ [-0-9.]+ [-0-9.]+ [-0-9.]+\}",
+                          re.search(r"sd \{(.*)\} \\", geom).group(1))) == 11

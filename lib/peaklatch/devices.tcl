@@ -113,6 +113,78 @@ proc pl::rppd {w l} {
     return [pl::readdevice $name $gds $tcl $made]
 }
 
+# sg13_hv_nmos comes from Magic's own generator (sg13g2::sg13_hv_nmos_draw, the kit's Magic
+# device library) as one row of nf fingers in one Activ under one ThickGateOx box, so a row of
+# units needs no ThickGateOx spacing between them (TGO.e). Gates contacted at the top only
+# (topc 1, botc 0), each finger's pad its own (conn_gates 0): the primitive wires them. Source and
+# drain strips carry Metal1 and Metal2 (viasrc, viadrn 100), the gate pads Metal1 only (viagate 0,
+# so a drain's Metal2 can pass between them). No guard ring (the primitive ties the substrate) and
+# no port labels. lib/pcell/mos_gds.py writes the GDS unchanged with its geometry; Magic then
+# reads it after `gds readonly true`, like the other devices.
+# Sizes the kit cannot draw or model are refused with one line naming the rule: l >= 0.45 um
+# (Gat.a3, the least channel length of the 3.3 V NFET), w >= 0.15 um (Act.a, and the model's own
+# wmin), both on a 10 nm step so that the generator's centred fingers fall on the 5 nm grid, and
+# a whole number of fingers >= 1.
+proc pl::hvnmos_check {w l nf {who pl::hvnmos}} {
+    if {![string is double -strict $l] || $l < 0.45 - 1e-9} {
+        error "$who: -l $l is below 0.45 um (Gat.a3, the kit's least 3.3 V NFET channel length)"
+    }
+    if {![string is double -strict $w] || $w < 0.15 - 1e-9} {
+        error "$who: -w $w is below 0.15 um (Act.a, the kit's least Activ width)"
+    }
+    foreach {k v} [list w $w l $l] {
+        if {abs($v * 100 - round($v * 100)) > 1e-6} {
+            error "$who: -$k $v is not a multiple of 0.01 um (its half must lie on the 5 nm grid)"
+        }
+    }
+    if {![string is integer -strict $nf] || $nf < 1} {
+        error "$who: $nf fingers: the finger count must be a whole number >= 1"
+    }
+}
+
+# The cell name of an sg13_hv_nmos row: pl_hvnmos_w10p00_l1p50_nf58 (w per finger).
+proc pl::hvnmos_name {w l nf} {
+    return "pl_hvnmos_w[pl::numtag $w]_l[pl::numtag $l]_nf$nf"
+}
+
+# Make sure the row's GDS and geometry exist (draw them if not, and then its .mag too), read it
+# into Magic once, and return its cell name. Its geometry is in pl::devgeom: activ, tgo, gates
+# (finger boxes), sd (source/drain Metal1 strips, nf + 1) and gpad (gate pads, nf), in um about
+# its centre, each list left to right.
+proc pl::hvnmos {w l nf} {
+    variable builddir
+    variable libdir
+    pl::hvnmos_check $w $l $nf
+    set name [pl::hvnmos_name $w $l $nf]
+    set gds [file join $builddir gds dev $name.gds]
+    set tcl [file join $builddir gds dev $name.tcl]
+    set made 0
+    if {![file exists $gds] || ![file exists $tcl]} {
+        set here [cellname list self]
+        set tmp [file normalize [file join $builddir tmp $name]]
+        file mkdir $tmp [file dirname $gds]
+        set draft ${name}_draft
+        if {[lsearch -exact [cellname list allcells] $draft] >= 0} { cellname delete $draft }
+        cellname create $draft
+        load $draft
+        box values 0 0 0 0
+        set p [dict merge [sg13g2::sg13_hv_nmos_defaults] [list w $w l $l nf $nf m 1 \
+            guard 0 doports 0 topc 1 botc 0 full_metal 1 conn_gates 0 \
+            viasrc 100 viadrn 100 viagate 0]]
+        sg13g2::sg13_hv_nmos_draw [sg13g2::sg13_hv_nmos_check $p]
+        select top cell
+        gds write [file join $tmp draft.gds]
+        if {$here ne "" && $here ne "(UNNAMED)"} { load $here }
+        cellname delete $draft
+        set failed [catch {exec klayout -zz -r [file join $libdir .. pcell mos_gds.py] \
+            -rd src=[file join $tmp draft.gds] -rd out=$gds >@ stdout 2>@ stderr} err]
+        file delete -force $tmp
+        if {$failed} { error "pl::hvnmos: the GDS step failed for $name: $err" }
+        set made 1
+    }
+    return [pl::readdevice $name $gds $tcl $made]
+}
+
 # Read a device's geometry (once) and its GDS into Magic after `gds readonly true`, which keeps
 # the shapes as the kit's PCell or the GDS step wrote them; save its .mag when this run made it.
 proc pl::readdevice {name gds tcl made} {

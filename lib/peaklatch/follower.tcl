@@ -1,0 +1,118 @@
+# pl::follower: an npn13G2 emitter follower, its devices in parallel in one row.
+#
+#   row:  Q Q ... Q      (-units devices, no dummies: the follower matches nothing on its own)
+#   every device: collector on VDD, base on B, emitter on E; the substrate ring on VSS.
+#
+# Why: the latch outputs (collectors loaded by RL to VDD) drive one follower each, whose emitter is
+# the slice output QP or QN, pulled down by a mirror leg; the follower shifts the level down by
+# one VBE and isolates the latch's collectors from the load.
+# The kit's npn13G2 carries a p+ substrate ring; neighbours share it (pitch = ring width less one
+# ring side), and the cell contacts that ring all round with Metal1 on VSS, as pl::diffpair does:
+# the cell's own substrate tie, so Magic puts no bulk on the global sub!.
+# Wiring: collectors: Via1 on each collector bar, a Metal2 stub up to a Metal3 bus (VDD) just
+#   outside the ring's pSD above the row; bases: the same downwards to a Metal3 bus (B) below the
+#   row; emitters: one Metal2 strap through the emitter pads (E). Each bus spans the devices'
+#   collector and base bars, which keeps a one-unit bus over the Metal3 minimum area (Mn.d).
+# Parameters: -units (devices in parallel), -nx (emitters per device, the PCell's Nx, 1..10, the
+# range lib/pcell/npn13g2.py draws), -le (emitter length, um: 0.9 only; the kit's npn13G2 card
+# scales with Nx only, so pl::diffpair's reasons hold here), -bus_w (the Metal3 buses' width, um).
+# Ports, in order: B E VDD VSS. Cell name: pl_follower_u<units>_nx<Nx>.
+proc pl::follower {args} {
+    array set p [pl::options pl::follower {-units 1 -nx 1 -le 0.9 -bus_w 0.4} $args]
+    foreach k {-units -nx} {
+        set v $p($k)
+        if {![string is double -strict $v] || $v < 1 || $v != int($v)} {
+            error "pl::follower: $k $v must be a whole number >= 1"
+        }
+        set p($k) [expr {int($v)}]
+    }
+    set n $p(-units)
+    if {$p(-nx) > 10} { error "pl::follower: -nx $p(-nx) is outside the kit's npn13G2 range 1..10" }
+    if {![string is double -strict $p(-le)] || abs($p(-le) - 0.9) > 1e-9} {
+        error "pl::follower: -le $p(-le) is not modelled: the kit's npn13G2 scales with Nx only; le is 0.9 um"
+    }
+    set bw $p(-bus_w)
+    if {![string is double -strict $bw] || $bw < [pl::r mx_w]} {
+        error "pl::follower: -bus_w $bw is below Mn.a ([pl::r mx_w])"
+    }
+
+    set name "pl_follower_u${n}_nx$p(-nx)"
+    set dev [pl::npn $p(-nx) $p(-le)]
+    lassign [pl::geom $dev ring] rx1 ry1 rx2 ry2
+    set rw [pl::geom $dev ring_w]
+    lassign [pl::geom $dev C] cx1 cy1 cx2 cy2
+    lassign [pl::geom $dev B] bx1 by1 bx2 by2
+    lassign [pl::geom $dev E] ex1 ey1 ex2 ey2
+    lassign [pl::geom $dev psd] px1 py1 px2 py2
+    set pitch [expr {$rx2 - $rx1 - $rw}]       ;# neighbours share one ring side
+    set via [pl::r via]
+    set venc [pl::r via_enc_end]
+    set stub_half [expr {($via + 2 * $venc + 0.01) / 2.0}] ;# Metal2 stub: via plus Mn.c1 both sides, on grid
+
+    pl::newcell $name
+    for {set i 0} {$i < $n} {incr i} {
+        pl::place $dev [expr {$i * $pitch}] 0 q$i
+    }
+
+    # Substrate tie on the shared ring: contacts along each ring side, Metal1 over them.
+    set xl [expr {$rx1 + $rw / 2.0}]                       ;# centre of the first ring side
+    set xr [expr {($n - 1) * $pitch + $rx2 - $rw / 2.0}]   ;# centre of the last
+    set yb [expr {$ry1 + $rw / 2.0}]
+    set yt [expr {$ry2 - $rw / 2.0}]
+    set ch [expr {([pl::r cont] + 0.04) / 2.0}]   ;# contact area: one cut across (Cnt.a), 20 nm spare a side
+    set mh [expr {$rw / 2.0 - 0.05}]              ;# Metal1 0.05 um inside the ring's Activ
+    set sides {}
+    for {set i 0} {$i <= $n} {incr i} {
+        set x [expr {$xl + $i * $pitch}]
+        lappend sides [list $x $yb $x $yt]
+    }
+    lappend sides [list $xl $yb $xr $yb] [list $xl $yt $xr $yt]
+    foreach s $sides {
+        lassign $s x1 y1 x2 y2
+        pl::rect psc [expr {$x1 - $ch}] [expr {$y1 - $ch}] [expr {$x2 + $ch}] [expr {$y2 + $ch}]
+        pl::rect m1 [expr {$x1 - $mh}] [expr {$y1 - $mh}] [expr {$x2 + $mh}] [expr {$y2 + $mh}]
+    }
+
+    # Buses: Metal3, VDD just above the ring's pSD, B just below it, each over the bars' span.
+    set yc [expr {$py2 + $bw / 2.0}]
+    set yq [expr {$py1 - $bw / 2.0}]
+    set xa [expr {min($cx1, $bx1)}]
+    set xz [expr {($n - 1) * $pitch + max($cx2, $bx2)}]
+    foreach y [list $yc $yq] {
+        pl::rect m3 $xa [expr {$y - $bw / 2.0}] $xz [expr {$y + $bw / 2.0}]
+    }
+
+    # Each device: a stub from its collector bar up to VDD, one from its base bar down to B.
+    set ccx [expr {($cx1 + $cx2) / 2.0}]
+    set ccy [expr {($cy1 + $cy2) / 2.0}]
+    set bcx [expr {($bx1 + $bx2) / 2.0}]
+    set bcy [expr {($by1 + $by2) / 2.0}]
+    for {set i 0} {$i < $n} {incr i} {
+        set x [expr {$i * $pitch + $ccx}]
+        pl::via via1 $x $ccy
+        pl::rect m2 [expr {$x - $stub_half}] [expr {$ccy - $via / 2.0 - $venc}] \
+            [expr {$x + $stub_half}] [expr {$yc + $bw / 2.0}]
+        pl::via via2 $x $yc
+        set x [expr {$i * $pitch + $bcx}]
+        pl::via via1 $x $bcy
+        pl::rect m2 [expr {$x - $stub_half}] [expr {$yq - $bw / 2.0}] \
+            [expr {$x + $stub_half}] [expr {$bcy + $via / 2.0 + $venc}]
+        pl::via via2 $x $yq
+    }
+
+    # Emitter strap through the pads (Metal2, inside the pads' height); one unit: inside its pad.
+    set ecy [expr {($ey1 + $ey2) / 2.0}]
+    set eh [expr {min(0.3, ($ey2 - $ey1) / 2.0)}]   ;# a 0.6 um strap, or the pad's height if less
+    pl::rect m2 $ex1 [expr {$ecy - $eh}] [expr {($n - 1) * $pitch + $ex2}] [expr {$ecy + $eh}]
+
+    # Ports, in the documented order; each pin box 0.4 um, inside the wire it labels.
+    set lw 0.2
+    set xm [expr {($xa + $xz) / 2.0}]
+    set xe [expr {(($n - 1) * $pitch + $ex1 + $ex2) / 2.0}]
+    pl::pin B m3 [expr {$xm - $lw}] [expr {$yq - $lw}] [expr {$xm + $lw}] [expr {$yq + $lw}] 1
+    pl::pin E m2 [expr {$xe - $lw}] [expr {$ecy - $lw}] [expr {$xe + $lw}] [expr {$ecy + $lw}] 2
+    pl::pin VDD m3 [expr {$xm - $lw}] [expr {$yc - $lw}] [expr {$xm + $lw}] [expr {$yc + $lw}] 3
+    pl::pin VSS m1 [expr {$xl - $mh}] [expr {$yb - $mh}] [expr {$xl + $mh}] [expr {$yb + $mh}] 4
+    set bbox [list $px1 [expr {$py1 - $bw}] [expr {($n - 1) * $pitch + $px2}] [expr {$py2 + $bw}]]
+    return [pl::writecell $name $bbox]
+}
