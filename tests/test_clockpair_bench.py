@@ -22,12 +22,9 @@ K_OVER_Q = 8.617333e-5
 
 
 @pytest.fixture(scope="module")
-def deck(tmp_path_factory):
-    """A copy of the deck with $ROOT written out, since the committed tests/benchrun.py does not
-    substitute it; with a benchrun that does, the copy runs the same."""
-    path = tmp_path_factory.mktemp("deck") / "clockpair.sp"
-    path.write_text(DECK.read_text().replace("$ROOT", str(ROOT)))
-    return path
+def deck():
+    """The deck itself: tests/benchrun.py writes $ROOT out as signoff inlines the include."""
+    return DECK
 
 
 @pytest.fixture(scope="module")

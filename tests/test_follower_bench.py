@@ -19,17 +19,10 @@ FOLLOWER = cells(CELL)
 VQ_HI, VQ_LO = 2.5, 2.5 - 500 * 0.6e-3
 
 
-def local(deck, folder):
-    """A copy of `deck` in `folder` with $ROOT made the project's path, as signoff inlines
-    `.include $ROOT/...`; the copy runs whether or not benchrun replaces $ROOT itself."""
-    folder.mkdir(parents=True, exist_ok=True)
-    copy = folder / deck.name
-    copy.write_text(deck.read_text().replace("$ROOT", str(ROOT)))
-    return copy
-
-
 def bench(folder, cells_text, extra=""):
-    return run(local(DECK, folder / "deck"), folder / "run", cells_text, extra)
+    """The bench deck in `folder` (tests/benchrun.py writes $ROOT out as signoff inlines the
+    include)."""
+    return run(DECK, folder / "run", cells_text, extra)
 
 
 @pytest.fixture(scope="module")
@@ -41,7 +34,7 @@ def plain(tmp_path_factory):
 
 def test_shift_is_the_vbe_of_one_device_at_the_sink_current(plain, tmp_path):
     values, _ = plain
-    one, _ = run(local(ONE_DEVICE, tmp_path / "deck"), tmp_path / "run", "")
+    one, _ = run(ONE_DEVICE, tmp_path / "run", "")
     assert 600 < one["vbe_mv"] < 1000
     # 0.5 mV: a factor of 2, a swapped sign or another bias current is far outside
     assert values["shift_mv"] == pytest.approx(one["vbe_mv"], abs=0.5)

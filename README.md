@@ -37,12 +37,12 @@ ERROR stops the build. `signoff/pending` lists every row not met and every part 
 
 | folder | what |
 |---|---|
-| `lib/peaklatch/` | the Tcl package (`package require peaklatch`): `pl::diffpair`, `pl::guardring`, `pl::rload`, `pl::rseg`, the device layer (`pl::npn`, `pl::rppd`) |
-| `lib/pcell/` | `npn13g2.py`: writes the kit's npn13G2 PCell to GDS under `klayout -zz -r`; `rppd_gds.py`: adds EXTBlock to the rppd that Magic's generator drew |
+| `lib/peaklatch/` | the Tcl package (`package require peaklatch`): `pl::diffpair`, `pl::guardring`, `pl::rload`, `pl::rseg`, `pl::tailmirror`, `pl::follower`, `pl::clockpair`, the device layer (`pl::npn`, `pl::rppd`, `pl::hvnmos`) |
+| `lib/pcell/` | `npn13g2.py`: writes the kit's npn13G2 PCell to GDS under `klayout -zz -r`; `rppd_gds.py`: adds EXTBlock to the rppd that Magic's generator drew; `mos_gds.py`: the geometry of an sg13_hv_nmos row that Magic's generator drew |
 | `rules/` | the project's own KLayout rule deck `guardring.drc` (the substrate guard ring: `klayout -b -r rules/guardring.drc -rd gds=FILE`; `make guardring` runs it on every cell with a ring, and `make check` does too), with its tests in `tests/` |
 | `layout/` | one Magic script per signed-off cell, calling the primitives |
 | `cells/` | the schematics, one SPICE `.subckt` per cell, written apart from the layout |
-| `benches/` | ngspice decks named as in the specification (`pair.sp`, `rload.sp`, `rseg.sp`) |
+| `benches/` | ngspice decks named as in the specification (`pair.sp`, `rload.sp`, `rseg.sp`, `mirror.sp`, `follower.sp`, `clockpair.sp`); `benches/lib/slice_levels.inc`, the slice's currents and levels that they share |
 | `measure/` | Python support for benches: `vce.py`, the VCE meter |
 | `signoff/` | the configurations, the locked limits' copies, `pending` |
 | `study/` | studies and review runs, with short reports |
@@ -57,8 +57,13 @@ guard ring around the 4-unit pair), the rppd load pairs `pl_rload_w1p00_l5p86_u4
 load R0, 400 ohm a side, abab) and `pl_rload_w1p00_l7p42_u4_abba` (the latch load RL, 500 ohm a
 side, common-centroid), the segments `pl_rseg_w2p00_l0p50` (the averaging chain's half segment,
 100 ohm) and `pl_rseg_w4p00_l0p50` (a ladder segment, 50 ohm), and
-`pl_rseg_chain4_w2p00_l0p50` (four chain segments joined by abutment alone). The rppd cells are
-extracted with wire resistance (`parasitics = "rc"`); the npn13G2 cells with capacitance only.
+`pl_rseg_chain4_w2p00_l0p50` (four chain segments joined by abutment alone), the slice's tail
+mirror `pl_tailmirror_w10p00_l1p50_r1_8_12_3_3` (sg13_hv_nmos, one 0.05 mA reference unit and legs
+of 8, 12, 3 and 3 units: the preamp tail 0.4 mA, the latch tail 0.6 mA, the two follower sinks
+0.15 mA), its output follower `pl_follower_u1_nx1`, and its clock pair `pl_clockpair_n2_nx1_sig`
+(2 units a side, with a signal wire beside the clock wires' shields for the coupling row). The
+rppd cells and the mirror are extracted with wire resistance (`parasitics = "rc"`); the npn13G2
+cells with capacitance only.
 
 Figures of the primitives run in `make check` (`signoff run signoff/primitives.toml`, report
 `build/signoff/primitives/report.json`) on the issue that added the rppd cells: load_cap_balance
@@ -66,6 +71,15 @@ Figures of the primitives run in `make check` (`signoff run signoff/primitives.t
 extraction R0 400.1 ohm, RL 500.3 ohm, the chain segment 100.2 ohm, the ladder segment 50.6 ohm,
 the four-segment chain 400.6 ohm; load_mismatch_sigma 0.53 % (R0) and 0.50 % (RL), 40 samples at
 tt, against 0.51 % and 0.46 % from the kit's mismatch card.
+
+The same run on the issue that added the mirror, follower and clock pair ended in
+**SIGNOFF PASS** (every binding row met at the three corners): mirror_ratio_error -0.13 to
+-0.17 % (worst at fast_cold); vce_follower 1.02 to 1.16 V and vce_clockpair 1.37 to 1.39 V (both
+highest at fast_cold); follower_shift 717 to 857 mV (802 mV at tt); clock_coupling 4.3 aF; the
+project's row mirror_compliance_drop 5.2 to 6.4 % (a leg's current at 0.3 V against its current
+at the reference's drain voltage). The clock pair's VCE is set by the side that is off, whose
+collector floats up to about vq_hi - ck_lo - Vt ln 2 (clockpair bench header), so it follows the
+clock's low level in `benches/lib/slice_levels.inc` one for one.
 
 ### Using a primitive
 
@@ -78,14 +92,26 @@ tt, against 0.51 % and 0.46 % from the kit's mismatch card.
     % pl::rload -w 1 -l 5.86 -units 4 -pattern abab  ;# pl_rload_w1p00_l5p86_u4: 400 ohm a side
     % pl::rseg -w 2 -l 0.5                          ;# pl_rseg_w2p00_l0p50: 100 ohm; abut copies one pitch apart
 
+    % pl::tailmirror -w 10 -l 1.5 -ref 1 -legs {8 12 3 3}  ;# pl_tailmirror_w10p00_l1p50_r1_8_12_3_3
+    % pl::follower -units 1 -nx 1                   ;# pl_follower_u1_nx1
+    % pl::clockpair -units 2 -nx 1 -signal 1        ;# pl_clockpair_n2_nx1_sig
+
 `pl::diffpair` ports, in order: `C1 C2 B1 B2 E VSS` (A devices on C1/B1, B devices on C2/B2,
 emitters common); `pl::guardring`: `VSS`; `pl::rload`: `A B TOP VSS` (TOP the common supply
 end; each side `units` equal rppd segments in parallel, a dummy segment at each end);
 `pl::rseg`: `A B VSS` (A left, B right; segments placed one cell width apart share their heads'
-Metal1 and their substrate tie, so a chain needs no wiring).
+Metal1 and their substrate tie, so a chain needs no wiring); `pl::tailmirror`: `IREF OUT1 .. OUTk
+VSS` (IREF the diode-connected reference, the gate of every leg; units of two fingers sharing a
+drain in one row, common centroid where the counts allow, a dummy unit at each end);
+`pl::follower`: `B E VDD VSS` (collector on VDD); `pl::clockpair`: `CK CKB CA CB E VSS`, and `SIG`
+with `-signal 1` (a `pl::diffpair` cell placed whole, CK on its A side's bases, CKB on its B
+side's; CK and CKB run the cell's full width between VSS shields on Metal3 under a VSS Metal4
+plane).
 
 Sizes the kit cannot draw or model are refused with a one-line error naming the rule: rppd w or
 l under 0.5 um (Rppd.a, Rppd.e), or off a 10 nm step; a segment count under 1; abba loads whose
-units are not a multiple of 4. `pl::diffpair` takes le = 0.9 um only: the kit's npn13G2 card
+units are not a multiple of 4; an sg13_hv_nmos with l under 0.45 um (Gat.a3), w under 0.15 um
+(Act.a) or off a 10 nm step; mirror legs that are not whole numbers of units, or an odd number of
+fingers a unit. `pl::diffpair` (and `pl::follower`) takes le = 0.9 um only: the kit's npn13G2 card
 scales with Nx alone (le is not a model parameter) and its PCell draws a broken device at
 le = 0.5 um, so every other le is refused.
