@@ -23,6 +23,8 @@ RPPD_R0 := build/gds/dev/pl_rppd_w1p00_l5p86.gds
 RPPD_RL := build/gds/dev/pl_rppd_w1p00_l7p42.gds
 RPPD_SEG := build/gds/dev/pl_rppd_w2p00_l0p50.gds
 RPPD_LAD := build/gds/dev/pl_rppd_w4p00_l0p50.gds
+# sg13_hv_nmos rows from Magic's generator (one per mirror); the stem is w<w>_l<l>_nf<fingers>.
+HVNMOS_TAIL := build/gds/dev/pl_hvnmos_w10p00_l1p50_nf58.gds
 DEVICES := $(NPN_NX1) $(NPN_NX2)
 # Signed-off primitive cells: one layout script each under layout/.
 PRIMITIVES := build/gds/pl_diffpair_n4_nx1.gds build/gds/pl_diffpair_n8_nx1.gds \
@@ -71,6 +73,11 @@ build/gds/dev/pl_rppd_%.gds: layout/device.tcl $(LIB)
 	@rm -f $(basename $@).tcl build/layout/$(notdir $(basename $@)).mag
 	$(call run_magic,RPPD=$*,layout/device.tcl)
 
+# One rule for every sg13_hv_nmos row: the stem is w<w>_l<l>_nf<n>.
+build/gds/dev/pl_hvnmos_%.gds: layout/device.tcl $(LIB)
+	@rm -f $(basename $@).tcl build/layout/$(notdir $(basename $@)).mag
+	$(call run_magic,HVNMOS=$*,layout/device.tcl)
+
 build/gds/pl_diffpair_n4_nx1.gds: layout/diffpair_n4.tcl $(LIB) $(DEVICES)
 	$(call run_magic,,$<)
 build/gds/pl_diffpair_n8_nx1.gds: layout/diffpair_n8.tcl $(LIB) $(DEVICES)
@@ -91,7 +98,7 @@ build/gds/pl_rseg_w4p00_l0p50.gds: layout/rseg_w4.tcl $(LIB) $(RPPD_LAD)
 	$(call run_magic,,$<)
 build/gds/pl_rseg_chain4_w2p00_l0p50.gds: layout/rseg_chain4.tcl $(LIB) build/gds/pl_rseg_w2p00_l0p50.gds
 	$(call run_magic,,$<)
-build/gds/pl_tailmirror_w10p00_l1p50_r1_8_12_3_3.gds: layout/tailmirror.tcl $(LIB)
+build/gds/pl_tailmirror_w10p00_l1p50_r1_8_12_3_3.gds: layout/tailmirror.tcl $(LIB) $(HVNMOS_TAIL)
 	$(call run_magic,,$<)
 build/gds/pl_follower_u1_nx1.gds: layout/follower.tcl $(LIB) $(NPN_NX1)
 	$(call run_magic,,$<)

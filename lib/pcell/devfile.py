@@ -1,8 +1,27 @@
 # Writes a device cell for lib/peaklatch/devices.tcl: its GDS and, beside it, NAME.tcl with the
 # device's geometry as a Tcl dict in ::pl::devgeom. Shared by npn13g2.py and rppd_gds.py.
 import os
+import sys
 
 import pya
+
+
+def read_draft(src, out, who):
+    """Read the one-cell GDS `src` that Magic wrote, name its cell after `out` and flatten it;
+    return (layout, top cell). An unreadable file or more than one top cell stops the script
+    `who` with one line."""
+    ly = pya.Layout()
+    try:
+        ly.read(src)
+    except RuntimeError as err:
+        sys.exit(f"{who}: cannot read {src}: {err}")
+    tops = ly.top_cells()
+    if len(tops) != 1:
+        sys.exit(f"{who}: {src} holds {len(tops)} top cells, not one")
+    top = tops[0]
+    top.name = os.path.splitext(os.path.basename(out))[0]
+    top.flatten(True)
+    return ly, top
 
 
 def tcl_box(b, scale=1.0):

@@ -48,6 +48,37 @@ proc pl::npn {{nx 1} {le 0.9}} {
     return [pl::readdevice $name $gds $tcl $made]
 }
 
+# Place ndev copies of the npn13G2 device `dev` in a row from the origin, neighbours sharing one
+# side of the kit's p+ substrate ring (pitch = ring width less one ring side), and contact that
+# shared ring all round: contacts along every ring side, Metal1 over them, 0.05 um inside the
+# ring's Activ. That is the cell's own substrate tie, so Magic puts no bulk on the global sub!.
+# Returns a dict: pitch; xl, xr (centres of the first and last vertical ring sides); yb, yt
+# (centres of the bottom and top ring sides); mh (the ring Metal1's half width).
+proc pl::npnrow {dev ndev} {
+    lassign [pl::geom $dev ring] rx1 ry1 rx2 ry2
+    set rw [pl::geom $dev ring_w]
+    set pitch [expr {$rx2 - $rx1 - $rw}]
+    for {set i 0} {$i < $ndev} {incr i} {
+        pl::place $dev [expr {$i * $pitch}] 0 q$i
+    }
+    set xl [expr {$rx1 + $rw / 2.0}]
+    set xr [expr {($ndev - 1) * $pitch + $rx2 - $rw / 2.0}]
+    set yb [expr {$ry1 + $rw / 2.0}]
+    set yt [expr {$ry2 - $rw / 2.0}]
+    set ch [expr {([pl::r cont] + 0.04) / 2.0}]   ;# contact area: one cut across (Cnt.a), 20 nm spare a side
+    set mh [expr {$rw / 2.0 - 0.05}]
+    for {set i 0} {$i <= $ndev} {incr i} {
+        set x [expr {$xl + $i * $pitch}]
+        pl::rect psc [expr {$x - $ch}] [expr {$yb - $ch}] [expr {$x + $ch}] [expr {$yt + $ch}]
+        pl::rect m1 [expr {$x - $mh}] [expr {$yb - $mh}] [expr {$x + $mh}] [expr {$yt + $mh}]
+    }
+    foreach y [list $yb $yt] {
+        pl::rect psc [expr {$xl - $ch}] [expr {$y - $ch}] [expr {$xr + $ch}] [expr {$y + $ch}]
+        pl::rect m1 [expr {$xl - $mh}] [expr {$y - $mh}] [expr {$xr + $mh}] [expr {$y + $mh}]
+    }
+    return [dict create pitch $pitch xl $xl xr $xr yb $yb yt $yt mh $mh]
+}
+
 # rppd comes from Magic's own generator (sg13g2::rppd_draw, the kit's Magic device library) with
 # 'bar 0' (CntB.h1), its guard ring off ('guard 0': every Peaklatch cell ties its own substrate),
 # no port labels and no vias (the primitives wire the heads). Magic writes rppd without EXTBlock
@@ -81,36 +112,9 @@ proc pl::rppd_name {w l} {
 # psd, ext (EXTBlock) and the Metal1 heads T1 (top) and T2 (bottom), in um about its centre;
 # body is the SalBlock over the body (0.2 um wider than the poly each side).
 proc pl::rppd {w l} {
-    variable builddir
-    variable libdir
     pl::rppd_check $w $l
-    set name [pl::rppd_name $w $l]
-    set gds [file join $builddir gds dev $name.gds]
-    set tcl [file join $builddir gds dev $name.tcl]
-    set made 0
-    if {![file exists $gds] || ![file exists $tcl]} {
-        set here [cellname list self]
-        set tmp [file normalize [file join $builddir tmp $name]]
-        file mkdir $tmp [file dirname $gds]
-        set draft ${name}_draft
-        if {[lsearch -exact [cellname list allcells] $draft] >= 0} { cellname delete $draft }
-        cellname create $draft
-        load $draft
-        box values 0 0 0 0
-        set p [dict merge [sg13g2::rppd_defaults] \
-            [list w $w l $l guard 0 bar 0 doports 0 vias 0 m 1 nx 1]]
-        sg13g2::rppd_draw [sg13g2::rppd_check $p]
-        select top cell
-        gds write [file join $tmp draft.gds]
-        if {$here ne "" && $here ne "(UNNAMED)"} { load $here }
-        cellname delete $draft
-        set failed [catch {exec klayout -zz -r [file join $libdir .. pcell rppd_gds.py] \
-            -rd src=[file join $tmp draft.gds] -rd out=$gds >@ stdout 2>@ stderr} err]
-        file delete -force $tmp
-        if {$failed} { error "pl::rppd: the GDS step failed for $name: $err" }
-        set made 1
-    }
-    return [pl::readdevice $name $gds $tcl $made]
+    set p [dict merge [sg13g2::rppd_defaults] [list w $w l $l guard 0 bar 0 doports 0 vias 0 m 1 nx 1]]
+    return [pl::gendevice [pl::rppd_name $w $l] rppd $p rppd_gds.py]
 }
 
 # sg13_hv_nmos comes from Magic's own generator (sg13g2::sg13_hv_nmos_draw, the kit's Magic
@@ -152,10 +156,19 @@ proc pl::hvnmos_name {w l nf} {
 # (finger boxes), sd (source/drain Metal1 strips, nf + 1) and gpad (gate pads, nf), in um about
 # its centre, each list left to right.
 proc pl::hvnmos {w l nf} {
+    pl::hvnmos_check $w $l $nf
+    set p [dict merge [sg13g2::sg13_hv_nmos_defaults] [list w $w l $l nf $nf m 1 \
+        guard 0 doports 0 topc 1 botc 0 full_metal 1 conn_gates 0 viasrc 100 viadrn 100 viagate 0]]
+    return [pl::gendevice [pl::hvnmos_name $w $l $nf] sg13_hv_nmos $p mos_gds.py]
+}
+
+# A device from one of Magic's own generators (sg13g2::<kind>_draw, the kit's Magic device
+# library): make sure its GDS and geometry exist (if not, draw it with the parameters `p` into a
+# draft cell, write that with `gds write`, and let the GDS step lib/pcell/<script> write the
+# device's GDS and geometry; then its .mag too), read it into Magic once, return its cell name.
+proc pl::gendevice {name kind p script} {
     variable builddir
     variable libdir
-    pl::hvnmos_check $w $l $nf
-    set name [pl::hvnmos_name $w $l $nf]
     set gds [file join $builddir gds dev $name.gds]
     set tcl [file join $builddir gds dev $name.tcl]
     set made 0
@@ -168,18 +181,15 @@ proc pl::hvnmos {w l nf} {
         cellname create $draft
         load $draft
         box values 0 0 0 0
-        set p [dict merge [sg13g2::sg13_hv_nmos_defaults] [list w $w l $l nf $nf m 1 \
-            guard 0 doports 0 topc 1 botc 0 full_metal 1 conn_gates 0 \
-            viasrc 100 viadrn 100 viagate 0]]
-        sg13g2::sg13_hv_nmos_draw [sg13g2::sg13_hv_nmos_check $p]
+        sg13g2::${kind}_draw [sg13g2::${kind}_check $p]
         select top cell
         gds write [file join $tmp draft.gds]
         if {$here ne "" && $here ne "(UNNAMED)"} { load $here }
         cellname delete $draft
-        set failed [catch {exec klayout -zz -r [file join $libdir .. pcell mos_gds.py] \
+        set failed [catch {exec klayout -zz -r [file join $libdir .. pcell $script] \
             -rd src=[file join $tmp draft.gds] -rd out=$gds >@ stdout 2>@ stderr} err]
         file delete -force $tmp
-        if {$failed} { error "pl::hvnmos: the GDS step failed for $name: $err" }
+        if {$failed} { error "pl::gendevice: the GDS step failed for $name: $err" }
         set made 1
     }
     return [pl::readdevice $name $gds $tcl $made]

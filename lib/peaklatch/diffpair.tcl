@@ -62,26 +62,9 @@ proc pl::diffpair {args} {
     }
 
     pl::newcell $name
-    for {set i 0} {$i < $ndev} {incr i} {
-        pl::place $dev [expr {$i * $pitch}] 0 q$i
-    }
-    set xl [expr {$rx1 + $rw / 2.0}]                          ;# centre of the first ring side
-    set xr [expr {($ndev - 1) * $pitch + $rx2 - $rw / 2.0}]   ;# centre of the last
-    set yb [expr {$ry1 + $rw / 2.0}]
-    set yt [expr {$ry2 - $rw / 2.0}]
-
-    # Substrate tie on the shared ring: contacts along each ring side, Metal1 over them.
-    set ch [expr {([pl::r cont] + 0.04) / 2.0}]   ;# contact area: one cut across (Cnt.a), 20 nm spare a side
-    set mh [expr {$rw / 2.0 - 0.05}]              ;# Metal1 0.05 um inside the ring's Activ
-    for {set i 0} {$i <= $ndev} {incr i} {
-        set x [expr {$xl + $i * $pitch}]
-        pl::rect psc [expr {$x - $ch}] [expr {$yb - $ch}] [expr {$x + $ch}] [expr {$yt + $ch}]
-        pl::rect m1 [expr {$x - $mh}] [expr {$yb - $mh}] [expr {$x + $mh}] [expr {$yt + $mh}]
-    }
-    foreach y [list $yb $yt] {
-        pl::rect psc [expr {$xl - $ch}] [expr {$y - $ch}] [expr {$xr + $ch}] [expr {$y + $ch}]
-        pl::rect m1 [expr {$xl - $mh}] [expr {$y - $mh}] [expr {$xr + $mh}] [expr {$y + $mh}]
-    }
+    # the devices and their shared substrate ring, contacted all round (pl::npnrow)
+    set row [pl::npnrow $dev $ndev]
+    dict with row {}
 
     # Buses: Metal3, collectors above the substrate ring's pSD, bases below it.
     set yc_in  [expr {$py2 + $bs + $bw / 2.0}]

@@ -38,40 +38,18 @@ proc pl::follower {args} {
 
     set name "pl_follower_u${n}_nx$p(-nx)"
     set dev [pl::npn $p(-nx) $p(-le)]
-    lassign [pl::geom $dev ring] rx1 ry1 rx2 ry2
-    set rw [pl::geom $dev ring_w]
     lassign [pl::geom $dev C] cx1 cy1 cx2 cy2
     lassign [pl::geom $dev B] bx1 by1 bx2 by2
     lassign [pl::geom $dev E] ex1 ey1 ex2 ey2
     lassign [pl::geom $dev psd] px1 py1 px2 py2
-    set pitch [expr {$rx2 - $rx1 - $rw}]       ;# neighbours share one ring side
     set via [pl::r via]
     set venc [pl::r via_enc_end]
     set stub_half [expr {($via + 2 * $venc + 0.01) / 2.0}] ;# Metal2 stub: via plus Mn.c1 both sides, on grid
 
     pl::newcell $name
-    for {set i 0} {$i < $n} {incr i} {
-        pl::place $dev [expr {$i * $pitch}] 0 q$i
-    }
-
-    # Substrate tie on the shared ring: contacts along each ring side, Metal1 over them.
-    set xl [expr {$rx1 + $rw / 2.0}]                       ;# centre of the first ring side
-    set xr [expr {($n - 1) * $pitch + $rx2 - $rw / 2.0}]   ;# centre of the last
-    set yb [expr {$ry1 + $rw / 2.0}]
-    set yt [expr {$ry2 - $rw / 2.0}]
-    set ch [expr {([pl::r cont] + 0.04) / 2.0}]   ;# contact area: one cut across (Cnt.a), 20 nm spare a side
-    set mh [expr {$rw / 2.0 - 0.05}]              ;# Metal1 0.05 um inside the ring's Activ
-    set sides {}
-    for {set i 0} {$i <= $n} {incr i} {
-        set x [expr {$xl + $i * $pitch}]
-        lappend sides [list $x $yb $x $yt]
-    }
-    lappend sides [list $xl $yb $xr $yb] [list $xl $yt $xr $yt]
-    foreach s $sides {
-        lassign $s x1 y1 x2 y2
-        pl::rect psc [expr {$x1 - $ch}] [expr {$y1 - $ch}] [expr {$x2 + $ch}] [expr {$y2 + $ch}]
-        pl::rect m1 [expr {$x1 - $mh}] [expr {$y1 - $mh}] [expr {$x2 + $mh}] [expr {$y2 + $mh}]
-    }
+    # the devices and their shared substrate ring, contacted all round (pl::npnrow)
+    set row [pl::npnrow $dev $n]
+    dict with row {}
 
     # Buses: Metal3, VDD just above the ring's pSD, B just below it, each over the bars' span.
     set yc [expr {$py2 + $bw / 2.0}]
