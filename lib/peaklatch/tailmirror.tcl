@@ -18,9 +18,10 @@
 # Wiring, the same for every unit:
 #   sources:  each source strip's Metal1 and Metal2 (the generator's) run down to the VSS bar, a
 #             p+ substrate tie under Metal1, Metal2 and Metal3, all bar_w tall, joined by via
-#             arrays: about 0.03 ohm/sq by Magic's sheet resistances, so by hand the 1.35 mA of
-#             the slice's legs drop about 0.3 mV from the row's end to its middle, where a
-#             millivolt would move a unit's current by about 0.8 % (gm/I near 8 /V);
+#             arrays: about 0.03 ohm/sq from Magic's sheet resistances. Estimated from those
+#             (not simulated apart), the 1.35 mA of the slice's legs drop about 0.3 mV from the
+#             row's end to its middle, where a millivolt would move a unit's current by about
+#             0.8 % (gm/I near 8 /V); the bench reads the whole effect in the ratio error;
 #   gates:    one Metal1 bar through the gate pads of the active units (the dummies' gates have a
 #             bar of their own, on VSS through the dummies' strips);
 #   drains:   a Metal2 stub from each drain strip up across the gate bar to the outermost bus, a
