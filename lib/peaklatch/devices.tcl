@@ -10,6 +10,19 @@
 # polygon closes on itself. Magic copies the readonly device's GDS unchanged, and the kit's DRC
 # deck and the LVS of every signed-off pair pass on the written file.
 
+# The npn13G2's emitter count Nx, checked once for every primitive that takes -nx: a whole
+# number in the kit's PCell range 1..10 (npn13G2_code.py's RangeConstraint); returned as an
+# integer. Outside it the procedure `who` stops with one line naming the range.
+proc pl::npn_nx {who nx} {
+    if {![string is double -strict $nx] || $nx != int($nx)} {
+        error "$who: -nx $nx must be a whole number (the kit's npn13G2 range is 1..10)"
+    }
+    if {$nx < 1 || $nx > 10} {
+        error "$who: -nx $nx is outside the kit's npn13G2 range 1..10"
+    }
+    return [expr {int($nx)}]
+}
+
 # The cell name of an npn13G2 of the given size: pl_npn13g2_le0p90_nx1.
 proc pl::npn_name {nx le} {
     return "pl_npn13g2_le[pl::numtag $le]_nx$nx"
@@ -21,6 +34,7 @@ proc pl::npn_name {nx le} {
 proc pl::npn {{nx 1} {le 0.9}} {
     variable builddir
     variable libdir
+    set nx [pl::npn_nx pl::npn $nx]
     set name [pl::npn_name $nx $le]
     set gds [file join $builddir gds dev $name.gds]
     set tcl [file join $builddir gds dev $name.tcl]

@@ -126,7 +126,48 @@ proc pl::repin {cell dx dy} {
     }
 }
 
-# Format a length for a cell name: 0.9 -> 0p90.
+# Format a length for a cell name: 0.9 -> 0p90, 0.605 -> 0p605 (two decimals, three where the
+# 5 nm grid needs them, so two lengths on the grid never share a tag).
 proc pl::numtag {v} {
-    return [string map {. p} [format %.2f $v]]
+    set s [format %.3f $v]
+    if {[string index $s end] eq "0"} { set s [string range $s 0 end-1] }
+    return [string map {. p} $s]
+}
+
+# A whole-number parameter: returns it as an integer ("4.0" gives 4, so one drawing has one
+# name), or stops the procedure `who` with one line when it is not a whole number >= min.
+proc pl::whole {who key v {min 1}} {
+    if {![string is double -strict $v] || $v != int($v) || $v < $min} {
+        error "$who: $key $v must be a whole number >= $min"
+    }
+    return [expr {int($v)}]
+}
+
+# A length parameter that sets no device size (a wire's width or spacing, um): it must lie on the
+# kit's 5 nm grid and be at least `least` (named by its rule `rule`), or `who` stops with one line.
+proc pl::length {who key v least rule} {
+    variable grid
+    if {![string is double -strict $v] || $v < $least - 1e-9} {
+        error "$who: $key $v is below $rule ($least)"
+    }
+    if {abs($v / $grid - round($v / $grid)) > 1e-6} {
+        error "$who: $key $v is not on the 5 nm grid"
+    }
+    return $v
+}
+
+# The name tags of the parameters that change a cell's drawing but are not in its base name: for
+# each key and tag in `tagged` ({-bus_w bw -bus_s bs}), "_<tag><length>" when the call's value
+# (in the array named by `values`) differs from the procedure's default (in the dict `defaults`).
+# So two calls that draw different cells never write the same files, and the default drawing
+# keeps its short name (as _ng<n> does in the mirror's).
+proc pl::nametags {defaults values tagged} {
+    upvar 1 $values p
+    set out ""
+    foreach {key tag} $tagged {
+        if {abs($p($key) - [dict get $defaults $key]) > 1e-9} {
+            append out "_$tag[pl::numtag $p($key)]"
+        }
+    }
+    return $out
 }
