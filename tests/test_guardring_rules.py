@@ -3,14 +3,14 @@ damaged at test time (tests/cases/guardring/damage.py), the bare pair (only its 
 rings) and missing or garbled files fail, each with its line. Every deck run works in its own
 folder with a fresh empty HOME for KLayout; the runs are made once, side by side, and each test
 reads its runs' results. The build's GDS files are read, never written."""
-import importlib.util
 import os
 from concurrent.futures import ThreadPoolExecutor
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+
+from gdsread import python_with_klayout
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "rules" / "guardring.drc"
@@ -18,16 +18,6 @@ DAMAGE = ROOT / "tests" / "cases" / "guardring" / "damage.py"
 RING_CELL = ROOT / "build" / "gds" / "pl_guardring_diffpair_n4_nx1.gds"
 BARE_PAIR = ROOT / "build" / "gds" / "pl_diffpair_n4_nx1.gds"
 NAME = "pl_guardring_diffpair_n4_nx1"
-
-
-def python_with_klayout():
-    """The interpreter for damage.py: this one if it imports klayout, else $PYTHON_EXE."""
-    if importlib.util.find_spec("klayout") is not None:
-        return sys.executable
-    exe = os.environ.get("PYTHON_EXE")
-    if exe and subprocess.run([exe, "-c", "import klayout.db"], capture_output=True).returncode == 0:
-        return exe
-    raise RuntimeError("no Python with the klayout module: set PYTHON_EXE")
 
 
 def built(path):

@@ -32,11 +32,23 @@ def magic(tmp_path, body):
 
 
 WRONG = [
-    ("pl::diffpair -units 3 -pattern abba", "abba needs an even number"),
-    ("pl::diffpair -units 0", "-units must be a whole number"),
+    # abba is common centroid with the sides mirror images only for units a multiple of 4
+    ("pl::diffpair -units 3 -pattern abba", "pl::diffpair: abba needs units a multiple of 4"),
+    ("pl::diffpair -units 2 -pattern abba", "pl::diffpair: abba needs units a multiple of 4"),
+    ("pl::diffpair -units 6 -pattern abba", "pl::diffpair: abba needs units a multiple of 4"),
+    ("pl::diffpair -units 0", "pl::diffpair: -units 0 must be a whole number >= 1"),
+    ("pl::diffpair -units 2.5", "pl::diffpair: -units 2.5 must be a whole number >= 1"),
     ("pl::diffpair -units 2 -pattern abc", "-pattern is abab or abba"),
     ("pl::diffpair -unit 2", "unknown parameter -unit"),
-    ("pl::diffpair -units 2 -bus_s 0.2", "-bus_s below Mn.e"),
+    ("pl::diffpair -units 2 -bus_s 0.2", "pl::diffpair: -bus_s 0.2 is below Mn.e (0.24)"),
+    ("pl::diffpair -units 2 -bus_s 0.235", "pl::diffpair: -bus_s 0.235 is below Mn.e (0.24)"),
+    ("pl::diffpair -units 2 -bus_w 0.195", "pl::diffpair: -bus_w 0.195 is below Mn.a (0.20)"),
+    ("pl::diffpair -units 2 -bus_s 1.002", "pl::diffpair: -bus_s 1.002 is not on the 5 nm grid"),
+    # the kit's npn13G2 PCell range 1..10 (pl::npn_nx), for every procedure that takes -nx
+    ("pl::diffpair -units 2 -nx 11", "pl::diffpair: -nx 11 is outside the kit's npn13G2 range 1..10"),
+    ("pl::diffpair -units 2 -nx 0", "pl::diffpair: -nx 0 is outside the kit's npn13G2 range 1..10"),
+    ("pl::diffpair -units 2 -nx 1.5", "pl::diffpair: -nx 1.5 must be a whole number (the kit's npn13G2 range is 1..10)"),
+    ("pl::diffpair -units 2 -nx two", "pl::diffpair: -nx two must be a whole number"),
     # le: the kit's npn13G2 card scales with Nx only, and its PCell breaks at le = 0.5 um
     ("pl::diffpair -units 2 -le 0.5", "-le 0.5 is not modelled"),
     ("pl::diffpair -units 2 -le 1.5", "-le 1.5 is not modelled"),
@@ -58,6 +70,8 @@ WRONG = [
     ("pl::rload -l 0.3", "pl::rload: -l 0.3 is below 0.5 um (Rppd.e"),
     ("pl::rload -pattern aabb", "-pattern is abab or abba"),
     ("pl::rload -unit 2", "unknown parameter -unit"),
+    ("pl::rload -bus_w 0.1", "pl::rload: -bus_w 0.1 is below Mn.a"),
+    ("pl::rload -bus_s 0.2", "pl::rload: -bus_s 0.2 is below Mn.e"),
     ("pl::rseg -w 0.45", "pl::rseg: -w 0.45 is below 0.5 um (Rppd.a"),
     ("pl::rseg -l 0.2", "pl::rseg: -l 0.2 is below 0.5 um (Rppd.e"),
     ("pl::rseg -length 2", "unknown parameter -length"),
@@ -66,12 +80,13 @@ WRONG = [
     ("pl::follower -units 0", "pl::follower: -units 0 must be a whole number >= 1"),
     ("pl::follower -units 1.5", "pl::follower: -units 1.5 must be a whole number >= 1"),
     ("pl::follower -units two", "pl::follower: -units two must be a whole number >= 1"),
-    ("pl::follower -nx 0", "pl::follower: -nx 0 must be a whole number >= 1"),
-    ("pl::follower -nx 1.5", "pl::follower: -nx 1.5 must be a whole number >= 1"),
+    ("pl::follower -nx 0", "pl::follower: -nx 0 is outside the kit's npn13G2 range 1..10"),
+    ("pl::follower -nx 1.5", "pl::follower: -nx 1.5 must be a whole number (the kit's npn13G2 range is 1..10)"),
     ("pl::follower -nx 11", "pl::follower: -nx 11 is outside the kit's npn13G2 range 1..10"),
     ("pl::follower -le 0.5", "pl::follower: -le 0.5 is not modelled"),
     ("pl::follower -le 1.5", "pl::follower: -le 1.5 is not modelled"),
     ("pl::follower -bus_w 0.1", "pl::follower: -bus_w 0.1 is below Mn.a"),
+    ("pl::follower -bus_w 0.401", "pl::follower: -bus_w 0.401 is not on the 5 nm grid"),
     ("pl::follower -unit 2", "pl::follower: unknown parameter -unit"),
     ("pl::follower -units", "pl::follower: parameters come as -name value pairs"),
     # sg13_hv_nmos sizes the kit cannot draw or model, and mirror legs that are not whole units
@@ -92,6 +107,12 @@ WRONG = [
     ("pl::tailmirror -legs {8 12} -rat 2", "pl::tailmirror: unknown parameter -rat"),
     # pl::clockpair
     ("pl::clockpair -signal 2", "pl::clockpair: -signal is 0 or 1"),
+    ("pl::clockpair -nx 11", "pl::clockpair: -nx 11 is outside the kit's npn13G2 range 1..10"),
+    ("pl::clockpair -nx 0", "pl::clockpair: -nx 0 is outside the kit's npn13G2 range 1..10"),
+    ("pl::clockpair -nx 2.5", "pl::clockpair: -nx 2.5 must be a whole number (the kit's npn13G2 range is 1..10)"),
+    ("pl::clockpair -units 0", "pl::clockpair: -units 0 must be a whole number >= 1"),
+    ("pl::clockpair -bus_w 0.15", "pl::clockpair: -bus_w 0.15 is below Mn.a"),
+    ("pl::clockpair -shield_w 0.403", "pl::clockpair: -shield_w 0.403 is not on the 5 nm grid"),
     ("pl::clockpair -shield_w 0.1", "pl::clockpair: -shield_w 0.1 is below Mn.a"),
     ("pl::clockpair -bus_s 0.8", "pl::clockpair: -bus_s 0.8 leaves no room for the inner shield"),
     ("pl::clockpair -units 3 -pattern abba", "pl::clockpair: unknown parameter -pattern"),
@@ -120,9 +141,9 @@ def test_wrong_parameters_stop_the_procedure(wrong_calls, index):
 
 def test_names_encode_the_parameters(tmp_path):
     out = magic(tmp_path, "puts OUT:[pl::diffpair -units 1 -le 0.9]\n"
-                          "puts OUT:[pl::diffpair -units 2 -pattern abba]\n"
+                          "puts OUT:[pl::diffpair -units 4 -pattern abba]\n"
                           "puts OUT:[pl::guardring -box {0 0 12.5 4} -width 0.6]")
-    assert out == ["pl_diffpair_n1_nx1", "pl_diffpair_n2_nx1_abba", "pl_guardring_12p50x4p00_w0p60"]
+    assert out == ["pl_diffpair_n1_nx1", "pl_diffpair_n4_nx1_abba", "pl_guardring_12p50x4p00_w0p60"]
     for name in out:
         assert (tmp_path / "build" / "gds" / f"{name}.gds").stat().st_size > 0
         assert (tmp_path / "build" / "layout" / f"{name}.mag").stat().st_size > 0
@@ -184,3 +205,88 @@ def test_mirror_and_clock_pair_names_encode_the_parameters(tmp_path):
     geom = (tmp_path / "build" / "gds" / "dev" / "pl_hvnmos_w2p00_l0p50_nf10.tcl").read_text()
     assert len(re.findall(r"\{[-0-9.]+ [-0-9.]+ [-0-9.]+ [-0-9.]+\}",
                           re.search(r"sd \{(.*)\} \\", geom).group(1))) == 11
+
+
+# Pairs of calls that differ only in one parameter that changes the drawing (the third review's
+# draw wrote pl_clockpair_n1_nx10 for `-bus_s 1.27` as for the default), and calls that spell the
+# default or a whole number another way, which draw the same cell and must keep its name.
+NAMED = [
+    ("pl::diffpair -units 1", "pl_diffpair_n1_nx1"),
+    ("pl::diffpair -units 1 -bus_s 1.27", "pl_diffpair_n1_nx1_bs1p27"),
+    ("pl::diffpair -units 1 -bus_w 0.605", "pl_diffpair_n1_nx1_bw0p605"),
+    ("pl::diffpair -units 1.0 -bus_s 1 -bus_w 0.40", "pl_diffpair_n1_nx1"),
+    ("pl::clockpair -units 1", "pl_clockpair_n1_nx1"),
+    ("pl::clockpair -units 1 -nx 10 -bus_s 1.27 -signal 0", "pl_clockpair_n1_nx10_bs1p27"),
+    ("pl::clockpair -units 1 -shield_w 0.3", "pl_clockpair_n1_nx1_sw0p30"),
+    ("pl::clockpair -units 1 -bus_w 0.5 -signal 1", "pl_clockpair_n1_nx1_sig_bw0p50"),
+    ("pl::follower", "pl_follower_u1_nx1"),
+    ("pl::follower -bus_w 0.6", "pl_follower_u1_nx1_bw0p60"),
+    ("pl::rload -w 1 -l 2 -units 1", "pl_rload_w1p00_l2p00_u1"),
+    ("pl::rload -w 1 -l 2 -units 1 -bus_s 1.5", "pl_rload_w1p00_l2p00_u1_bs1p50"),
+]
+
+
+def test_names_carry_every_parameter_that_changes_the_drawing(tmp_path):
+    body = "\n".join(f"puts OUT:[{call}]" for call, _ in NAMED)
+    out = magic(tmp_path, body)
+    assert out == [name for _, name in NAMED]
+    gds = tmp_path / "build" / "gds"
+    for name in set(out):
+        assert (gds / f"{name}.gds").stat().st_size > 0
+    # the clock pair places a pl::diffpair cell whole: its pair carries the bus tags too, so the
+    # default clock pair's pair is not overwritten
+    assert (gds / "pl_diffpair_n1_nx10_bs1p27.gds").stat().st_size > 0
+    assert (gds / "pl_diffpair_n1_nx1_bw0p50.gds").stat().st_size > 0
+    # two names, two drawings: the tagged pair's buses really are further apart
+    plain = (gds / "pl_diffpair_n1_nx1.gds").read_bytes()
+    assert plain != (gds / "pl_diffpair_n1_nx1_bs1p27.gds").read_bytes()
+
+
+def pair_sides_as_drawn(gds):
+    """The side (A or B) of each active device of a pl::diffpair GDS, left to right, read from the
+    drawing: the Via2 on each device's collector stub lands on the outer collector bus (C1, the A
+    side) or the inner one (C2), and the Via2 on its base stub on the outer base bus (B1) or the
+    inner one (B2); both readings must agree."""
+    from gdsread import shapes
+    got = shapes(gds, ["29/0"])
+    xs = sorted(x for cell, x, _ in got["instances"] if cell.startswith("pl_npn13g2"))
+    active = xs[1:-1]                                   # the end dummies carry no stubs
+    vias = got["layers"]["29/0"]
+    centres = [((b[0] + b[2]) / 2, (b[1] + b[3]) / 2) for b in vias]
+    top = max(y for _, y in centres)
+    bottom = min(y for _, y in centres)
+    sides = []
+    pitch = xs[1] - xs[0]
+    for x0 in active:
+        mine = [(x, y) for x, y in centres if x0 <= x < x0 + pitch]
+        coll = [y for _, y in mine if y > 0]
+        base = [y for _, y in mine if y < 0]
+        assert len(coll) == 1 and len(base) == 1, (x0, mine)
+        c_side = "A" if abs(coll[0] - top) < 1e-3 else "B"
+        b_side = "A" if abs(base[0] - bottom) < 1e-3 else "B"
+        assert c_side == b_side, (x0, coll, base)
+        sides.append(c_side)
+    return sides
+
+
+def test_pair_patterns_as_drawn(tmp_path):
+    # abba: common centroid with the second half the first's mirror image, A and B exchanged
+    # (A B B A | B A A B), as pl::rload draws it; the plain A B B A A B B A put A beside both
+    # dummies. abab is unchanged.
+    out = magic(tmp_path, "puts OUT:[pl::diffpair -units 4 -pattern abba]\n"
+                          "puts OUT:[pl::diffpair -units 8 -pattern abba]\n"
+                          "puts OUT:[pl::diffpair -units 3]")
+    assert out == ["pl_diffpair_n4_nx1_abba", "pl_diffpair_n8_nx1_abba", "pl_diffpair_n3_nx1"]
+    gds = tmp_path / "build" / "gds"
+    assert pair_sides_as_drawn(gds / "pl_diffpair_n3_nx1.gds") == list("ABABAB")
+    for name, n in [("pl_diffpair_n4_nx1_abba", 4), ("pl_diffpair_n8_nx1_abba", 8)]:
+        sides = pair_sides_as_drawn(gds / f"{name}.gds")
+        assert sides[:4] == list("ABBA"), sides
+        assert len(sides) == 2 * n and sides.count("A") == n
+        # A at position k is B at 2n-1-k: each side has the same neighbours, dummies included
+        assert all({sides[k], sides[2 * n - 1 - k]} == {"A", "B"} for k in range(n)), sides
+        # common centroid
+        ca = sum(k for k, s in enumerate(sides) if s == "A") / n
+        cb = sum(k for k, s in enumerate(sides) if s == "B") / n
+        assert ca == cb == (2 * n - 1) / 2, sides
+    assert pair_sides_as_drawn(gds / "pl_diffpair_n4_nx1_abba.gds") == list("ABBABAAB")

@@ -1,12 +1,13 @@
 """The pair bench's own measurements (benches/pair.sp), run on the schematic pairs in plain
-ngspice: the capacitance method against known capacitors, the larger-of pick in both orders,
-the VBE difference against a planted offset of each sign, and a missing or unbalanceable DUT."""
+ngspice: the capacitance method against known capacitors, the larger-of pick in both orders (for
+the 8-unit pair and the abba cell), the VBE difference against a planted offset of each sign, and
+a missing or unbalanceable DUT."""
 import pytest
 
 from benchrun import ROOT, cells, run
 
 DECK = ROOT / "benches" / "pair.sp"
-PAIRS = cells("pl_diffpair_n8_nx1", "pl_diffpair_n4_nx1")
+PAIRS = cells("pl_diffpair_n8_nx1", "pl_diffpair_n4_nx1", "pl_diffpair_n4_nx1_abba")
 
 
 @pytest.fixture(scope="module")
@@ -19,10 +20,12 @@ def test_plain_pair_is_balanced(plain):
     # no mismatch, a symmetric schematic: equal node capacitances, no VBE difference
     assert abs(plain["dvbe_mv"]) < 0.01
     assert plain["cimb_pct"] < 0.01
+    assert plain["cimb4_abba_pct"] < 0.01
     assert 5 < plain["cc1_ff"] < 500
 
 
-@pytest.mark.parametrize("node,figure", [("c18", "cc1_ff"), ("b18", "cb1_ff"), ("c28", "cc2_ff")])
+@pytest.mark.parametrize("node,figure", [("c18", "cc1_ff"), ("b18", "cb1_ff"), ("c28", "cc2_ff"),
+                                         ("c24a", "cc2a_ff"), ("b14a", "cb1a_ff")])
 def test_known_capacitor_is_read_within_1pct(plain, tmp_path, node, figure):
     values, _ = run(DECK, tmp_path, PAIRS, extra=f"Cknown {node} 0 20f")
     assert values[figure] - plain[figure] == pytest.approx(20.0, rel=0.01)
@@ -54,6 +57,27 @@ def test_cimb_is_the_larger_of_collectors_and_bases_in_both_orders(plain, tmp_pa
     assert values["cimb_pct"] == pytest.approx(3.0, abs=0.05)
 
 
+@pytest.mark.parametrize("first,second", [("c24a", "b14a"), ("b14a", "c24a")])
+def test_abba_figure_is_the_larger_of_its_collectors_and_bases_in_both_orders(plain, tmp_path, first, second):
+    # the abba cell's own figure, from its own nodes: 3 % on one node and 1 % on the other; the
+    # other two cells' figures stay balanced
+    fig = {"c24a": "cc2a_ff", "b14a": "cb1a_ff"}
+    big = imbalance_for(plain, fig[first], 3.0)
+    small = imbalance_for(plain, fig[second], 1.0)
+    extra = f"Cbig {first} 0 {big:.4f}f\nCsmall {second} 0 {small:.4f}f"
+    values, _ = run(DECK, tmp_path, PAIRS, extra=extra)
+    assert values["cimb4_abba_pct"] == pytest.approx(3.0, abs=0.05)
+    assert values["cimb4_pct"] < 0.01 and values["cimb_pct"] < 0.01
+
+
+@pytest.mark.parametrize("pct,over", [(1.9, False), (2.1, True)])
+def test_abba_figure_just_inside_and_past_the_2pct_bar(plain, tmp_path, pct, over):
+    x = imbalance_for(plain, "cc1a_ff", pct)
+    values, _ = run(DECK, tmp_path, PAIRS, extra=f"Cknown c14a 0 {x:.4f}f")
+    assert values["cimb4_abba_pct"] == pytest.approx(pct, abs=0.03)
+    assert (values["cimb4_abba_pct"] > 2.0) is over
+
+
 def planted(offset):
     """The 8-unit pair with a source in series with its A-side bases: V(B1 inside) = V(B1) - offset,
     so the A side needs `offset` more VBE at its pins: VBE_A - VBE_B = +offset at equal currents."""
@@ -63,7 +87,7 @@ def planted(offset):
 Vplant B1 B1i {offset}
 Xcore C1 C2 B1i B2 E VSS core8
 .ends
-""" + cells("pl_diffpair_n4_nx1")
+""" + cells("pl_diffpair_n4_nx1", "pl_diffpair_n4_nx1_abba")
 
 
 @pytest.mark.parametrize("offset_mv", [0.6, -0.6])
@@ -81,4 +105,9 @@ def test_offset_outside_the_sweep_fails_the_run(tmp_path):
 
 def test_missing_dut_fails_the_run(tmp_path):
     with pytest.raises(RuntimeError):
-        run(DECK, tmp_path, cells("pl_diffpair_n4_nx1"))
+        run(DECK, tmp_path, cells("pl_diffpair_n4_nx1", "pl_diffpair_n4_nx1_abba"))
+
+
+def test_missing_abba_dut_fails_the_run(tmp_path):
+    with pytest.raises(RuntimeError):
+        run(DECK, tmp_path, cells("pl_diffpair_n8_nx1", "pl_diffpair_n4_nx1"))

@@ -20,25 +20,29 @@
 # Spacing: shield_s between a shield and the wire beside it (Mn.e 0.24 for wires over 0.39 um, 60
 # nm spare); the pair's bus spacing (-bus_s) leaves room for the inner shield between its inner
 # base bus and the row.
-# Parameters: -units, -nx (as pl::diffpair), -bus_w, -bus_s (the pair's Metal3 buses), -shield_w
-# (the shields' width, um), -signal 0|1.
+# Parameters: -units, -nx (as pl::diffpair; -nx in the kit's range 1..10, checked here by
+# pl::npn_nx before the pair is drawn), -bus_w, -bus_s (the pair's Metal3 buses), -shield_w (the
+# shields' width, um), -signal 0|1; lengths on the 5 nm grid.
 # Ports, in order: CK CKB CA CB E VSS, then SIG with -signal 1.
-# Cell name: pl_clockpair_n<units>_nx<Nx>, then _sig with the signal wire.
+# Cell name: pl_clockpair_n<units>_nx<Nx>, then _sig with the signal wire, then _bw<w>, _bs<s> and
+# _sw<w> for a bus width, bus spacing or shield width other than the default (pl::nametags; the
+# pair inside carries its own _bw and _bs), so every parameter that changes the drawing is in the
+# name.
 proc pl::clockpair {args} {
-    array set p [pl::options pl::clockpair {-units 2 -nx 1 -bus_w 0.4 -bus_s 1.0 -shield_w 0.4 -signal 0} $args]
+    set defaults {-units 2 -nx 1 -bus_w 0.4 -bus_s 1.0 -shield_w 0.4 -signal 0}
+    array set p [pl::options pl::clockpair $defaults $args]
     if {$p(-signal) ni {0 1}} { error "pl::clockpair: -signal is 0 or 1" }
-    set sw $p(-shield_w)
-    set bw $p(-bus_w)
-    set bs $p(-bus_s)
+    set n [pl::whole pl::clockpair -units $p(-units)]
+    set nx [pl::npn_nx pl::clockpair $p(-nx)]
+    set sw [pl::length pl::clockpair -shield_w $p(-shield_w) [pl::r mx_w] Mn.a]
+    set bw [pl::length pl::clockpair -bus_w $p(-bus_w) [pl::r mx_w] Mn.a]
+    set bs [pl::length pl::clockpair -bus_s $p(-bus_s) [pl::r mx_s_wide] Mn.e]
     set shield_s [expr {[pl::r mx_s_wide] + 0.06}]   ;# Mn.e, 60 nm spare
-    if {![string is double -strict $sw] || $sw < [pl::r mx_w]} {
-        error "pl::clockpair: -shield_w $sw is below Mn.a ([pl::r mx_w])"
-    }
     if {$bs < $sw + 2 * $shield_s} {
         error "pl::clockpair: -bus_s $bs leaves no room for the inner shield (needs [expr {$sw + 2 * $shield_s}])"
     }
-    set pair [pl::diffpair -units $p(-units) -nx $p(-nx) -bus_w $bw -bus_s $bs]
-    set dev [pl::npn $p(-nx) 0.9]
+    set pair [pl::diffpair -units $n -nx $nx -bus_w $bw -bus_s $bs]
+    set dev [pl::npn $nx 0.9]
     lassign [pl::cellget $pair bbox] bx1 by1 bx2 by2
     set pins [pl::cellget $pair pins]
     lassign [pl::geom $dev ring] rx1 ry1 rx2 ry2
@@ -54,8 +58,9 @@ proc pl::clockpair {args} {
     set y_ck [dict get $pin_y B1]
     set yrow [expr {$y_ckb + $bw / 2.0 + $bs}]        ;# the row's pSD bottom (pl::diffpair's buses)
 
-    set name "pl_clockpair_n$p(-units)_nx$p(-nx)"
+    set name "pl_clockpair_n${n}_nx$nx"
     if {$p(-signal)} { append name "_sig" }
+    append name [pl::nametags $defaults p {-bus_w bw -bus_s bs -shield_w sw}]
     pl::newcell $name
     pl::place $pair 0 0 pair
 

@@ -1,40 +1,53 @@
 # pl::diffpair: an npn13G2 differential pair in one row, interdigitated, a dummy device at each end.
 #
-#   row:  D  A B A B ... A B  D      (pattern abab; abba gives D A B B A A B B A ... D)
+#   row:  D  A B A B ... A B  D      (pattern abab; abba gives D A B B A B A A B D for 4 units)
 #   A devices: collector C1, base B1; B devices: C2, B2; all emitters on E; dummies tied to VSS.
 #
+# Both patterns come from pl::pair_sides (shared with pl::rload): the row's second half is the
+# first's mirror image with A and B exchanged (A at position k, B at 2N-1-k), so each side has the
+# same neighbours, the end dummies included. abba is common centroid, A B B A | B A A B for 4
+# units, and takes units a multiple of 4. It replaced the plain A B B A A B B A, which put A beside
+# both dummies: the pair bench's capacitance balance read 0.78 % (tt; 0.74 % slow_hot, 0.83 %
+# fast_cold) for that 4-unit cell, and reads 0.18 % (0.17 %, 0.19 %) for A B B A B A A B, as for
+# abab (`signoff sim signoff/primitives.toml pair` at each corner, on the issue that changed it;
+# row pair4_abba_cap_balance).
 # The kit's npn13G2 carries a p+ substrate ring; neighbours share it (pitch = ring width less one
 # ring side), and the cell contacts that ring all round with Metal1 on VSS: the cell's own
 # substrate tie, so Magic puts no bulk on the global sub!.
-# Wiring, mirror-symmetric about the row's centre (A at position k maps to B at 2N-1-k in abab):
+# Wiring, mirror-symmetric about the row's centre (A at position k maps to B at 2N-1-k):
 #   collectors: Via1 on each collector bar, a Metal2 stub up to Metal3 buses above the row;
 #   bases:      the same downwards to Metal3 buses below the row;
 #   every stub runs to the outer bus, so each side's stubs cross the other side's bus once and
 #   the two sides carry equal Metal2 and equal crossings; emitters: one Metal2 strap through the
 #   emitter pads of the active devices (the dummies' pads are strapped to the ring instead).
-# Parameters: -units (devices a side), -nx (emitters per device, the PCell's Nx), -le (emitter
-# length, um: 0.9 only, see below), -pattern abab|abba, -bus_w and -bus_s (the Metal3 buses' width
-# and spacing, um; 1 um apart keeps the two sides' coupling to a few fF).
+# Parameters: -units (devices a side), -nx (emitters per device, the PCell's Nx: 1..10, the kit's
+# range, checked by pl::npn_nx), -le (emitter length, um: 0.9 only, see below), -pattern
+# abab|abba, -bus_w and -bus_s (the Metal3 buses' width and spacing, um, on the 5 nm grid; 1 um
+# apart keeps the two sides' coupling to a few fF).
 # le is no design parameter: the kit's npn13G2 card scales with Nx only (its El is computed and
 # never used), so a drawn le other than the card's own would simulate as le = 0.9 um, and the
 # kit's PCell draws a broken device at le = 0.5 um (LVS found no emitter, DRC V1.b, V1.c1, M2.c1
 # in the first review's random draw). Every le but 0.9 um is refused with a one-line error.
 # Ports, in order: C1 C2 B1 B2 E VSS. Cell name: pl_diffpair_n<units>_nx<Nx>, then _abba for that
-# pattern.
+# pattern, then _bw<w> and _bs<s> for a bus width or spacing other than the default (pl::nametags),
+# so every parameter that changes the drawing is in the name.
 proc pl::diffpair {args} {
-    array set p [pl::options pl::diffpair {-units 4 -nx 1 -le 0.9 -pattern abab -bus_w 0.4 -bus_s 1.0} $args]
-    set n $p(-units)
-    if {$n < 1 || $n != int($n)} { error "pl::diffpair: -units must be a whole number >= 1" }
-    if {$p(-pattern) ni {abab abba}} { error "pl::diffpair: -pattern is abab or abba" }
-    if {$p(-pattern) eq "abba" && $n % 2} { error "pl::diffpair: abba needs an even number of units" }
+    set defaults {-units 4 -nx 1 -le 0.9 -pattern abab -bus_w 0.4 -bus_s 1.0}
+    array set p [pl::options pl::diffpair $defaults $args]
+    set n [pl::whole pl::diffpair -units $p(-units)]
+    set nx [pl::npn_nx pl::diffpair $p(-nx)]
+    set side [pl::pair_sides pl::diffpair $n $p(-pattern)]
     if {![string is double -strict $p(-le)] || abs($p(-le) - 0.9) > 1e-9} {
         error "pl::diffpair: -le $p(-le) is not modelled: the kit's npn13G2 scales with Nx only; le is 0.9 um"
     }
+    set bw [pl::length pl::diffpair -bus_w $p(-bus_w) [pl::r mx_w] Mn.a]
+    set bs [pl::length pl::diffpair -bus_s $p(-bus_s) [pl::r mx_s_wide] Mn.e]
 
-    set name "pl_diffpair_n${n}_nx$p(-nx)"
+    set name "pl_diffpair_n${n}_nx$nx"
     if {$p(-pattern) eq "abba"} { append name "_abba" }
+    append name [pl::nametags $defaults p {-bus_w bw -bus_s bs}]
 
-    set dev [pl::npn $p(-nx) $p(-le)]
+    set dev [pl::npn $nx $p(-le)]
     lassign [pl::geom $dev ring] rx1 ry1 rx2 ry2
     set rw [pl::geom $dev ring_w]
     lassign [pl::geom $dev C] cx1 cy1 cx2 cy2
@@ -43,23 +56,10 @@ proc pl::diffpair {args} {
     lassign [pl::geom $dev psd] px1 py1 px2 py2
     set pitch [expr {$rx2 - $rx1 - $rw}]       ;# neighbours share one ring side
     set ndev [expr {2 * $n + 2}]
-    set bw $p(-bus_w)
-    set bs $p(-bus_s)
-    if {$bs < [pl::r mx_s_wide]} { error "pl::diffpair: -bus_s below Mn.e ([pl::r mx_s_wide])" }
     set via [pl::r via]
     set venc [pl::r via_enc_end]
     set stub_w [expr {$via + 2 * $venc + 0.01}] ;# Metal2 stub: via plus Mn.c1 both sides, on grid
     set stub_half [expr {$stub_w / 2.0}]
-
-    # Side of each active position k = 0..2n-1.
-    set side {}
-    for {set k 0} {$k < 2 * $n} {incr k} {
-        if {$p(-pattern) eq "abab"} {
-            lappend side [expr {$k % 2 ? "B" : "A"}]
-        } else {
-            lappend side [expr {($k % 4 == 0 || $k % 4 == 3) ? "A" : "B"}]
-        }
-    }
 
     pl::newcell $name
     # the devices and their shared substrate ring, contacted all round (pl::npnrow)

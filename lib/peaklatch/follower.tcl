@@ -13,31 +13,25 @@
 #   outside the ring's pSD above the row; bases: the same downwards to a Metal3 bus (B) below the
 #   row; emitters: one Metal2 strap through the emitter pads (E). Each bus spans the devices'
 #   collector and base bars, which keeps a one-unit bus over the Metal3 minimum area (Mn.d).
-# Parameters: -units (devices in parallel), -nx (emitters per device, the PCell's Nx, 1..10, the
-# range lib/pcell/npn13g2.py draws), -le (emitter length, um: 0.9 only; the kit's npn13G2 card
-# scales with Nx only, so pl::diffpair's reasons hold here), -bus_w (the Metal3 buses' width, um).
-# Ports, in order: B E VDD VSS. Cell name: pl_follower_u<units>_nx<Nx>.
+# Parameters: -units (devices in parallel), -nx (emitters per device, the PCell's Nx: 1..10, the
+# kit's range, checked by pl::npn_nx as in every npn13G2 primitive), -le (emitter length, um: 0.9
+# only; the kit's npn13G2 card scales with Nx only, so pl::diffpair's reasons hold here), -bus_w
+# (the Metal3 buses' width, um, on the 5 nm grid).
+# Ports, in order: B E VDD VSS. Cell name: pl_follower_u<units>_nx<Nx>, then _bw<w> for a bus
+# width other than the default (pl::nametags).
 proc pl::follower {args} {
-    array set p [pl::options pl::follower {-units 1 -nx 1 -le 0.9 -bus_w 0.4} $args]
-    foreach k {-units -nx} {
-        set v $p($k)
-        if {![string is double -strict $v] || $v < 1 || $v != int($v)} {
-            error "pl::follower: $k $v must be a whole number >= 1"
-        }
-        set p($k) [expr {int($v)}]
-    }
-    set n $p(-units)
-    if {$p(-nx) > 10} { error "pl::follower: -nx $p(-nx) is outside the kit's npn13G2 range 1..10" }
+    set defaults {-units 1 -nx 1 -le 0.9 -bus_w 0.4}
+    array set p [pl::options pl::follower $defaults $args]
+    set n [pl::whole pl::follower -units $p(-units)]
+    set nx [pl::npn_nx pl::follower $p(-nx)]
     if {![string is double -strict $p(-le)] || abs($p(-le) - 0.9) > 1e-9} {
         error "pl::follower: -le $p(-le) is not modelled: the kit's npn13G2 scales with Nx only; le is 0.9 um"
     }
-    set bw $p(-bus_w)
-    if {![string is double -strict $bw] || $bw < [pl::r mx_w]} {
-        error "pl::follower: -bus_w $bw is below Mn.a ([pl::r mx_w])"
-    }
+    set bw [pl::length pl::follower -bus_w $p(-bus_w) [pl::r mx_w] Mn.a]
 
-    set name "pl_follower_u${n}_nx$p(-nx)"
-    set dev [pl::npn $p(-nx) $p(-le)]
+    set name "pl_follower_u${n}_nx$nx"
+    append name [pl::nametags $defaults p {-bus_w bw}]
+    set dev [pl::npn $nx $p(-le)]
     lassign [pl::geom $dev C] cx1 cy1 cx2 cy2
     lassign [pl::geom $dev B] bx1 by1 bx2 by2
     lassign [pl::geom $dev E] ex1 ey1 ex2 ey2

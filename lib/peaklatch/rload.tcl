@@ -10,9 +10,10 @@
 # Both patterns are mirror images of themselves with A and B exchanged (A at position k, B at
 # 2N-1-k), so each side has the same neighbours, dummies included. abba is common-centroid: its
 # first half runs A B B A A B B A .., its second half is the first's mirror image with A and B
-# exchanged (A B B A | B A A B for 4 units); that needs units a multiple of 4. (The plain
-# A B B A A B B A puts A at both ends, beside the dummies, and gives A more capacitance; with the
-# bus asymmetry below, A read 5.0 % more than B in a first extraction of the 500 ohm cell.)
+# exchanged (A B B A | B A A B for 4 units); that needs units a multiple of 4 (pl::pair_sides,
+# shared with pl::diffpair). (The plain A B B A A B B A puts A at both ends, beside the dummies,
+# and gives A more capacitance; with the bus asymmetry below, A read 5.0 % more than B in a first
+# extraction of the 500 ohm cell.)
 # Wiring, mirror-symmetric in the same way:
 #   top heads:    one Metal1 bar over the active segments' top heads: TOP;
 #   bottom heads: Via1 on each head, a Metal2 stub down to two Metal3 buses below the row (B inner,
@@ -32,24 +33,23 @@
 # um; rsh 260 ohm/sq at tt; the card widens w by 0.006 um twice; 35 ohm um the head resistance
 # rzspec). The extracted wiring adds each segment's Via1 and Via2 (9 ohm each in Magic's
 # extraction) in series with it.
-# Ports, in order: A B TOP VSS. Cell name: pl_rload_w<w>_l<l>_u<units>, then _abba for that pattern.
+# Ports, in order: A B TOP VSS. Cell name: pl_rload_w<w>_l<l>_u<units>, then _abba for that
+# pattern, then _bw<w> and _bs<s> for a bus width or spacing other than the default (pl::nametags).
 proc pl::rload {args} {
-    array set p [pl::options pl::rload {-w 1.0 -l 5.86 -units 4 -pattern abab -bus_w 0.4 -bus_s 1.0} $args]
+    set defaults {-w 1.0 -l 5.86 -units 4 -pattern abab -bus_w 0.4 -bus_s 1.0}
+    array set p [pl::options pl::rload $defaults $args]
     set n $p(-units)
     if {![string is integer -strict $n] || $n < 1} {
         error "pl::rload: -units $n must be a whole number >= 1 (segments a resistor)"
     }
-    if {$p(-pattern) ni {abab abba}} { error "pl::rload: -pattern is abab or abba" }
-    if {$p(-pattern) eq "abba" && $n % 4} {
-        error "pl::rload: abba needs units a multiple of 4 (common centroid with the sides mirror images)"
-    }
+    set side [pl::pair_sides pl::rload $n $p(-pattern)]
     pl::rppd_check $p(-w) $p(-l) pl::rload
-    set bw $p(-bus_w)
-    set bs $p(-bus_s)
-    if {$bs < [pl::r mx_s_wide]} { error "pl::rload: -bus_s below Mn.e ([pl::r mx_s_wide])" }
+    set bw [pl::length pl::rload -bus_w $p(-bus_w) [pl::r mx_w] Mn.a]
+    set bs [pl::length pl::rload -bus_s $p(-bus_s) [pl::r mx_s_wide] Mn.e]
 
     set name "pl_rload_w[pl::numtag $p(-w)]_l[pl::numtag $p(-l)]_u$n"
     if {$p(-pattern) eq "abba"} { append name "_abba" }
+    append name [pl::nametags $defaults p {-bus_w bw -bus_s bs}]
     set dev [pl::rppd $p(-w) $p(-l)]
 
     set res_s 0.85       ;# GatPoly to GatPoly: SalBlock 2 x 0.2 + Sal.b 0.42, 30 nm spare
@@ -67,20 +67,6 @@ proc pl::rload {args} {
     lassign [pl::geom $dev T2] t2x1 t2y1 t2x2 t2y2
     set pitch [pl::snap [expr {$px2 - $px1 + $res_s}]]
     set ndev [expr {2 * $n + 2}]
-
-    # Side of each active position k = 0..2n-1: the first half by the pattern, the second half
-    # the first's mirror image with A and B exchanged.
-    set side {}
-    for {set k 0} {$k < $n} {incr k} {
-        if {$p(-pattern) eq "abab"} {
-            lappend side [expr {$k % 2 ? "B" : "A"}]
-        } else {
-            lappend side [expr {($k % 4 == 0 || $k % 4 == 3) ? "A" : "B"}]
-        }
-    }
-    for {set k [expr {$n - 1}]} {$k >= 0} {incr k -1} {
-        lappend side [expr {[lindex $side $k] eq "A" ? "B" : "A"}]
-    }
 
     pl::newcell $name
     for {set i 0} {$i < $ndev} {incr i} {

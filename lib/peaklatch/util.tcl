@@ -171,3 +171,29 @@ proc pl::nametags {defaults values tagged} {
     }
     return $out
 }
+
+# The side (A or B) of each of the 2n active positions of a matched pair's row, left to right.
+# The first half follows the pattern (abab: A B A B ..; abba: A B B A A B B A ..), the second half
+# is the first's mirror image with A and B exchanged, so A at position k is B at 2n-1-k and each
+# side has the same neighbours, the end dummies included. abba is then common centroid, A B B A |
+# B A A B for 4 units, and needs n a multiple of 4 (`who` stops with one line otherwise): for any
+# other n the two halves' A and B counts leave the centroids apart (the plain A B B A A B B A puts
+# A beside both dummies instead).
+proc pl::pair_sides {who n pattern} {
+    if {$pattern ni {abab abba}} { error "$who: -pattern is abab or abba" }
+    if {$pattern eq "abba" && $n % 4} {
+        error "$who: abba needs units a multiple of 4 (common centroid with the sides mirror images)"
+    }
+    set side {}
+    for {set k 0} {$k < $n} {incr k} {
+        if {$pattern eq "abab"} {
+            lappend side [expr {$k % 2 ? "B" : "A"}]
+        } else {
+            lappend side [expr {($k % 4 == 0 || $k % 4 == 3) ? "A" : "B"}]
+        }
+    }
+    for {set k [expr {$n - 1}]} {$k >= 0} {incr k -1} {
+        lappend side [expr {[lindex $side $k] eq "A" ? "B" : "A"}]
+    }
+    return $side
+}
