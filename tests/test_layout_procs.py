@@ -81,13 +81,25 @@ WRONG = [
     ("pl::hvnmos 10 1 0", "pl::hvnmos: 0 fingers: the finger count must be a whole number >= 1"),
     ("pl::tailmirror -l 0.3", "pl::tailmirror: -l 0.3 is below 0.45 um (Gat.a3"),
     ("pl::tailmirror -w abc", "pl::tailmirror: -w abc is below 0.15 um"),
-    ("pl::tailmirror -ng 3", "pl::tailmirror: -ng 3 must be an even whole number >= 2"),
-    ("pl::tailmirror -ng 1", "pl::tailmirror: -ng 1 must be an even whole number >= 2"),
-    ("pl::tailmirror -ref 1.5", "leg sizes must be whole numbers of units >= 1, not 1.5"),
-    ("pl::tailmirror -legs {8 0}", "leg sizes must be whole numbers of units >= 1, not 0"),
+    ("pl::tailmirror -ng 3", "pl::tailmirror: -ng 3 must be even"),
+    ("pl::tailmirror -ng 1", "pl::tailmirror: -ng 1 must be a whole number >= 2"),
+    ("pl::tailmirror -ng two", "pl::tailmirror: -ng two must be a whole number >= 2"),
+    ("pl::tailmirror -ref 1.5", "pl::tailmirror: -ref 1.5 must be a whole number >= 1"),
+    ("pl::tailmirror -ref 0", "pl::tailmirror: -ref 0 must be a whole number >= 1"),
+    ("pl::tailmirror -legs {8 0}", "pl::tailmirror: -legs entry 0 must be a whole number >= 1"),
+    ("pl::tailmirror -legs {8 x}", "pl::tailmirror: -legs entry x must be a whole number >= 1"),
     ("pl::tailmirror -legs {}", "pl::tailmirror: -legs needs at least one output leg"),
-    ("pl::tailmirror -bus_s 0.2", "pl::tailmirror: -bus_s below Mn.e"),
-    ("pl::tailmirror -bus_w 0.1", "pl::tailmirror: -bus_w below Mn.a"),
+    # two legs of one unit: only one unit can sit on the row's centre (pl::mirror_order)
+    ("pl::tailmirror -ref 1 -legs {1 2}", "legs 0 1 (0 = the reference) have one unit each"),
+    ("pl::tailmirror -ref 4 -legs {1 7 1 10}", "only one unit can sit at the centre"),
+    ("pl::tailmirror -bus_s 0.2", "pl::tailmirror: -bus_s 0.2 is below Mn.e"),
+    ("pl::tailmirror -bus_s 0.235", "pl::tailmirror: -bus_s 0.235 is below Mn.e"),
+    ("pl::tailmirror -bus_s 0.502", "pl::tailmirror: -bus_s 0.502 is not on the 5 nm grid"),
+    ("pl::tailmirror -bus_w 0.1", "pl::tailmirror: -bus_w 0.1 is below Mn.a"),
+    ("pl::tailmirror -bus_w 0.195", "pl::tailmirror: -bus_w 0.195 is below Mn.a"),
+    ("pl::tailmirror -bus_w abc", "pl::tailmirror: -bus_w abc is below Mn.a"),
+    ("pl::tailmirror -bar_w 0.295", "pl::tailmirror: -bar_w 0.295 is below Cnt.a + 2 Cnt.c"),
+    ("pl::tailmirror -bar_w 2.001", "pl::tailmirror: -bar_w 2.001 is not on the 5 nm grid"),
     ("pl::tailmirror -bar_w 0.5", "leaves no room for the substrate tie"),
     ("pl::tailmirror -legs {8 12} -rat 2", "pl::tailmirror: unknown parameter -rat"),
     # pl::clockpair
@@ -176,7 +188,8 @@ def test_mirror_and_clock_pair_names_encode_the_parameters(tmp_path):
                           "puts OUT:[pl::clockpair -units 1 -signal 1]")
     assert out == ["pl_tailmirror_w2p00_l0p50_r1_2", "pl_tailmirror_w2p00_l0p50_r2_2_3_3_ng4",
                    "pl_clockpair_n1_nx1", "pl_clockpair_n1_nx1_sig"]
-    for name in out + ["pl_hvnmos_w2p00_l0p50_nf10", "pl_hvnmos_w2p00_l0p50_nf48"]:
+    # 2 2 3 3: an even number of odd legs, so a dummy unit on the centre (11 units, 13 with the ends)
+    for name in out + ["pl_hvnmos_w2p00_l0p50_nf10", "pl_hvnmos_w2p00_l0p50_nf52"]:
         sub = "gds/dev" if name.startswith("pl_hvnmos") else "gds"
         assert (tmp_path / "build" / sub / f"{name}.gds").stat().st_size > 0
         assert (tmp_path / "build" / "layout" / f"{name}.mag").stat().st_size > 0
@@ -184,3 +197,16 @@ def test_mirror_and_clock_pair_names_encode_the_parameters(tmp_path):
     geom = (tmp_path / "build" / "gds" / "dev" / "pl_hvnmos_w2p00_l0p50_nf10.tcl").read_text()
     assert len(re.findall(r"\{[-0-9.]+ [-0-9.]+ [-0-9.]+ [-0-9.]+\}",
                           re.search(r"sd \{(.*)\} \\", geom).group(1))) == 11
+
+
+def test_mirrors_differing_in_wiring_get_their_own_names(tmp_path):
+    # -bus_s just at Mn.e (0.24) and -bar_w 1.5 draw other cells than the defaults: each its own
+    # name and files; the defaults given explicitly keep the short name
+    calls = ["", "-bus_s 0.24", "-bar_w 1.5", "-bus_w 0.8", "-bus_w 0.6 -bus_s 0.5 -bar_w 2.0"]
+    out = magic(tmp_path, "\n".join(f"puts OUT:[pl::tailmirror -w 2 -l 0.5 -ref 1 -legs {{2}} {c}]"
+                                    for c in calls))
+    base = "pl_tailmirror_w2p00_l0p50_r1_2"
+    assert out == [base, base + "_bs0p24", base + "_bar1p50", base + "_bw0p80", base]
+    for name in set(out):
+        assert (tmp_path / "build" / "gds" / f"{name}.gds").stat().st_size > 0
+        assert (tmp_path / "build" / "layout" / f"{name}.mag").stat().st_size > 0
