@@ -25,6 +25,7 @@ RPPD_SEG := build/gds/dev/pl_rppd_w2p00_l0p50.gds
 RPPD_LAD := build/gds/dev/pl_rppd_w4p00_l0p50.gds
 # sg13_hv_nmos rows from Magic's generator (one per mirror); the stem is w<w>_l<l>_nf<fingers>.
 HVNMOS_TAIL := build/gds/dev/pl_hvnmos_w10p00_l1p50_nf58.gds
+HVNMOS_DUMMIES := build/gds/dev/pl_hvnmos_w10p00_l1p50_nf22.gds
 DEVICES := $(NPN_NX1) $(NPN_NX2)
 # Signed-off primitive cells: one layout script each under layout/.
 PRIMITIVES := build/gds/pl_diffpair_n4_nx1.gds build/gds/pl_diffpair_n8_nx1.gds \
@@ -34,6 +35,7 @@ PRIMITIVES := build/gds/pl_diffpair_n4_nx1.gds build/gds/pl_diffpair_n8_nx1.gds 
               build/gds/pl_rseg_w2p00_l0p50.gds build/gds/pl_rseg_w4p00_l0p50.gds \
               build/gds/pl_rseg_chain4_w2p00_l0p50.gds \
               build/gds/pl_tailmirror_w10p00_l1p50_r1_8_12_3_3.gds build/gds/pl_follower_u1_nx1.gds \
+              build/gds/pl_tailmirror_w10p00_l1p50_r1_2_3.gds \
               build/gds/pl_clockpair_n2_nx1_sig.gds
 LAYOUTS := $(PRIMITIVES)
 CONFIGS := primitives
@@ -99,6 +101,8 @@ build/gds/pl_rseg_w4p00_l0p50.gds: layout/rseg_w4.tcl $(LIB) $(RPPD_LAD)
 build/gds/pl_rseg_chain4_w2p00_l0p50.gds: layout/rseg_chain4.tcl $(LIB) build/gds/pl_rseg_w2p00_l0p50.gds
 	$(call run_magic,,$<)
 build/gds/pl_tailmirror_w10p00_l1p50_r1_8_12_3_3.gds: layout/tailmirror.tcl $(LIB) $(HVNMOS_TAIL)
+	$(call run_magic,,$<)
+build/gds/pl_tailmirror_w10p00_l1p50_r1_2_3.gds: layout/tailmirror_dummies.tcl $(LIB) $(HVNMOS_DUMMIES)
 	$(call run_magic,,$<)
 build/gds/pl_follower_u1_nx1.gds: layout/follower.tcl $(LIB) $(NPN_NX1)
 	$(call run_magic,,$<)
