@@ -51,8 +51,8 @@ ERROR stops the build. `signoff/pending` lists every row not met and every part 
 
 Cells built so far, each with DRC, LVS and extraction in `signoff/primitives.toml`:
 `pl_diffpair_n4_nx1`, `pl_diffpair_n8_nx1` (npn13G2 pairs, 4 and 8 unit devices a side,
-interdigitated, a dummy at each end), `pl_diffpair_n4_nx1_abba` (common-centroid pattern),
-`pl_diffpair_n2_nx2` (two emitters a device), `pl_guardring_diffpair_n4_nx1` (the substrate
+interdigitated, a dummy at each end), `pl_diffpair_n4_nx1_abba` (the common-centroid pattern
+A B B A B A A B), `pl_diffpair_n2_nx2` (two emitters a device), `pl_guardring_diffpair_n4_nx1` (the substrate
 guard ring around the 4-unit pair), the rppd load pairs `pl_rload_w1p00_l5p86_u4` (the preamp
 load R0, 400 ohm a side, abab) and `pl_rload_w1p00_l7p42_u4_abba` (the latch load RL, 500 ohm a
 side, common-centroid), the segments `pl_rseg_w2p00_l0p50` (the averaging chain's half segment,
@@ -60,9 +60,11 @@ side, common-centroid), the segments `pl_rseg_w2p00_l0p50` (the averaging chain'
 `pl_rseg_chain4_w2p00_l0p50` (four chain segments joined by abutment alone), the slice's tail
 mirror `pl_tailmirror_w10p00_l1p50_r1_8_12_3_3` (sg13_hv_nmos, one 0.05 mA reference unit and legs
 of 8, 12, 3 and 3 units: the preamp tail 0.4 mA, the latch tail 0.6 mA, the two follower sinks
-0.15 mA), its output follower `pl_follower_u1_nx1`, and its clock pair `pl_clockpair_n2_nx1_sig`
+0.15 mA), a library mirror `pl_tailmirror_w10p00_l1p50_r1_2_3` (a reference unit and legs of 2
+and 3 units, whose order needs three dummy units inside the row: DRC, LVS and extraction only, no
+bench), its output follower `pl_follower_u1_nx1`, and its clock pair `pl_clockpair_n2_nx1_sig`
 (2 units a side, with a signal wire beside the clock wires' shields for the coupling row). The
-rppd cells and the mirror are extracted with wire resistance (`parasitics = "rc"`); the npn13G2
+rppd cells and the mirrors are extracted with wire resistance (`parasitics = "rc"`); the npn13G2
 cells with capacitance only.
 
 Figures of the primitives run in `make check` (`signoff run signoff/primitives.toml`, report
@@ -80,6 +82,13 @@ project's row mirror_compliance_drop 5.2 to 6.4 % (a leg's current at 0.3 V agai
 at the reference's drain voltage). The clock pair's VCE is set by the side that is off, whose
 collector floats up to about vq_hi - ck_lo - Vt ln 2 (clockpair bench header), so it follows the
 clock's low level in `benches/lib/slice_levels.inc` one for one.
+
+The same run on the issue that repaired the third review's findings (doc/review.md, R3.1 to R3.4)
+ended in **SIGNOFF PASS** too: the project's row pair4_abba_cap_balance reads 0.17 to 0.19 % for
+`pl_diffpair_n4_nx1_abba` drawn A B B A B A A B, where the A B B A A B B A it replaced read 0.74
+to 0.83 % (`signoff sim signoff/primitives.toml pair` at each corner); mirror_ratio_error reads
+-0.14 to -0.20 % (worst at fast_cold, the 8-unit preamp tail) with the order that centres every
+leg, where the earlier order read -0.13 to -0.17 %.
 
 ### Studies
 
@@ -122,16 +131,28 @@ end; each side `units` equal rppd segments in parallel, a dummy segment at each 
 `pl::rseg`: `A B VSS` (A left, B right; segments placed one cell width apart share their heads'
 Metal1 and their substrate tie, so a chain needs no wiring); `pl::tailmirror`: `IREF OUT1 .. OUTk
 VSS` (IREF the diode-connected reference, the gate of every leg; units of two fingers sharing a
-drain in one row, common centroid where the counts allow, a dummy unit at each end);
+drain in one row, a dummy unit at each end; every leg's centroid at the row's centre, with dummy
+units inside the row where the odd counts need them, `pl::mirror_order`'s header);
 `pl::follower`: `B E VDD VSS` (collector on VDD); `pl::clockpair`: `CK CKB CA CB E VSS`, and `SIG`
 with `-signal 1` (a `pl::diffpair` cell placed whole, CK on its A side's bases, CKB on its B
 side's; CK and CKB run the cell's full width between VSS shields on Metal3 under a VSS Metal4
 plane).
 
+Every parameter that changes a cell's drawing is in its name: the base name carries the sizes
+and the pattern, and a bus width, bus spacing, shield width or bar height other than the
+procedure's default adds a tag (`_bw<w>`, `_bs<s>`, `_sw<w>`, `_bar<h>`; for example
+`pl::clockpair -units 1 -bus_s 1.27` draws `pl_clockpair_n1_nx1_bs1p27` around
+`pl_diffpair_n1_nx1_bs1p27`), so two different drawings never write the same files. Such lengths
+must lie on the 5 nm grid.
+
 Sizes the kit cannot draw or model are refused with a one-line error naming the rule: rppd w or
-l under 0.5 um (Rppd.a, Rppd.e), or off a 10 nm step; a segment count under 1; abba loads whose
-units are not a multiple of 4; an sg13_hv_nmos with l under 0.45 um (Gat.a3), w under 0.15 um
-(Act.a) or off a 10 nm step; mirror legs that are not whole numbers of units, or an odd number of
-fingers a unit. `pl::diffpair` (and `pl::follower`) takes le = 0.9 um only: the kit's npn13G2 card
-scales with Nx alone (le is not a model parameter) and its PCell draws a broken device at
-le = 0.5 um, so every other le is refused.
+l under 0.5 um (Rppd.a, Rppd.e), or off a 10 nm step; a segment count under 1; abba pairs and
+loads whose units are not a multiple of 4 (the common-centroid pattern A B B A | B A A B, each
+half the other's mirror image with A and B exchanged, needs it); an npn13G2 Nx outside the kit's
+PCell range 1..10, in every procedure that takes `-nx` (one shared check); an sg13_hv_nmos with
+l under 0.45 um (Gat.a3), w under 0.15 um (Act.a) or off a 10 nm step; mirror legs that are not
+whole numbers of units, or an odd number of fingers a unit; a mirror with two or more legs of one
+unit (only one unit can sit on the row's centre, so such legs cannot share its centroid).
+`pl::diffpair` (and `pl::follower`) takes le = 0.9 um only: the kit's npn13G2 card scales with Nx
+alone (le is not a model parameter) and its PCell draws a broken device at le = 0.5 um, so every
+other le is refused.

@@ -20,3 +20,18 @@ The second review's cases are in `doc/design_review.rst`.
 | F9 | CI within 60 minutes on 2 cores, per-bench budget, measured at each review with `taskset -c 0,1` | the primitive benches run 3 corners, 40 mismatch samples at tt (pair, rload) and 40 at slow_hot (pair); rseg, mirror, follower and clockpair at the corners only. On the issue that added the offset-budget and averaging studies (their tests run in pytest; the recorded Monte Carlo and ladder runs do not run in CI), `bash .ci/run` on a clean clone with an empty HOME took 139 s on 8 cores (signoff's drc 18 s, lvs 3 s, pex 4 s, spec 49 s, faults 9 s, beside pytest's 130 s) and 251 s pinned to 2 cores (drc 78 s, lvs 26 s, pex 29 s, spec 218 s, faults 8 s, pytest 207 s). On the issue that added the mirror, follower and clock pair, `bash .ci/run` on a clean clone with an empty HOME took 115 s on 8 cores (signoff's drc 28 s, lvs 3 s, pex 4 s, spec 51 s, faults 10 s, beside pytest's 106 s) and 273 s pinned to 2 cores (drc 78 s, lvs 62 s, pex 74 s, spec 227 s, faults 11 s, pytest 171 s). On the issue that added the rppd cells, `bash .ci/run` on a clean clone with an empty HOME took 79 s on 8 cores (signoff's spec check 50.2 s, drc 28.8 s, lvs 3.9 s, pex 5.5 s, faults 9.1 s, beside pytest's 71 s) and 218 s pinned to 2 cores (spec 165.3 s, drc 49.8 s, lvs 19.6 s, pex 22.8 s, faults 9.8 s, pytest 105 s); make runs sign-off and pytest side by side, so these times overlap. The slice and bank budgets are not measured yet | partly |
 | F10 | offset budget at slow_hot, root-sum-square <= 1.6 mV, linear sum beside it | `study/offset_budget.py` (report `study/offset_budget.md`, run `python3 study/offset_budget.py`): each contributor for this kit (npn13G2 area sigma 0.1 from the card, dVBE per ln(area) at each unit current from the card at each corner, rppd load mismatch from the card, the gains G and A with rppd loads, the mirror legs and followers named as moving only gains or output levels), RSS and the thesis's linear sum with and without the averaging factor of `study/averaging.py` (R0/R1 = 1: F 0.59, L 0.85 at slow_hot for the middle of `slice_row5`), for 2, 3, 4, 6 and 8 units a side at slow_hot, tt and fast_cold. At slow_hot the preamp gain is 2.37 against 2.87 at tt, and the RSS of the middle of `slice_row5` with every pair at N units is 3.18, 2.48, 2.10, 1.68 and 1.44 mV for N = 2, 3, 4, 6, 8 (linear sums 4.50, 3.50, 2.96, 2.37, 2.03 mV): only 8 units meet 1.6 mV at the plan's currents. One-point check: the budget against 40 seeds of a preamp-and-latch schematic in track mode (`study/slice_track.py --record`, seeds 1..40): preamp trip 2.78 mV against 2.65, latch trip 2.87 against 2.89 at slow_hot, all within two standard errors; `tests/test_offset_budget.py` holds it and the runners to estimates from the card. Its pair inputs beside the measured rows: `pair_offset_sigma` 1.66 / 2.24 mV and `pair4_offset_sigma` 1.67 / 2.24 mV (tt / slow_hot, primitives run) against the budget's 1.36 / 1.83 and 2.03 / 2.72 mV, each within two standard errors of a 40-sample sigma | covered by the study; the slice's offset_sigma row is not built yet |
 | F11 | the stack table covers all three corners; -40 C is the tight one | `design/size_slice.py`; the pair rows run at tt, slow_hot and fast_cold, and `vce_pair` is highest at fast_cold (1.05 V, primitives run). For the mirror legs and the clock level at -40 C, the primitives' part: the clock pair's tail node (the latch tail leg's headroom) reads 0.63 V at fast_cold, 0.68 V at tt and 0.75 V at slow_hot with the clock high at VDD - 1.0 V (`benches/clockpair.sp`, figures `ve_track_v` and `ve_hold_v`, printed in the primitives run's logs `build/signoff/primitives/spec/clockpair/<corner>/run.log`; no row gates them); the tail mirror's legs, sized for 0.3 V of headroom, give 5.2 % (fast_cold) to 6.4 % (slow_hot) less current at 0.3 V than at the reference's drain voltage (row `mirror_compliance_drop`, primitives run); `vce_clockpair` and `vce_follower` are highest at fast_cold (1.39 and 1.16 V) | partly; the stack table waits for the slice |
+
+## Third review: a random draw over the primitives
+
+Twelve parameter sets drawn at random over `pl::rload`, `pl::rseg`, `pl::tailmirror`,
+`pl::follower` and `pl::clockpair` (numpy seed 20261220; the review's own runs, recorded in its
+issue, not kept in the project), and a reading of the drawn orders and the procedures, found four
+faults that DRC and LVS cannot see. Each row names the test that failed on the code before the
+repair and passes after it.
+
+| finding | what it asked | covered by | state |
+|---|---|---|---|
+| R3.1 | `pl::mirror_order`: with two or more unpaired odd legs every leg left the row's centre (legs 1 11 12 5 9: the 12-unit leg 0.50 units off, the reference 9.5 off); every even leg and every paired odd leg at the centre, or a one-line refusal | `pl::mirror_order` now centres every leg of every count list it accepts: odd legs in pairs on mirrored triples of offsets (-(x+y), +x, +y), dummy units inside the row where the odd counts need them, two or more one-unit legs refused (lib/peaklatch/tailmirror.tcl header). `tests/test_mirror_order.py::test_every_leg_is_centred` holds each leg's centroid at the centre within 1e-9 for 39 count lists, the draw's 1 11 12 5 9 and the reference cell's 1 8 12 3 3 among them (on the old order it failed 47 of 69 cases; the reference cell's two follower sinks sat 2.0 units either side of the centre), and `::test_two_one_unit_legs_are_refused` the draw's 4 1 7 1 10. The library cell `pl_tailmirror_w10p00_l1p50_r1_2_3` draws three internal dummy units (DRC, LVS, extraction in the primitives run). The reference mirror, redrawn, reads mirror_ratio_error -0.14 % (slow_hot) to -0.20 % (fast_cold) against -0.13 to -0.17 % before (`signoff sim signoff/primitives.toml mirror` at each corner, and the primitives run) | covered |
+| R3.2 | every parameter that changes a drawing in the cell's name when not the default, or refused (`pl::clockpair -units 1 -nx 10 -bus_s 1.27` wrote `pl_clockpair_n1_nx10` and `pl_diffpair_n1_nx10`) | `pl::nametags` (lib/peaklatch/util.tcl) adds `_bw`, `_bs`, `_sw`, `_bar` tags in `pl::diffpair`, `pl::clockpair`, `pl::follower`, `pl::rload` and `pl::tailmirror`; such lengths must lie on the 5 nm grid (`pl::length`). `tests/test_layout_procs.py::test_names_carry_every_parameter_that_changes_the_drawing` (the draw's call now writes `pl_clockpair_n1_nx10_bs1p27` around `pl_diffpair_n1_nx10_bs1p27`; default values spelled another way keep the short name) and `::test_mirrors_differing_in_wiring_get_their_own_names`; the off-grid and under-rule lengths in `::test_wrong_parameters_stop_the_procedure` | covered |
+| R3.3 | the kit's npn13G2 range Nx 1..10 refused in one shared check for every procedure that takes `-nx` (`pl::clockpair` passed it to `pl::diffpair` unchecked) | `pl::npn_nx` (lib/peaklatch/devices.tcl), called by `pl::diffpair`, `pl::clockpair` (before its pair is drawn), `pl::follower` and `pl::npn`; `tests/test_layout_procs.py::test_wrong_parameters_stop_the_procedure`: -nx 0, 11 and a fraction for each of the three procedures, each a one-line error naming the procedure and the range (the old code stopped inside KLayout or on a missing file); -nx 10 is drawn in the names test | covered |
+| R3.4 | `pl::diffpair`'s abba as the mirror-image pattern of `pl::rload` (A B B A \| B A A B); the reference cell signed off again; the pair bench prints its capacitance balance as a project row | `pl::pair_sides` (lib/peaklatch/util.tcl), shared by `pl::diffpair` and `pl::rload`; abba takes units a multiple of 4. `tests/test_layout_procs.py::test_pair_patterns_as_drawn` reads each device's side from the drawn GDS (the Via2 on its collector and base stubs) and holds A B B A B A A B, the mirror image with A and B exchanged and the common centroid for 4 and 8 units (the old code drew A B B A A B B A and failed it). `benches/pair.sp` measures `pl_diffpair_n4_nx1_abba` at the latch's 0.6 mA tail: project row `pair4_abba_cap_balance` (figure `cimb4_abba_pct`, at most 2 %) reads 0.18 % (tt), 0.17 % (slow_hot), 0.19 % (fast_cold) in the primitives run, against 0.78, 0.74 and 0.83 % for the old pattern (`signoff sim signoff/primitives.toml pair` at each corner on the old cell with this bench); `tests/test_pair_bench.py` holds the figure to known capacitors, the larger-of pick in both orders and the 2 % bar from both sides | covered |
