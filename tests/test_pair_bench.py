@@ -39,43 +39,34 @@ def imbalance_for(plain, figure, pct):
     return 2 * c * pct / (200 - pct)
 
 
+# node -> the figure that reads its capacitance, and the bench figure that node's cell sets
+NODE = {"c28": ("cc2_ff", "cimb_pct"), "c18": ("cc1_ff", "cimb_pct"), "b28": ("cb2_ff", "cimb_pct"),
+        "c14a": ("cc1a_ff", "cimb4_abba_pct"), "c24a": ("cc2a_ff", "cimb4_abba_pct"),
+        "b14a": ("cb1a_ff", "cimb4_abba_pct")}
+
+
+@pytest.mark.parametrize("node", ["c28", "c14a"])
 @pytest.mark.parametrize("pct,over", [(1.9, False), (2.1, True)])
-def test_just_inside_and_past_the_2pct_bar(plain, tmp_path, pct, over):
-    x = imbalance_for(plain, "cc2_ff", pct)
-    values, _ = run(DECK, tmp_path, PAIRS, extra=f"Cknown c28 0 {x:.4f}f")
-    assert values["cimb_pct"] == pytest.approx(pct, abs=0.03)
-    assert (values["cimb_pct"] > 2.0) is over
+def test_just_inside_and_past_the_2pct_bar(plain, tmp_path, node, pct, over):
+    cap, figure = NODE[node]
+    x = imbalance_for(plain, cap, pct)
+    values, _ = run(DECK, tmp_path, PAIRS, extra=f"Cknown {node} 0 {x:.4f}f")
+    assert values[figure] == pytest.approx(pct, abs=0.03)
+    assert (values[figure] > 2.0) is over
 
 
-@pytest.mark.parametrize("first,second", [("c18", "b28"), ("b28", "c18")])
+@pytest.mark.parametrize("first,second", [("c18", "b28"), ("b28", "c18"), ("c24a", "b14a"), ("b14a", "c24a")])
 def test_cimb_is_the_larger_of_collectors_and_bases_in_both_orders(plain, tmp_path, first, second):
-    # the first node gets 3 % worth, the second 1 %: the figure must be the 3 % one either way
-    big = imbalance_for(plain, {"c18": "cc1_ff", "b28": "cb2_ff"}[first], 3.0)
-    small = imbalance_for(plain, {"c18": "cc1_ff", "b28": "cb2_ff"}[second], 1.0)
+    # the first node gets 3 % worth, the second 1 % (both of one cell): that cell's figure must be
+    # the 3 % one either way, and the other cells' figures stay balanced
+    figure = NODE[first][1]
+    big = imbalance_for(plain, NODE[first][0], 3.0)
+    small = imbalance_for(plain, NODE[second][0], 1.0)
     extra = f"Cbig {first} 0 {big:.4f}f\nCsmall {second} 0 {small:.4f}f"
     values, _ = run(DECK, tmp_path, PAIRS, extra=extra)
-    assert values["cimb_pct"] == pytest.approx(3.0, abs=0.05)
-
-
-@pytest.mark.parametrize("first,second", [("c24a", "b14a"), ("b14a", "c24a")])
-def test_abba_figure_is_the_larger_of_its_collectors_and_bases_in_both_orders(plain, tmp_path, first, second):
-    # the abba cell's own figure, from its own nodes: 3 % on one node and 1 % on the other; the
-    # other two cells' figures stay balanced
-    fig = {"c24a": "cc2a_ff", "b14a": "cb1a_ff"}
-    big = imbalance_for(plain, fig[first], 3.0)
-    small = imbalance_for(plain, fig[second], 1.0)
-    extra = f"Cbig {first} 0 {big:.4f}f\nCsmall {second} 0 {small:.4f}f"
-    values, _ = run(DECK, tmp_path, PAIRS, extra=extra)
-    assert values["cimb4_abba_pct"] == pytest.approx(3.0, abs=0.05)
-    assert values["cimb4_pct"] < 0.01 and values["cimb_pct"] < 0.01
-
-
-@pytest.mark.parametrize("pct,over", [(1.9, False), (2.1, True)])
-def test_abba_figure_just_inside_and_past_the_2pct_bar(plain, tmp_path, pct, over):
-    x = imbalance_for(plain, "cc1a_ff", pct)
-    values, _ = run(DECK, tmp_path, PAIRS, extra=f"Cknown c14a 0 {x:.4f}f")
-    assert values["cimb4_abba_pct"] == pytest.approx(pct, abs=0.03)
-    assert (values["cimb4_abba_pct"] > 2.0) is over
+    assert values[figure] == pytest.approx(3.0, abs=0.05)
+    others = {"cimb_pct", "cimb4_pct", "cimb4_abba_pct"} - {figure}
+    assert all(values[f] < 0.01 for f in others), values
 
 
 def planted(offset):

@@ -177,8 +177,8 @@ proc pl::nametags {defaults values tagged} {
 # is the first's mirror image with A and B exchanged, so A at position k is B at 2n-1-k and each
 # side has the same neighbours, the end dummies included. abba is then common centroid, A B B A |
 # B A A B for 4 units, and needs n a multiple of 4 (`who` stops with one line otherwise): for any
-# other n the two halves' A and B counts leave the centroids apart (the plain A B B A A B B A puts
-# A beside both dummies instead).
+# other n this construction leaves the two centroids apart (n = 2 gives A B A B). The plain
+# A B B A A B B A, common centroid too, puts A beside both dummies.
 proc pl::pair_sides {who n pattern} {
     if {$pattern ni {abab abba}} { error "$who: -pattern is abab or abba" }
     if {$pattern eq "abba" && $n % 4} {
