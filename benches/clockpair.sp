@@ -25,12 +25,15 @@ Peaklatch clock-pair bench: largest VCE at the slice's clock levels, tail node, 
 *                             the four clock devices, over the two ops and the sweep.
 *     The off collector settles where the stand-in device with the higher base (vq_hi, one unit)
 *     carries the off clock side's current (two units), which gives VCE(off) = vq_hi - (the off
-*     side's clock level) - Vt ln 2, about 1.38 V; it falls as the off side's clock rises, so it
-*     is largest at the sweep's ends (so it read at all three corners on the schematic).
+*     side's clock level) - Vt ln 2, about 1.18 V at the levels of slice_levels.inc (1.175 to
+*     1.186 V at the three corners, `signoff sim signoff/primitives.toml clockpair --corner C`,
+*     issue 15); it falls as the off side's clock rises, so it is largest at the sweep's ends.
 *     gmin: at fast_cold the off clock side carries about 2 pA (xcrs1's collector current with CK
 *     high in a trial run on the schematic), and ngspice's default gmin (1e-12 S across each
 *     junction, about 1 V across the off ones) leaks as much; with it, the off collector read
-*     23 mV low (largest VCE 1.363 V, against 1.386 V with gmin 1e-15 and with 1e-18). The deck
+*     23 mV low (a trial at the primitives' first clock levels, 0.1 V (high) and 0.2 V (low)
+*     under today's: the largest VCE read 1.363 V, against 1.386 V with gmin 1e-15 and with
+*     1e-18). The deck
 *     sets 1e-15 so that the off node floats up as the devices alone let it. At slow_hot ngspice
 *     then reports a singular matrix at a dummy's internal emitter (every terminal on VSS) at the
 *     start of one analysis and converges by gmin stepping.

@@ -1,15 +1,16 @@
 Peaklatch pair bench: VBE difference at equal collector currents, node capacitances, VCE
 * Three DUTs, each with its own sources:
-*   pl_diffpair_n8_nx1 (the preamp and track-pair size) at the preamp's 0.4 mA tail: the locked
+*   pl_diffpair_n8_nx1 (the preamp and track-pair size) at the preamp's tail (itail_pre, 0.4 mA): the locked
 *     figures dvbe_mv and cimb_pct;
-*   pl_diffpair_n4_nx1 (the cross-coupled pair size) at the latch's 0.6 mA tail: dvbe4_mv and
+*   pl_diffpair_n4_nx1 (the cross-coupled pair size) at the latch's tail (itail_latch, 0.6 mA): dvbe4_mv and
 *     cimb4_pct, the project's own rows;
 *   pl_diffpair_n4_nx1_abba (the same size in the common-centroid pattern A B B A B A A B) at the
 *     same tail: cimb4_abba_pct, the project's own row beside cimb4_pct. No VBE sweep for it: its
 *     devices are the abab cell's, and its pattern moves only which neighbours each device has.
-* Bases at 1.8 V (the low end of the input range, architecture 3.1); collectors held at 2.0 V, so
-* VCE is about 0.95 V at tt (the emitters sit near 1.05 V), near the VBE + dV that the track pair
-* sees when driven straight from the preamp (design review F1). Ideal sources: this bench only.
+* Bases at the middle tap (tap_mid, benches/lib/slice_levels.inc, from the slice's point);
+* collectors held 0.2 V above them, so VCE is about VBE + 0.2 V (0.95 V at tt), near the VBE + dV
+* that the track pair sees when driven straight from the preamp (design review F1) and above the
+* preamp's input pair under its common-base stage (about VDD - VIN). Ideal sources: this bench only.
 *
 * dvbe_mv  = VBE(A side) - VBE(B side) at equal collector currents: a DC sweep of the source in
 *            series with B2 (vos8, vos4; V(B2) = V(B1) + vos) finds where I(C1) = I(C2); there
@@ -20,7 +21,8 @@ Peaklatch pair bench: VBE difference at equal collector currents, node capacitan
 *            and extracted wiring), from the current that an AC source at that node alone draws:
 *            C = -Im(I) / (2 pi f0), f0 = 100 MHz, every other port held at AC ground.
 * vce_max_v: measure/vce.py (the post script), over the op and dc plots written to pair.raw.
-.param vb=1.8 vc=2.0 itail8=0.4m itail4=0.6m
+.include $ROOT/benches/lib/slice_levels.inc
+.param vb={tap_mid} vc={tap_mid + 0.2} itail8={itail_pre} itail4={itail_latch}
 
 Xdut8 c18 c28 b18 b28 e8 0 pl_diffpair_n8_nx1
 vc18 c18 0 dc {vc} ac 0

@@ -11,13 +11,15 @@ import pytest
 from benchrun import ROOT, cells, run
 
 sys.path.insert(0, str(ROOT))
+from design import slice_point  # noqa: E402
 from measure import vce  # noqa: E402
 
 DECK = ROOT / "benches" / "clockpair.sp"
 CELL = "pl_clockpair_n2_nx1_sig"
 PLAIN = cells(CELL)
-# slice_levels.inc at vdd = 2.5 V (benchrun's header)
-VQ_HI, CK_LO = 2.5, 1.1
+# slice_levels.inc at vdd = 2.5 V (benchrun's header): vq_hi is VDD, ck_lo from the slice's point
+VQ_HI = 2.5
+CK_LO = slice_point.clock_levels(slice_point.load(), VQ_HI)[1]
 K_OVER_Q = 8.617333e-5
 
 
