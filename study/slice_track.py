@@ -1,28 +1,21 @@
-"""Comparator slice stand-in (preamp, ECL master latch, followers) from the schematic cells, and
-its trips in track mode: the input offset where V(OP) = V(ON) and where V(LP) = V(LN).
+"""Track-mode trips of the slice stand-in: the input offset where V(OP) = V(ON) and where
+V(LP) = V(LN).
 
-The stand-in is a study netlist, not a cell: the cells of cells/ wired as architecture section 3.1
-draws the slice (no follower between preamp and latch), with ideal sources for the supply, the
-mirror's reference current, the clock levels and the inputs only, as the subcircuit
-slice_standin (ports VIN VREF CK CKB QP QN VDD VSS). Its nodes:
-  vin, vref          preamp bases (B1 = vin, B2 = vref)
-  on, op             preamp collectors: C1 (the VIN side) is ON, C2 (the VREF side) is OP, so
-                     OP rises when VIN > VREF
-  ep                 preamp common emitter (mirror OUT1, 0.4 mA)
-  ln, lp             latch nodes: the track pair's B1 = OP pulls C1 = LN down, so LP follows OP;
-                     the cross pair's C1 = LP has its base on LN, C2 = LN on LP
-  ca, cb             the clock pair's collectors: CA = the track pair's emitters, CB = the cross
-                     pair's; etl = the clock pair's common emitter (mirror OUT2, 0.6 mA)
-  qp, qn             follower emitters (sinks: mirror OUT3, OUT4), 50 fF each
-  ck, ckb            clock inputs; track mode is CK at ck_hi, CKB at ck_lo
-  iref               the mirror's reference (an ideal 0.05 mA from VDD)
+The stand-in is study/standin.py's (the primitives' schematic forms wired as architecture 3.1
+draws the slice, with the common-base stage on the preamp), at the sizes of the slice's one
+source, design/slice_sizes.json (design/slice_point.py), any of them overridden by keyword
+(standin.sizes: n_pre, n_stage, ..., r0, rl). Its nodes are named in standin.py's docstring: vin,
+vref (preamp bases), ep, cn/cp (the stage's emitters), on/op (OP rises when VIN > VREF), ln/lp,
+ca/cb/etl, qp/qn, iref. Track mode: CK at ck_hi, CKB at ck_lo (benches/lib/slice_levels.inc);
+VREF at the point's middle tap.
 
 `python3 study/slice_track.py` prints the report fragment from the committed recorded run
-(study/slice_track/trips.csv); `python3 study/slice_track.py --record` reruns it (three ngspice
-runs side by side; run it under `taskset -c 3-5`).
+(study/slice_track/trips.csv); `python3 study/slice_track.py --record` reruns it (two ngspice
+runs side by side; run it under `taskset -c` with two cores of your own).
 """
 import concurrent.futures
 import math
+import os
 import sys
 import time
 from pathlib import Path
@@ -32,71 +25,44 @@ import numpy
 if __name__ == "__main__":
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from study import kitsim  # noqa: E402
+from design import slice_point  # noqa: E402
+from study import kitsim, standin  # noqa: E402
 
 RUNS = kitsim.RUNS / "slice_track"
-VREF = 2.056
 DATA = Path(__file__).resolve().parent / "slice_track"
-
-# every npn13G2 whose collector and emitter are nodes of the stand-in: name -> (C, E)
-DEVICES = {
-    "pre_a": ("on", "ep"), "pre_b": ("op", "ep"),
-    "trk_a": ("ln", "ca"), "trk_b": ("lp", "ca"),
-    "crs_a": ("lp", "cb"), "crs_b": ("ln", "cb"),
-    "clk_a": ("ca", "etl"), "clk_b": ("cb", "etl"),
-    "fol_p": ("vdd", "qp"), "fol_n": ("vdd", "qn"),
-}
-
-
-def standin(preamp="pl_diffpair_n4_nx1", r0_load="pl_rload_w1p00_l5p86_u4",
-            track="pl_diffpair_n4_nx1", rl_load="pl_rload_w1p00_l7p42_u4_abba",
-            cross="pl_diffpair_n4_nx1", clockpair="pl_clockpair_n2_nx1_sig",
-            follower="pl_follower_u1_nx1", mirror="pl_tailmirror_w10p00_l1p50_r1_8_12_3_3",
-            iref="0.05m", cq="50f"):
-    """SPICE text of the stand-in: the cells' subcircuits, then `.subckt slice_standin VIN VREF
-    CK CKB QP QN VDD VSS` (a study subcircuit: its mirror reference is an ideal current source
-    from VDD, as the bench or the bank supplies IBIAS). The mirror's legs are its cell's ratios
-    (0.4, 0.6, 0.15, 0.15 mA at the default reference)."""
-    names = dict.fromkeys([preamp, r0_load, track, rl_load, cross, clockpair, follower, mirror])
-    return (kitsim.cells(*names) + f"""
-* ---- slice stand-in (a study subcircuit, not a cell: its reference current is ideal)
-.subckt slice_standin vin vref ck ckb qp qn vdd vss
-iiref vdd iref dc {iref}
-xmir iref ep etl qp qn vss {mirror}
-* preamp: C1 (VIN side) = ON, C2 (VREF side) = OP, so OP rises when VIN > VREF
-xpre on op vin vref ep vss {preamp}
-xr0 op on vdd vss {r0_load}
-* master latch, track pair driven straight from OP/ON (architecture 3.1): B1 = OP pulls LN down
-xtrk ln lp op on ca vss {track}
-xrl lp ln vdd vss {rl_load}
-* cross pair: LP's device has its base on LN, LN's on LP
-xcrs lp ln ln lp cb vss {cross}
-* clock pair: CK steers the tail to the track pair (CA), CKB to the cross pair (CB); SIG unused
-xclk ck ckb ca cb etl vss vss {clockpair}
-* followers and their 50 fF loads
-xfp lp qp vdd vss {follower}
-xfn ln qn vdd vss {follower}
-cqp qp vss {cq}
-cqn qn vss {cq}
-.ends slice_standin
-""")
+POINT = slice_point.load()
+VREF = slice_point.tap(POINT, "mid")     # the middle tap, from the slice's point
 
 
 SPAN_MV = 32.0      # the sweep's half-width: the offset search's span (architecture section 7)
 STEP_MV = 0.25      # sweep step; the interpolation error it leaves is estimated per trip
 INTERP_MAX_MV = 0.005   # largest interpolation error accepted: a tenth of the 0.05 mV resolution
-# the sweep file's columns: node name -> ngspice vector (xs is the stand-in's instance)
-COLUMNS = {n: f"v(xs.{n})" for n in ("op", "on", "lp", "ln", "ep", "ca", "cb", "etl")}
-COLUMNS.update(qp="v(qp)", qn="v(qn)", vdd="v(vdd)")
+PORTS = ("qp", "qn", "vdd")   # nodes of standin.devices() that are the bench's, not xs's
 
 
-def trip_deck(corner, seed=None, vos_mv=None, span_mv=SPAN_MV, step_mv=STEP_MV, **cells):
+def columns(n_stage=None):
+    """The sweep file's columns, {node name: ngspice vector} (xs is the stand-in's instance):
+    OP, ON, LP, LN and every collector and emitter node of standin.devices(n_stage), the point's
+    stage by default."""
+    n_stage = standin.sizes(POINT)["n_stage"] if n_stage is None else n_stage
+    if n_stage not in slice_point.STAGE_UNITS:
+        raise ValueError(f"n_stage = {n_stage!r} must be one of {slice_point.STAGE_UNITS}")
+    nodes = dict.fromkeys(["op", "on", "lp", "ln"]
+                          + [n for ce in standin.devices(n_stage).values() for n in ce])
+    return {n: f"v({n})" if n in PORTS else f"v(xs.{n})" for n in nodes}
+
+
+COLUMNS = columns()
+
+
+def trip_deck(corner, seed=None, vos_mv=None, span_mv=SPAN_MV, step_mv=STEP_MV, **over):
     """The deck of one trip search at `corner` (one mismatch sample with `seed`, none without):
-    the stand-in in track mode (CK at ck_hi, CKB at ck_lo), VREF at the middle tap, VIN = VREF +
-    V(vd), one DC sweep of V(vd) over +-span_mv in step_mv steps, written to sweep.dat. The deck
-    also prints each crossing as `meas` finds it (linear interpolation), a second reading of the
-    same sweep. With vos_mv (a test's known offset), an ideal source sits between the driven VIN
-    and the preamp's base, V(base) = V(vin) - vos, so both trips move by +vos_mv."""
+    the stand-in at the point's sizes (any overridden by keyword, standin.sizes) in track mode
+    (CK at ck_hi, CKB at ck_lo), VREF at the middle tap, VIN = VREF + V(vd), one DC sweep of V(vd)
+    over +-span_mv in step_mv steps, written to sweep.dat. The deck also prints each crossing as
+    `meas` finds it (linear interpolation), a second reading of the same sweep. With vos_mv (a
+    test's known offset), an ideal source sits between the driven VIN and the preamp's base,
+    V(base) = V(vin) - vos, so both trips move by +vos_mv."""
     for name, value in (("span_mv", span_mv), ("step_mv", step_mv)):
         if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
             raise ValueError(f"{name} must be a positive number, not {value!r}")
@@ -104,25 +70,27 @@ def trip_deck(corner, seed=None, vos_mv=None, span_mv=SPAN_MV, step_mv=STEP_MV, 
         raise ValueError("the sweep needs at least eight steps")
     if vos_mv is not None and not math.isfinite(vos_mv):
         raise ValueError(f"vos_mv must be a finite number, not {vos_mv!r}")
+    vdd = standin.corner_vdd(corner)
+    sizes = standin.sizes(POINT, **over)
     base = "vin" if vos_mv is None else "vinb"
     offset = "" if vos_mv is None else (
         "* test only: a known input offset in series with VIN, V(vinb) = V(vin) - vos\n"
         f"vtestos vin vinb dc {vos_mv:.9g}m\n")
-    vectors = " ".join(COLUMNS.values())
+    vectors = " ".join(columns(sizes["n_stage"]).values())
     return f"""Peaklatch slice stand-in: track-mode trips of the preamp (OP = ON) and the latch (LP = LN), {corner}, seed {seed}
 {kitsim.header(corner, seed=seed)}.include $ROOT/benches/lib/slice_levels.inc
 * gmin 1e-15, as benches/clockpair.sp: the off clock side carries pA at fast_cold and the default
 * gmin would pull its collector (CB in track mode) down. reltol 1e-4: in a trial at tt, two sweeps
 * of one sample agreed on the trip to 0.03 uV with it and to 0.4 uV with the default 1e-3.
 .option gmin=1e-15 reltol=1e-4
-{standin(**cells)}
-{nodesets(corner_vdd(corner))}
+{standin.standin(POINT, **over)}
+{standin.nodesets(vdd, VREF, "xs", POINT, **over)}
 vvdd vdd 0 dc {{vdd}}
 xs {base} vref ck ckb qp qn vdd 0 slice_standin
 * ---- stimulus: track mode, VREF at the middle tap, VIN = VREF + V(vd)
 vck ck 0 dc {{ck_hi}}
 vckb ckb 0 dc {{ck_lo}}
-vvref vref 0 dc {VREF}
+vvref vref 0 dc {{tap_mid}}
 vd vin vref dc 0
 {offset}
 .control
@@ -144,28 +112,6 @@ echo "meas_lat_mv = $&meas_lat_mv"
 .endc
 .end
 """
-
-
-def corner_vdd(corner):
-    """The supply of `corner` (V); fails on an unknown corner."""
-    table = kitsim.corners()
-    if corner not in table:
-        raise ValueError(f"unknown corner {corner!r}; known: {', '.join(table)}")
-    return table[corner]["vdd"]
-
-
-def nodesets(vdd, inst="xs", vbe=0.85):
-    """A `.nodeset` line near the stand-in's balanced operating point (the starting currents and
-    loads of benches/lib/slice_levels.inc, one VBE of 0.85 V a junction). Without it the first
-    operating point of some mismatch samples did not converge (trial runs: 7 of 20 samples at tt
-    and slow_hot with gmin 1e-15, and tt's seed 2 with the default gmin too); ngspice releases a
-    nodeset after its first iterations, so it only starts Newton's method nearer the answer."""
-    op = vdd - 400 * 0.4e-3 / 2
-    lp = vdd - 500 * 0.6e-3 / 2
-    ck_hi = vdd - 1.0
-    nodes = dict(op=op, on=op, lp=lp, ln=lp, ep=op - vbe, ca=op - vbe, cb=lp - vbe - 0.35,
-                 etl=ck_hi - vbe, iref=vbe)
-    return ".nodeset " + " ".join(f"v({inst}.{n})={v:.4g}" for n, v in nodes.items())
 
 
 def crossing(x, y):
@@ -230,13 +176,16 @@ def read_sweep(path, columns=COLUMNS):
     return out
 
 
-def trips_from_sweep(sweep, figures=None, interp_max_mv=INTERP_MAX_MV):
+def trips_from_sweep(sweep, figures=None, interp_max_mv=INTERP_MAX_MV, devices=None):
     """{trip_pre_mv, trip_lat_mv, interp_mv, vce_max_v, vce_device} from one sweep (read_sweep).
     The trips are VIN - VREF (mV) where V(OP) = V(ON) and where V(LP) = V(LN); interp_mv is the
-    larger estimated interpolation error; vce_max_v the largest V(C) - V(E) of the named devices
-    (DEVICES) at either trip. With `figures` (the run's printed meas_pre_mv, meas_lat_mv) each
+    larger estimated interpolation error; vce_max_v the largest V(C) - V(E) of `devices`
+    ({name: (collector, emitter)}; standin.devices at the point's stage by default) at either
+    trip. With `figures` (the run's printed meas_pre_mv, meas_lat_mv) each
     trip must agree with ngspice's own reading within 0.001 mV. Fails on an interpolation error
     above interp_max_mv, or as crossing and read_sweep fail."""
+    if devices is None:
+        devices = standin.devices(standin.sizes(POINT)["n_stage"])
     x = numpy.asarray(sweep["x"]) * 1000.0
     out, errs, vces = {}, [], {}
     for kind, p, n in (("pre", "op", "on"), ("lat", "lp", "ln")):
@@ -248,7 +197,7 @@ def trips_from_sweep(sweep, figures=None, interp_max_mv=INTERP_MAX_MV):
                                    "from ngspice's meas")
         out[f"trip_{kind}_mv"] = trip
         errs.append(err)
-        for d, (c, e) in DEVICES.items():
+        for d, (c, e) in devices.items():
             v = float(numpy.interp(trip, x, numpy.asarray(sweep[c]) - numpy.asarray(sweep[e])))
             vces[d] = max(v, vces.get(d, -math.inf))
     out["interp_mv"] = max(errs)
@@ -270,35 +219,44 @@ def worst(values):
     return name, values[name]
 
 
-def trip_one(corner, seed, folder, vos_mv=None, span_mv=SPAN_MV, step_mv=STEP_MV, **cells):
-    """Trips of one sample (seed None: no mismatch) in its own run folder under `folder`."""
+def trip_one(corner, seed, folder, vos_mv=None, span_mv=SPAN_MV, step_mv=STEP_MV, **over):
+    """Trips of one sample (seed None: no mismatch) in its own run folder under `folder`, the
+    stand-in at the point's sizes with `over` (standin.sizes)."""
     sub = Path(folder) / f"{corner}_{'nominal' if seed is None else f'seed{int(seed)}'}"
     (sub / "sweep.dat").unlink(missing_ok=True)
+    n_stage = standin.sizes(POINT, **over)["n_stage"]
     try:
         figures, _ = kitsim.run(trip_deck(corner, seed, vos_mv=vos_mv, span_mv=span_mv,
-                                          step_mv=step_mv, **cells), sub)
+                                          step_mv=step_mv, **over), sub)
     except RuntimeError as err:
         if "out of interval" in str(err):
             raise RuntimeError(f"no trip crossing within +-{span_mv} mV at {corner}, seed "
                                f"{seed} (run in {sub})") from None
         raise
+    sweep = read_sweep(sub / "sweep.dat", columns(n_stage))
     return dict(corner=corner, seed=seed,
-                **trips_from_sweep(read_sweep(sub / "sweep.dat"), figures))
+                **trips_from_sweep(sweep, figures, devices=standin.devices(n_stage)))
 
 
-def track_trips(corner, seeds, jobs=3, folder=RUNS, vos_mv=None, span_mv=SPAN_MV,
-                step_mv=STEP_MV, **cells):
+def cores():
+    """The cores this process may run on (its affinity), e.g. '6,7'."""
+    return ",".join(str(c) for c in sorted(os.sched_getaffinity(0)))
+
+
+def track_trips(corner, seeds, jobs=2, folder=RUNS, vos_mv=None, span_mv=SPAN_MV,
+                step_mv=STEP_MV, **over):
     """Track-mode trips at `corner` for each seed (None = no mismatch), one ngspice run per seed,
-    `jobs` runs side by side, each in its own folder under `folder`. Returns a list of dicts
-    (corner, seed, trip_pre_mv, trip_lat_mv, interp_mv, vce_max_v, vce_device) in the order of
-    `seeds`; fails if any run fails."""
+    `jobs` runs side by side (at most as many as this process has cores), each in its own folder
+    under `folder`. Returns a list of dicts (corner, seed, trip_pre_mv, trip_lat_mv, interp_mv,
+    vce_max_v, vce_device) in the order of `seeds`; fails if any run fails."""
     seeds = list(seeds)
     if not seeds:
         raise ValueError("no seeds to run")
-    if not (isinstance(jobs, int) and 1 <= jobs <= 3):
-        raise ValueError("jobs must be 1, 2 or 3 (three cores for this worker)")
+    most = len(os.sched_getaffinity(0))
+    if not (isinstance(jobs, int) and 1 <= jobs <= most):
+        raise ValueError(f"jobs must be a whole number from 1 to {most} (this process's cores)")
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        runs = [pool.submit(trip_one, corner, s, folder, vos_mv, span_mv, step_mv, **cells)
+        runs = [pool.submit(trip_one, corner, s, folder, vos_mv, span_mv, step_mv, **over)
                 for s in seeds]
         return [r.result() for r in runs]
 
@@ -323,7 +281,7 @@ def check_samples(rows):
         seen[key] = r["seed"]
 
 
-def record(path=CSV, corners=None, seeds=SEEDS, jobs=3, folder=RUNS):
+def record(path=CSV, corners=None, seeds=SEEDS, jobs=2, folder=RUNS):
     """The recorded run: no mismatch at each corner, then each seed at each corner; writes
     `path` (first line: the command; second: runs and wall time) and returns the rows."""
     corners = list(kitsim.corners()) if corners is None else list(corners)
@@ -337,7 +295,8 @@ def record(path=CSV, corners=None, seeds=SEEDS, jobs=3, folder=RUNS):
     wall = time.time() - start
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    lines = [f"# made by: {COMMAND} (under taskset -c 3-5, {jobs} ngspice runs side by side)",
+    lines = [f"# made by: {COMMAND} (under taskset -c {cores()}, {jobs} ngspice runs side "
+             "by side)",
              f"# {len(rows)} ngspice runs, {wall:.0f} s wall; corners {', '.join(corners)}; "
              f"seeds {min(seeds)}..{max(seeds)} and none (no mismatch)",
              ",".join(FIELDS)]
@@ -398,19 +357,29 @@ def report_section(path=CSV):
     """The markdown fragment of the recorded run (for study/offset_budget.md)."""
     rows, notes = read_trips(path)
     corners = list(dict.fromkeys(r["corner"] for r in rows))
+    z = standin.sizes(POINT)
+    low, high = slice_point.full_scale(POINT)
+    made = notes[0].split("(", 1)[1].rstrip(")") if "(" in notes[0] else "as noted in the file"
     out = ["### Track-mode trips of the slice stand-in (study/slice_track.py)", "",
-           f"Run: `{COMMAND}` under `taskset -c 3-5`, data `study/slice_track/trips.csv` "
+           f"Run: `{COMMAND}` ({made}), data `study/slice_track/trips.csv` "
            f"({notes[1].lstrip('# ') if len(notes) > 1 else 'no run note'}). "
-           "The stand-in is the schematic cells wired as architecture 3.1 (preamp "
-           "pl_diffpair_n4_nx1 with pl_rload_w1p00_l5p86_u4, track and cross pairs "
-           "pl_diffpair_n4_nx1 with pl_rload_w1p00_l7p42_u4_abba, pl_clockpair_n2_nx1_sig, "
-           "pl_follower_u1_nx1, pl_tailmirror_w10p00_l1p50_r1_8_12_3_3 from an ideal 0.05 mA), "
-           "held in track mode (CK at ck_hi, CKB at ck_lo), VREF = 2.056 V (the middle tap), "
+           "The stand-in is study/standin.py's at the point of design/slice_sizes.json: the "
+           "primitives' schematic forms wired as architecture 3.1 draws the slice, preamp "
+           f"{z['n_pre']} units a side into a common-base stage of {z['n_stage']} units a side "
+           f"(bases on VDD), R0 {z['r0']:g} ohm, track and cross pairs {z['n_trk']} and "
+           f"{z['n_crs']} units a side with RL {z['rl']:g} ohm, clock pair {z['n_clk']} units a "
+           f"side, followers {z['n_fol']} unit, tails {z['i_pre'] * 1e3:g} / "
+           f"{z['i_latch'] * 1e3:g} mA and sinks {z['i_sink'] * 1e3:g} mA from the tail "
+           f"mirror, its reference an ideal {z['i_ref'] * 1e3:g} mA; held in track mode (CK at "
+           "ck_hi, CKB at ck_lo of benches/lib/slice_levels.inc), VREF at the middle tap "
+           f"({VREF:g} V of the {low:g}-{high:g} V range), "
            f"VIN - VREF swept over +-{SPAN_MV:g} mV in {STEP_MV:g} mV steps; each trip by linear "
            "interpolation (largest estimated interpolation error "
            f"{max(r['interp_mv'] for r in rows):.1g} mV). Preamp trip: V(OP) = V(ON); latch "
            "trip: V(LP) = V(LN) in track, the point the latch regenerates from; their difference "
-           "is the track pair's and the RL loads' share, referred to the input.", "",
+           "is the track pair's and the RL loads' share, referred to the input. Largest VCE: "
+           "every npn13G2 of the stand-in that carries current (standin.devices), at either "
+           "trip.", "",
            "| corner | samples | preamp trip mean / sigma (mV) | latch trip mean / sigma (mV) "
            "| latch - preamp sigma (mV) | no mismatch: preamp / latch (mV) | largest VCE at the "
            "trips (V) |", "|---|---|---|---|---|---|---|"]

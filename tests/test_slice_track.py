@@ -1,9 +1,10 @@
 """Tests of study/slice_track.py: the slice stand-in's track-mode trips.
 
-The ngspice tests run the stand-in at tt (about 2 s a run on one core, seven runs): the trip
-without mismatch, a known offset of each sign in series with VIN, a seed twice and a second seed,
-a sweep too small to hold the crossing. The rest are the module's number functions. A test that
-needs ngspice or the kit fails when either is missing.
+The ngspice tests run study/standin.py's stand-in at the point of design/slice_sizes.json at tt
+(about 2 s a run on one core, seven runs): the trip without mismatch, a known offset of each sign
+in series with VIN, a seed twice and a second seed, a sweep too small to hold the crossing. The
+rest are the module's number functions and the deck's text. A test that needs ngspice or the kit
+fails when either is missing.
 """
 import math
 import sys
@@ -15,14 +16,17 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from design import slice_point  # noqa: E402
 from study import slice_track as st  # noqa: E402
+from study import standin  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "slice_track"
 
 
 @pytest.fixture(scope="module")
 def nominal(tmp_path_factory):
-    return st.trip_one("tt", None, tmp_path_factory.mktemp("nominal"))
+    folder = tmp_path_factory.mktemp("nominal")
+    return dict(st.trip_one("tt", None, folder), folder=folder)
 
 
 # ---- ngspice on the stand-in
@@ -34,7 +38,21 @@ def test_trip_without_mismatch_is_near_zero(nominal):
     assert abs(nominal["trip_pre_mv"]) < 1e-3
     assert abs(nominal["trip_lat_mv"]) < 1e-3
     assert nominal["interp_mv"] < 1e-3
-    assert 0.5 < nominal["vce_max_v"] < 1.5
+    # the largest VCE in track mode: the clock pair's off side (1.09 V in the lead's .op at tt);
+    # under the 1.5 V limit and above the input pair's VDD - tap
+    assert nominal["vce_device"] == "clk_b"
+    assert 0.9 < nominal["vce_max_v"] < 1.5
+
+
+def test_nominal_sweep_reads_the_stage_and_the_middle_tap(nominal):
+    # the sweep file holds the stage's emitters, and the input pair's VCE at the trip is about
+    # VDD - tap less the stage's extra VBE (half the preamp's units: n VT ln 2), 0.82 V at tt
+    sweep = st.read_sweep(nominal["folder"] / "tt_nominal" / "sweep.dat")
+    i = min(range(len(sweep["x"])), key=lambda k: abs(sweep["x"][k]))
+    vce_in = sweep["cn"][i] - sweep["ep"][i]
+    tap = slice_point.tap(slice_point.load(), "mid")
+    assert tap == pytest.approx(1.656)
+    assert vce_in == pytest.approx(2.5 - tap - 1.018 * 0.02587 * math.log(2), abs=0.03)
 
 
 @pytest.mark.parametrize("vos", [0.6, -0.6])
@@ -104,7 +122,8 @@ def _sweep(curv=0.0):
     dl = 15.0 * (x - 0.0008) + curv * x ** 2
     s.update(op=list(2.42 + dp / 2), on=list(2.42 - dp / 2), lp=list(2.35 + dl / 2),
              ln=list(2.35 - dl / 2))
-    for k, v in dict(ep=1.28, ca=1.64, cb=1.97, etl=0.67, qp=1.5, qn=1.5, vdd=2.5).items():
+    for k, v in dict(ep=0.81, cn=1.65, cp=1.65, ca=1.57, cb=1.97, etl=0.67, qp=1.5, qn=1.5,
+                     vdd=2.5).items():
         s[k] = [v] * len(x)
     return s
 
@@ -115,6 +134,37 @@ def test_trips_from_sweep_reads_known_trips_and_vce():
     assert out["trip_lat_mv"] == pytest.approx(0.8, abs=1e-9)
     # largest VCE: the clock pair's B side, CB - ETL = 1.30 V
     assert out["vce_device"] == "clk_b" and out["vce_max_v"] == pytest.approx(1.30)
+
+
+@pytest.mark.parametrize("stage", [2, 0])
+def test_trips_from_sweep_picks_the_input_pair_when_it_is_largest(stage):
+    # the stage's emitters (or, without the stage, OP/ON) 1.4 V above EP: the input pair's
+    # VCE (1.40 V) beats the clock pair's 1.30 V; only with the stage is its own pair listed
+    s = _sweep()
+    s["ep"] = [0.25 if stage else 1.02] * len(s["x"])
+    devices = standin.devices(stage)
+    assert ("cb_a" in devices) == bool(stage)
+    out = st.trips_from_sweep(s, devices=devices)
+    assert out["vce_device"] in ("pre_a", "pre_b")
+    assert out["vce_max_v"] == pytest.approx(1.40, abs=0.01)
+
+
+def test_columns_follow_the_stage():
+    assert {"cn", "cp"} <= set(st.columns(2)) and not {"cn", "cp"} & set(st.columns(0))
+    assert st.columns(2)["cn"] == "v(xs.cn)" and st.columns(2)["qp"] == "v(qp)"
+    with pytest.raises(ValueError):
+        st.columns(4)
+
+
+def test_deck_takes_the_point_and_the_levels_file():
+    deck = st.trip_deck("tt")
+    assert "vvref vref 0 dc {tap_mid}" in deck
+    assert "vck ck 0 dc {ck_hi}" in deck and "vckb ckb 0 dc {ck_lo}" in deck
+    assert ".include $ROOT/benches/lib/slice_levels.inc" in deck
+    assert "xcbn vdd cn on vss pl_follower_u2_nx1_cb" in deck     # the point's 2-unit stage
+    # the nodeset starts EP one VBE under the middle tap
+    assert f"v(xs.ep)={st.VREF - 0.85:.4g}" in deck
+    assert "xcbn" not in st.trip_deck("tt", n_stage=0)
 
 
 def test_interpolation_limit_just_past_and_at_it():
