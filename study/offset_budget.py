@@ -36,6 +36,7 @@ from pathlib import Path
 if __package__ in (None, ""):          # run as a script: the project's root holds `study`
     import sys
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from design import slice_point  # noqa: E402
 from study import kitcard, kitsim  # noqa: E402
 
 BUDGET_MV = 1.6          # architecture 3.1, design review F10: RSS at slow_hot
@@ -44,37 +45,72 @@ CORNERS = ("slow_hot", "tt", "fast_cold")
 UNITS = (2, 3, 4, 6, 8)
 LOAD_W = 1.0             # um, the rppd load cells' width (pl::rload), 4 segments a side
 LOAD_SEGMENTS = 4
-VCM_IN = 2.056           # V, the middle tap
+SLICE = slice_point.load()                # the slice's point, design/slice_sizes.json
+VCM_IN = slice_point.tap(SLICE, "mid")    # V, the middle tap
 MOS_W, MOS_L, MOS_FINGERS_UNIT = 10.0, 1.5, 2   # the tail mirror's unit (pl::tailmirror)
 RUNS = kitsim.RUNS / "offset_budget"
 
 
+def input_vce(vdd, tap, units_pre, units_stage, temp_c, nf=None):
+    """Estimate of the input devices' VCE (V) with the common-base stage in place, at balance on
+    `tap`: the stage's bases sit on VDD, so the input pair's collector is VDD less the stage's
+    VBE and its emitter the tap less the input device's VBE. Both carry half the tail, the stage
+    on units_stage units and the pair on units_pre, so the two VBEs differ by n VT ln(units_pre
+    / units_stage): VCE = VDD - tap - n VT ln(units_pre / units_stage). Base currents and the
+    emitter resistances' drops (a mV or two) are left out. n is the card's NF."""
+    _positive(vdd=vdd, tap=tap)
+    for name, value in (("units_pre", units_pre), ("units_stage", units_stage)):
+        if not (isinstance(value, int) and value >= 1):
+            raise ValueError(f"{name} = {value!r} must be a whole count of at least 1 (the "
+                             "estimate is for the common-base stage in place)")
+    nf = kitcard.npn_nf() if nf is None else nf
+    out = vdd - tap - nf * kitsim.vt(temp_c) * math.log(units_pre / units_stage)
+    if not out > 0:
+        raise ValueError(f"VCE estimate {out:.3g} V: the tap {tap} V leaves no headroom")
+    return out
+
+
 @dataclass(frozen=True)
 class Point:
-    """One slice sizing: currents in A, resistances in ohm (at tt), unit counts a side."""
-    itail_pre: float = 0.4e-3
-    itail_latch: float = 0.6e-3
-    r0: float = 400.0
-    rl: float = 500.0
-    units_pre: int = 4
-    units_track: int = 4
-    units_cross: int = 4
-    isink: float = 0.15e-3
-    iref: float = 0.05e-3
-    vce_pre: float = 1.2      # V, the preamp devices' VCE at the middle tap (estimate)
+    """One slice sizing: currents in A, resistances in ohm (at tt), unit counts a side. The
+    defaults are the slice's point (design/slice_sizes.json)."""
+    itail_pre: float = SLICE["currents_a"]["preamp_tail"]
+    itail_latch: float = SLICE["currents_a"]["latch_tail"]
+    r0: float = SLICE["loads_ohm"]["r0"]
+    rl: float = SLICE["loads_ohm"]["rl"]
+    units_pre: int = SLICE["units"]["preamp"]
+    units_stage: int = SLICE["units"]["stage"]
+    units_track: int = SLICE["units"]["track"]
+    units_cross: int = SLICE["units"]["cross"]
+    units_fol: int = SLICE["units"]["follower"]
+    isink: float = SLICE["currents_a"]["follower_sink"]
+    iref: float = SLICE["currents_a"]["ref"]
+    # V, the preamp devices' VCE at the middle tap; None: input_vce at each corner
+    vce_pre: float = None
     vce_latch: float = 0.9    # V, the latch devices' VCE (estimate; VBE + dV, design review F1)
 
     def check(self):
-        for name in ("itail_pre", "itail_latch", "r0", "rl", "isink", "iref", "vce_pre",
-                     "vce_latch"):
+        for name in ("itail_pre", "itail_latch", "r0", "rl", "isink", "iref", "vce_latch"):
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise ValueError(f"{name} = {value!r} must be a positive number")
-        for name in ("units_pre", "units_track", "units_cross"):
+        if self.vce_pre is not None and not (isinstance(self.vce_pre, (int, float))
+                                             and math.isfinite(self.vce_pre)
+                                             and self.vce_pre > 0):
+            raise ValueError(f"vce_pre = {self.vce_pre!r} must be a positive number or None")
+        for name in ("units_pre", "units_stage", "units_track", "units_cross", "units_fol"):
             value = getattr(self, name)
             if not (isinstance(value, int) and value >= 1):
                 raise ValueError(f"{name} = {value!r} must be a whole count of at least 1")
         return self
+
+    def vce_input(self, corner):
+        """The input devices' VCE at `corner`: vce_pre, or input_vce at the corner's supply and
+        temperature on the middle tap."""
+        if self.vce_pre is not None:
+            return self.vce_pre
+        c = kitsim.corners()[corner]
+        return input_vce(c["vdd"], VCM_IN, self.units_pre, self.units_stage, c["temp"])
 
 
 # ---------------------------------------------------------------------------------------------
@@ -289,7 +325,7 @@ class Runs:
 
     def __init__(self, folder=RUNS, jobs=None):
         self.folder = Path(folder)
-        self.jobs = jobs or min(8, os.cpu_count() or 1)
+        self.jobs = jobs or len(os.sched_getaffinity(0))   # the cores this process may use
         self.memo = {}
 
     def _key(self, fn, args):
@@ -317,12 +353,14 @@ class Runs:
 
 
 def _tasks(corner, c):
-    vcm_track = 2.5 - c.itail_pre / 2 * c.r0          # the preamp's output common mode at balance
+    vdd = kitsim.corners()[corner]["vdd"]
+    vcm_track = vdd - c.itail_pre / 2 * c.r0          # the preamp's output common mode at balance
     return {
-        "s_pre": (unit_sensitivity_mv, (corner, c.itail_pre / 2 / c.units_pre, c.vce_pre)),
+        "s_pre": (unit_sensitivity_mv, (corner, c.itail_pre / 2 / c.units_pre,
+                                        round(c.vce_input(corner), 4))),
         "s_track": (unit_sensitivity_mv, (corner, c.itail_latch / 2 / c.units_track, c.vce_latch)),
         "s_cross": (unit_sensitivity_mv, (corner, c.itail_latch / 2 / c.units_cross, c.vce_latch)),
-        "s_follower": (unit_sensitivity_mv, (corner, c.isink, c.vce_latch)),
+        "s_follower": (unit_sensitivity_mv, (corner, c.isink / c.units_fol, c.vce_latch)),
         "pre": (pair_gain, (corner, c.units_pre, c.itail_pre, c.r0, VCM_IN)),
         "track": (pair_gain, (corner, c.units_track, c.itail_latch, c.rl, vcm_track)),
         "gm_over_id": (mos_gm_over_id, (corner, c.iref)),
@@ -356,10 +394,10 @@ def corner_inputs(corner, point, runs=None):
 # ---------------------------------------------------------------------------------------------
 # The report.
 
-LSB = 32e-3
+LSB = SLICE["input"]["lsb_v"]   # the slice's LSB
 R0_OVER_R1 = 1.0         # the averaging study's choice (study/averaging.md; a test holds it)
 DUMMIES = 2              # the averaging study's dummy count a side with its termination
-BANK_MIDDLE = 7          # the middle real slice of 15
+BANK_MIDDLE = len(slice_point.taps(SLICE)) // 2   # the middle real slice (7 of 0..14)
 PLAN_STAGE = Point(itail_pre=0.6e-3, itail_latch=0.5e-3, r0=300.0, rl=400.0)  # architecture 3.1.1
 
 
@@ -397,13 +435,29 @@ def _f(x, d=2):
     return f"{x:.{d}f}"
 
 
+def _fingers(current, iref):
+    """The mirror fingers of a leg carrying `current` (MOS_FINGERS_UNIT a unit of iref)."""
+    k = current / iref
+    if abs(k - round(k)) > 1e-6 or round(k) < 1:
+        raise ValueError(f"{current:g} A is not a whole number of {iref:g} A mirror units")
+    return MOS_FINGERS_UNIT * int(round(k))
+
+
+def _point_text(p):
+    """The point's sizes in words, for the report."""
+    return (f"preamp tail {p.itail_pre * 1e3:g} mA, latch tail {p.itail_latch * 1e3:g} mA, "
+            f"R0 {p.r0:g} ohm, RL {p.rl:g} ohm at tt; units a side: preamp {p.units_pre}, "
+            f"common-base stage {p.units_stage}, track pair {p.units_track}, cross pair "
+            f"{p.units_cross}")
+
+
 def main(out=Path(__file__).with_suffix(".md"), jobs=None):
     import time
     start = time.time()
     runs = Runs(jobs=jobs)
     area_sigma, nf = kitcard.npn_area_sigma(), kitcard.npn_nf()
     delvto, factuo = kitcard.hvnmos_mismatch()
-    base = Point()
+    base = Point().check()
     every = {n: replace(base, units_pre=n, units_track=n, units_cross=n) for n in UNITS}
     grid = {(n, t): replace(base, units_pre=n, units_track=t, units_cross=t)
             for n in UNITS for t in UNITS}
@@ -415,8 +469,12 @@ def main(out=Path(__file__).with_suffix(".md"), jobs=None):
             wanted += _tasks(corner, p).values()
     for p in list(grid.values()) + list(plan.values()):
         wanted += _tasks(BUDGET_CORNER, p).values()
+    for corner in CORNERS:
+        wanted += _tasks(corner, base).values()
     runs.need(wanted)
     res = {(corner, n): evaluate(corner, p, runs) for corner in CORNERS for n, p in every.items()}
+    # the slice's point itself (its pairs need not have equal units)
+    res.update({(corner, "point"): evaluate(corner, base, runs) for corner in CORNERS})
     res_grid = {k: evaluate(BUDGET_CORNER, p, runs) for k, p in grid.items()}
     res_plan = {n: evaluate(BUDGET_CORNER, p, runs) for n, p in plan.items()}
     seconds = time.time() - start
@@ -435,7 +493,8 @@ def main(out=Path(__file__).with_suffix(".md"), jobs=None):
       "F10: RSS at most 1.6 mV there), tt and fast_cold.")
     w("")
     w(f"Run: `python3 study/offset_budget.py` ({len(runs.memo)} ngspice runs of the kit's "
-      f"models, one thread each, {seconds:.0f} s on this machine with {runs.jobs} side by side; "
+      f"models, one thread each, {seconds:.0f} s on this machine with {runs.jobs} side by side "
+      f"on cores {','.join(str(c) for c in sorted(os.sched_getaffinity(0)))}; "
       "no mismatch sample is drawn in them: the sigmas come from the card's numbers below). "
       "The one-point check against a Monte Carlo is its own run (part 4 below).")
     w("")
@@ -452,10 +511,21 @@ def main(out=Path(__file__).with_suffix(".md"), jobs=None):
       "sides from the card's smm_rsh, smm_w, smm_l (study/kitcard.py); the primitives run "
       "measured 0.53 % (R0 cell) and 0.50 % (RL cell) against 0.51 % and 0.46 % from the card "
       "(40 samples, tt, README).")
+    w(f"- The input devices' VCE (for S of the preamp pair): with the common-base stage in place "
+      "the pair's collectors sit one stage VBE under VDD and its emitters one VBE under the tap, "
+      "so VCE = VDD - tap - n VT ln(preamp units / stage units) (`input_vce`; "
+      f"{base.vce_input('tt'):.3f} V at tt, {base.vce_input('slow_hot'):.3f} V at slow_hot, "
+      f"{base.vce_input('fast_cold'):.3f} V at fast_cold on the {VCM_IN:g} V middle tap with "
+      f"{base.units_pre} and {base.units_stage} units a side). The stand-in's track-mode sweep "
+      "reads 0.82 V at tt at its trip (tests/test_offset_budget.py holds the estimate to that "
+      "run within 30 mV). The latch devices' VCE stays the estimate of design review F1, "
+      f"{base.vce_latch:g} V.")
     w("- Gains: the npn13G2 pair with rppd loads and an ideal tail, its differential DC gain at "
       "balance (`pair_gain`; the preamp at the middle tap's common mode, the track pair at the "
-      "preamp's output common mode). The loads' resistance at each corner comes from the same "
-      "run.")
+      "preamp's output common mode). The pair drives its loads directly, without the "
+      "common-base stage; tests/test_offset_budget.py holds the preamp's gain to the stand-in's "
+      "(with the stage and its mirror tail) at tt within 5 %. The loads' resistance at each "
+      "corner comes from the same run.")
     w(f"- sg13_hv_nmos mirror: delvto {delvto*1e3:g} mV and factuo {factuo*100:g} % for 1 um^2 "
       "(the kit's card), gm/Id of the mirror's unit at its 50 uA (`mos_gm_over_id`).")
     w("- Averaging: the factor F (sigma of the slice's trip over one preamp's sigma, linearised "
@@ -464,14 +534,13 @@ def main(out=Path(__file__).with_suffix(".md"), jobs=None):
       f"{R0_OVER_R1:g} and {DUMMIES} dummies a side, for the middle slice of `slice_row5` (what "
       "the specification's offset_sigma row measures) and the middle of the bank.")
     w("")
-    w("Inputs at the plan's starting currents (preamp tail 0.4 mA, latch tail 0.6 mA, R0 400 ohm, "
-      "RL 500 ohm at tt), 4 units a side in each pair:")
+    w(f"Inputs at the point of design/slice_sizes.json ({_point_text(base)}):")
     w("")
     w("| corner | S preamp (mV) | S latch (mV) | G preamp | A track | R0 (ohm) | RL (ohm) | "
       "sigma dR0/R0 | sigma dRL/RL | F row5 | L row5 | F bank | L bank | G x L row5 |")
     w("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
     for corner in CORNERS:
-        r = res[(corner, 4)]
+        r = res[(corner, "point")]
         i, a = r["inp"], r["avg"]
         w(f"| {corner} | {_f(i['s_pre'])} | {_f(i['s_track'])} | {_f(i['gain_pre'])} | "
           f"{_f(i['gain_track'])} | {_f(i['r0_c'], 1)} | {_f(i['rl_c'], 1)} | "
@@ -479,20 +548,21 @@ def main(out=Path(__file__).with_suffix(".md"), jobs=None):
           f"{_f(a['row5'][1], 3)} | {_f(a['bank'][0], 3)} | {_f(a['bank'][1], 3)} | "
           f"{_f(i['gain_pre'] * a['row5'][1])} |")
     w("")
-    gt, gs = res[("tt", 4)]["inp"]["gain_pre"], res[("slow_hot", 4)]["inp"]["gain_pre"]
+    gt, gs = res[("tt", "point")]["inp"]["gain_pre"], res[("slow_hot", "point")]["inp"]["gain_pre"]
     w(f"The preamp gain falls at slow_hot: {gs:.2f} against {gt:.2f} at tt ({gs/gt:.2f} of it), "
       "although the rppd loads are larger there: n VT rises by a third from 27 C to 125 C. With "
       "the chain in place the slice sees G x L.")
     w("")
     w("## 2. Each contributor, referred to the preamp input")
     w("")
-    w("Four units a side in each pair, plan currents; sigma in mV; no averaging (a lone slice).")
+    w(f"The point of design/slice_sizes.json ({_point_text(base)}); sigma in mV; no averaging "
+      "(a lone slice).")
     w("")
     w("| corner | preamp pair | preamp loads | track pair / G | latch loads / A / G | "
       "cross pair / A / G | followers | mirror legs |")
     w("|---|---|---|---|---|---|---|---|")
     for corner in CORNERS:
-        c = res[(corner, 4)]["con"]
+        c = res[(corner, "point")]["con"]
         w(f"| {corner} | {_f(c['pre_pair'])} | {_f(c['pre_load'])} | {_f(c['track'])} | "
           f"{_f(c['latch_load'])} | {_f(c['cross'])} | 0 | 0 |")
     w("")
@@ -504,34 +574,40 @@ def main(out=Path(__file__).with_suffix(".md"), jobs=None):
     w("- The latch loads and the cross-coupled pair act on the latch nodes, so they are divided "
       "by the track gain A as well. The cross pair acts at the latching edge only, so a DC trip "
       "in track mode does not see it (part 4 below); the clocked offset bench does.")
-    shifts = ", ".join(f"{corner} {pair_sigma_mv(res[(corner, 4)]['inp']['s_follower'], 1, area_sigma):.1f}"
-                       for corner in CORNERS)
+    fol_sigma = {corner: pair_sigma_mv(res[(corner, "point")]["inp"]["s_follower"],
+                                       base.units_fol, area_sigma) for corner in CORNERS}
+    shifts = ", ".join(f"{corner} {fol_sigma[corner]:.1f}" for corner in CORNERS)
     w("- The followers buffer the latch nodes after the decision, so they add nothing at the "
       "input. Their VBE difference shifts QP-QN at the output by a sigma of "
-      f"{shifts} mV (one unit each at 0.15 mA), against the 125 mV valid level of the receiving "
+      f"{shifts} mV ({base.units_fol} unit each at {base.isink * 1e3:g} mA), against the "
+      f"{SLICE['receiver']['valid_v'] * 1e3:g} mV valid level of the receiving "
       "stage.")
     w("- The mirror legs: a tail's current error scales both sides of its pair alike, so it "
       "moves G (preamp tail) or A and the latch swing (latch tail), never the trip; the two "
       "follower sinks' mismatch moves QP-QN by n VT ln(I1/I2). Relative sigma of each leg's "
       "current against the reference (the card's delvto and factuo, gm/Id at the unit's bias):")
     w("")
-    w("| corner | gm/Id (1/V) | preamp tail (16 fingers) | latch tail (24) | each sink (6) | "
+    f_pre, f_lat, f_sink = (_fingers(i, base.iref) for i in (base.itail_pre, base.itail_latch,
+                                                             base.isink))
+    w(f"| corner | gm/Id (1/V) | preamp tail ({f_pre} fingers) | latch tail ({f_lat}) | "
+      f"each sink ({f_sink}) | "
       "sinks' QP-QN shift (mV) |")
     w("|---|---|---|---|---|---|")
     for corner in CORNERS:
-        i = res[(corner, 4)]["inp"]
-        ref = mos_leg_sigma(i["gm_over_id"], 2, delvto, factuo)
+        i = res[(corner, "point")]["inp"]
+        ref = mos_leg_sigma(i["gm_over_id"], MOS_FINGERS_UNIT, delvto, factuo)
 
         def leg(f):
             return math.hypot(mos_leg_sigma(i["gm_over_id"], f, delvto, factuo), ref)
-        sink_pair = math.sqrt(2) * mos_leg_sigma(i["gm_over_id"], 6, delvto, factuo)
+        sink_pair = math.sqrt(2) * mos_leg_sigma(i["gm_over_id"], f_sink, delvto, factuo)
         nvt_c = nf * kitsim.vt(kitsim.corners()[corner]["temp"]) * 1e3
-        w(f"| {corner} | {_f(i['gm_over_id'])} | {leg(16)*100:.2f} % | {leg(24)*100:.2f} % | "
-          f"{leg(6)*100:.2f} % | {nvt_c * sink_pair:.2f} |")
+        w(f"| {corner} | {_f(i['gm_over_id'])} | {leg(f_pre)*100:.2f} % | "
+          f"{leg(f_lat)*100:.2f} % | {leg(f_sink)*100:.2f} % | {nvt_c * sink_pair:.2f} |")
     w("")
     w("## 3. The budget by unit count")
     w("")
-    w("Every pair with N units a side (preamp, track and cross-coupled), plan currents. "
+    w("Every pair with N units a side (preamp, track and cross-coupled), the point's currents "
+      "and loads. "
       "'lone' is one slice without the chain; 'row5' the middle slice of `slice_row5` and 'bank' "
       "the bank's middle slice, with F and L. RSS and the thesis's linear sum in mV; the budget "
       f"is RSS <= {BUDGET_MV} mV at slow_hot.")
@@ -552,15 +628,18 @@ def main(out=Path(__file__).with_suffix(".md"), jobs=None):
               f"{verdict} |")
     w("")
     w("At slow_hot, RSS of the middle slice of `slice_row5` (mV), preamp units a side down, "
-      "latch units a side (track and cross-coupled pair alike) across; plan currents:")
+      "latch units a side (track and cross-coupled pair alike) across; the point's currents "
+      "and loads:")
     w("")
     w("| preamp \\ latch | " + " | ".join(str(t) for t in UNITS) + " |")
     w("|---|" + "---|" * len(UNITS))
     for n in UNITS:
         w(f"| {n} | " + " | ".join(_f(res_grid[(n, t)]["row5"]["rss"]) for t in UNITS) + " |")
     w("")
-    w("The plan-stage point of architecture 3.1.1 (preamp tail 0.6 mA, latch tail 0.5 mA, R0 "
-      "300 ohm, RL 400 ohm), every pair N units a side, slow_hot:")
+    w(f"The plan-stage point of architecture 3.1.1 (preamp tail {PLAN_STAGE.itail_pre * 1e3:g} "
+      f"mA, latch tail {PLAN_STAGE.itail_latch * 1e3:g} mA, R0 {PLAN_STAGE.r0:g} ohm, RL "
+      f"{PLAN_STAGE.rl:g} ohm; a comparison, not the slice's point), every pair N units a side, "
+      "slow_hot:")
     w("")
     w("| N | G | G x L row5 | preamp pair | track / G | RSS lone | RSS row5 | linear row5 | "
       "within budget |")
@@ -597,9 +676,10 @@ def check_section(runs):
     point = Point()
     L = ["## 4. One-point check against a Monte Carlo",
          "",
-         "The budget at the plan point (4 units a side in each pair, 0.4 and 0.6 mA, R0 400 ohm, "
-         "RL 500 ohm), lone slice, against the recorded mismatch samples of the preamp-and-latch "
-         "schematic of study/slice_track.py in track mode (DC trips, below): the preamp's own trip "
+         f"The budget at the point of design/slice_sizes.json ({_point_text(point)}), lone "
+         "slice, against the recorded mismatch samples of the same point's stand-in "
+         "(study/standin.py, run by study/slice_track.py) in track mode (DC trips, below): the "
+         "preamp's own trip "
          "against the preamp's terms (pair and loads), the latch's track-mode trip against the "
          "budget's track-mode sum (the preamp's terms, the track pair and the latch loads over G; "
          "the cross-coupled pair carries no current in track mode). The budget's corner is "

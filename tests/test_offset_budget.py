@@ -130,10 +130,76 @@ def test_mirror_leg_sigma_closed_form():
 
 
 @pytest.mark.parametrize("field,value", [("units_pre", 0), ("units_track", 2.0),
+                                         ("units_stage", 0), ("vce_pre", -0.8),
                                          ("itail_pre", -0.4e-3), ("r0", math.nan)])
 def test_point_refuses_bad_sizes(field, value):
     with pytest.raises(ValueError):
         ob.Point(**{field: value}).check()
+
+
+def test_point_is_the_slices():
+    """The budget's default point and its input level are design/slice_sizes.json's."""
+    from design import slice_point
+    p = slice_point.load()
+    b = ob.Point()
+    assert (b.itail_pre, b.itail_latch, b.isink, b.iref) == (
+        p["currents_a"]["preamp_tail"], p["currents_a"]["latch_tail"],
+        p["currents_a"]["follower_sink"], p["currents_a"]["ref"])
+    assert (b.r0, b.rl) == (p["loads_ohm"]["r0"], p["loads_ohm"]["rl"])
+    assert (b.units_pre, b.units_stage, b.units_track, b.units_cross, b.units_fol) == (
+        p["units"]["preamp"], p["units"]["stage"], p["units"]["track"], p["units"]["cross"],
+        p["units"]["follower"])
+    assert ob.VCM_IN == slice_point.tap(p, "mid") == pytest.approx(1.656)
+
+
+def test_input_vce_closed_form_and_refusals():
+    # VDD - tap - n VT ln(units_pre / units_stage): 2.5 - 1.656 - 1.018 VT(27 C) ln 2
+    hand = 2.5 - 1.656 - 1.018 * kitsim.vt(27.0) * math.log(2)
+    assert ob.input_vce(2.5, 1.656, 4, 2, 27.0) == pytest.approx(hand, rel=1e-12)
+    assert hand == pytest.approx(0.826, abs=1e-3)
+    # more stage units than preamp units raise it; equal units give VDD - tap
+    assert ob.input_vce(2.5, 1.656, 2, 4, 27.0) > ob.input_vce(2.5, 1.656, 4, 4, 27.0) > hand
+    assert ob.input_vce(2.5, 1.656, 4, 4, 27.0) == pytest.approx(0.844, rel=1e-12)
+    for bad in ((2.5, 1.656, 4, 0, 27.0), (2.5, 1.656, 0, 2, 27.0), (2.5, 2.6, 4, 2, 27.0),
+                (2.5, math.nan, 4, 2, 27.0)):
+        with pytest.raises(ValueError):
+            ob.input_vce(*bad)
+    # the point's corner values: vce_pre None means input_vce; a set vce_pre wins
+    assert ob.Point().vce_input("tt") == pytest.approx(hand, abs=1e-4)
+    assert ob.Point(vce_pre=1.2).vce_input("slow_hot") == 1.2
+
+
+@pytest.fixture(scope="module")
+def standin_sweep(tmp_path_factory):
+    """The slice stand-in's track-mode sweep at tt, no mismatch (study/slice_track.py)."""
+    from study import slice_track
+    folder = tmp_path_factory.mktemp("standin")
+    slice_track.trip_one("tt", None, folder)
+    return slice_track.read_sweep(folder / "tt_nominal" / "sweep.dat")
+
+
+def test_input_vce_against_the_standin(standin_sweep):
+    """The estimate against the stand-in (with its 2-unit stage, on the middle tap) at its
+    balanced point, tt: within 30 mV (the lead's .op read 0.82 V). Without the stage the input
+    pair would sit near 1.6 V, far outside."""
+    s = standin_sweep
+    i = min(range(len(s["x"])), key=lambda k: abs(s["x"][k]))
+    for side in ("cn", "cp"):
+        assert s[side][i] - s["ep"][i] == pytest.approx(ob.Point().vce_input("tt"), abs=0.03)
+
+
+def test_pair_gain_against_the_standin(standin_sweep, tmp_path):
+    """The budget's preamp gain (pair straight into rppd loads, ideal tail) against the
+    stand-in's d(OP - ON)/d(VIN - VREF) at its trip (stage, mirror tail), tt: within 5 %."""
+    import numpy as np
+    s = standin_sweep
+    x = np.asarray(s["x"])
+    d = np.asarray(s["op"]) - np.asarray(s["on"])
+    i = int(np.argmin(np.abs(x)))
+    slope = (d[i + 2] - d[i - 2]) / (x[i + 2] - x[i - 2])
+    b = ob.Point()
+    gain, _ = ob.pair_gain("tt", b.units_pre, b.itail_pre, b.r0, ob.VCM_IN, tmp_path)
+    assert slope == pytest.approx(gain, rel=0.05)
 
 
 def test_unknown_corner_fails():
@@ -205,12 +271,13 @@ def test_budget_uses_the_averaging_choice():
     from study import averaging
     temp, nvt_v, i_re = averaging.corner_point("slow_hot")
     rows = []
-    for make, k in ((lambda r: averaging.row5(ob.LSB, 0.4e-3, 400.0, 400.0 / r, nvt_v, i_re), 2),
-                    (lambda r: averaging.bank(ob.DUMMIES, ob.LSB, 0.4e-3, 400.0, 400.0 / r,
+    i_tail, r0 = ob.Point().itail_pre, ob.Point().r0
+    for make, k in ((lambda r: averaging.row5(ob.LSB, i_tail, r0, r0 / r, nvt_v, i_re), 2),
+                    (lambda r: averaging.bank(ob.DUMMIES, ob.LSB, i_tail, r0, r0 / r,
                                               nvt_v, i_re), ob.DUMMIES + ob.BANK_MIDDLE)):
         nets = [make(r) for r in averaging.RATIOS]
         rows.append(([averaging.reduction_linear(n, k) for n in nets],
-                     [averaging.gain_ratio(n, k, 0.4e-3, 400.0) for n in nets]))
+                     [averaging.gain_ratio(n, k, i_tail, r0) for n in nets]))
     ratio, _ = averaging.choose_ratio_worst(averaging.RATIOS, rows, averaging.SIGMA_PRE_MV,
                                             averaging.SIGMA_LATCH_IN_MV)
     assert ratio == ob.R0_OVER_R1

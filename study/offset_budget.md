@@ -3,42 +3,43 @@
 
 The thesis *New design approach for a 1.25-GS/s parallel ADC using the MCML technique* writes the comparator's input-referred offset as the preamp's plus the comparator's over the preamp gain, sigma_total ~ sigma_preamp + sigma_latch / G (section 4.3.5.2, eq. 4.17), with G near 3 V/V. Its contributors are independent, so this report gives the root-sum-square (RSS) beside that linear sum, with and without the averaging chain (study/averaging.md), at slow_hot (the budget's corner: architecture 3.1, design review F10: RSS at most 1.6 mV there), tt and fast_cold.
 
-Run: `python3 study/offset_budget.py` (81 ngspice runs of the kit's models, one thread each, 7 s on this machine with 8 side by side; no mismatch sample is drawn in them: the sigmas come from the card's numbers below). The one-point check against a Monte Carlo is its own run (part 4 below).
+Run: `python3 study/offset_budget.py` (83 ngspice runs of the kit's models, one thread each, 17 s on this machine with 2 side by side on cores 6,7; no mismatch sample is drawn in them: the sigmas come from the card's numbers below). The one-point check against a Monte Carlo is its own run (part 4 below).
 
 ## 1. Inputs
 
 - npn13G2: each instance's area is drawn as agauss(1, 0.1) (the kit's mismatch card), so a pair of N unit devices a side has sigma(dVBE) = sqrt(2/N) x 0.1 x S, where S = dVBE / d ln(area) at the unit's collector current. S is computed from the card at each corner: two devices of Nx = 0.95 and 1.05 (the card scales IS, the resistances, capacitances and thermal resistance with Nx as the area does), VBE at equal collector current (`unit_sensitivity_mv`). It is n VT (NF = 1.018) plus the emitter and base resistances' drop and the self-heating.
 - rppd loads (pl::rload: 4 segments of w = 1 um a side): sigma of dR/R between the two sides from the card's smm_rsh, smm_w, smm_l (study/kitcard.py); the primitives run measured 0.53 % (R0 cell) and 0.50 % (RL cell) against 0.51 % and 0.46 % from the card (40 samples, tt, README).
-- Gains: the npn13G2 pair with rppd loads and an ideal tail, its differential DC gain at balance (`pair_gain`; the preamp at the middle tap's common mode, the track pair at the preamp's output common mode). The loads' resistance at each corner comes from the same run.
+- The input devices' VCE (for S of the preamp pair): with the common-base stage in place the pair's collectors sit one stage VBE under VDD and its emitters one VBE under the tap, so VCE = VDD - tap - n VT ln(preamp units / stage units) (`input_vce`; 0.826 V at tt, 0.820 V at slow_hot, 0.830 V at fast_cold on the 1.656 V middle tap with 4 and 2 units a side). The stand-in's track-mode sweep reads 0.82 V at tt at its trip (tests/test_offset_budget.py holds the estimate to that run within 30 mV). The latch devices' VCE stays the estimate of design review F1, 0.9 V.
+- Gains: the npn13G2 pair with rppd loads and an ideal tail, its differential DC gain at balance (`pair_gain`; the preamp at the middle tap's common mode, the track pair at the preamp's output common mode). The pair drives its loads directly, without the common-base stage; tests/test_offset_budget.py holds the preamp's gain to the stand-in's (with the stage and its mirror tail) at tt within 5 %. The loads' resistance at each corner comes from the same run.
 - sg13_hv_nmos mirror: delvto 7 mV and factuo 0.5 % for 1 um^2 (the kit's card), gm/Id of the mirror's unit at its 50 uA (`mos_gm_over_id`).
 - Averaging: the factor F (sigma of the slice's trip over one preamp's sigma, linearised weights) and the gain ratio L of study/averaging.py's network at the corner's n VT and the pair's emitter resistance, R0/R1 = 1 and 2 dummies a side, for the middle slice of `slice_row5` (what the specification's offset_sigma row measures) and the middle of the bank.
 
-Inputs at the plan's starting currents (preamp tail 0.4 mA, latch tail 0.6 mA, R0 400 ohm, RL 500 ohm at tt), 4 units a side in each pair:
+Inputs at the point of design/slice_sizes.json (preamp tail 0.4 mA, latch tail 0.6 mA, R0 400 ohm, RL 500 ohm at tt; units a side: preamp 4, common-base stage 2, track pair 4, cross pair 4):
 
 | corner | S preamp (mV) | S latch (mV) | G preamp | A track | R0 (ohm) | RL (ohm) | sigma dR0/R0 | sigma dRL/RL | F row5 | L row5 | F bank | L bank | G x L row5 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_hot | 37.43 | 38.53 | 2.37 | 4.29 | 445.2 | 557.5 | 0.51 % | 0.46 % | 0.594 | 0.854 | 0.604 | 0.817 | 2.02 |
-| tt | 27.83 | 28.74 | 2.87 | 5.17 | 400.0 | 500.0 | 0.51 % | 0.46 % | 0.631 | 0.783 | 0.644 | 0.749 | 2.25 |
-| fast_cold | 21.30 | 22.01 | 3.38 | 6.08 | 359.6 | 448.7 | 0.51 % | 0.46 % | 0.680 | 0.708 | 0.692 | 0.680 | 2.39 |
+| slow_hot | 37.62 | 38.53 | 2.38 | 4.29 | 445.2 | 557.5 | 0.51 % | 0.46 % | 0.594 | 0.854 | 0.604 | 0.817 | 2.03 |
+| tt | 28.01 | 28.74 | 2.89 | 5.17 | 400.0 | 500.0 | 0.51 % | 0.46 % | 0.631 | 0.783 | 0.644 | 0.749 | 2.26 |
+| fast_cold | 21.47 | 22.01 | 3.41 | 6.08 | 359.6 | 448.7 | 0.51 % | 0.46 % | 0.680 | 0.708 | 0.692 | 0.680 | 2.42 |
 
-The preamp gain falls at slow_hot: 2.37 against 2.87 at tt (0.82 of it), although the rppd loads are larger there: n VT rises by a third from 27 C to 125 C. With the chain in place the slice sees G x L.
+The preamp gain falls at slow_hot: 2.38 against 2.89 at tt (0.82 of it), although the rppd loads are larger there: n VT rises by a third from 27 C to 125 C. With the chain in place the slice sees G x L.
 
 ## 2. Each contributor, referred to the preamp input
 
-Four units a side in each pair, plan currents; sigma in mV; no averaging (a lone slice).
+The point of design/slice_sizes.json (preamp tail 0.4 mA, latch tail 0.6 mA, R0 400 ohm, RL 500 ohm at tt; units a side: preamp 4, common-base stage 2, track pair 4, cross pair 4); sigma in mV; no averaging (a lone slice).
 
 | corner | preamp pair | preamp loads | track pair / G | latch loads / A / G | cross pair / A / G | followers | mirror legs |
 |---|---|---|---|---|---|---|---|
-| slow_hot | 2.65 | 0.19 | 1.15 | 0.08 | 0.27 | 0 | 0 |
-| tt | 1.97 | 0.14 | 0.71 | 0.05 | 0.14 | 0 | 0 |
-| fast_cold | 1.51 | 0.11 | 0.46 | 0.03 | 0.08 | 0 | 0 |
+| slow_hot | 2.66 | 0.19 | 1.15 | 0.07 | 0.27 | 0 | 0 |
+| tt | 1.98 | 0.14 | 0.70 | 0.05 | 0.14 | 0 | 0 |
+| fast_cold | 1.52 | 0.11 | 0.46 | 0.03 | 0.08 | 0 | 0 |
 
 Which move the offset and which only the gain or the output levels:
 
 - The preamp pair and its loads move the offset; the chain averages both (F).
 - The track pair moves the offset, divided by the preamp's gain; the chain does not average it, and the chain's gain loss L makes it larger.
 - The latch loads and the cross-coupled pair act on the latch nodes, so they are divided by the track gain A as well. The cross pair acts at the latching edge only, so a DC trip in track mode does not see it (part 4 below); the clocked offset bench does.
-- The followers buffer the latch nodes after the decision, so they add nothing at the input. Their VBE difference shifts QP-QN at the output by a sigma of slow_hot 5.9, tt 4.4, fast_cold 3.4 mV (one unit each at 0.15 mA), against the 125 mV valid level of the receiving stage.
+- The followers buffer the latch nodes after the decision, so they add nothing at the input. Their VBE difference shifts QP-QN at the output by a sigma of slow_hot 5.9, tt 4.4, fast_cold 3.4 mV (1 unit each at 0.15 mA), against the 125 mV valid level of the receiving stage.
 - The mirror legs: a tail's current error scales both sides of its pair alike, so it moves G (preamp tail) or A and the latch swing (latch tail), never the trip; the two follower sinks' mismatch moves QP-QN by n VT ln(I1/I2). Relative sigma of each leg's current against the reference (the card's delvto and factuo, gm/Id at the unit's bias):
 
 | corner | gm/Id (1/V) | preamp tail (16 fingers) | latch tail (24) | each sink (6) | sinks' QP-QN shift (mV) |
@@ -49,87 +50,87 @@ Which move the offset and which only the gain or the output levels:
 
 ## 3. The budget by unit count
 
-Every pair with N units a side (preamp, track and cross-coupled), plan currents. 'lone' is one slice without the chain; 'row5' the middle slice of `slice_row5` and 'bank' the bank's middle slice, with F and L. RSS and the thesis's linear sum in mV; the budget is RSS <= 1.6 mV at slow_hot.
+Every pair with N units a side (preamp, track and cross-coupled), the point's currents and loads. 'lone' is one slice without the chain; 'row5' the middle slice of `slice_row5` and 'bank' the bank's middle slice, with F and L. RSS and the thesis's linear sum in mV; the budget is RSS <= 1.6 mV at slow_hot.
 
 **slow_hot** (the budget's corner)
 
 | N | preamp pair | track / G | RSS lone | linear lone | RSS row5 | linear row5 | RSS bank | linear bank | row5 within budget |
 |---|---|---|---|---|---|---|---|---|---|
-| 2 | 3.92 | 1.83 | 4.36 | 5.82 | 3.18 | 4.50 | 3.28 | 4.63 | no |
-| 3 | 3.10 | 1.39 | 3.42 | 4.54 | 2.48 | 3.50 | 2.55 | 3.61 | no |
-| 4 | 2.65 | 1.15 | 2.91 | 3.84 | 2.10 | 2.96 | 2.16 | 3.05 | no |
-| 6 | 2.13 | 0.90 | 2.33 | 3.06 | 1.68 | 2.37 | 1.73 | 2.44 | no |
-| 8 | 1.83 | 0.77 | 2.00 | 2.62 | 1.44 | 2.03 | 1.48 | 2.09 | yes |
+| 2 | 3.95 | 1.82 | 4.38 | 5.83 | 3.18 | 4.49 | 3.27 | 4.63 | no |
+| 3 | 3.12 | 1.37 | 3.43 | 4.55 | 2.48 | 3.50 | 2.55 | 3.61 | no |
+| 4 | 2.66 | 1.15 | 2.92 | 3.84 | 2.10 | 2.96 | 2.16 | 3.05 | no |
+| 6 | 2.13 | 0.90 | 2.33 | 3.07 | 1.68 | 2.37 | 1.73 | 2.44 | no |
+| 8 | 1.83 | 0.76 | 2.00 | 2.63 | 1.44 | 2.03 | 1.48 | 2.09 | yes |
 
 **tt**
 
 | N | preamp pair | track / G | RSS lone | linear lone | RSS row5 | linear row5 | RSS bank | linear bank | row5 within budget |
 |---|---|---|---|---|---|---|---|---|---|
-| 2 | 2.92 | 1.14 | 3.15 | 4.09 | 2.33 | 3.27 | 2.40 | 3.38 | - |
-| 3 | 2.31 | 0.85 | 2.47 | 3.19 | 1.83 | 2.56 | 1.88 | 2.64 | - |
-| 4 | 1.97 | 0.71 | 2.10 | 2.70 | 1.55 | 2.17 | 1.60 | 2.24 | - |
-| 6 | 1.58 | 0.55 | 1.68 | 2.15 | 1.24 | 1.73 | 1.28 | 1.79 | - |
-| 8 | 1.36 | 0.47 | 1.45 | 1.84 | 1.07 | 1.49 | 1.10 | 1.53 | - |
+| 2 | 2.96 | 1.12 | 3.17 | 4.11 | 2.33 | 3.27 | 2.40 | 3.38 | - |
+| 3 | 2.33 | 0.85 | 2.49 | 3.20 | 1.83 | 2.56 | 1.88 | 2.64 | - |
+| 4 | 1.98 | 0.70 | 2.11 | 2.70 | 1.55 | 2.17 | 1.60 | 2.24 | - |
+| 6 | 1.59 | 0.55 | 1.69 | 2.16 | 1.24 | 1.73 | 1.28 | 1.79 | - |
+| 8 | 1.36 | 0.47 | 1.45 | 1.85 | 1.07 | 1.49 | 1.10 | 1.53 | - |
 
 **fast_cold**
 
 | N | preamp pair | track / G | RSS lone | linear lone | RSS row5 | linear row5 | RSS bank | linear bank | row5 within budget |
 |---|---|---|---|---|---|---|---|---|---|
-| 2 | 2.23 | 0.73 | 2.36 | 2.98 | 1.81 | 2.52 | 1.86 | 2.59 | - |
-| 3 | 1.77 | 0.55 | 1.86 | 2.33 | 1.43 | 1.98 | 1.47 | 2.04 | - |
-| 4 | 1.51 | 0.46 | 1.58 | 1.98 | 1.22 | 1.69 | 1.25 | 1.73 | - |
-| 6 | 1.21 | 0.36 | 1.27 | 1.58 | 0.98 | 1.35 | 1.01 | 1.39 | - |
-| 8 | 1.04 | 0.31 | 1.09 | 1.36 | 0.84 | 1.16 | 0.86 | 1.19 | - |
+| 2 | 2.26 | 0.72 | 2.38 | 3.00 | 1.82 | 2.52 | 1.87 | 2.59 | - |
+| 3 | 1.78 | 0.55 | 1.87 | 2.34 | 1.44 | 1.99 | 1.47 | 2.04 | - |
+| 4 | 1.52 | 0.46 | 1.59 | 1.99 | 1.22 | 1.69 | 1.25 | 1.73 | - |
+| 6 | 1.22 | 0.36 | 1.28 | 1.59 | 0.98 | 1.35 | 1.01 | 1.39 | - |
+| 8 | 1.04 | 0.30 | 1.09 | 1.36 | 0.85 | 1.16 | 0.87 | 1.19 | - |
 
-At slow_hot, RSS of the middle slice of `slice_row5` (mV), preamp units a side down, latch units a side (track and cross-coupled pair alike) across; plan currents:
+At slow_hot, RSS of the middle slice of `slice_row5` (mV), preamp units a side down, latch units a side (track and cross-coupled pair alike) across; the point's currents and loads:
 
 | preamp \ latch | 2 | 3 | 4 | 6 | 8 |
 |---|---|---|---|---|---|
-| 2 | 3.18 | 2.87 | 2.72 | 2.58 | 2.51 |
-| 3 | 2.82 | 2.48 | 2.32 | 2.15 | 2.08 |
-| 4 | 2.64 | 2.28 | 2.10 | 1.93 | 1.84 |
-| 6 | 2.45 | 2.06 | 1.87 | 1.68 | 1.58 |
+| 2 | 3.18 | 2.87 | 2.73 | 2.59 | 2.52 |
+| 3 | 2.82 | 2.48 | 2.32 | 2.16 | 2.08 |
+| 4 | 2.63 | 2.28 | 2.10 | 1.93 | 1.84 |
+| 6 | 2.44 | 2.06 | 1.87 | 1.68 | 1.58 |
 | 8 | 2.35 | 1.95 | 1.75 | 1.54 | 1.44 |
 
-The plan-stage point of architecture 3.1.1 (preamp tail 0.6 mA, latch tail 0.5 mA, R0 300 ohm, RL 400 ohm), every pair N units a side, slow_hot:
+The plan-stage point of architecture 3.1.1 (preamp tail 0.6 mA, latch tail 0.5 mA, R0 300 ohm, RL 400 ohm; a comparison, not the slice's point), every pair N units a side, slow_hot:
 
 | N | G | G x L row5 | preamp pair | track / G | RSS lone | RSS row5 | linear row5 | within budget |
 |---|---|---|---|---|---|---|---|---|
-| 2 | 2.42 | 2.12 | 4.10 | 1.67 | 4.48 | 3.14 | 4.43 | no |
-| 3 | 2.53 | 2.19 | 3.20 | 1.25 | 3.48 | 2.44 | 3.43 | no |
-| 4 | 2.59 | 2.23 | 2.71 | 1.04 | 2.93 | 2.06 | 2.89 | no |
-| 6 | 2.65 | 2.27 | 2.16 | 0.81 | 2.34 | 1.64 | 2.30 | no |
-| 8 | 2.68 | 2.28 | 1.85 | 0.69 | 2.00 | 1.40 | 1.96 | yes |
+| 2 | 2.45 | 2.15 | 4.15 | 1.65 | 4.51 | 3.15 | 4.43 | no |
+| 3 | 2.56 | 2.21 | 3.23 | 1.24 | 3.50 | 2.44 | 3.43 | no |
+| 4 | 2.61 | 2.25 | 2.73 | 1.03 | 2.95 | 2.06 | 2.89 | no |
+| 6 | 2.67 | 2.28 | 2.17 | 0.81 | 2.34 | 1.64 | 2.30 | no |
+| 8 | 2.70 | 2.30 | 1.86 | 0.68 | 2.00 | 1.40 | 1.96 | yes |
 
 What averaging buys: it lowers only the preamp's share (by F); the latch's share grows by 1/L. So when the thermal tail and recovery (architecture 3.1.1) force few units, the track pair's units and the preamp's gain decide the total, not the preamp's units.
 
 ## 4. One-point check against a Monte Carlo
 
-The budget at the plan point (4 units a side in each pair, 0.4 and 0.6 mA, R0 400 ohm, RL 500 ohm), lone slice, against the recorded mismatch samples of the preamp-and-latch schematic of study/slice_track.py in track mode (DC trips, below): the preamp's own trip against the preamp's terms (pair and loads), the latch's track-mode trip against the budget's track-mode sum (the preamp's terms, the track pair and the latch loads over G; the cross-coupled pair carries no current in track mode). The budget's corner is slow_hot; the other two corners are shown too. Accepted within two standard errors of the sample sigma (40 samples: +-22.6 %, enough to catch a factor of 2 or of sqrt 2). The three corners draw the same samples (seeds 1..40), so they are one check at three temperatures, not three independent ones.
+The budget at the point of design/slice_sizes.json (preamp tail 0.4 mA, latch tail 0.6 mA, R0 400 ohm, RL 500 ohm at tt; units a side: preamp 4, common-base stage 2, track pair 4, cross pair 4), lone slice, against the recorded mismatch samples of the same point's stand-in (study/standin.py, run by study/slice_track.py) in track mode (DC trips, below): the preamp's own trip against the preamp's terms (pair and loads), the latch's track-mode trip against the budget's track-mode sum (the preamp's terms, the track pair and the latch loads over G; the cross-coupled pair carries no current in track mode). The budget's corner is slow_hot; the other two corners are shown too. Accepted within two standard errors of the sample sigma (40 samples: +-22.6 %, enough to catch a factor of 2 or of sqrt 2). The three corners draw the same samples (seeds 1..40), so they are one check at three temperatures, not three independent ones.
 
 | corner | trip | budget (mV) | Monte Carlo sigma (mV) | ratio | within |
 |---|---|---|---|---|---|
-| slow_hot | preamp (pair and loads) | 2.65 | 2.78 | 1.049 | yes |
-| slow_hot | latch, track mode | 2.89 | 2.87 | 0.992 | yes |
-| slow_hot | latch minus preamp (track pair and latch loads / G) | 1.15 | 1.16 | 1.005 | yes |
-| tt | preamp (pair and loads) | 1.97 | 2.07 | 1.047 | yes |
-| tt | latch, track mode | 2.10 | 2.10 | 0.999 | yes |
-| tt | latch minus preamp (track pair and latch loads / G) | 0.71 | 0.71 | 0.995 | yes |
-| fast_cold | preamp (pair and loads) | 1.51 | 1.58 | 1.045 | yes |
-| fast_cold | latch, track mode | 1.58 | 1.58 | 1.004 | yes |
-| fast_cold | latch minus preamp (track pair and latch loads / G) | 0.46 | 0.46 | 0.989 | yes |
+| slow_hot | preamp (pair and loads) | 2.67 | 2.80 | 1.049 | yes |
+| slow_hot | latch, track mode | 2.90 | 3.34 | 1.151 | yes |
+| slow_hot | latch minus preamp (track pair and latch loads / G) | 1.15 | 1.27 | 1.107 | yes |
+| tt | preamp (pair and loads) | 1.99 | 2.08 | 1.049 | yes |
+| tt | latch, track mode | 2.11 | 2.40 | 1.138 | yes |
+| tt | latch minus preamp (track pair and latch loads / G) | 0.70 | 0.78 | 1.104 | yes |
+| fast_cold | preamp (pair and loads) | 1.52 | 1.60 | 1.049 | yes |
+| fast_cold | latch, track mode | 1.59 | 1.79 | 1.127 | yes |
+| fast_cold | latch minus preamp (track pair and latch loads / G) | 0.46 | 0.50 | 1.106 | yes |
 
 ### Track-mode trips of the slice stand-in (study/slice_track.py)
 
-Run: `python3 study/slice_track.py --record` under `taskset -c 3-5`, data `study/slice_track/trips.csv` (123 ngspice runs, 77 s wall; corners tt, slow_hot, fast_cold; seeds 1..40 and none (no mismatch)). The stand-in is the schematic cells wired as architecture 3.1 (preamp pl_diffpair_n4_nx1 with pl_rload_w1p00_l5p86_u4, track and cross pairs pl_diffpair_n4_nx1 with pl_rload_w1p00_l7p42_u4_abba, pl_clockpair_n2_nx1_sig, pl_follower_u1_nx1, pl_tailmirror_w10p00_l1p50_r1_8_12_3_3 from an ideal 0.05 mA), held in track mode (CK at ck_hi, CKB at ck_lo), VREF = 2.056 V (the middle tap), VIN - VREF swept over +-32 mV in 0.25 mV steps; each trip by linear interpolation (largest estimated interpolation error 2e-05 mV). Preamp trip: V(OP) = V(ON); latch trip: V(LP) = V(LN) in track, the point the latch regenerates from; their difference is the track pair's and the RL loads' share, referred to the input.
+Run: `python3 study/slice_track.py --record` (under taskset -c 6,7, 2 ngspice runs side by side), data `study/slice_track/trips.csv` (123 ngspice runs, 320 s wall; corners tt, slow_hot, fast_cold; seeds 1..40 and none (no mismatch)). The stand-in is study/standin.py's at the point of design/slice_sizes.json: the primitives' schematic forms wired as architecture 3.1 draws the slice, preamp 4 units a side into a common-base stage of 2 units a side (bases on VDD), R0 400 ohm, track and cross pairs 4 and 4 units a side with RL 500 ohm, clock pair 2 units a side, followers 1 unit, tails 0.4 / 0.6 mA and sinks 0.15 mA from the tail mirror, its reference an ideal 0.05 mA; held in track mode (CK at ck_hi, CKB at ck_lo of benches/lib/slice_levels.inc), VREF at the middle tap (1.656 V of the 1.4-1.912 V range), VIN - VREF swept over +-32 mV in 0.25 mV steps; each trip by linear interpolation (largest estimated interpolation error 2e-05 mV). Preamp trip: V(OP) = V(ON); latch trip: V(LP) = V(LN) in track, the point the latch regenerates from; their difference is the track pair's and the RL loads' share, referred to the input. Largest VCE: every npn13G2 of the stand-in that carries current (standin.devices), at either trip.
 
 | corner | samples | preamp trip mean / sigma (mV) | latch trip mean / sigma (mV) | latch - preamp sigma (mV) | no mismatch: preamp / latch (mV) | largest VCE at the trips (V) |
 |---|---|---|---|---|---|---|
-| tt | 40 (seeds 1..40) | -0.01 / 2.07 | +0.14 / 2.10 | 0.71 | 0.0000 / 0.0001 | 1.298 (clk_b) |
-| slow_hot | 40 (seeds 1..40) | -0.02 / 2.78 | +0.22 / 2.87 | 1.16 | 0.0000 / 0.0000 | 1.294 (clk_b) |
-| fast_cold | 40 (seeds 1..40) | -0.01 / 1.58 | +0.09 / 1.58 | 0.46 | 0.0000 / 0.0000 | 1.304 (clk_b) |
+| tt | 40 (seeds 1..40) | -0.05 / 2.08 | +0.05 / 2.40 | 0.78 | 0.0000 / 0.0000 | 1.095 (clk_b) |
+| slow_hot | 40 (seeds 1..40) | -0.07 / 2.80 | +0.10 / 3.34 | 1.27 | 0.0000 / 0.0000 | 1.091 (clk_b) |
+| fast_cold | 40 (seeds 1..40) | -0.04 / 1.60 | +0.03 / 1.79 | 0.50 | 0.0000 / 0.0000 | 1.101 (clk_b) |
 
-Without mismatch the stand-in is symmetric and its trips read at most 5e-05 mV from zero, the solver's residue (reltol 1e-4). A 40-sample sigma scatters by about 11 %. Not run here: clocked decisions (the offset bench's own method), the averaging chain (this is a lone slice), extraction, the latch's own offset in hold (the cross pair's), which a track-mode trip cannot see.
+Without mismatch the stand-in is symmetric and its trips read at most 3e-05 mV from zero, the solver's residue (reltol 1e-4). A 40-sample sigma scatters by about 11 %. Not run here: clocked decisions (the offset bench's own method), the averaging chain (this is a lone slice), extraction, the latch's own offset in hold (the cross pair's), which a track-mode trip cannot see.
 
 ## 5. Beside the primitives' measured rows
 
