@@ -28,6 +28,7 @@ from scipy.optimize import brentq
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from design import slice_point  # noqa: E402
 from study import kitsim  # noqa: E402
 
 # The npn13G2 card (sg13g2_hbt_mod.lib): emission coefficient nf at tnom = 27 C and its
@@ -41,15 +42,17 @@ RE_UNIT_OHM = 7.13 * 4
 XRE = -0.42
 VBIC_RE = {"hbt_typ": 1.0, "hbt_wcs": 1.27, "hbt_bcs": 0.73}
 
-# The plan's starting point (architecture 3.1): preamp tail, R0, the LSB, the input range.
-I_TAIL = 0.4e-3
-R0_OHM = 400.0
-LSB = 32e-3
-LOW_END = 1.8
-N_REAL = 15
-MIDDLE_TAP = LOW_END + 8 * LSB          # 2.056 V, tap k = 8 of 1..15
+# The slice's point (design/slice_sizes.json, design/slice_point.py): preamp tail, R0, the
+# LSB, the input range's low end, the bank's real slices (one a tap) and the middle tap.
+POINT = slice_point.load()
+I_TAIL = POINT["currents_a"]["preamp_tail"]
+R0_OHM = POINT["loads_ohm"]["r0"]
+LSB = POINT["input"]["lsb_v"]
+LOW_END = slice_point.full_scale(POINT)[0]
+N_REAL = len(slice_point.taps(POINT))
+MIDDLE_TAP = slice_point.tap(POINT, "mid")
 ROW5 = 5                                # slice_row5: five slices, middle index 2
-PREAMP_UNITS = 4                        # units a side of the study's pair (pl_diffpair_n4_nx1)
+PREAMP_UNITS = POINT["units"]["preamp"]   # units a side of the study's pair
 
 RATIOS = (0.5, 1.0, 2.0, 3.0, 5.0, 7.0, 10.0)     # R0/R1 swept
 STEER = 0.9                             # linear range: the input that steers 90 % of the tail
@@ -69,6 +72,9 @@ SIGMA_PRE_MV = 2.66
 SIGMA_LATCH_IN_MV = 1.18
 
 CHECK_DECK = Path(__file__).resolve().parent / "averaging" / "row5_check.sp"
+# the check deck's cells, named in the deck: the point's preamp pair (4 units a side) and the
+# committed R0 cell for its 400 ohm (394 ohm by the card); tests/test_averaging.py holds them to
+# the point
 CHECK_CELLS = ("pl_diffpair_n4_nx1", "pl_rload_w1p00_l5p86_u4", "pl_rseg_w2p00_l0p50")
 CHECK_OFFSET = 5e-3                     # the check's planted offset at the right neighbour
 
@@ -729,8 +735,12 @@ def write_report(out, check, path=REPORT):
         f"{SIGMA_PRE_MV} mV unless a table says otherwise; the same draws at every point). "
         "Linearised figures are the weights of each preamp's offset on the trip at the "
         "mismatch-free trip. Corners of the specification: tt 27 C, slow_hot 125 C, fast_cold "
-        "-40 C. The ngspice check: tt, run folder `build/study/averaging/check`. Not run: "
-        "mismatch in R0 or R1, finite tail impedance, any transient or the latch; no layout.\n")
+        "-40 C. The ngspice check: tt, run folder `build/study/averaging/check`. The point: "
+        f"design/slice_sizes.json (input range {LOW_END:g} to "
+        f"{slice_point.full_scale(POINT)[1]:g} V, LSB {LSB * 1e3:g} mV, {N_REAL} taps, the middle "
+        f"one {MIDDLE_TAP:g} V). Not run: mismatch in R0 or R1, finite tail impedance, the "
+        "common-base stage (its alpha, near 1, scales both the chain's and the lone preamp's "
+        "currents alike), any transient or the latch; no layout.\n")
     w.append(
         "Model (study/averaging.py): the emitter-degenerated pair, x = 2 n VT atanh(t) + I RE t, "
         f"n = {NF} (1 + {TNF} (T - 27 C)) and RE the card's re of "
@@ -745,9 +755,10 @@ def write_report(out, check, path=REPORT):
     # check
     w.append("## ngspice check (tt)\n")
     w.append(
-        f"`study/averaging/row5_check.sp` (cells pl_diffpair_n4_nx1, pl_rload_w1p00_l5p86_u4, two "
-        f"pl_rseg_w2p00_l0p50 per link; ideal 0.4 mA tails and taps 32 mV apart; one DC sweep "
-        f"of VIN, 0.1 mV steps) read R0 = {check['sim']['r0_ohm']:.1f} ohm and "
+        f"`study/averaging/row5_check.sp` (cells {CHECK_CELLS[0]}, {CHECK_CELLS[1]}, two "
+        f"{CHECK_CELLS[2]} per link; ideal {I_TAIL * 1e3:g} mA tails and taps {LSB * 1e3:g} mV "
+        f"apart around the middle tap, {MIDDLE_TAP:g} V; no common-base stage, as in the model; "
+        f"one DC sweep of VIN, 0.1 mV steps) read R0 = {check['sim']['r0_ohm']:.1f} ohm and "
         f"R1 = {check['sim']['r1_ohm']:.1f} ohm (R0/R1 = "
         f"{check['sim']['r0_ohm'] / check['sim']['r1_ohm']:.3f}); the model at those values "
         f"and 27 C. tests/test_averaging.py holds each figure to 10 %.\n")
@@ -773,7 +784,7 @@ def write_report(out, check, path=REPORT):
     w.append(f"Linear range: the differential input over which the pair steers at most "
              f"{STEER:.0%} of the tail, 2 (2 n VT atanh({STEER}) + I RE {STEER}); "
              "P_C = linear range / LSB.\n")
-    w.append(_table(("corner", "n VT (mV)", "linear range (mV)", "P_C at 32 mV",
+    w.append(_table(("corner", "n VT (mV)", "linear range (mV)", f"P_C at {LSB * 1e3:g} mV",
                      "P_C, tanh model"),
                     [(c, f"{cs[c]['nvt'] * 1e3:.2f}", f"{cs[c]['lin'] * 1e3:.1f}",
                       f"{cs[c]['pc']:.2f}", f"{cs[c]['pc_tanh']:.2f}") for c in CORNERS]) + "\n")
@@ -792,14 +803,17 @@ def write_report(out, check, path=REPORT):
                       f"{v['row5']:.3f}", f"{v['bank']:.3f}", f"{v['bank'] / (lsb * 1e3):.3f}")
                      for lsb, v in lv.items()]) + "\n")
     w.append(
-        f"**The LSB stays 32 mV.** At 32 mV P_C is {cs['fast_cold']['pc']:.1f} to "
+        f"**The LSB stays {LSB * 1e3:g} mV.** At {LSB * 1e3:g} mV P_C is "
+        f"{cs['fast_cold']['pc']:.1f} to "
         f"{cs['slow_hot']['pc']:.1f} over the corners; the thesis's footnote in section "
         f"3.3.4.1 puts P_C/2 dummies at each end, {cs['fast_cold']['pc'] / 2:.1f} to "
         f"{cs['slow_hot']['pc'] / 2:.1f} here, in line with what the edge table below needs. "
         "Averaging alone favours a smaller LSB: F falls and L rises with P_C, so the total in mV "
-        "falls (above). The reasons to keep 32 mV lie outside this study's figures: the bank's "
-        "error counted in LSB (last column) grows as the LSB shrinks, and the LSB sets the full "
-        "scale (16 LSB) that the plan's VCE and headroom limits and the memory figures of "
+        f"falls (above). The reasons to keep {LSB * 1e3:g} mV lie outside this study's figures: "
+        "the bank's error counted in LSB (last column) grows as the LSB shrinks, and the LSB sets "
+        f"the full scale ({POINT['input']['lsb_count']} LSB, {LOW_END:g} to "
+        f"{slice_point.full_scale(POINT)[1]:g} V) that the plan's VCE and headroom limits and the "
+        "memory figures of "
         "architecture 3.1.1 were worked at. The lever is left to the sizing, which re-evaluates "
         "these functions at its own point.\n")
     # R0/R1

@@ -11,11 +11,14 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from design import slice_point  # noqa: E402
 from study import averaging as av  # noqa: E402
-from study import kitsim  # noqa: E402
+from study import kitsim, standin  # noqa: E402
 
 NVT = av.nvt(27.0)
-I, R0, R1, LSB = 0.4e-3, 400.0, 200.0, 32e-3
+# the closed-form cases at the slice's point (any positive values would do), R1 = R0 / 2
+I, R0, LSB = av.I_TAIL, av.R0_OHM, av.LSB
+R1 = R0 / 2
 
 
 # ---- the network against a closed form -------------------------------------------------------
@@ -95,12 +98,46 @@ def test_ngspice_gain_ratio_and_cells(check):
     sim, model, raw = check
     assert model["gain_chain"] / model["gain_alone"] == pytest.approx(
         sim["gain_chain"] / sim["gain_alone"], rel=0.10)
-    # the cells' values at tt: R0 about 400 ohm, R1 (two half segments) about 200 ohm
-    assert raw["r0_ohm"] == pytest.approx(400, rel=0.05)
+    # the cells' values at tt: R0 the point's (400 ohm), R1 (two 100 ohm half segments) 200 ohm
+    assert raw["r0_ohm"] == pytest.approx(av.R0_OHM, rel=0.05)
     assert raw["r1_ohm"] == pytest.approx(200, rel=0.05)
     # the intact row's middle slice trips at its tap; the lone slice too
     assert raw["trip_a"] == pytest.approx(av.MIDDLE_TAP, abs=0.1e-3)
     assert raw["trip_b"] == pytest.approx(av.MIDDLE_TAP, abs=0.1e-3)
+
+
+def test_study_takes_the_slices_point():
+    p = slice_point.load()
+    assert av.MIDDLE_TAP == slice_point.tap(p, "mid") == pytest.approx(1.656)
+    assert av.LOW_END == slice_point.full_scale(p)[0] == pytest.approx(1.4)
+    assert (av.I_TAIL, av.R0_OHM, av.LSB) == (p["currents_a"]["preamp_tail"],
+                                              p["loads_ohm"]["r0"], p["input"]["lsb_v"])
+    assert av.N_REAL == p["input"]["lsb_count"] - 1 == 15
+    # the row's and the bank's middle slices sit on the middle tap
+    assert av.row5(LSB, I, R0, R1, NVT).taps[2] == pytest.approx(av.MIDDLE_TAP, abs=1e-12)
+    bank = av.bank(2, LSB, I, R0, R1, NVT)
+    assert bank.taps[2 + av.MID_REAL] == pytest.approx(av.MIDDLE_TAP, abs=1e-12)
+    assert bank.taps[2] == pytest.approx(slice_point.tap(p, "low"), abs=1e-12)
+    assert bank.taps[2 + av.N_REAL - 1] == pytest.approx(slice_point.tap(p, "top"), abs=1e-12)
+
+
+def test_check_cells_are_the_points():
+    """The check deck names its cells; they must be the point's preamp pair (the stand-in's name
+    for it) and a 4-segment R0 cell within 2 % of the point's R0 by the kit's card, and the deck
+    takes its levels from the levels file."""
+    import re
+    from study import kitcard
+    p = slice_point.load()
+    assert av.CHECK_CELLS[0] == standin.pair(p["units"]["preamp"])[0]
+    m = re.fullmatch(r"pl_rload_w1p00_l(\d+)p(\d+)_u4", av.CHECK_CELLS[1])
+    assert m, av.CHECK_CELLS[1]
+    r0_cell = kitcard.segment_ohm(1.0, float(f"{m[1]}.{m[2]}")) / 4
+    assert r0_cell == pytest.approx(p["loads_ohm"]["r0"], rel=0.02)
+    deck = av.check_deck()
+    assert ".include $ROOT/benches/lib/slice_levels.inc" in deck
+    for cell in av.CHECK_CELLS:
+        assert f".subckt {cell}" in deck
+    assert "Vin vin 0 {tap_mid}" in deck and "It E VSS {itail_pre}" in deck
 
 
 def test_garbled_check_deck_fails(tmp_path):
@@ -111,7 +148,7 @@ def test_garbled_check_deck_fails(tmp_path):
 
 def test_missing_check_figure_fails():
     with pytest.raises(RuntimeError):
-        kitsim.figure({"trip_a": 2.056}, "trip_b")
+        kitsim.figure({"trip_a": av.MIDDLE_TAP}, "trip_b")
     with pytest.raises(RuntimeError):
         kitsim.figure({"trip_a": float("nan")}, "trip_a")
 

@@ -1,7 +1,8 @@
 Peaklatch averaging check: five preamps with the chain against the network model, tt
 * Five arrays on one VIN sweep, each built from the schematic cells (pl_diffpair_n4_nx1, 4 units a
 * side; pl_rload_w1p00_l5p86_u4, R0; two pl_rseg_w2p00_l0p50 per link and polarity, R1):
-*   a  slice_row5 as the benches see it: five slices, taps 32 mV apart, the row's outer ends open;
+*   a  slice_row5 as the benches see it: five slices, taps one LSB apart, the row's outer ends
+*      open;
 *   b  one slice alone at the middle tap (no chain): the gain without averaging;
 *   c  row a with +5 mV in series with the right neighbour's input (slice 3 sees VIN - 5 mV):
 *      the middle trip moves by that neighbour's weight times 5 mV;
@@ -10,10 +11,20 @@ Peaklatch averaging check: five preamps with the chain against the network model
 *   e  row a with that link open on both polarities.
 * OP is the collector of the VIN-side device (it falls as VIN rises), so V(ON) - V(OP) rises with
 * VIN; the trip is the VIN where it crosses zero, the gain its slope there.
-* Stand-ins of this study deck only: ideal 0.4 mA tails (emitter current) and ideal tap sources.
-* R0 and R1 are read in the same run: the load with 0.2 mA a side drawn from it, two half
+* Stand-ins of this study deck only: ideal tails (emitter current, the point's preamp tail
+* itail_pre) and ideal tap sources. No common-base stage: this deck checks the chain's network
+* model, which has none either (the pair's collectors drive R0 and the chain directly).
+* R0 and R1 are read in the same run: the load with half the tail a side drawn from it, two half
 * segments with 50 mV across them.
-.param i_tail=0.4m lsb=32m vmid=2.056
+* The slice's point (design/slice_sizes.json) through the generated levels file: the preamp tail
+* itail_pre, the LSB and the middle tap tap_mid. The cells are named, so their sizes are
+* written here: pl_diffpair_n4_nx1 is the point's preamp (4 units a side) and
+* pl_rload_w1p00_l5p86_u4 the committed R0 cell for the point's 400 ohm (394 ohm at tt by the
+* kit's card; the run reads it); tests/test_averaging.py fails when the point moves off them
+* (CHECK_CELLS in study/averaging.py).
+.include $ROOT/benches/lib/slice_levels.inc
+* the sweep's ends and the load's test current as vectors for the .control block
+.csparam vin_from={tap_mid - 30m} vin_to={tap_mid + 30m} i_half={itail_pre/2}
 * The row's outer half segments end on nodes that nothing else holds, as in slice_row5; a 1 Tohm
 * shunt on every node gives those nodes a DC path (without it ngspice reports a singular matrix at
 * them). The operating point still starts with gmin stepping, which converges.
@@ -22,7 +33,7 @@ Peaklatch averaging check: five preamps with the chain against the network model
 .subckt avg_slice VIN VREF OP ON AVLP AVLN AVRP AVRN VDD VSS
 Xq OP ON VIN VREF E VSS pl_diffpair_n4_nx1
 Xl OP ON VDD VSS pl_rload_w1p00_l5p86_u4
-It E VSS {i_tail}
+It E VSS {itail_pre}
 * the slice's four half segments, R1/2 to each side on each polarity
 Xlp OP AVLP VSS pl_rseg_w2p00_l0p50
 Xrp OP AVRP VSS pl_rseg_w2p00_l0p50
@@ -31,12 +42,12 @@ Xrn ON AVRN VSS pl_rseg_w2p00_l0p50
 .ends avg_slice
 
 Vdd vdd 0 {vdd}
-Vin vin 0 {vmid}
-Vt0 t0 0 {vmid - 2 * lsb}
-Vt1 t1 0 {vmid - lsb}
-Vt2 t2 0 {vmid}
-Vt3 t3 0 {vmid + lsb}
-Vt4 t4 0 {vmid + 2 * lsb}
+Vin vin 0 {tap_mid}
+Vt0 t0 0 {tap_mid - 2 * lsb}
+Vt1 t1 0 {tap_mid - lsb}
+Vt2 t2 0 {tap_mid}
+Vt3 t3 0 {tap_mid + lsb}
+Vt4 t4 0 {tap_mid + 2 * lsb}
 * the planted offset of array c: vin_os = VIN - 5 mV
 Vos vin vin_os 5m
 
@@ -69,8 +80,8 @@ Xe4 vin t4 ope4 one4 e34p e34n e4rp e4rn vdd 0 avg_slice
 
 * R0 and R1 at this corner
 Xr0 r0a r0b vdd 0 pl_rload_w1p00_l5p86_u4
-Ir0a r0a 0 0.2m
-Ir0b r0b 0 0.2m
+Ir0a r0a 0 {itail_pre/2}
+Ir0b r0b 0 {itail_pre/2}
 Xr1a r1a r1m 0 pl_rseg_w2p00_l0p50
 Xr1b r1m r1b 0 pl_rseg_w2p00_l0p50
 Vr1a r1a 0 2.425
@@ -78,7 +89,8 @@ Vr1b r1b 0 2.375
 
 .control
 set num_threads=1
-dc vin 2.026 2.086 0.1m
+* the middle tap +-30 mV (about one LSB each way)
+dc vin $&vin_from $&vin_to 0.1m
 let vd_a = v(ona2) - v(opa2)
 let vd_b = v(onb2) - v(opb2)
 let vd_c = v(onc2) - v(opc2)
@@ -93,7 +105,7 @@ let ga = deriv(vd_a)
 let gb = deriv(vd_b)
 meas dc gain_a find ga at=trip_a
 meas dc gain_b find gb at=trip_b
-let r0_ohm = (v(vdd)[0] - v(r0a)[0]) / 0.2m
+let r0_ohm = (v(vdd)[0] - v(r0a)[0]) / i_half
 let r1_ohm = 50m / i(vr1b)[0]
 print r0_ohm r1_ohm
 .endc
