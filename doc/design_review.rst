@@ -16,11 +16,12 @@ arithmetic only.
 How the runs were made: ``bash study/review2/run.sh study/review2/DECK.sp``. The script runs
 ``ngspice -b DECK.sp`` (ngspice-45) in its own run folder, ``/tmp/review2/DECK/``. That folder
 gets a copy of the kit's ``.spiceinit``, with ``PDK_ROOT=/opt/pdk`` and ``PDK=ihp-sg13g2``. Each
-deck sets ``num_threads=1``, and each run took 3 s or less. No deck uses randomness, so no deck
-needs a seed. Raw output and logs stay in the run folders and are not committed. Corners are
-those of ``slice.limits.toml``: tt means all sections typical at 27 C; slow_hot means
-``hbt_wcs``, ``mos_ss``, ``res_wcs`` and ``cap_wcs`` at 125 C; fast_cold means ``hbt_bcs``,
-``mos_ff``, ``res_bcs`` and ``cap_bcs`` at -40 C. All corners are at 2.5 V.
+deck sets ``num_threads=1``, and each run took 3 s or less (case 2's rerun in issue 15: 12.6 s
+on a shared core). No deck uses randomness, so no deck needs a seed. Raw output and logs stay
+in the run folders and are not committed. Corners are those of ``slice.limits.toml``: tt means
+all sections typical at 27 C; slow_hot means ``hbt_wcs``, ``mos_ss``, ``res_wcs`` and
+``cap_wcs`` at 125 C; fast_cold means ``hbt_bcs``, ``mos_ff``, ``res_bcs`` and ``cap_bcs`` at
+-40 C. All corners are at 2.5 V.
 
 1. The receiving stage, the valid level and the output load
 ===========================================================
@@ -78,6 +79,15 @@ latch's speed by the capacitance of the stage that follows it.
   QP/QN, plus 50 fF of wire per output. The 50 fF is the larger of the two loads run here; it
   holds until the bank's wiring is extracted. ``decide``, ``meta`` and the bank's ``codes`` and
   ``fft`` benches load QP/QN with this stage.
+* **Its loads' rail.** The receiving pair's loads sit on their own 2.0 V rail, not on VDD
+  (design review K1, issue 15). On 2.5 V the off side's collector sits at VDD and its emitter
+  a follower VBE plus a receiving-device VBE under it, so it reads VCE 1.68 V at tt and 1.78 V
+  at fast_cold (the design review's runs, middle tap, stage in place), past the 1.5 V limit;
+  the VCE meter counts every npn13G2 of a bench, the bench's own pair included. On the 2.0 V
+  rail the design review's run read 1.00-1.29 V with the 2 mV decision levels unchanged.
+  design/slice_sizes.json's ``receiver`` section holds the tail, the rail, the load resistance,
+  the wire capacitance and the valid level, and ``study/standin.py``'s ``receiver()`` builds
+  the stage from it.
 * **Valid level.** abs(QP-QN) >= 125 mV at the strobe instant. This is 95 % steering at
   slow_hot: 113.7 mV with a 0.3 mA tail and 122.2 mV with 0.6 mA, rounded up. The sizing table
   holds the number and ``decide`` reads it from there.
@@ -97,63 +107,98 @@ emitter follows the higher of VIN and VREF. At the lowest tap a full-scale high 
 both transistors are off until the 0.4 mA tail discharges the emitter node. The reviewer
 estimated that node at 200 fF, giving about 160 ps against 85 ps of the 250 ps period.
 
-**Run.** ``study/review2/preamp_recovery_tt.sp``, at tt. The stand-in preamp is:
+**Run.** ``study/review2/preamp_recovery_tt.sp``, at tt. Issue 15 reran this case at the new
+input range with the common-base stage in the stand-in, since the slice now has the stage; the
+table and figures below are from that rerun, and the end of this section says what changed
+against the first run. The stand-in preamp is:
 
-* an npn13G2 pair with 8 unit devices a side (Nx=1, separate instances, no end dummies);
-* plain 400 ohm resistors in place of the rppd loads, with no averaging chain;
-* a 0.4 mA sg13_hv_nmos mirror leg (w=10u, l=1u, ng=4) as the tail;
+* an npn13G2 pair with 8 unit devices a side (Nx=1, separate instances, no end dummies); this
+  is the review's stand-in, not the slice's point (4 units a side), so that against the first
+  run only the range and the stage change;
+* the common-base stage: 2 unit npn13G2 devices a side, bases on VDD, between the pair's
+  collectors and the loads;
+* plain resistors of R0 (400 ohm, ``r0_slice``) in place of the rppd loads, with no averaging
+  chain;
+* a sg13_hv_nmos mirror leg (w=10u, l=1u, ng=4) as the tail, its reference fed a quarter of the
+  0.4 mA preamp tail (``itail_pre``);
 * 30 fF on each of OP/ON for the latch input and its wire, and 10 fF on the emitter.
 
-The range starts at 1.8 V with a 32 mV LSB, so the taps sit at 1.8 V + k*32 mV. VIN starts at the
-test level (tap +-2 mV) and takes the full-scale level for one 250 ps period. It then returns to
-the test level. Edges are 10 ps and the transient uses a 1 ps maximum step. The final value is
-the settled output before the full-scale sample. The kit's npn13G2 has self-heating on: its
-model card gives rth*cth of about 4.9 ns for Nx=1, so a value at the end of the run is not yet
-final. The pair's share of the tail is estimated from the two base-emitter voltages.
+The range, the taps, R0 and the tail come from design/slice_sizes.json through
+``benches/lib/slice_levels.inc``, which the deck includes: 1.4 V to 1.912 V with a 32 mV LSB, taps
+at 1.4 V + k*32 mV, the lowest 1.432 V, the middle 1.656 V, the top 1.880 V. VIN starts at the
+test level (tap +-2 mV) and takes the full-scale level (the far end of the range) for one 250 ps
+period. It then returns to the test level. Edges are 10 ps and the transient uses a 1 ps maximum
+step. The final value is the settled output before the full-scale sample. The kit's npn13G2 has
+self-heating on: its model card gives rth*cth of about 4.9 ns for Nx=1, so a value at the end of
+the run is not yet final. The pair's share of the tail is estimated from the two base-emitter
+voltages. The rerun took 12.6 s on one core shared with another worker's runs (run folder
+``build/study/review2/`` in the worktree, through ``REVIEW2_OUT``).
 
-The measured DC gain at the mid tap is 2.92 V/V. Times are from the middle of the return edge:
+The measured DC gain at the mid tap is 2.83 V/V. At the mid tap with VIN = VREF the input pair's
+VCE is 0.81 V and the stage's 0.71 V; over the four transients the input pair's VCE stays
+between 0.58 V and 1.11 V and the stage's under 0.77 V. Times are from the middle of the return
+edge:
 
 =========  ==========  =========  ===========  ======  ======  ======  ===========
 case       tap         step       pair share   sign    50 %    90 %    at 250 ps
 =========  ==========  =========  ===========  ======  ======  ======  ===========
-mid, fall  2.056 V     +256 mV    4.0 %        78 ps   94 ps   132 ps  98.4 %
-low, fall  1.832 V     +480 mV    0.04 %       85 ps   100 ps  143 ps  97.3 %
-mid, rise  2.056 V     -256 mV    22 %         78 ps   93 ps   128 ps  99.3 %
-top, rise  2.280 V     -480 mV    2.2 %        83 ps   98 ps   133 ps  99.4 %
+mid, fall  1.656 V     +256 mV    3.8 %        75 ps   85 ps   112 ps  98.5 %
+low, fall  1.432 V     +480 mV    0.03 %       91 ps   102 ps  132 ps  97.1 %
+mid, rise  1.656 V     -256 mV    22 %         86 ps   96 ps   119 ps  99.5 %
+top, rise  1.880 V     -480 mV    2.1 %        111 ps  121 ps  145 ps  99.6 %
 =========  ==========  =========  ===========  ======  ======  ======  ===========
 
 The columns are: the full-scale level relative to the tap (step); the least share of the tail the
 pair conducts after the return (pair share); the time until the output has the correct sign;
-the times to 50 % and 90 % of the final value (-5.8 or +5.9 mV); and the output at 250 ps as a
-share of the final value. At the lowest tap the pair conducts less than half its tail until 37 ps
-after the return edge; at the mid tap, until 18 ps.
+the times to 50 % and 90 % of the final value (-5.7 and -5.5 mV falling at the mid and lowest
+taps, +5.7 and +5.8 mV rising at the mid and top taps); and the output at 250 ps as a share of
+the final value. At the lowest tap the pair conducts less than half its tail until 40 ps after
+the return edge; at the mid tap falling, until 19 ps; at the top tap, 19 ps; at the mid tap
+rising, 9 ps.
 
 **Verdict: partly holds.** The mechanism is real:
 
-* The lowest tap is the slowest case.
-* The pair does switch fully off there, for about twice as long as at the mid tap.
-* The top tap, rising, is the second-slowest case.
+* At the lowest tap the pair switches fully off (0.03 % of the tail) and stays under half its
+  tail about twice as long as at the mid tap, and the output there is furthest from final at
+  250 ps (97.1 %).
+* With the stage in place the top tap, rising, is the slowest case to the correct sign (111 ps)
+  and to 90 % (145 ps), though its output at 250 ps is 99.6 % of final. This run does not split
+  why.
 
-The size of the effect does not hold. The lowest tap adds 6 ps to the correct sign and 11 ps to
-90 %, not the 75 ps the reviewer estimated, and the output is within 2.7 % of final at 250 ps.
-The emitter node is much lighter than 200 fF. Most of the recovery time is R0 times the OP/ON
-capacitance, which the plan already names as the binding speed constraint (section 3.1).
-*Digital-to-analog and analog-to-digital conversion* (flash converters, "Impact of comparator
-non-idealities") and the MCML thesis (section 4.3.5.2) both describe this effect: the previous
-decision delays the next one and acts as hysteresis. The run does not cover slow_hot,
-fast_cold, real rppd loads, the averaging chain, or the latch.
+The size of the effect does not hold. Against the mid tap of the same sign, the lowest tap adds
+16 ps to the correct sign and 20 ps to 90 %, and the top tap 25 ps and 26 ps, not the 75 ps the
+reviewer estimated; every case is within 2.9 % of final at 250 ps. The emitter node is much
+lighter than 200 fF. Most of the recovery time is R0 times the OP/ON capacitance, which the plan
+already names as the binding speed constraint (section 3.1). *Digital-to-analog and
+analog-to-digital conversion* (flash converters, "Impact of comparator non-idealities") and the
+MCML thesis (section 4.3.5.2) both describe this effect: the previous decision delays the next
+one and acts as hysteresis. The run does not cover slow_hot, fast_cold, real rppd loads, the
+averaging chain, or the latch.
+
+What the rerun changed against the first run (no stage, the range 400 mV higher, same 8-unit
+pair, R0 and tail): the gain at the mid tap fell from 2.92 to 2.83 V/V; at the lowest tap the
+correct sign came 6 ps later (85 to 91 ps) and 90 % 11 ps sooner (143 to 132 ps), with 97.1 %
+of final at 250 ps against 97.3 %; at the top tap, rising, the correct sign came 28 ps later (83
+to 111 ps) and 90 % 12 ps later (133 to 145 ps), so it, not the lowest tap, is now the slowest
+to the correct sign; at the mid tap falling, 90 % came 20 ps sooner (132 to 112 ps), and at
+the mid tap rising the correct sign came 8 ps later (78 to 86 ps) and 90 % 9 ps sooner (128 to
+119 ps).
 
 **Rule for the ``decide`` bench and the bank:**
 
 * **``decide``.** At every corner, the bench also runs with the middle slice of ``slice_row5``
-  on the lowest tap (1.832 V), with a full-scale high sample (2.312 V) before each low test. It
-  also runs on the top tap (2.280 V), with a full-scale low sample (1.8 V) before each high
-  test. This adds 2 runs a corner, 6 runs, about 4 core-minutes at the 40 s target.
+  on the lowest tap (1.432 V, ``tap_lo``), with a full-scale high sample (1.912 V, ``vin_hi``)
+  before each low test. It also runs on the top tap (1.880 V, ``tap_top``), with a full-scale
+  low sample (1.4 V, ``vin_lo``) before each high test. The levels are those of
+  design/slice_sizes.json, read through ``benches/lib/slice_levels.inc`` (issue 15 moved them
+  from the first range, 400 mV higher). This adds 2 runs a corner, 6 runs, about 4
+  core-minutes at the 40 s target.
 * **``codes``.** The bank's ``codes`` bench includes a step from full-scale high to code 0 and
   a step from full-scale low to code 15.
 * **``offset`` and ``hyst``.** These may stay at the mid tap. At the lowest tap the stand-in's
-  remainder at 250 ps is 2.7 % of 5.8 mV at the output, about 0.05 mV at the input. That figure
-  comes from the table above, at tt only.
+  remainder at 250 ps is 2.9 % of 5.5 mV at the output, about 0.06 mV at the input (over the
+  gain of 2.83); at the top tap it is 0.4 % of 5.8 mV. Those figures come from the table above
+  (issue 15's rerun), at tt only.
 
 3. The offset search's step budget
 ==================================

@@ -1,10 +1,14 @@
-Review 2, case 2: preamp stand-in, recovery from a full-scale sample at the mid and end taps, tt
-* Stand-in, not the slice: the slice is not built yet. One preamp: npn13G2 pair, 8 unit devices a
-* side (Nx=1, separate instances, no end dummies), plain resistors R0 in place of the matched
-* rppd loads (value for a gain near 3 at 0.4 mA, no averaging chain), a 0.4 mA sg13_hv_nmos
-* mirror leg as the tail, a lumped load on OP/ON for the latch track pair and its wire, 10 fF of
-* wire on the common emitter. Range: low end 1.8 V, LSB 32 mV, 16 LSB = 512 mV, taps at
-* 1.8 V + k*32 mV (k = 1..15). Corner tt: all typical, 27 C, 2.5 V.
+Review 2, case 2: preamp stand-in with its common-base stage, recovery from a full-scale sample at the mid and end taps, tt
+* Stand-in, not the slice: one preamp, npn13G2 pair of 8 unit devices a side (Nx=1, separate
+* instances, no end dummies: the review's stand-in, not the point's 4 units, so that against the
+* first run only the range and the stage change), the common-base stage of issue 15 between the
+* pair and the loads (2 unit npn13G2 a side, bases on VDD), plain resistors R0 in place of the
+* matched rppd loads (no averaging chain), a sg13_hv_nmos mirror leg as the tail, a lumped load on
+* OP/ON for the latch track pair and its wire, 10 fF of wire on the common emitter.
+* Range, taps, the tail current and R0 come from the slice's point (design/slice_sizes.json)
+* through benches/lib/slice_levels.inc: VIN from vin_lo to vin_hi, taps at vin_lo + k*lsb
+* (k = 1..15), the lowest tap_lo, the middle tap_mid, the top tap_top. Corner tt: all typical,
+* 27 C, 2.5 V. The first run of case 2 (before issue 15) had no stage and a range 400 mV higher.
 
 .lib cornerHBT.lib hbt_typ
 .lib cornerMOShv.lib mos_tt
@@ -12,15 +16,22 @@ Review 2, case 2: preamp stand-in, recovery from a full-scale sample at the mid 
 .lib cornerCAP.lib cap_typ
 .temp 27
 .param vdd = 2.5
-.param r0 = 400
-.param itail = 0.4m
+* the levels file, relative to this deck (ngspice resolves it from the deck's folder)
+.include ../../benches/lib/slice_levels.inc
+.param r0 = {r0_slice}
+.param itail = {itail_pre}
 .param clat = 30f
 .param cwe = 10f
-* case parameters (set per case by alterparam): the tap, the full-scale level v0 and the test
-* level v1 (2 mV on the other side of the tap)
-.param tap = 2.056
-.param v0 = 2.312
-.param v1 = 2.054
+* sel (set per case by alterparam): 1 mid_fall, 2 low_fall, 3 mid_rise, 4 top_rise. The tap,
+* the full-scale level v0 (the far end of the range) and the test level v1 (2 mV on the other
+* side of the tap from v0) follow from it.
+.param sel = 1
+.param tap = {sel == 2 ? tap_lo : (sel == 4 ? tap_top : tap_mid)}
+.param v0 = {sel <= 2 ? vin_hi : vin_lo}
+.param v1 = {sel <= 2 ? tap - 2m : tap + 2m}
+* the DC gain sweep's ends and read points (the middle tap +-10 mV, read at +-5 mV)
+.csparam g_from={tap_mid - 10m} g_to={tap_mid + 10m} g_lo={tap_mid - 5m} g_hi={tap_mid + 5m}
+.csparam g_mid={tap_mid}
 
 * one side of the preamp: 8 unit npn13G2 devices in parallel, kept as separate instances
 * because the kit's mismatch is per instance (section 3.1 of the plan)
@@ -35,6 +46,13 @@ XU7 c b e 0 npn13G2 Nx=1 le=0.9u we=0.07u
 XU8 c b e 0 npn13G2 Nx=1 le=0.9u we=0.07u
 .ends unit8
 
+* one side of the common-base stage: 2 unit npn13G2 devices, base on VDD (pl::follower
+* -collector C's schematic form, two units)
+.subckt unit2 c b e
+XC1 c b e 0 npn13G2 Nx=1 le=0.9u we=0.07u
+XC2 c b e 0 npn13G2 Nx=1 le=0.9u we=0.07u
+.ends unit2
+
 VDD vdd 0 {vdd}
 * stimulus: VREF is the tap (ideal source). VIN starts at the test level v1 (the operating point,
 * self-heating included, is the settled state at v1), takes the full-scale level v0 for one
@@ -46,39 +64,43 @@ VIN vin 0 PWL(0 {v1} 200p {v1} 210p {v0} 450p {v0} 460p {v1} 2n {v1})
 * preamp stand-in; OP falls when VIN > VREF, so vout = v(on) - v(op) > 0 means VIN > VREF
 R0P vdd op {r0}
 R0N vdd on {r0}
-XSP op vin e unit8
-XSN on vref e unit8
+* common-base stage: emitters on the pair's collectors cp/cn, collectors on OP/ON
+XCP op vdd cp unit2
+XCN on vdd cn unit2
+XSP cp vin e unit8
+XSN cn vref e unit8
 CLP op 0 {clat}
 CLN on 0 {clat}
 CWE e 0 {cwe}
-* tail: mirror leg, 4 fingers of the 1-finger reference device, reference fed 0.1 mA ideally
+* tail: mirror leg, 4 fingers of the 1-finger reference device, reference fed itail/4 ideally
 IREF vdd g {itail/4}
 XMR g g 0 0 sg13_hv_nmos w=2.5u l=1u ng=1
 XMT e g 0 0 sg13_hv_nmos w=10u l=1u ng=4
 
 .control
 set num_threads=1
-* low-frequency gain at the mid tap, from a +-5 mV DC sweep around it
-alterparam tap = 2.056
+* low-frequency gain at the mid tap, from a +-10 mV DC sweep around it (sel = 1: VREF = tap_mid)
+alterparam sel = 1
 reset
-dc VIN 2.046 2.066 1m
+dc VIN $&g_from $&g_to 1m
 let vod = v(on) - v(op)
-meas dc vlo find vod at=2.051
-meas dc vhi find vod at=2.061
-* tail headroom at the mid tap, VIN = VREF
-meas dc vds_tail find v(e) at=2.056
-let gain_vv = (vhi - vlo)/10m
+meas dc vlo find vod at=$&g_lo
+meas dc vhi find vod at=$&g_hi
+* tail headroom at the mid tap, VIN = VREF; the input pair's and the stage's VCE there
+meas dc vds_tail find v(e) at=$&g_mid
+let vce_in_dc = v(cp) - v(e)
+let vce_cb_dc = v(op) - v(cp)
+meas dc vce_in_mid find vce_in_dc at=$&g_mid
+meas dc vce_cb_mid find vce_cb_dc at=$&g_mid
+let gain_vv = (vhi - vlo)/(g_hi - g_lo)
 echo "gain_vv = $&gain_vv"
 echo "vds_tail_v = $&vds_tail"
+echo "vce_in_mid_v = $&vce_in_mid"
+echo "vce_cb_mid_v = $&vce_cb_mid"
 
 set names = ( mid_fall low_fall mid_rise top_rise )
-set taps = ( 2.056 1.832 2.056 2.280 )
-set v0s = ( 2.312 2.312 1.800 1.800 )
-set v1s = ( 2.054 1.830 2.058 2.282 )
 foreach k 1 2 3 4
-  alterparam tap = $taps[$k]
-  alterparam v0 = $v0s[$k]
-  alterparam v1 = $v1s[$k]
+  alterparam sel = $k
   reset
   tran 0.2p 1.4n 0 1p
   let vout = v(on) - v(op)
@@ -89,7 +111,11 @@ foreach k 1 2 3 4
   meas tran vbe0 find vbe_ref at=195p
   let nvt = 1.018*1.380649e-23*300.15/1.602177e-19
   let icol = 0.5*(exp((v(vin) - v(e) - vbe0)/nvt) + exp((v(vref) - v(e) - vbe0)/nvt))
-  let vce = max(v(op) - v(e), v(on) - v(e))
+  * VCE over the run: the input pair (collectors cp/cn) and the stage (emitters cp/cn)
+  let vce_in = max(v(cp) - v(e), v(cn) - v(e))
+  let vce_cb = max(v(op) - v(cp), v(on) - v(cn))
+  meas tran vtap find v(vref) at=100p
+  meas tran vfull find v(vin) at=445p
   meas tran vfin find vout at=195p
   meas tran vfs find vout at=445p
   meas tran vend find vout at=1.4n
@@ -108,8 +134,11 @@ foreach k 1 2 3 4
     meas tran toff when icol=0.5 td=455p rise=1
     let ton_ps = 1e12*(toff - 455p)
   end
-  let vce_max = vecmax(vce)
-  let step_mv = 1000*($v0s[$k] - $taps[$k])
+  let vce_in_max = vecmax(vce_in)
+  let vce_in_min = vecmin(vce_in)
+  let vce_cb_max = vecmax(vce_cb)
+  let tap_v = vtap
+  let step_mv = 1000*(vfull - vtap)
   let vfs_mv = 1000*vfs
   let vfin_mv = 1000*vfin
   let end_over_final = vend/vfin
@@ -120,6 +149,7 @@ foreach k 1 2 3 4
   let t90_ps = 1e12*(t90 - 455p)
   let frac_at_250ps = v250/vfin
   echo "case = $names[$k]"
+  echo "tap_v = $&tap_v"
   echo "step_from_tap_mv = $&step_mv"
   echo "vout_fs_mv = $&vfs_mv"
   echo "vout_final_mv = $&vfin_mv"
@@ -130,7 +160,9 @@ foreach k 1 2 3 4
   echo "t50_ps = $&t50_ps"
   echo "t90_ps = $&t90_ps"
   echo "frac_at_250ps = $&frac_at_250ps"
-  echo "vce_max_v = $&vce_max"
+  echo "vce_in_max_v = $&vce_in_max"
+  echo "vce_in_min_v = $&vce_in_min"
+  echo "vce_cb_max_v = $&vce_cb_max"
 end
 .endc
 .end
