@@ -89,6 +89,9 @@ WRONG = [
     ("pl::follower -bus_w 0.401", "pl::follower: -bus_w 0.401 is not on the 5 nm grid"),
     ("pl::follower -unit 2", "pl::follower: unknown parameter -unit"),
     ("pl::follower -units", "pl::follower: parameters come as -name value pairs"),
+    # the collector port's name: VDD (emitter follower) or C (common-base stage) only
+    ("pl::follower -collector OP", "pl::follower: -collector OP is VDD or C"),
+    ("pl::follower -collector vdd", "pl::follower: -collector vdd is VDD or C"),
     # sg13_hv_nmos sizes the kit cannot draw or model, and mirror legs that are not whole units
     ("pl::hvnmos 10 0.44 2", "pl::hvnmos: -l 0.44 is below 0.45 um (Gat.a3"),
     ("pl::hvnmos 0.1 1 2", "pl::hvnmos: -w 0.1 is below 0.15 um (Act.a"),
@@ -247,6 +250,9 @@ NAMED = [
     ("pl::clockpair -units 1 -bus_w 0.5 -signal 1", "pl_clockpair_n1_nx1_sig_bw0p50"),
     ("pl::follower", "pl_follower_u1_nx1"),
     ("pl::follower -bus_w 0.6", "pl_follower_u1_nx1_bw0p60"),
+    ("pl::follower -collector VDD", "pl_follower_u1_nx1"),
+    ("pl::follower -collector C", "pl_follower_u1_nx1_cb"),
+    ("pl::follower -collector C -bus_w 0.6", "pl_follower_u1_nx1_cb_bw0p60"),
     ("pl::rload -w 1 -l 2 -units 1", "pl_rload_w1p00_l2p00_u1"),
     ("pl::rload -w 1 -l 2 -units 1 -bus_s 1.5", "pl_rload_w1p00_l2p00_u1_bs1p50"),
 ]
@@ -316,3 +322,43 @@ def test_pair_patterns_as_drawn(tmp_path):
         cb = sum(k for k, s in enumerate(sides) if s == "B") / n
         assert ca == cb == (2 * n - 1) / 2, sides
     assert pair_sides_as_drawn(gds / "pl_diffpair_n4_nx1_abba.gds") == list("ABBABAAB")
+
+
+def gds_labels(gds, cell):
+    """The label strings of one cell of a GDS file, in the order written: the STRING record
+    (type 0x19) of each TEXT element in the structure named `cell` (STRNAME, type 0x06)."""
+    data = Path(gds).read_bytes()
+    labels, here, i = [], None, 0
+    while i + 4 <= len(data):
+        size, kind = int.from_bytes(data[i:i + 2], "big"), data[i + 2]
+        if size < 4:
+            break
+        if kind == 0x06:
+            here = data[i + 4:i + size].rstrip(b"\0").decode()
+        elif kind == 0x19 and here == cell:
+            labels.append(data[i + 4:i + size].rstrip(b"\0").decode())
+        i += size
+    return labels
+
+
+def extracted_ports(tmp_path, name):
+    """The ports of cell `name`, in order, as Magic extracts its .mag view (lower case)."""
+    layout = tmp_path / "build" / "layout"
+    out = magic(tmp_path, f"addpath {layout}\nload {name}\nextract path {tmp_path}\n"
+                          f"extract all\next2spice lvs\next2spice -o {tmp_path / 'x.spice'}\nputs OUT:done")
+    assert out == ["done"]
+    netlist = (tmp_path / "x.spice").read_text().lower()
+    return re.search(rf"^\.subckt {name} (.*)$", netlist, re.M).group(1).split()
+
+
+def test_follower_collector_port_names_the_pin_and_the_cell(tmp_path):
+    # -collector C (the preamp's common-base stage): the collector bus's pin is C, not VDD, the
+    # name carries _cb, and the ports come B E C VSS; the default keeps its name and B E VDD VSS
+    out = magic(tmp_path, "puts OUT:[pl::follower -units 2 -collector C]\n"
+                          "puts OUT:[pl::follower -units 2]")
+    assert out == ["pl_follower_u2_nx1_cb", "pl_follower_u2_nx1"]
+    gds = tmp_path / "build" / "gds"
+    assert gds_labels(gds / "pl_follower_u2_nx1_cb.gds", "pl_follower_u2_nx1_cb") == ["B", "E", "C", "VSS"]
+    assert gds_labels(gds / "pl_follower_u2_nx1.gds", "pl_follower_u2_nx1") == ["B", "E", "VDD", "VSS"]
+    assert extracted_ports(tmp_path, "pl_follower_u2_nx1_cb") == ["b", "e", "c", "vss"]
+    assert extracted_ports(tmp_path, "pl_follower_u2_nx1") == ["b", "e", "vdd", "vss"]
