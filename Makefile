@@ -36,7 +36,7 @@ PRIMITIVES := build/gds/pl_diffpair_n4_nx1.gds build/gds/pl_diffpair_n8_nx1.gds 
               build/gds/pl_rseg_chain4_w2p00_l0p50.gds \
               build/gds/pl_tailmirror_w10p00_l1p50_r1_8_12_3_3.gds build/gds/pl_follower_u1_nx1.gds \
               build/gds/pl_tailmirror_w10p00_l1p50_r1_2_3.gds \
-              build/gds/pl_clockpair_n2_nx1_sig.gds
+              build/gds/pl_clockpair_n2_nx1_sig.gds build/gds/pl_follower_u2_nx1_cb.gds
 LAYOUTS := $(PRIMITIVES)
 CONFIGS := primitives
 
@@ -105,6 +105,8 @@ build/gds/pl_tailmirror_w10p00_l1p50_r1_8_12_3_3.gds: layout/tailmirror.tcl $(LI
 build/gds/pl_tailmirror_w10p00_l1p50_r1_2_3.gds: layout/tailmirror_dummies.tcl $(LIB) $(HVNMOS_DUMMIES)
 	$(call run_magic,,$<)
 build/gds/pl_follower_u1_nx1.gds: layout/follower.tcl $(LIB) $(NPN_NX1)
+	$(call run_magic,,$<)
+build/gds/pl_follower_u2_nx1_cb.gds: layout/follower_cb.tcl $(LIB) $(NPN_NX1)
 	$(call run_magic,,$<)
 build/gds/pl_clockpair_n2_nx1_sig.gds: layout/clockpair.tcl $(LIB) $(NPN_NX1)
 	$(call run_magic,,$<)

@@ -63,7 +63,9 @@ of 8, 12, 3 and 3 units: the preamp tail 0.4 mA, the latch tail 0.6 mA, the two 
 0.15 mA), a library mirror `pl_tailmirror_w10p00_l1p50_r1_2_3` (a reference unit and legs of 2
 and 3 units, whose order needs three dummy units inside the row: DRC, LVS and extraction only, no
 bench), its output follower `pl_follower_u1_nx1`, and its clock pair `pl_clockpair_n2_nx1_sig`
-(2 units a side, with a signal wire beside the clock wires' shields for the coupling row). The
+(2 units a side, with a signal wire beside the clock wires' shields for the coupling row), and the
+preamp's common-base stage `pl_follower_u2_nx1_cb` (`pl::follower -units 2 -collector C`: DRC,
+LVS and extraction only, no bench). The
 rppd cells and the mirrors are extracted with wire resistance (`parasitics = "rc"`); the npn13G2
 cells with capacitance only.
 
@@ -123,6 +125,7 @@ Two studies feed the slice's sizing; each report names its run and says what it 
 
     % pl::tailmirror -w 10 -l 1.5 -ref 1 -legs {8 12 3 3}  ;# pl_tailmirror_w10p00_l1p50_r1_8_12_3_3
     % pl::follower -units 1 -nx 1                   ;# pl_follower_u1_nx1
+    % pl::follower -units 2 -collector C            ;# pl_follower_u2_nx1_cb: the preamp's common-base stage
     % pl::clockpair -units 2 -nx 1 -signal 1        ;# pl_clockpair_n2_nx1_sig
 
 `pl::diffpair` ports, in order: `C1 C2 B1 B2 E VSS` (A devices on C1/B1, B devices on C2/B2,
@@ -133,7 +136,9 @@ Metal1 and their substrate tie, so a chain needs no wiring); `pl::tailmirror`: `
 VSS` (IREF the diode-connected reference, the gate of every leg; units of two fingers sharing a
 drain in one row, a dummy unit at each end; every leg's centroid at the row's centre, with dummy
 units inside the row where the odd counts need them, `pl::mirror_order`'s header);
-`pl::follower`: `B E VDD VSS` (collector on VDD); `pl::clockpair`: `CK CKB CA CB E VSS`, and `SIG`
+`pl::follower`: `B E VDD VSS` (collector on VDD), or `B E C VSS` with `-collector C` (name tag
+`_cb`; in the slice's common-base stage B goes to VDD and C to OP or ON);
+`pl::clockpair`: `CK CKB CA CB E VSS`, and `SIG`
 with `-signal 1` (a `pl::diffpair` cell placed whole, CK on its A side's bases, CKB on its B
 side's; CK and CKB run the cell's full width between VSS shields on Metal3 under a VSS Metal4
 plane).
