@@ -27,6 +27,7 @@ def _cell(name):
     (lambda: sa.pair(4), "pl_diffpair_n4_nx1"),
     (lambda: sa.pair(8), "pl_diffpair_n8_nx1"),
     (lambda: sa.follower(1), "pl_follower_u1_nx1"),
+    (lambda: sa.stage(2), "pl_follower_u2_nx1_cb"),
     (lambda: sa.rload(5.86), "pl_rload_w1p00_l5p86_u4"),
 ])
 def test_parts_are_the_committed_cells(made, cell):
