@@ -1,10 +1,8 @@
-"""Tests of study/ladder.py: the ladder tap's resistance, the segment choice, the kick's charge
-check.
+"""Tests of study/ladder.py: the ladder tap's resistance, the segment choice from the bank's kick,
+the feedthrough and the ladder's current, and its records.
 
-One test runs ngspice (about 6 s on one core): the kick at R_tap = 1 kohm against the charge the
-slice draws from an ideal VREF over one clock edge and the tap's capacitance. The rest are the
-module's number functions on made-up figures. A test that needs ngspice or the kit fails when
-either is missing.
+No test here runs ngspice (the decks are study/kickback.py's, run by tests/test_kickback.py); the
+module's number functions on made-up figures, its committed records and its report section.
 """
 import math
 import sys
@@ -16,7 +14,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from study import ladder  # noqa: E402
+from design import slice_point  # noqa: E402
+from study import kickback, ladder  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "ladder"
 CORNERS = ("tt", "slow_hot", "fast_cold")
@@ -46,7 +45,7 @@ def test_thevenin_against_a_nodal_solve(a, n):
 
 def test_thevenin_closed_forms_and_limits():
     assert ladder.thevenin(100.0, 1, 2) == 50.0          # two segments in parallel
-    assert ladder.middle_tap(2) == (10, 20)
+    assert ladder.middle_tap(2) == (10, 20)               # 16 signal segments at the point
     assert ladder.thevenin(1.0, *ladder.middle_tap(2)) == 5.0
     for a in (0, 20):
         with pytest.raises(ValueError):
@@ -57,17 +56,19 @@ def test_thevenin_closed_forms_and_limits():
         ladder.middle_tap(-1)
 
 
-def test_ladder_cost():
-    # 512 mV over 16 segments of 2 ohm: 16 mA; all 20 segments (40 ohm, 0.64 V) carry it:
-    # 10.24 mW
+def test_ladder_cost_from_the_point():
+    # the point's range (512 mV) over 16 segments of 2 ohm: 16 mA; all 20 segments (40 ohm,
+    # 0.64 V) carry it: 10.24 mW
+    lo, hi = slice_point.full_scale(slice_point.load())
     current, power = ladder.ladder_cost(2.0, n_dummy=2)
-    assert current == pytest.approx(16.0) and power == pytest.approx(10.24)
+    assert current == pytest.approx((hi - lo) / 32 * 1e3)
+    assert power == pytest.approx((current * 1e-3) ** 2 * 40 * 1e3)
     with pytest.raises(ValueError):
         ladder.ladder_cost(0.0)
 
 
 def test_common_kick_factor_is_n_over_2():
-    # sum_j min(a, j) (n - max(a, j)) over the n - 1 interior taps, at a = n / 2, is n a^2 / 2...
+    # sum_j min(a, j) (n - max(a, j)) over the n - 1 interior taps, at a = n / 2, is n a^2 / 2;
     # divided by a (n - a) = a^2: n / 2
     assert ladder.common_kick_factor(2) == pytest.approx(10.0)
     assert ladder.common_kick_factor(0) == pytest.approx(8.0)
@@ -76,7 +77,6 @@ def test_common_kick_factor_is_n_over_2():
 # ---- the largest R and the segment choice
 
 def test_largest_r_interpolates_log_log():
-    # kick proportional to R: 0.1 mV/ohm, limit 0.5 -> 5 ohm
     pts = [(1, 0.1), (2, 0.2), (4, 0.4), (8, 0.8), (16, 1.6)]
     assert ladder.largest_r(pts, 0.5) == pytest.approx(5.0)
     assert ladder.largest_r(list(reversed(pts)), 0.5) == pytest.approx(5.0)
@@ -101,147 +101,115 @@ def test_largest_r_limits():
             ladder.largest_r(bad, 0.5)
 
 
-def _rows(kick_per_ohm, feed_per_ohm, r_taps=(1, 2, 4, 8, 16, 32, 64)):
-    """Table rows whose figures rise in proportion to R_tap, per corner."""
-    rows = []
-    for c in CORNERS:
-        for r in r_taps:
-            rows.append(dict(corner=c, r_tap=float(r), kick_mv=kick_per_ohm[c] * r,
-                             feed_left_mv=feed_per_ohm[c] * r))
-    return rows
+def _rows(feed_per_ohm, r_taps=(4, 8, 16, 32, 64, 128, 256)):
+    """Lone-slice rows whose feedthrough rises in proportion to R_tap, per corner."""
+    return [dict(corner=c, r_tap=float(r), feedthrough_mv=feed_per_ohm[c] * r, kick_mv=0.0)
+            for c in CORNERS for r in r_taps]
 
 
-def _sloped(value):
-    return {c: value for c in CORNERS}
+def _bank(per_ohm, down=None):
+    """Bank rows: {corner: up mV/ohm} at VIN khi, the down peaks a third of it (or `down`)."""
+    return [dict(corner=c, vin="khi", bank_up=v, bank_down=-(v / 3 if down is None else down[c]))
+            for c, v in per_ohm.items()]
 
 
-@pytest.mark.parametrize("kick_at_8, expect", [(0.5, 8.0), (0.5 * (1 + 1e-6), None)])
-def test_choice_at_and_just_past_the_kick_limit(kick_at_8, expect):
-    rows = _rows(_sloped(kick_at_8 / 8), _sloped(0.001))
-    pick = ladder.choose(rows)
-    assert pick["binding"][1] == "kick"
+def _same(v):
+    return {c: v for c in CORNERS}
+
+
+@pytest.mark.parametrize("bank_per_ohm, expect", [(0.05, 10.0), (0.05 * (1 + 1e-6), None)])
+def test_choice_at_and_just_past_the_bank_kick_limit(bank_per_ohm, expect):
+    pick = ladder.choose(_rows(_same(1e-5)), _bank(_same(bank_per_ohm)))
+    assert pick["binding"][1] == "bank kick"
     if expect is not None:
-        assert pick["r_tap_max"] == 8.0                       # at the limit: R = 8 passes
+        assert pick["r_seg"] == pytest.approx(expect, rel=1e-12)   # 0.5 mV at 10 ohm exactly
     else:
-        assert 4.0 < pick["r_tap_max"] < 8.0                   # just past: below 8
-    assert pick["r_seg"] == pytest.approx(pick["r_tap_max"] / 5.0)
+        assert pick["r_seg"] < 10.0                                   # just past: below 10
+    assert pick["current_ma"] == pytest.approx(ladder.ladder_cost(pick["r_seg"])[0])
 
 
-@pytest.mark.parametrize("feed_at_16, expect", [(0.5, 16.0), (0.5 * (1 + 1e-6), None)])
-def test_choice_at_and_just_past_the_feedthrough_limit(feed_at_16, expect):
-    rows = _rows(_sloped(0.001), _sloped(feed_at_16 / 16))
-    pick = ladder.choose(rows)
-    assert pick["binding"][1] == "feed_left"
+@pytest.mark.parametrize("feed_at_64, expect", [(0.5, 64.0 / 5), (0.5 * (1 + 1e-6), None)])
+def test_choice_at_and_just_past_the_feedthrough_limit(feed_at_64, expect):
+    pick = ladder.choose(_rows(_same(feed_at_64 / 64)), _bank(_same(1e-5)))
+    assert pick["binding"][1] == "feedthrough"
     if expect is not None:
-        assert pick["r_tap_max"] == 16.0
+        assert pick["r_seg"] == pytest.approx(expect)      # R_tap 64 over the middle tap's 5
     else:
-        assert 8.0 < pick["r_tap_max"] < 16.0
+        assert 32.0 / 5 < pick["r_seg"] < 64.0 / 5
 
 
 @pytest.mark.parametrize("order", [CORNERS, tuple(reversed(CORNERS))])
-def test_choice_takes_the_worst_corner_in_either_order(order):
-    kick = {"tt": 0.05, "slow_hot": 0.1, "fast_cold": 0.07}   # slow_hot binds: 5 ohm
-    rows = _rows(kick, _sloped(0.001))
-    rows = [r for c in order for r in rows if r["corner"] == c]
-    pick = ladder.choose(rows, corners=order)
-    assert pick["binding"] == ("slow_hot", "kick")
-    assert pick["r_tap_max"] == pytest.approx(5.0)
-    # the same table with slow_hot and tt's slopes swapped moves the binding corner
-    swapped = _rows({"tt": 0.1, "slow_hot": 0.05, "fast_cold": 0.07}, _sloped(0.001))
-    assert ladder.choose(swapped, corners=order)["binding"] == ("tt", "kick")
+def test_choice_takes_the_worst_bank_row_and_sense_in_either_order(order):
+    per = {"tt": 0.02, "slow_hot": 0.05, "fast_cold": 0.03}       # slow_hot binds: 10 ohm
+    rows = [r for c in order for r in _rows(_same(1e-5)) if r["corner"] == c]
+    bank = [r for c in order for r in _bank(per) if r["corner"] == c]
+    pick = ladder.choose(rows, bank, corners=order)
+    assert pick["bank_at"] == ("slow_hot", "khi", "up") and pick["r_seg"] == pytest.approx(10.0)
+    # a down peak larger than every up peak moves the binding row and names its sense
+    down = {"tt": 0.0625, "slow_hot": 0.01, "fast_cold": 0.01}
+    pick = ladder.choose(rows, _bank(per, down), corners=order)
+    assert pick["bank_at"] == ("tt", "khi", "down") and pick["r_seg"] == pytest.approx(8.0)
+
+
+def test_choice_takes_the_worst_feedthrough_corner_in_either_order():
+    feed = {"tt": 0.001, "slow_hot": 0.002, "fast_cold": 0.004}   # fast_cold: R_tap 125 ohm
+    for order in (CORNERS, tuple(reversed(CORNERS))):
+        pick = ladder.choose(_rows(feed), _bank(_same(1e-5)), corners=order)
+        assert pick["binding"] == ("fast_cold", "feedthrough")
+        assert pick["r_seg"] == pytest.approx(125.0 / 5)
 
 
 def test_choice_fails_on_a_missing_corner_or_no_bound():
-    rows = [r for r in _rows(_sloped(0.1), _sloped(0.001)) if r["corner"] != "fast_cold"]
+    rows = [r for r in _rows(_same(0.001)) if r["corner"] != "fast_cold"]
     with pytest.raises(ValueError, match="fast_cold"):
-        ladder.choose(rows)
-    with pytest.raises(RuntimeError, match="within the list"):
-        ladder.choose(_rows(_sloped(0.001), _sloped(0.001)))
+        ladder.choose(rows, _bank(_same(0.01)))
+    with pytest.raises(ValueError, match="no bank row"):
+        ladder.choose(_rows(_same(0.001)), _bank({"tt": 0.01}))
+    with pytest.raises(ValueError, match="no bank rows"):
+        ladder.choose(_rows(_same(0.001)), [])
+    with pytest.raises(RuntimeError, match="zero"):
+        ladder.choose(_rows(_same(0.001)), _bank(_same(0.0), _same(0.0)))
+    with pytest.raises(RuntimeError, match="garbled"):                  # up below down
+        ladder.choose(_rows(_same(0.001)), [dict(corner=c, vin="khi", bank_up=-0.1,
+                                                 bank_down=0.1) for c in CORNERS])
 
 
-# ---- one run's figures
-
-def _figures(**over):
-    f = {}
-    for x, (hi, lo) in dict(klo=(0.3, -1.0), khi=(0.3, -1.1), flo=(0.4, -0.9),
-                            fhi=(0.2, -1.2)).items():
-        f[f"kick_{x}_max_mv"], f[f"kick_{x}_min_mv"] = hi, lo
-    f.update(feed_up_max_mv=2.3, feed_up_min_mv=-0.2, feed_up_left_mv=-0.01,
-             feed_down_max_mv=0.03, feed_down_min_mv=-0.8, feed_down_left_mv=-0.03,
-             tap_static_shift_mv=-0.005, vce_st_clk_b_v=1.45, vce_fhi_clk_b_v=1.58,
-             vcs_st_clk_b_v=1.16, vcs_fhi_clk_b_v=1.12)
-    f.update(over)
-    return f
+def test_static_bow():
+    # one slice at the middle tap drawing 1 uA: the tap falls by R(a, a) = 5 R_seg x 1 uA
+    rows = [dict(corner="tt", vin="khi", tap=10.0, i_dc_ua=1.0)]
+    assert ladder.static_bow_mv(rows, 2.0, "tt", "khi") == pytest.approx(-0.01)
+    with pytest.raises(ValueError):
+        ladder.static_bow_mv(rows, 2.0, "tt", "flo")
 
 
-def test_point_takes_the_worst_level_and_step_in_either_order():
-    p = ladder.point_from_figures(_figures())
-    assert (p["kick_level"], p["kick_mv"]) == ("fhi", 1.2)
-    assert (p["feed_way"], p["feed_left_mv"]) == ("down", 0.03)
-    assert p["feed_peak_mv"] == 2.3
-    assert (p["vce_device"], p["vce_max_v"]) == ("fhi_clk_b", 1.58)
-    assert (p["vce_steady_device"], p["vce_steady_v"]) == ("st_clk_b", 1.16)
-    # swap the worst level and the worst step
-    q = ladder.point_from_figures(_figures(kick_fhi_min_mv=-0.5, kick_klo_max_mv=1.3,
-                                           feed_up_left_mv=-0.05, feed_down_max_mv=3.0))
-    assert (q["kick_level"], q["kick_mv"]) == ("klo", 1.3)
-    assert (q["feed_way"], q["feed_left_mv"]) == ("up", 0.05)
-    assert q["feed_peak_mv"] == 3.0
+# ---- records
 
-
-def test_point_fails_on_missing_or_garbled_figures():
-    f = _figures()
-    del f["kick_khi_min_mv"]
-    with pytest.raises(RuntimeError, match="no figure"):
-        ladder.point_from_figures(f)
-    with pytest.raises(RuntimeError, match="nan"):
-        ladder.point_from_figures(_figures(feed_up_left_mv=float("nan")))
-    with pytest.raises(RuntimeError, match="garbled"):
-        ladder.point_from_figures(_figures(feed_up_left_mv=5.0))     # outside [min, max]
-    with pytest.raises(RuntimeError, match="garbled"):
-        ladder.point_from_figures(_figures(kick_klo_max_mv=-2.0))    # max below min
-
-
-def test_table_file_missing_or_garbled_fails():
+def test_records_missing_or_garbled_fail():
     rows, notes = ladder.read_table(CASES / "table_small.csv")
-    assert len(rows) == 2 and rows[1]["kick_mv"] == 0.24 and rows[1]["kick_level"] == "fhi"
+    assert len(rows) == 2 and rows[1]["kick_mv"] == 0.16 and rows[1]["kick_sense"] == "up"
     with pytest.raises(FileNotFoundError):
         ladder.read_table(CASES / "no_such_file.csv")
     with pytest.raises(RuntimeError, match="not a number"):
         ladder.read_table(CASES / "table_garbled.csv")
     with pytest.raises(RuntimeError, match="not a ladder table"):
         ladder.read_table(CASES / "table_no_header.csv")
-    with pytest.raises(RuntimeError, match="garbled"):
-        ladder.read_checks(CASES / "checks_garbled.csv")
+    brows, _ = ladder.read_bank(CASES / "bank_small.csv")
+    assert brows[0]["bank_up"] == 0.05 and brows[0]["vin"] == "khi"
+    with pytest.raises(RuntimeError, match="fields"):
+        ladder.read_bank(CASES / "bank_short_row.csv")
 
 
-def test_deck_refuses_bad_inputs():
-    with pytest.raises(ValueError):
-        ladder.clocked_deck(0, "tt")
-    with pytest.raises(ValueError):
-        ladder.clocked_deck(100, "tt", levels=("klo",))           # the step needs flo, fhi
-    with pytest.raises(ValueError):
-        ladder.clocked_deck(100, "nokit")
-
-
-# ---- ngspice: the kick against the charge estimate
-
-def test_kick_matches_the_charge_estimate(tmp_path):
-    """At R_tap = 1 kohm, R C (about 23 ps) is several times the hold-to-track edge's current
-    spike (about 5 ps wide), so the tap's dip is about the charge drawn over the edge over the
-    tap's capacitance; 0.75..1.33 catches a factor of 2 either way (and a swapped edge, whose
-    charge is several times smaller)."""
-    q = ladder.charge_estimate("tt", "klo", tmp_path)
-    kick = ladder.run_point(ladder.CHECK_R, "tt", tmp_path, levels=("klo",),
-                            step=False)["kick_mv"]
-    assert 0.75 <= kick / q["kick_mv"] <= 1.33, (kick, q)
-    # the hold-to-track edge (CK's rise) draws the larger charge
-    assert q["q_rise_fc"] > 2 * q["q_fall_fc"], q
-
-
-def test_committed_record_reads():
+def test_committed_records_read_and_choose():
     rows, notes = ladder.read_table()
     assert notes[0].startswith("# made by: python3 study/ladder.py --record")
     assert {r["corner"] for r in rows} == set(CORNERS)
+    assert {int(r["n_stage"]) for r in rows} == {kickback.standin.sizes()["n_stage"]}
+    brows, _ = ladder.read_bank()
+    assert {(r["corner"], r["vin"]) for r in brows} == {(c, v) for c in CORNERS
+                                                         for v in ladder.BANK_VIN}
     text = ladder.report_section()
-    assert text.startswith("## Ladder segment resistance") and "**R_seg <= " in text
+    assert text.startswith("## Ladder segment resistance") and "**R_seg = " in text
+    # the bank's middle tap kicks more than the middle slice alone (every slice on one edge)
+    for r in brows:
+        assert (kickback.peak(r["bank_up"], r["bank_down"])[1]
+                > kickback.peak(r["lone_up"], r["lone_down"])[1])
