@@ -32,7 +32,9 @@ Decks (one ngspice thread each, no mismatch, time step at most 1 ps):
 
 Hand check (card_cbc_ff): the input device's base-collector capacitance from the kit's VBIC card,
 cbco + (cjc + cjep) (1 - V_bc / pc)^-mc, times the VREF side's units, times the measured largest
-rate of its collector node, times R_tap, against the kick at a small R_tap.
+rate of its collector node, times R_tap, against the kick at a small R_tap. The feedthrough's
+peak likewise (hand_feed): the VREF side's base-emitter capacitance from the card times VIN's
+slew (the common emitter follows VIN while the VIN side takes the tail) times R_tap.
 
 `python3 study/kickback.py` writes study/kickback.md from the records under study/kickback/;
 `python3 study/kickback.py --record` reruns them (under taskset -c 3-5, three runs side by side).
@@ -433,27 +435,61 @@ def run_mechanism(corner, n_stage=None, folder=RUNS, point=None, c_iref=None, **
 CBC_PARAMS = ("cbco", "cjc", "cjep", "pc", "mc")
 
 
-def card_cbc_params(corner="tt"):
-    """{cbco, cjc, cjep (F, for Nx = 1), pc (V), mc} of npn13G2 from the kit's VBIC card
-    (sg13g2_hbt_mod.lib, subcircuit npn13G2) at `corner`'s HBT section of cornerHBT.lib (its
-    vbic_cjc). Fails on a missing parameter."""
+def card_params(corner, names):
+    """{name: value} of npn13G2's VBIC card (sg13g2_hbt_mod.lib, subcircuit npn13G2) for Nx = 1
+    at `corner`'s HBT section of cornerHBT.lib (its vbic_cjc and vbic_cje). Fails on an unknown
+    corner, a missing parameter or an expression of another form than numbers, Nx and those
+    two scales."""
     c = kitsim.corners()
     if corner not in c:
         raise ValueError(f"unknown corner {corner!r}")
     section = kitcard._section(kitsim.MODELS / "cornerHBT.lib", rf"\.LIB\s+{c[corner]['hbt']}\s",
                                r"\.ENDL")
-    scale = {"vbic_cjc": kitcard._param(section, "vbic_cjc"), "Nx": 1.0}
+    scale = {k: kitcard._param(section, k) for k in ("vbic_cjc", "vbic_cje")}
+    scale["Nx"] = 1.0
     sub = kitcard._subckt(kitsim.MODELS / "sg13g2_hbt_mod.lib", "npn13G2")
     out = {}
-    for name in CBC_PARAMS:
+    for name in names:
         found = re.search(rf"(?m)^\+\s*{name}\s*=\s*('([^']*)'|[-+0-9.eE]+)\s*$", sub)
         if found is None:
             raise ValueError(f"the npn13G2 card has no {name}")
         expr = found.group(2) if found.group(2) is not None else found.group(1)
-        if not re.fullmatch(r"[0-9.eE+\-*/() ]*", re.sub(r"\b(vbic_cjc|Nx)\b", "1", expr)):
+        if not re.fullmatch(r"[0-9.eE+\-*/() ]*",
+                            re.sub(r"\b(vbic_cjc|vbic_cje|Nx)\b", "1", expr)):
             raise ValueError(f"{name} = {expr!r}: not a form this reader knows")
-        out[name] = float(eval(expr, {"__builtins__": {}}, scale))   # numbers, Nx, vbic_cjc
+        out[name] = float(eval(expr, {"__builtins__": {}}, scale))   # numbers and the scales
     return out
+
+
+def card_cbc_params(corner="tt"):
+    """{cbco, cjc, cjep (F, Nx = 1), pc (V), mc}: the card's base-collector capacitances."""
+    return card_params(corner, CBC_PARAMS)
+
+
+CBE_PARAMS = ("cbeo", "cje", "pe", "me")
+
+
+def card_cbe_params(corner="tt"):
+    """{cbeo, cje (F, Nx = 1), pe (V), me}: the card's base-emitter capacitances."""
+    return card_params(corner, CBE_PARAMS)
+
+
+def cbe_ff(v_be, params, units=1):
+    """The base-emitter depletion capacitance (fF) of `units` npn13G2 (Nx = 1) at v_be (V):
+    cbeo + cje (1 - v_be / pe)^-me, below 0.8 pe (the card's fc; fails above it)."""
+    pe, me = params["pe"], params["me"]
+    if not v_be < 0.8 * pe:
+        raise ValueError(f"v_be = {v_be} V is past the depletion form's range (< 0.8 * pe)")
+    if not (isinstance(units, int) and units >= 1):
+        raise ValueError(f"units must be a whole number >= 1, not {units!r}")
+    return units * (params["cbeo"] + params["cje"] * (1 - v_be / pe) ** (-me)) * 1e15
+
+
+def hand_feed_mv(c_ff, slew_v_per_ns, r_tap):
+    """The tap's feedthrough peak (mV) through R_tap when the VREF-side device's base-emitter
+    capacitance c_ff carries the common emitter's motion, which follows VIN at its slew while the
+    VIN-side device takes the tail: R C dV/dt."""
+    return c_ff * 1e-15 * slew_v_per_ns * 1e9 * r_tap * 1e3
 
 
 def cbc_ff(v_bc, params, units=1):
@@ -825,6 +861,28 @@ def hand_check(table_rows, mech_rows, corner, n_stage, level, r_tap, point=None)
                 sim_up_mv=t[f"kick_{level}_up_mv"], sim_down_mv=t[f"kick_{level}_down_mv"])
 
 
+HAND_FEED_AT = ("tt", 2, 8.0)   # the feedthrough's hand check: corner, stage units, R_tap
+HAND_FEED_VBE = 0.7             # V: the VREF-side device's B-E junction while it turns off
+
+
+def hand_feed(table_rows, corner, n_stage, r_tap, point=None):
+    """{c_be_ff, slew, hand_mv, sim_mv}: the feedthrough's peak by hand (hand_feed_mv with the
+    card's base-emitter capacitance of the VREF side's units at HAND_FEED_VBE and VIN's slew,
+    full scale over one edge) beside the table's feed_peak_mv there. Fails when the table lacks
+    the point."""
+    p = point or slice_point.load()
+    t = [r for r in table_rows if (r["corner"], int(r["n_stage"]), r["r_tap"]) ==
+         (corner, n_stage, float(r_tap))]
+    if len(t) != 1:
+        raise RuntimeError(f"the table holds {len(t)} rows at {corner}, stage {n_stage}, "
+                           f"{r_tap:g} ohm")
+    lo, hi = slice_point.full_scale(p)
+    slew = (hi - lo) / (EDGE_PS * 1e-3)
+    c = cbe_ff(HAND_FEED_VBE, card_cbe_params(corner), standin.sizes(p)["n_pre"])
+    return dict(c_be_ff=c, slew=slew, hand_mv=hand_feed_mv(c, slew, r_tap),
+                sim_mv=t[0]["feed_peak_mv"])
+
+
 def _kick_cell(r):
     return f"{r['kick_mv']:.3g} ({r['kick_level']} {r['kick_sense']})"
 
@@ -988,6 +1046,20 @@ def report(table_path=TABLE, mech_path=MECHANISM, check_path=BANK_CHECK):
               "base-emitter junction, which this hand sum leaves out (not checked by hand).", ""]
     except RuntimeError:
         pass
+    fc_, fs, fr = HAND_FEED_AT
+    fh = hand_feed(rows, fc_, fs, fr, p)
+    pe = card_cbe_params(fc_)
+    L += [f"Feedthrough, its peak at {fc_}, stage {fs}, R_tap {fr:g} ohm: while the VIN-side "
+          "device takes the tail, the common emitter follows VIN at its slew "
+          f"({fh['slew']:.3g} V/ns: full scale in 25 ps) and the VREF-side devices' base-emitter "
+          f"capacitance carries it to the tap; from the card, cbeo {pe['cbeo'] * 1e15:.3g} fF + "
+          f"cje {pe['cje'] * 1e15:.3g} fF (1 - V_be / pe)^-me (pe {pe['pe']:g} V, me "
+          f"{pe['me']:g}) at V_be = {HAND_FEED_VBE:g} V (the device turning off, mid-way down "
+          f"its swing), times {s['n_pre']} units: {fh['c_be_ff']:.3g} fF, so R C dV/dt = "
+          f"{fh['hand_mv']:.3g} mV against the table's {fh['sim_mv']:.3g} mV (ratio "
+          f"{fh['sim_mv'] / fh['hand_mv']:.2f}; a test holds 0.67 to 1.5). The figure reported "
+          "(`feedthrough_mv`, what is left at the next sampling instant) is read from the same "
+          "waveform.", ""]
     ck = check[0]
     L += ["## The bank's middle tap", "",
           f"Estimate (study/ladder/bank.csv): the currents of a slice at each of the {n - 1} "

@@ -1,4 +1,4 @@
-"""Tests of study/kickback.py: the kick's pickers, the hand check's card reader, the bank's
+"""Tests of study/kickback.py: the kick's pickers, the hand checks' card reader, the bank's
 transfer resistances and estimate, the decks' inputs and the committed records.
 
 Two tests run ngspice (about 10 s together on one core): the hand check at one point (tt, no
@@ -138,6 +138,25 @@ def test_card_reads_the_kit_and_the_corner():
     assert sh["cbco"] == tt["cbco"]
     with pytest.raises(ValueError):
         kickback.card_cbc_params("nokit")
+
+
+def test_card_reads_the_base_emitter_capacitances():
+    tt = kickback.card_cbe_params("tt")
+    assert tt["cbeo"] == pytest.approx(8.0e-16 * 0.25 ** 0.975)
+    assert tt["cje"] == pytest.approx(8.418e-15 * 0.25 ** 0.975) and tt["pe"] == 0.92
+    with pytest.raises(ValueError, match="no nosuch"):
+        kickback.card_params("tt", ("nosuch",))
+
+
+def test_cbe_form_and_its_limit():
+    par = dict(cbeo=1e-15, cje=2e-15, pe=1.0, me=0.5)
+    assert kickback.cbe_ff(0.0, par, units=2) == pytest.approx(6.0)
+    assert kickback.cbe_ff(0.75, par) == pytest.approx(1 + 2 * 2)
+    assert kickback.cbe_ff(0.8 * (1 - 1e-9), par) > 0                 # just inside
+    with pytest.raises(ValueError):
+        kickback.cbe_ff(0.8 * (1 + 1e-9), par)                         # just past
+    # 10 fF carrying 20 V/ns through 8 ohm: 200 uA, 1.6 mV
+    assert kickback.hand_feed_mv(10.0, 20.0, 8.0) == pytest.approx(1.6)
 
 
 def test_cbc_form_and_its_limit():
@@ -300,6 +319,14 @@ def test_hand_check_from_the_records():
     h = kickback.hand_check(rows, mech, *kickback.HAND_AT)
     assert _within(h["sim_up_mv"], h["hand_up_mv"]), h
     assert _within(h["sim_down_mv"], h["hand_down_mv"]), h
+
+
+def test_feedthrough_hand_check_from_the_records():
+    """The report's feedthrough check (tt, the point's stage, 8 ohm): the card's base-emitter
+    capacitance of the VREF side times VIN's slew times R_tap against the recorded peak."""
+    rows, _, _ = _records()
+    h = kickback.hand_feed(rows, *kickback.HAND_FEED_AT)
+    assert _within(h["sim_mv"], h["hand_mv"]), h
 
 
 def test_hand_band_catches_a_factor_of_2_and_a_swapped_sense():

@@ -81,6 +81,8 @@ At tt, stage 0, VIN at klo, R_tap 8 ohm (R_tap C_tap about 0.19 ps, short agains
 
 The same sum with the stage (2 units, tt, klo, 8 ohm): C_bc 7.4 fF at V_bc -0.053 V times CP's rates (+0.622 / -0.181 V/ns) gives up +0.0368 / down -0.0107 mV against the run's +0.0754 / -0.0278 mV (ratios 2.05, 2.60): with the stage the collector path carries only part of the kick. The common emitter EP moves about as much as CP (mechanism table), and with the mirror's gate line decoupled (the diagnostic above) EP's motion falls about six-fold and the current into VREF about three-fold: most of what the stage leaves reaches VREF from the tail mirror that the preamp shares with the latch, by way of EP and the input device's base-emitter junction, which this hand sum leaves out (not checked by hand).
 
+Feedthrough, its peak at tt, stage 2, R_tap 8 ohm: while the VIN-side device takes the tail, the common emitter follows VIN at its slew (20.5 V/ns: full scale in 25 ps) and the VREF-side devices' base-emitter capacitance carries it to the tap; from the card, cbeo 0.207 fF + cje 2.18 fF (1 - V_be / pe)^-me (pe 0.92 V, me 0.12) at V_be = 0.7 V (the device turning off, mid-way down its swing), times 4 units: 11.2 fF, so R C dV/dt = 1.83 mV against the table's 1.96 mV (ratio 1.07; a test holds 0.67 to 1.5). The figure reported (`feedthrough_mv`, what is left at the next sampling instant) is read from the same waveform.
+
 ## The bank's middle tap
 
 Estimate (study/ladder/bank.csv): the currents of a slice at each of the 19 interior taps of 20 segments, weighted by the transfer resistances R(a, j) = R_seg min(a, j) (n - max(a, j)) / n to the middle tap a, per ohm of R_seg (mV/ohm, up / down; the middle slice alone beside it):
