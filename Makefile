@@ -142,13 +142,14 @@ test: $(SETUP)
 
 # The studies' reports (committed, each with its generator; `make study` remakes them, `check`
 # does not: their tests run in `test`). Each report names its run.
-STUDY_LIB := study/kitsim.py study/kitcard.py signoff/slice.limits.toml
+STUDY_LIB := study/kitsim.py study/kitcard.py signoff/slice.limits.toml study/standin.py \
+             design/slice_point.py design/slice_sizes.json benches/lib/slice_levels.inc
 .PHONY: study
 study: study/offset_budget.md study/averaging.md study/kickback.md
-study/averaging.md: study/averaging.py study/averaging/row5_check.sp study/ladder.py \
+study/averaging.md: study/averaging.py study/averaging/row5_check.sp study/ladder.py study/kickback.py \
                     $(wildcard study/ladder/*.csv) $(STUDY_LIB) $(wildcard cells/*.spice) | $(SETUP)
 	$(PYTHON) study/averaging.py
-study/kickback.md: study/kickback.py study/ladder.py study/standin.py design/slice_sizes.json \
+study/kickback.md: study/kickback.py study/ladder.py \
                    $(wildcard study/kickback/*.csv) $(wildcard study/ladder/*.csv) $(STUDY_LIB) | $(SETUP)
 	$(PYTHON) study/kickback.py
 study/offset_budget.md: study/offset_budget.py study/averaging.py study/slice_track.py \

@@ -41,6 +41,7 @@ slew (the common emitter follows VIN while the VIN side takes the tail) times R_
 """
 import concurrent.futures
 import math
+import os
 import re
 import sys
 import time
@@ -712,9 +713,12 @@ def _fmt(v):
     return v if isinstance(v, str) else f"{v:.6g}"
 
 
-def write_records(path, command, note, fields, rows):
-    """A recorded-run file: the command's line, a note line, the header, one row a line."""
-    head = [f"# made by: {command} (under taskset -c 3-5, up to 3 ngspice runs side by side)",
+def write_records(path, command, note, fields, rows, jobs=3):
+    """A recorded-run file: the command's line (with the cores this process may use and the
+    runs side by side), a note line, the header, one row a line."""
+    cores = sorted(os.sched_getaffinity(0))
+    head = [f"# made by: {command} (on cores {','.join(map(str, cores))}, up to {jobs} ngspice "
+            "runs side by side)",
             f"# {note}", ",".join(fields)]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(head + [",".join(_fmt(r[k]) for k in fields)
@@ -835,6 +839,106 @@ def record_bank_check(path=BANK_CHECK, folder=RUNS):
     return row
 
 
+# ---- a lever: the preamp's tail leg on a filtered gate (standin's r_gate)
+
+LEVERS = DATA / "levers.csv"
+R_GATES = (0.0, 5e3, 20e3)       # ohm: none, and two gate resistors
+LEVER_R_TAP = 64.0               # ohm: where the kick is still proportional to R_tap
+LEVER_BANK_AT = "tt"             # the bank's currents with the filter: this corner, every VIN
+LEVER_FIELDS = ("kind", "corner", "r_gate", "level", "up_mv", "down_mv", "feedthrough_mv",
+                "vce_max_v", "vce_device")
+LEVER_TEXT = TEXT | {"kind"}
+
+
+def record_levers(path=LEVERS, jobs=3, folder=RUNS / "levers"):
+    """The gate-filter lever at the point's stage: the lone slice's kick at LEVER_R_TAP ohm (per
+    level, up and down, with the feedthrough) for each r_gate of R_GATES at the three corners,
+    and the bank's middle-tap deviation per ohm of segment (run_bank_currents) at LEVER_BANK_AT
+    with the largest r_gate that the lone runs show no further gain from (R_GATES[1]); writes
+    `path` (kind lone: mV; kind bank: mV per ohm of segment)."""
+    start = time.time()
+    corners = list(kitsim.corners())
+    rows = []
+    with _pool(jobs) as pool:
+        lone = {(c, rg): pool.submit(run_point, LEVER_R_TAP, c, None, Path(folder) / f"rg{rg:g}",
+                                     **({} if rg == 0 else {"r_gate": rg}))
+                for c in corners for rg in R_GATES}
+        bank = {v: pool.submit(run_bank_currents, LEVER_BANK_AT, v, None,
+                               Path(folder) / f"bank_rg{R_GATES[1]:g}", r_gate=R_GATES[1])
+                for v in ("khi", "flo", "fhi")}
+        for (c, rg), fut in lone.items():
+            got = fut.result()
+            for x in LEVEL_NAMES:
+                rows.append(dict(kind="lone", corner=c, r_gate=rg, level=x,
+                                 up_mv=got[f"kick_{x}_up_mv"], down_mv=got[f"kick_{x}_down_mv"],
+                                 feedthrough_mv=got["feedthrough_mv"],
+                                 vce_max_v=got["vce_max_v"], vce_device=got["vce_device"]))
+        for v, fut in bank.items():
+            got, _ = fut.result()
+            rows.append(dict(kind="bank", corner=LEVER_BANK_AT, r_gate=R_GATES[1], level=v,
+                             up_mv=got["bank_up"], down_mv=got["bank_down"],
+                             feedthrough_mv=float("nan"), vce_max_v=got["vce_max_v"],
+                             vce_device=got["vce_device"]))
+    write_records(path, "python3 study/kickback.py --record levers",
+                  f"{len(lone) + len(bank)} ngspice runs, {time.time() - start:.0f} s wall; no "
+                  f"mismatch; the point's stage; R_tap {LEVER_R_TAP:g} ohm; r_gate "
+                  f"{' '.join(f'{r:g}' for r in R_GATES)} ohm; bank rows in mV per ohm of "
+                  "segment", LEVER_FIELDS, rows, jobs)
+    return rows
+
+
+def read_levers(path=LEVERS):
+    """(rows, notes) of the levers record; a bank row's feedthrough is nan by design."""
+    raw, notes = kitsim.read_records(path, LEVER_FIELDS, "kickback levers record")
+    rows = []
+    for rec in raw:
+        r = {}
+        for k in LEVER_FIELDS:
+            v = rec[k]
+            if k in LEVER_TEXT:
+                if not v:
+                    raise RuntimeError(f"{path} row {rec['_row']}: {k} is empty")
+                r[k] = v
+                continue
+            try:
+                r[k] = float(v)
+            except ValueError:
+                raise RuntimeError(f"{path} row {rec['_row']}: {k} = {v!r} is not a number") \
+                    from None
+            if not math.isfinite(r[k]) and not (k == "feedthrough_mv" and rec["kind"] == "bank"):
+                raise RuntimeError(f"{path} row {rec['_row']}: {k} = {v!r} is not finite")
+        if r["kind"] not in ("lone", "bank"):
+            raise RuntimeError(f"{path} row {rec['_row']}: kind {r['kind']!r} is not lone or bank")
+        rows.append(r)
+    return rows, notes
+
+
+def lever_summary(rows, kick_max=None, point=None):
+    """{(corner, r_gate): (level sense, mV)}: the lone slice's larger kick over the levels, and
+    {'bank': (vin sense, mV/ohm), 'r_seg': ohm, 'current_ma': mA}: the bank's worst deviation per
+    ohm of segment with the filter and the segment resistance and ladder current it would allow
+    at kick_max (study/ladder.py's margin). Fails on no lone or no bank row."""
+    from study import ladder
+    kick_max = ladder.KICK_MAX_MV if kick_max is None else kick_max
+    lone = [r for r in rows if r["kind"] == "lone"]
+    bank = [r for r in rows if r["kind"] == "bank"]
+    if not lone or not bank:
+        raise RuntimeError("the levers record needs lone and bank rows")
+    out = {}
+    for r in lone:
+        sense, v = peak(r["up_mv"], r["down_mv"])
+        key = (r["corner"], r["r_gate"])
+        if key not in out or v > out[key][1]:
+            out[key] = (f"{r['level']} {sense}", v)
+    worst_bank = max(((f"{r['level']} {peak(r['up_mv'], r['down_mv'])[0]}",
+                       peak(r["up_mv"], r["down_mv"])[1]) for r in bank), key=lambda t: t[1])
+    r_seg = kick_max / worst_bank[1]
+    p = point or slice_point.load()
+    span = p["input"]["lsb_count"] * p["input"]["lsb_v"]
+    current = span / (p["input"]["lsb_count"] * r_seg) * 1e3
+    return out, dict(bank=worst_bank, r_seg=r_seg, current_ma=current)
+
+
 # ---- the report
 
 HAND_AT = ("tt", 0, "klo", 8.0)   # the hand check: corner, stage units, level, R_tap (ohm)
@@ -887,7 +991,7 @@ def _kick_cell(r):
     return f"{r['kick_mv']:.3g} ({r['kick_level']} {r['kick_sense']})"
 
 
-def report(table_path=TABLE, mech_path=MECHANISM, check_path=BANK_CHECK):
+def report(table_path=TABLE, mech_path=MECHANISM, check_path=BANK_CHECK, levers_path=LEVERS):
     """The text of study/kickback.md from the records (this study's and study/ladder.py's)."""
     from study import ladder   # ladder imports this module for its decks; read at call time
     rows, notes = read_rows(table_path, TABLE_FIELDS, "kickback table")
@@ -900,6 +1004,8 @@ def report(table_path=TABLE, mech_path=MECHANISM, check_path=BANK_CHECK):
     p = slice_point.load()
     s = standin.sizes(p)
     pick = ladder.choose(lrows, brows)
+    lev, levnotes = read_levers(levers_path)
+    lone_lev, bank_lev = lever_summary(lev, point=p)
     a, n = ladder_size()
     t_mid = transfer(a, a, n)
     lo, hi = slice_point.full_scale(p)
@@ -1120,11 +1226,41 @@ def report(table_path=TABLE, mech_path=MECHANISM, check_path=BANK_CHECK):
              + [("bank currents", r["vce_max_v"], f"{r['corner']}, VIN {r['vin']}, "
                  f"{r['vce_device']}") for r in brows]
              + [("bank check", ck["vce_max_v"], f"{ck['corner']}, {ck['vce_device']}")]
+             + [("levers", r["vce_max_v"], f"{r['corner']}, r_gate {r['r_gate']:g} ohm, "
+                 f"{r['vce_device']}") for r in lev]
              + [("ladder table", r["vce_max_v"], f"{r['corner']}, R_tap {r['r_tap']:g} ohm, "
                  f"{r['vce_device']}") for r in lrows])
     top = max(every, key=lambda e: e[1])
     with_stage = [r for r in rows if int(r["n_stage"]) > 0]
     ws = max(with_stage, key=lambda r: r["vce_max_v"]) if with_stage else None
+    gates = sorted({r["r_gate"] for r in lev if r["kind"] == "lone"})
+    L += ["## A lever: the preamp's tail leg on a filtered gate", "",
+          f"Run: `python3 study/kickback.py --record levers` (study/kickback/levers.csv: "
+          f"{levnotes[1].lstrip('# ') if len(levnotes) > 1 else ''}). The mechanism above puts "
+          "most of what the stage leaves on the tail mirror's gate line, which the preamp's tail "
+          "leg shares with the latch's. Here the preamp's tail leg takes its gate from that line "
+          "through an rppd resistor (study/standin.py's r_gate; the leg's own gate capacitance "
+          "and the resistor form the filter; kit devices only, no ideal capacitor), at the "
+          f"point's stage ({s['n_stage']} units). The lone slice through R_tap = "
+          f"{LEVER_R_TAP:g} ohm, the larger kick over the four VIN levels (mV, level and sense):",
+          "", "| corner | " + " | ".join("no gate resistor" if g == 0 else f"r_gate {g:g} ohm"
+                                          for g in gates) + " |",
+          "|---|" + "---|" * len(gates)]
+    for cc in corners:
+        L.append(f"| {cc} | " + " | ".join(
+            f"{lone_lev[(cc, g)][1]:.3g} ({lone_lev[(cc, g)][0]})" if (cc, g) in lone_lev
+            else "-" for g in gates) + " |")
+    bk = [r for r in lev if r["kind"] == "bank"]
+    L += ["", f"The bank with r_gate {bk[0]['r_gate']:g} ohm ({bk[0]['corner']}, the currents of "
+          f"the {n - 1} slices weighted by the transfer resistances as above), mV per ohm of "
+          "segment, up / down: " + "; ".join(
+              f"VIN {r['level']} {r['up_mv']:+.4f} / {r['down_mv']:+.4f}" for r in bk)
+          + f". Its worst, {bank_lev['bank'][1]:.3g} mV/ohm ({bank_lev['bank'][0]}), would allow "
+          f"segments of {bank_lev['r_seg']:.3g} ohm at the same {ladder.KICK_MAX_MV:g} mV "
+          f"margin, a ladder current of {bank_lev['current_ma']:.3g} mA (an estimate at one "
+          "corner, no ngspice check of the bank with the filter; the feedthrough bound above "
+          "is not moved by it). The filter is not in the slice's point: the sizing decides, "
+          "with its effect on the preamp's tail after a full-scale step (not run here).", ""]
     L += ["## Largest VCE", "",
           "Every npn13G2 of every run (the receiving pairs included), from the operating point "
           "on (the first clock edges count; design review K2); the device is named copy_device "
@@ -1173,6 +1309,16 @@ def report(table_path=TABLE, mech_path=MECHANISM, check_path=BANK_CHECK):
                f"({n - 1} x {i_slice * 1e3:.3g} mA = {(n - 1) * i_slice * 1e3:.3g} mA at the "
                "point's currents); the kick needs another lever (mechanism section: the tail "
                "mirror shared with the latch carries most of what the stage leaves).",
+               f"- A lever, not in the point (section below): the preamp's tail leg on its own "
+               f"gate through {bk[0]['r_gate']:g} ohm of rppd lowers the lone slice's kick at "
+               f"{LEVER_R_TAP:g} ohm from "
+               f"{min(lone_lev[(cc, 0.0)][1] for cc in corners):.3g}-"
+               f"{max(lone_lev[(cc, 0.0)][1] for cc in corners):.3g} to "
+               f"{min(lone_lev[(cc, bk[0]['r_gate'])][1] for cc in corners):.3g}-"
+               f"{max(lone_lev[(cc, bk[0]['r_gate'])][1] for cc in corners):.3g} mV, and the "
+               f"bank's worst to {bank_lev['bank'][1]:.3g} mV per ohm of segment "
+               f"({bk[0]['corner']}): segments of {bank_lev['r_seg']:.3g} ohm, "
+               f"{bank_lev['current_ma']:.3g} mA (estimate).",
                f"- Largest VCE {top[1]:.3f} V ({top[0]}: {top[2]}); with the stage "
                + (f"{ws['vce_max_v']:.3f} V ({ws['vce_device']}, {ws['corner']})" if ws else "-")
                + ".", ""]
@@ -1182,7 +1328,7 @@ def report(table_path=TABLE, mech_path=MECHANISM, check_path=BANK_CHECK):
 
 def main(argv):
     parts = {"table": record_table, "mechanism": record_mechanism,
-             "bank_check": record_bank_check}
+             "bank_check": record_bank_check, "levers": record_levers}
     if argv == ["--record"]:
         for f in parts.values():
             f()

@@ -42,13 +42,17 @@ LOAD_SEGMENTS = 4     # segments a side, in parallel
 def sizes(point=None, **over):
     """The stand-in's sizes as a flat dict, from the slice's point (design/slice_sizes.json)
     with entries overridden by keyword: n_pre, n_stage, n_trk, n_crs, n_clk, n_fol (units a side),
-    i_ref, i_pre, i_latch, i_sink (A), r0, rl (ohm at tt). Fails on an unknown keyword, a count
+    i_ref, i_pre, i_latch, i_sink (A), r0, rl (ohm at tt), and r_gate (ohm at tt; not in the
+    point, default 0): with r_gate > 0 the preamp's tail leg takes its gate from the mirror's
+    gate line through an rppd resistor of r_gate, a lever the kickback study tries (the leg's own
+    gate capacitance and the resistor filter the latch's clocked motion of the line). Fails on an unknown keyword, a count
     that is not whole, a stage outside 0..3 or a value that is not positive."""
     p = point or slice_point.load()
     u, c, r = p["units"], p["currents_a"], p["loads_ohm"]
     s = dict(n_pre=u["preamp"], n_stage=u["stage"], n_trk=u["track"], n_crs=u["cross"],
              n_clk=u["clock"], n_fol=u["follower"], i_ref=c["ref"], i_pre=c["preamp_tail"],
-             i_latch=c["latch_tail"], i_sink=c["follower_sink"], r0=r["r0"], rl=r["rl"])
+             i_latch=c["latch_tail"], i_sink=c["follower_sink"], r0=r["r0"], rl=r["rl"],
+             r_gate=0.0)
     unknown = set(over) - set(s)
     if unknown:
         raise ValueError(f"unknown sizes {sorted(unknown)}; known: {', '.join(s)}")
@@ -61,6 +65,9 @@ def sizes(point=None, **over):
             if not (float(v).is_integer() and v >= least):
                 raise ValueError(f"{k} = {v!r} must be a whole number >= {least}")
             s[k] = int(v)
+        elif k == "r_gate":
+            if not v >= 0:
+                raise ValueError(f"r_gate = {v!r} must be >= 0 (0: no gate resistor)")
         elif not v > 0:
             raise ValueError(f"{k} = {v!r} must be > 0")
     if s["n_stage"] not in slice_point.STAGE_UNITS:
@@ -145,6 +152,21 @@ def mirror(legs):
     return name, _subckt(name, ports, lines)
 
 
+def mirror_leg(k):
+    """(name, text) of one tail-mirror leg of k units on its own gate node G (ports G D VSS): the
+    preamp's tail when its gate is filtered (sizes' r_gate), the same devices as a mirror leg."""
+    name = f"sa_mirrorleg_w10p00_l1p50_u{k}"
+    return name, _subckt(name, "G D VSS", [f"XM1 D G VSS VSS {MOS} m={2 * k}"])
+
+
+def gate_resistor(r_ohm):
+    """(name, text) of the gate line's rppd resistor (w 1 um) of r_ohm at tt by the kit's card;
+    ports A B VSS."""
+    length = round(kitcard.segment_length(RPPD_W, r_ohm), 2)
+    name = f"sa_rgate_w1p00_l{_tag(length)}"
+    return name, _subckt(name, "A B VSS", [f"XR1 A B VSS rppd w={RPPD_W:g}u l={length:g}u m=1 b=0"])
+
+
 def _subckt(name, ports, lines):
     return f".subckt {name} {ports}\n" + "\n".join(lines) + f"\n.ends {name}\n"
 
@@ -172,12 +194,18 @@ def standin(point=None, **over):
             _units(s["i_latch"], s["i_ref"], "the latch tail"),
             _units(s["i_sink"], s["i_ref"], "the follower sink"),
             _units(s["i_sink"], s["i_ref"], "the follower sink")]
+    gated = s["r_gate"] > 0
+    if gated:
+        legs = legs[1:]
     parts = {"pre": pair(s["n_pre"]), "trk": pair(s["n_trk"]), "crs": pair(s["n_crs"]),
              "clk": clockpair(s["n_clk"]), "fol": follower(s["n_fol"]),
              "r0": rload(load_length(s["r0"])), "rl": rload(load_length(s["rl"])),
              "mir": mirror(legs)}
     if s["n_stage"]:
         parts["cb"] = stage(s["n_stage"])
+    if gated:
+        parts["leg"] = mirror_leg(_units(s["i_pre"], s["i_ref"], "the preamp tail"))
+        parts["rg"] = gate_resistor(s["r_gate"])
     text = "".join(dict.fromkeys(t for _, t in parts.values()))   # each subcircuit once
     name = {k: v[0] for k, v in parts.items()}
     if s["n_stage"]:
@@ -187,13 +215,19 @@ def standin(point=None, **over):
                f"xcbp vdd cp op vss {name['cb']}\n")
     else:
         pre = f"xpre on op vin vref ep vss {name['pre']}\n"
+    if gated:
+        mir = (f"xmir iref etl qp qn vss {name['mir']}\n"
+               f"* the preamp's tail leg: its gate through {s['r_gate']:g} ohm of rppd from the line\n"
+               f"xrg iref irefp vss {name['rg']}\n"
+               f"xmirp irefp ep vss {name['leg']}\n")
+    else:
+        mir = f"xmir iref ep etl qp qn vss {name['mir']}\n"
     return text + f"""* ---- slice stand-in (a study subcircuit, not a cell: its reference current is ideal)
 * units a side: preamp {s['n_pre']}, stage {s['n_stage']}, track {s['n_trk']}, cross {s['n_crs']}, clock {s['n_clk']}, followers {s['n_fol']};
 * tails {s['i_pre'] * 1e3:g} / {s['i_latch'] * 1e3:g} mA, sinks {s['i_sink'] * 1e3:g} mA, R0 {s['r0']:g} ohm, RL {s['rl']:g} ohm
 .subckt slice_standin vin vref ck ckb qp qn vdd vss
 iiref vdd iref dc {s['i_ref']:.6g}
-xmir iref ep etl qp qn vss {name['mir']}
-* preamp: C1 (VIN side) toward ON, C2 (VREF side) toward OP, so OP rises when VIN > VREF
+{mir}* preamp: C1 (VIN side) toward ON, C2 (VREF side) toward OP, so OP rises when VIN > VREF
 {pre}xr0 op on vdd vss {name['r0']}
 * master latch, track pair driven straight from OP/ON (architecture 3.1): B1 = OP pulls LN down
 xtrk ln lp op on ca vss {name['trk']}

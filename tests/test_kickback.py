@@ -367,3 +367,81 @@ def test_hand_check_runs(tmp_path):
 def kitsim_run(deck, folder):
     from study import kitsim
     return kitsim.run(deck, folder)[0]
+
+
+# ---- the gate-filter lever (record_levers, lever_summary)
+
+def _lever(kind, corner, r_gate, level, up, down, feed=0.01):
+    return dict(kind=kind, corner=corner, r_gate=r_gate, level=level, up_mv=up, down_mv=down,
+                feedthrough_mv=feed if kind == "lone" else float("nan"), vce_max_v=1.3,
+                vce_device="flo_clk_b")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lever_summary_takes_the_worst_level_and_bank_row_in_either_order(order):
+    rows = [_lever("lone", "tt", 0.0, "klo", 0.30, -0.10), _lever("lone", "tt", 0.0, "flo", 0.20,
+                                                                   -0.64),
+            _lever("lone", "tt", 5e3, "klo", 0.05, -0.02), _lever("lone", "tt", 5e3, "flo", 0.10,
+                                                                   -0.01),
+            _lever("bank", "tt", 5e3, "khi", 0.04, -0.02), _lever("bank", "tt", 5e3, "flo", 0.03,
+                                                                   -0.10)][::order]
+    lone, bank = kickback.lever_summary(rows, kick_max=0.5)
+    assert lone[("tt", 0.0)] == ("flo down", pytest.approx(0.64))
+    assert lone[("tt", 5e3)] == ("flo up", pytest.approx(0.10))
+    assert bank["bank"] == ("flo down", pytest.approx(0.10))
+    # 0.5 mV over 0.10 mV per ohm of segment: 5 ohm; 16 x 32 mV over 16 segments of 5 ohm: 6.4 mA
+    assert bank["r_seg"] == pytest.approx(5.0)
+    assert bank["current_ma"] == pytest.approx(6.4)
+
+
+def test_lever_summary_just_past_the_margin_moves_the_segment():
+    rows = [_lever("lone", "tt", 5e3, "klo", 0.1, -0.1), _lever("bank", "tt", 5e3, "khi", 0.1001,
+                                                                -0.05)]
+    _, bank = kickback.lever_summary(rows, kick_max=0.5)
+    assert bank["r_seg"] < 5.0
+
+
+def test_lever_summary_needs_both_kinds():
+    with pytest.raises(RuntimeError, match="lone and bank"):
+        kickback.lever_summary([_lever("lone", "tt", 0.0, "klo", 0.1, -0.1)])
+    with pytest.raises(RuntimeError, match="lone and bank"):
+        kickback.lever_summary([_lever("bank", "tt", 5e3, "khi", 0.1, -0.1)])
+
+
+def test_levers_record_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        kickback.read_levers(tmp_path / "none.csv")
+    head = "# made by: test\n# note\n" + ",".join(kickback.LEVER_FIELDS) + "\n"
+    good = "lone,tt,0,klo,0.3,-0.1,0.01,1.3,flo_clk_b\n"
+    for bad, match in (("lone,tt,0,klo,x,-0.1,0.01,1.3,flo_clk_b\n", "not a number"),
+                       ("lone,tt,0,klo,0.3,-0.1,nan,1.3,flo_clk_b\n", "not finite"),
+                       ("side,tt,0,klo,0.3,-0.1,0.01,1.3,flo_clk_b\n", "not lone or bank"),
+                       ("lone,tt,0,klo,0.3,-0.1,0.01\n", "fields")):
+        path = tmp_path / "levers.csv"
+        path.write_text(head + good + bad)
+        with pytest.raises(RuntimeError, match=match):
+            kickback.read_levers(path)
+    path.write_text(head + good + "bank,tt,5000,khi,0.04,-0.02,nan,1.3,b10_clk_b\n")
+    rows, _ = kickback.read_levers(path)
+    assert math.isnan(rows[1]["feedthrough_mv"])
+
+
+def test_gate_resistor_puts_the_preamp_tail_leg_on_its_own_gate():
+    text = standin.standin(r_gate=5e3)
+    assert "xrg iref irefp vss sa_rgate_w1p00_l" in text
+    assert "xmirp irefp ep vss sa_mirrorleg_w10p00_l1p50_u8" in text
+    assert "xmir iref etl qp qn vss sa_tailmirror_w10p00_l1p50_r1_12_3_3" in text
+    assert "xrg" not in standin.standin()
+    with pytest.raises(ValueError, match="r_gate"):
+        standin.sizes(r_gate=-1.0)
+
+
+def test_committed_levers_record_reads():
+    rows, notes = kickback.read_levers()
+    lone, bank = kickback.lever_summary(rows)
+    assert notes[0].startswith("# made by: python3 study/kickback.py --record levers")
+    # the filter lowers the lone slice's kick at every corner where both were run
+    for (corner, r_gate), (_, v) in lone.items():
+        if r_gate > 0:
+            assert v < lone[(corner, 0.0)][1]
+    assert bank["r_seg"] > 0
