@@ -136,56 +136,60 @@ One open link moves offset_systematic far past 1 mV at every corner, on either p
 
 ## Ladder segment resistance
 
-Run: `python3 study/ladder.py --record` under `taskset -c 3-5`, data `study/ladder/table.csv` and `study/ladder/checks.csv` (33 ngspice runs, 210 s wall; no mismatch; R_tap list 1 2 4 8 16 32 64 128 256 512 1024 ohm). The slice stand-in of study/slice_track.py (schematic cells, no mismatch), clocked at 4 GHz (50 % duty, 25 ps edges, CK/CKB between ck_lo and ck_hi), VREF from an ideal 2.056 V source through R_tap. Corners: tt, slow_hot, fast_cold. R_tap: 1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 1024 ohm (wide enough that each bound lies inside it); the bounds below are interpolated (log-log) between the two listed values that bracket each limit. Transient step at most 1 ps.
+Run: `python3 study/ladder.py --record` under `taskset -c 3-5`, data `study/ladder/table.csv` (27 ngspice runs, 196 s wall; no mismatch; R_tap list 4 8 16 32 64 128 256 512 1024 ohm), `study/ladder/bank.csv` and `study/ladder/bank_slices.csv` (9 ngspice runs of 19 slices each, 617 s wall). The slice stand-in of study/standin.py at the slice's point (design/slice_sizes.json; common-base stage 2 units a side; schematic forms, no mismatch, no extraction), each copy driving the decide bench's receiving stage, clocked at 4 GHz (50 % duty, 25 ps edges, CK/CKB between ck_lo and ck_hi); decks from study/kickback.py. Corners: tt, slow_hot, fast_cold.
 
-- kick: VIN static at tap -2 mV, tap +2 mV, 1.8 V and 2.312 V (levels klo, khi, flo, fhi); largest |V(tap) - its unclocked value| over the third and fourth clock cycles (unclocked: the operating point with CK held high, track).
-- feedthrough: VIN steps 1.8 -> 2.312 -> 1.8 V (25 ps edges), each step from the end of a sampling edge (CK's fall, track to hold), read against a copy held at the new level in the same run; peak until the next sampling instant (the middle of CK's next fall, 237.5 ps after the step starts) and the deviation left there; the larger of the two steps.
-- project choices: kick <= 0.5 mV (half the 1.0 mV kickback limit, room for extraction); feedthrough left <= 0.5 mV (a quarter of decide's 2 mV overdrive); both at all three corners.
+- lone slice: VREF from an ideal source at the middle tap (1.656 V) through R_tap (4, 8, 16, 32, 64, 128, 256, 512, 1024 ohm). Kick: VIN static at the middle tap -2 mV, +2 mV, 1.4 V and 1.912 V (levels klo, khi, flo, fhi); the larger of the up and down peaks of V(tap) - its unclocked value over the third and fourth clock cycles. Feedthrough: VIN steps 1.4 -> 1.912 -> 1.4 V (25 ps edges), each step from the end of a sampling edge, read against a copy held at the new level; its peak until the next sampling instant and what is left there (`feedthrough_mv`), the larger of the two steps.
+- bank: a slice at each of the 19 interior taps of 20 segments (16 signal segments, 2 dummy segments each end), each VREF on an ideal source at its own tap, VIN common at the middle tap +2 mV (khi), at 1.4 V (flo) or at 1.912 V (fhi); the middle tap's deviation is the slices' current waveforms (less their operating-point values) weighted by the ladder's transfer resistances R(a, j) = R_seg min(a, j) (n - max(a, j)) / n, per ohm of R_seg; beside it the middle slice alone (its own R(a, a)).
+- project choices: the bank's middle-tap kick <= 0.5 mV (half the 1.0 mV kickback limit, room for extraction); the lone slice's feedthrough left <= 0.5 mV (a quarter of decide's 2 mV overdrive); both at all three corners.
 
-| corner | R_tap (ohm) | kick (mV, level) | feedthrough peak (mV) | feedthrough left (mV) | tap at 1.8 V - tap at 2.312 V, unclocked (mV) | largest VCE (V) |
+| corner | R_tap (ohm) | lone kick (mV, level, sense) | feedthrough peak (mV) | feedthrough left (mV) | tap at vin_lo - tap at vin_hi, unclocked (mV) | largest VCE (V) |
 |---|---|---|---|---|---|---|
-| tt | 1 | 0.121 (fhi) | 0.23 | 0.003 | -0.001 | 1.577 |
-| tt | 2 | 0.241 (fhi) | 0.46 | 0.005 | -0.001 | 1.577 |
-| tt | 4 | 0.480 (fhi) | 0.91 | 0.010 | -0.002 | 1.577 |
-| tt | 8 | 0.954 (fhi) | 1.82 | 0.021 | -0.004 | 1.577 |
-| tt | 16 | 1.880 (fhi) | 3.63 | 0.040 | -0.008 | 1.577 |
-| tt | 32 | 3.647 (fhi) | 7.22 | 0.077 | -0.016 | 1.577 |
-| tt | 64 | 6.916 (fhi) | 14.26 | 0.140 | -0.032 | 1.577 |
-| tt | 128 | 12.061 (fhi) | 27.41 | 0.236 | -0.065 | 1.577 |
-| tt | 256 | 18.892 (fhi) | 48.91 | 0.366 | -0.130 | 1.577 |
-| tt | 512 | 25.332 (fhi) | 77.00 | 0.659 | -0.259 | 1.577 |
-| tt | 1024 | 29.468 (fhi) | 107.78 | 1.604 | -0.519 | 1.577 |
-| slow_hot | 1 | 0.106 (fhi) | 0.24 | 0.002 | -0.002 | 1.536 |
-| slow_hot | 2 | 0.212 (fhi) | 0.48 | 0.004 | -0.003 | 1.536 |
-| slow_hot | 4 | 0.423 (fhi) | 0.97 | 0.008 | -0.006 | 1.536 |
-| slow_hot | 8 | 0.838 (fhi) | 1.93 | 0.015 | -0.012 | 1.536 |
-| slow_hot | 16 | 1.647 (fhi) | 3.84 | 0.029 | -0.024 | 1.536 |
-| slow_hot | 32 | 3.196 (fhi) | 7.61 | 0.056 | -0.048 | 1.536 |
-| slow_hot | 64 | 6.068 (fhi) | 14.88 | 0.105 | -0.097 | 1.536 |
-| slow_hot | 128 | 10.578 (fhi) | 28.01 | 0.191 | -0.194 | 1.536 |
-| slow_hot | 256 | 16.823 (fhi) | 48.65 | 0.355 | -0.388 | 1.536 |
-| slow_hot | 512 | 22.863 (fhi) | 74.90 | 0.793 | -0.775 | 1.536 |
-| slow_hot | 1024 | 26.994 (fhi) | 104.78 | 0.964 | -1.550 | 1.536 |
-| fast_cold | 1 | 0.118 (fhi) | 0.21 | 0.003 | -0.000 | 1.588 |
-| fast_cold | 2 | 0.235 (fhi) | 0.43 | 0.006 | -0.000 | 1.588 |
-| fast_cold | 4 | 0.470 (fhi) | 0.86 | 0.012 | -0.001 | 1.588 |
-| fast_cold | 8 | 0.938 (fhi) | 1.71 | 0.025 | -0.001 | 1.588 |
-| fast_cold | 16 | 1.865 (fhi) | 3.41 | 0.049 | -0.002 | 1.588 |
-| fast_cold | 32 | 3.659 (fhi) | 6.78 | 0.097 | -0.005 | 1.588 |
-| fast_cold | 64 | 6.907 (fhi) | 13.38 | 0.184 | -0.009 | 1.588 |
-| fast_cold | 128 | 12.389 (fhi) | 25.96 | 0.320 | -0.018 | 1.588 |
-| fast_cold | 256 | 19.632 (fhi) | 47.46 | 0.485 | -0.036 | 1.588 |
-| fast_cold | 512 | 26.695 (fhi) | 76.76 | 0.641 | -0.073 | 1.588 |
-| fast_cold | 1024 | 31.075 (fhi) | 108.87 | 1.700 | -0.146 | 1.588 |
+| tt | 4 | 0.043 (flo, up) | 0.98 | 0.005 | -0.002 | 1.345 |
+| tt | 8 | 0.086 (flo, up) | 1.96 | 0.011 | -0.004 | 1.345 |
+| tt | 16 | 0.171 (flo, up) | 3.90 | 0.021 | -0.008 | 1.345 |
+| tt | 32 | 0.337 (flo, up) | 7.73 | 0.041 | -0.016 | 1.345 |
+| tt | 64 | 0.642 (flo, up) | 15.25 | 0.078 | -0.032 | 1.345 |
+| tt | 128 | 1.135 (flo, up) | 29.44 | 0.134 | -0.064 | 1.345 |
+| tt | 256 | 1.813 (flo, up) | 52.22 | 0.204 | -0.128 | 1.345 |
+| tt | 512 | 2.327 (flo, up) | 80.66 | 0.354 | -0.255 | 1.345 |
+| tt | 1024 | 2.515 (flo, up) | 107.97 | 0.978 | -0.511 | 1.346 |
+| slow_hot | 4 | 0.039 (flo, up) | 1.09 | 0.004 | -0.006 | 1.324 |
+| slow_hot | 8 | 0.079 (flo, up) | 2.17 | 0.007 | -0.012 | 1.324 |
+| slow_hot | 16 | 0.157 (flo, up) | 4.32 | 0.014 | -0.024 | 1.324 |
+| slow_hot | 32 | 0.309 (flo, up) | 8.56 | 0.027 | -0.048 | 1.324 |
+| slow_hot | 64 | 0.587 (flo, up) | 16.65 | 0.056 | -0.095 | 1.324 |
+| slow_hot | 128 | 1.042 (flo, up) | 30.92 | 0.120 | -0.191 | 1.324 |
+| slow_hot | 256 | 1.598 (flo, up) | 52.52 | 0.269 | -0.382 | 1.324 |
+| slow_hot | 512 | 2.008 (flo, up) | 78.87 | 0.629 | -0.764 | 1.325 |
+| slow_hot | 1024 | 2.131 (flo, up) | 104.78 | 1.597 | -1.527 | 1.325 |
+| fast_cold | 4 | 0.040 (flo, up) | 0.86 | 0.006 | -0.001 | 1.358 |
+| fast_cold | 8 | 0.080 (flo, up) | 1.72 | 0.012 | -0.001 | 1.358 |
+| fast_cold | 16 | 0.159 (flo, up) | 3.42 | 0.025 | -0.002 | 1.358 |
+| fast_cold | 32 | 0.311 (flo, up) | 6.76 | 0.050 | -0.005 | 1.358 |
+| fast_cold | 64 | 0.601 (flo, up) | 13.35 | 0.099 | -0.009 | 1.358 |
+| fast_cold | 128 | 1.082 (flo, up) | 25.55 | 0.185 | -0.018 | 1.358 |
+| fast_cold | 256 | 1.774 (flo, up) | 47.76 | 0.300 | -0.037 | 1.358 |
+| fast_cold | 512 | 2.404 (flo, up) | 77.48 | 0.415 | -0.073 | 1.358 |
+| fast_cold | 1024 | 2.670 (flo, up) | 106.98 | 0.538 | -0.147 | 1.359 |
 
-Largest R_tap per corner and criterion: tt kick: 4.17 ohm; tt feed_left: 370 ohm; slow_hot kick: 4.74 ohm; slow_hot feed_left: 344 ohm; fast_cold kick: 4.26 ohm; fast_cold feed_left: 276 ohm. The least, 4.17 ohm (tt, kick), binds; there the kick is 0.5 mV and the feedthrough left 0.013 mV (largest over the corners, interpolated). Middle tap a = 10 of n = 20 segments (2 dummy segments each end): R_tap = R_seg * 5, so **R_seg <= 0.834 ohm**, which costs a ladder current of 38.4 mA (512 mV across 16 segments) and 24.6 mW in the string.
+Middle tap's kick per ohm of segment (mV/ohm; up / down):
 
-Largest VCE over each run, from the operating point on: tt 1.577 V (flo_clk_b); slow_hot 1.536 V (flo_clk_b); fast_cold 1.588 V (flo_clk_b); over the kick's window only (steady clocking, third and fourth cycles): tt 1.311 V (flo_clk_b); slow_hot 1.324 V (fhi_clk_b); fast_cold 1.324 V (st_pre_a). The vce rows allow 1.5 V.
+| corner | VIN | bank | middle slice alone | bank / alone |
+|---|---|---|---|---|
+| tt | khi | +0.4141 / -0.1665 | +0.0462 / -0.0173 | 8.97 |
+| tt | flo | +0.5350 / -0.2152 | +0.0540 / -0.0217 | 9.91 |
+| tt | fhi | +0.2632 / -0.1105 | +0.0250 / -0.0107 | 10.54 |
+| slow_hot | khi | +0.3854 / -0.1679 | +0.0405 / -0.0175 | 9.51 |
+| slow_hot | flo | +0.4906 / -0.2149 | +0.0497 / -0.0218 | 9.88 |
+| slow_hot | fhi | +0.2583 / -0.1165 | +0.0247 / -0.0112 | 10.47 |
+| fast_cold | khi | +0.3788 / -0.1540 | +0.0433 / -0.0163 | 8.75 |
+| fast_cold | flo | +0.4957 / -0.2036 | +0.0500 / -0.0206 | 9.92 |
+| fast_cold | fhi | +0.2292 / -0.0974 | +0.0217 / -0.0094 | 10.56 |
 
-Check at one point (tt, VIN at tap - 2 mV): with an ideal VREF the slice draws at most 0.502 fC over CK's rise (hold to track) and 0.147 fC over its fall; the tap's capacitance is 23.3 fF (AC at the operating point), so a tap fed through a large resistance would see about 21.6 mV; the run with R_tap = 1000 ohm (R C about 23 ps) read 23.8 mV (ratio 1.10).
+Largest R_seg per criterion: feedthrough (tt): 130 ohm; feedthrough (slow_hot): 84.9 ohm; feedthrough (fast_cold): 168 ohm; bank kick (tt): 0.935 ohm. The least, **R_seg = 0.935 ohm** (bank kick, tt), binds: the bank's middle tap then kicks 0.5 mV at worst (tt, VIN flo, up); the middle tap's Thevenin resistance is 4.67 ohm (R_seg x 5), where the lone slice kicks tt 0.0501 mV, slow_hot 0.0461 mV, fast_cold 0.0467 mV and leaves a feedthrough of tt 0.0063 mV, slow_hot 0.0041 mV, fast_cold 0.007 mV (interpolated). The ladder then carries **34.2 mA** (0.512 V across 16 segments) and 21.9 mW in the string. With equal currents at every tap the bank would be 10 times the middle slice alone; with each slice's own current the table above gives the ratio.
 
-Extra point, not part of the choice: R_tap = 64 ohm with 2 pF of ideal capacitance from the tap to VSS (a stand-in for tap decoupling): tt kick 0.252 mV, feedthrough left 0.411 mV; slow_hot kick 0.287 mV, feedthrough left 0.480 mV; fast_cold kick 0.219 mV, feedthrough left 0.342 mV.
+Static shift of the middle tap at that R_seg from the slices' operating-point currents into their taps (base currents; an INL term, not the kick): tt khi -0.012 mV; tt flo -0.023 mV; tt fhi -0.001 mV; slow_hot khi -0.035 mV; slow_hot flo -0.067 mV; slow_hot fhi -0.003 mV; fast_cold khi -0.003 mV; fast_cold flo -0.007 mV; fast_cold fhi -0.000 mV.
 
-Not run: the bank's other slices. Every slice kicks at the same clock edge; for a resistive ladder with equal currents at all 19 interior taps, the middle tap's deviation is 10 times that of the middle slice alone (an estimate from the string's transfer resistances, `common_kick_factor`). Also not run: extraction, mismatch, the rppd segments' own capacitance, the averaging chain.
+Largest VCE over each run, from the operating point on (first clock edges included; the receiving pairs counted): lone slice tt 1.346 V (flo_clk_b, R_tap 1024 ohm); slow_hot 1.325 V (flo_clk_b, R_tap 1024 ohm); fast_cold 1.359 V (flo_clk_b, R_tap 1024 ohm); bank runs 1.358 V (fast_cold, VIN khi, b17_clk_b; b<j> is the slice at tap j). The vce rows allow 1.5 V.
 
-What this asks of the slice and the bank: the segment's resistance alone is not a practical answer to the kick row, since the ladder would draw tens of mA, more than the bank's 17 slices together (about 27 mA at the 1.6 mA budget each); and the bank, where every slice kicks on the same edge, multiplies the single slice's kick (above). The levers left are the kick's source (the charge the clock edge draws through the preamp's VREF-side devices, measured above) and decoupling of the taps (the extra point). Until one of them is built and measured, the specification's kickback row stands in signoff/pending with these figures. Clocking started from a DC operating point drives the clock pair's off side past 1.5 V (largest VCE above; a look at one run, fast_cold at 16 ohm with VIN at 2.312 V, put it at the first sampling edge); the slice's benches read VCE over the whole run, so their start must be one the steady clocking keeps.
+Not run here: the bank's feedthrough (every slice's input edge at once), the rppd segments' own capacitance and extraction, mismatch, the averaging chain. study/kickback.md runs the bank's slices on a resistor ladder at this R_seg (the estimate's check) and gives the kick's mechanism and the lone slice's kick with and without the stage.
