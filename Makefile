@@ -142,13 +142,16 @@ test: $(SETUP)
 # does not: their tests run in `test`). Each report names its run.
 STUDY_LIB := study/kitsim.py study/kitcard.py signoff/slice.limits.toml
 .PHONY: study
-study: study/offset_budget.md study/averaging.md
+study: study/offset_budget.md study/averaging.md study/memory.md
 study/averaging.md: study/averaging.py study/averaging/row5_check.sp study/ladder.py \
                     $(wildcard study/ladder/*.csv) $(STUDY_LIB) $(wildcard cells/*.spice) | $(SETUP)
 	$(PYTHON) study/averaging.py
 study/offset_budget.md: study/offset_budget.py study/averaging.py study/slice_track.py \
                         $(wildcard study/slice_track/*.csv) $(STUDY_LIB) | $(SETUP)
 	$(PYTHON) study/offset_budget.py
+study/memory.md: study/memory.py study/standin.py measure/vce.py design/slice_point.py \
+                 design/slice_sizes.json $(wildcard study/memory/*.csv) $(STUDY_LIB) | $(SETUP)
+	$(PYTHON) study/memory.py
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"
