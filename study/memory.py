@@ -1185,6 +1185,25 @@ def report(pattern_csv=PATTERN_CSV, step_csv=STEP_CSV):
         out.append(f"| {n} | {val:.2f} | {key[0]}, {key[1]} tap, after full scale "
                    f"{'high' if sign == 'hi' else 'low'} | {pre:.2f} | {min(gains):.2f} - "
                    f"{max(gains):.2f} | {min(decays):.1f} - {max(decays):.1f} |")
+    # the heated side's VCE through the range
+    vpts = [n for n in ("sizes", "p3322", "p8322", "p3322_nostage") if cases(stp, n)]
+    if vpts:
+        out += ["", "Through the range (tt): the heated unit's VCE at the full-scale operating "
+                "point (V) and the preamp-referred tail (mV), after full scale high / low. High "
+                "heats the VIN side at VIN = 1.912 V, whose VCE is smallest; low heats the VREF "
+                "side, whose VCE grows as the tap rises. The full scale on the tap's own side is "
+                "one LSB from it (high at the top tap, low at the lowest), which steers the pair "
+                "only partly, so that side's tail is smaller there; the other side's full scale "
+                "is 15 LSB away and adds the electrical share at the lowest tap:", "",
+                "| point | tap | VCE high / low (V) | preamp-referred tail high / low (mV) |",
+                "|---|---|---|---|"]
+        for n in vpts:
+            got = cases(stp, n)
+            for t in TAPS:
+                r = got.get(("tt", t))
+                if r is not None:
+                    out.append(f"| {n} | {t} | {r['vce_hi_v']:.2f} / {r['vce_lo_v']:.2f} | "
+                               f"{r['tail_pre_hi_mv']:.2f} / {r['tail_pre_lo_mv']:.2f} |")
     # split of the step
     offs = [n for n in SPLIT_STEP if cases(stp, n, 0)]
     if offs:
@@ -1418,8 +1437,9 @@ def _reading(pat, stp):
         "pair's least VCE at the top of the range (down to 0.35 V with 8 units), and the step "
         f"runs' {max(step_vce):.2f} V after a long dwell. The decide and hyst benches should run the pattern "
         "for 25 ns or more, and the report of their verdicts should say that the alternation "
-        "helps the latch (a junction test, or a test followed by the tap, shows the decision "
-        "without that help).",
+        "helps the latch (a junction test shows the decision against the next sample's push; "
+        "a test followed by a sample at the tap, which would show it with none, was not run "
+        "here).",
     ]
     return out + [""] + text
 

@@ -319,3 +319,13 @@ def test_retry_only_on_a_convergence_failure():
 
     with pytest.raises(RuntimeError, match="unknown"):
         m._retrying(lambda t: t, broken, (1, 2))
+
+
+def test_ngspice_error_fails(tmp_path):
+    # two sources forcing one node to different levels: ngspice cannot solve the operating
+    # point, and the run must fail, not return figures
+    text = ("memory test: a deck ngspice cannot solve\n" + m.kitsim.header("tt")
+            + f"xq c b 0 0 {m.standin.NPN}\nvc c 0 dc 1\nvb b 0 dc 0.8\nvb2 b 0 dc 0.9\n"
+            ".control\nset num_threads=1\nop\nwrdata wave.dat @VECTORS@\n.endc\n.end\n")
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        m.run_deck(text, tmp_path, [])

@@ -162,6 +162,23 @@ The larger sign per point (over its nine cases), and the preamp-referred share:
 | p3322_st1 | 2.11 | slow_hot, mid tap, after full scale low | 1.73 | 2.42 - 3.49 | 11.5 - 13.3 |
 | p3322_st3 | 2.39 | slow_hot, low tap, after full scale high | 1.84 | 2.42 - 3.49 | 11.5 - 13.2 |
 
+Through the range (tt): the heated unit's VCE at the full-scale operating point (V) and the preamp-referred tail (mV), after full scale high / low. High heats the VIN side at VIN = 1.912 V, whose VCE is smallest; low heats the VREF side, whose VCE grows as the tap rises. The full scale on the tap's own side is one LSB from it (high at the top tap, low at the lowest), which steers the pair only partly, so that side's tail is smaller there; the other side's full scale is 15 LSB away and adds the electrical share at the lowest tap:
+
+| point | tap | VCE high / low (V) | preamp-referred tail high / low (mV) |
+|---|---|---|---|
+| sizes | low | 0.57 / 1.05 | 1.87 / 0.60 |
+| sizes | mid | 0.57 / 0.82 | 0.70 / 0.96 |
+| sizes | top | 0.57 / 0.60 | 0.32 / 0.83 |
+| p3322 | low | 0.57 / 1.05 | 1.22 / 1.10 |
+| p3322 | mid | 0.57 / 0.83 | 1.18 / 1.77 |
+| p3322 | top | 0.58 / 0.61 | 0.59 / 1.31 |
+| p8322 | low | 0.54 / 1.02 | 0.81 / 0.59 |
+| p8322 | mid | 0.54 / 0.80 | 0.59 / 0.91 |
+| p8322 | top | 0.54 / 0.57 | 0.31 / 0.66 |
+| p3322_nostage | low | 1.22 / 1.73 | 2.41 / 1.83 |
+| p3322_nostage | mid | 1.22 / 1.47 | 2.52 / 3.16 |
+| p3322_nostage | top | 1.25 / 1.25 | 1.31 / 2.70 |
+
 With self-heating off (selft 0) the same runs give what is electrical: the largest |thermal_tail| and the sample copy's electrical recovery at the next sampling instant, over the nine cases: OP - ON referred to the input (toward the previous sign), the common emitter's and the stage emitters' (CN - CP) distance from their final values (mV):
 
 | point | |thermal_tail| selft 0 | preamp recovery | ep | cn - cp | preamp recovery, selft 1 |
@@ -221,7 +238,7 @@ Per point over its nine cases (selft 1): least in-pattern level at 2 / 0.5 mV (m
 
 **thermal_tail** (long dwell, latch-referred) is 2.2 mV at 3/3/2/2, 2.4 at 8/3/2/2, 3.5 at 6/4/2/2 and 5.8 at the sizes point; its preamp-referred share falls with the preamp's units (3 units 1.80, 6 units 1.59, 8 units 1.11 mV), the rest is the track pair's own heating divided by the preamp's gain, and at the lowest tap after full scale high an electrical share: VIN at 1.912 V forward-biases the input device's base-collector junction against a collector held at VDD - VBE by the stage, and a long dwell leaves more stored charge than one sample (self-heating off: up to 0.56 mV at 3/3/2/2, 5.1 mV at the sizes point). The hand check at the sizes point, tt, middle tap, gives run / hand 0.93 (full scale high) and 0.97 (low).
 
-**For the next issue's sizing**: keep the stage (2 units; 1 and 3 change little); 3 track and 2 cross units on RL 400 ohm, R0 300 ohm; the preamp at 0.6-0.8 mA with more units (8/3/2/2 at 0.8 / 0.5 mA keeps the 25 ns verdicts, has the fewest wrong junction tests, 3 of 18, and lowers the preamp-referred tail from 1.80 to 1.11 mV against 3 units; 6/4/2/2 also keeps the 25 ns verdicts at the middle tap but fails at slow_hot's lowest); weigh the fast_cold level margin (135-140 mV against 125 mV), the input pair's least VCE at the top of the range (down to 0.35 V with 8 units), and the step runs' 1.47 V after a long dwell. The decide and hyst benches should run the pattern for 25 ns or more, and the report of their verdicts should say that the alternation helps the latch (a junction test, or a test followed by the tap, shows the decision without that help).
+**For the next issue's sizing**: keep the stage (2 units; 1 and 3 change little); 3 track and 2 cross units on RL 400 ohm, R0 300 ohm; the preamp at 0.6-0.8 mA with more units (8/3/2/2 at 0.8 / 0.5 mA keeps the 25 ns verdicts, has the fewest wrong junction tests, 3 of 18, and lowers the preamp-referred tail from 1.80 to 1.11 mV against 3 units; 6/4/2/2 also keeps the 25 ns verdicts at the middle tap but fails at slow_hot's lowest); weigh the fast_cold level margin (135-140 mV against 125 mV), the input pair's least VCE at the top of the range (down to 0.35 V with 8 units), and the step runs' 1.47 V after a long dwell. The decide and hyst benches should run the pattern for 25 ns or more, and the report of their verdicts should say that the alternation helps the latch (a junction test shows the decision against the next sample's push; a test followed by a sample at the tap, which would show it with none, was not run here).
 
 ## Not run
 
