@@ -43,8 +43,9 @@ failed operating point (step: rerun with nodesets) is retried once and the recor
 
 `python3 study/memory.py` writes study/memory.md from the recorded runs (study/memory/*.csv);
 `python3 study/memory.py --record` reruns them all and rewrites the two decks under
-study/memory/ (under `taskset -c 0-2`, three runs side by side, about 35 min);
-`--record-long` reruns the 25 ns check alone and puts its rows in place in pattern.csv.
+study/memory/ (under `taskset -c 0-2`, three runs side by side, about 45 min);
+`--record-long` reruns the 25 ns check alone and `--record-neutral` the neutral check (a sample
+at the tap after each test), each putting its rows in place in pattern.csv.
 """
 import concurrent.futures
 import math
@@ -76,6 +77,7 @@ EDGE_PS = 25.0                 # clock and input edges
 DELAY_PS = 125.0               # CK starts high (track); its first fall begins here
 TESTS_SHORT = 18               # test decisions per block (9 at each d): 36 samples, 9 ns
 TESTS_LONG = 50                # per block in the 25 ns check: 100 samples, 25 ns
+TESTS_NEUTRAL = 12             # per block in the neutral check: 36 samples (with the taps), 9 ns
 TMAX_PS = (2.0, 1.0)           # pattern runs: the largest time step, then the retry's
 SHORT_NS = (4 * TESTS_SHORT + 1) * PERIOD_PS / 1e3   # a short pattern run's length
 T0_PS = 400.0                  # step runs: every copy starts its ramp to the tap here
@@ -137,10 +139,12 @@ def point_label(name):
 
 # ---- patterns
 
-def pattern(order, n_tests, point):
+def pattern(order, n_tests, point, neutral=False):
     """[(level V, kind, d_mv, expected sign)] of one block: full scale of the order's sign, then a
     test level d from the tap on the other side, n_tests times, d alternating over D_MV. kind is
-    'fs' or 'test'; a full-scale sample expects its own sign. Needs the tap (V) in point['tap']."""
+    'fs' or 'test'; a full-scale sample expects its own sign. With neutral, a sample at the tap
+    itself (kind 'tap', expected 0, not read as a decision) follows each test, so that nothing
+    pushes the latch while it decides the test. Needs the tap (V) in point['tap']."""
     if order not in SIGNS:
         raise ValueError(f"order must be one of {SIGNS}, not {order!r}")
     if not (isinstance(n_tests, int) and n_tests >= len(D_MV) and n_tests % len(D_MV) == 0):
@@ -153,6 +157,8 @@ def pattern(order, n_tests, point):
         d = D_MV[k % len(D_MV)]
         out.append((fs, "fs", None, sign))
         out.append((tap - sign * d * 1e-3, "test", d, -sign))
+        if neutral:
+            out.append((tap, "tap", None, 0))
     return out
 
 
@@ -185,7 +191,7 @@ def _point(tap_where):
 
 
 def pattern_deck(name, corner, tap_where, selft=1, n_tests=TESTS_SHORT, orders=SIGNS,
-                 tmax_ps=TMAX_PS[0]):
+                 tmax_ps=TMAX_PS[0], neutral=False):
     """(deck text, samples) of a pattern run: the blocks of `orders`, then one more full-scale
     high sample, so that the last test of each block is followed by full scale of its own sign
     (a junction; every other test is followed by full scale of the other sign). samples lists
@@ -195,7 +201,7 @@ def pattern_deck(name, corner, tap_where, selft=1, n_tests=TESTS_SHORT, orders=S
     vdd = standin.corner_vdd(corner)
     samples = []
     for order in orders:
-        samples += [s + (order,) for s in pattern(order, n_tests, p)]
+        samples += [s + (order,) for s in pattern(order, n_tests, p, neutral)]
     samples.append((slice_point.full_scale(p)[1], "fs", None, 1, "end"))
     stop = strobe_ps(len(samples)) + EDGE_PS
     body = standin.standin(**over) + standin.receiver("m", p)
@@ -409,6 +415,8 @@ def decisions(wave, samples, valid_v, inst="xs", qp="qp_m", qn="qn_m"):
         raise ValueError(f"valid level {valid_v!r} must be a number > 0")
     out = []
     for k, (level, kind, d_mv, sign, order) in enumerate(samples, start=1):
+        if kind == "tap":
+            continue
         q = at(wave, qp, strobe_ps(k)) - at(wave, qn, strobe_ps(k))
         ts = _sample_ps(k)
         o = at(wave, f"{inst}.op", ts) - at(wave, f"{inst}.on", ts)
@@ -543,11 +551,12 @@ def run_pattern(name, corner, tap_where, selft=1, length="short", folder=RUNS):
     tests that full scale of the other sign follows (n_2, n_05 of them); jn_hi / jn_lo the level
     of each block's junction test. A run that stops on 'timestep too small' is rerun with the
     next of TMAX_PS (tmax_ps records which)."""
-    n_tests = {"short": TESTS_SHORT, "long": TESTS_LONG}[length]
+    n_tests = {"short": TESTS_SHORT, "long": TESTS_LONG, "neutral": TESTS_NEUTRAL}[length]
     sub = Path(folder) / f"pattern_{name}_{corner}_{tap_where}_s{selft}_{length}"
     start = time.time()
     (samples, (_, wave, devs)), tmax = _retrying(
-        lambda t: pattern_deck(name, corner, tap_where, selft, n_tests, tmax_ps=t),
+        lambda t: pattern_deck(name, corner, tap_where, selft, n_tests, tmax_ps=t,
+                               neutral=length == "neutral"),
         lambda deck: (deck[1], run_deck(deck[0], sub, PATTERN_EXTRA)), TMAX_PS)
     wall = time.time() - start
     p = slice_point.load()
@@ -563,7 +572,8 @@ def run_pattern(name, corner, tap_where, selft=1, length="short", folder=RUNS):
             row.update({f"lvl_{tag}": lvl, f"wrong_{tag}": wrong, f"op_{tag}": op,
                         f"lat_{tag}": lat})
             row[f"n_{_dtag(d)}"] += n
-        row[f"jn_{order}"] = worst_tests(dec, order, junction=True)[0]
+        row[f"jn_{order}"] = (math.nan if length == "neutral" else
+                              worst_tests(dec, order, junction=True)[0])
     row["wrong_jn"] = sum(not r["correct"] for r in dec if r["junction"])
     row["fs_wrong"] = sum(not r["correct"] for r in dec if r["kind"] == "fs")
     n_stage = point_sizes(name)["n_stage"]
@@ -674,14 +684,24 @@ TEXT_FIELDS = {"point", "corner", "tap", "length", "vce_device", "vce_where"}
 INT_FIELDS = {"selft", "n_2", "n_05", "fs_wrong", "nodeset"}
 
 
+NEUTRAL_POINTS = ("sizes_i65", "p3322", "p6422", "p8322", "p8322_f01")
+COMMAND_NEUTRAL = "python3 study/memory.py --record-neutral"
+
+
 def long_jobs():
     """The 25 ns check's runs: (kind, point, corner, tap, selft, length)."""
     return [("pattern", n, c, "mid", 1, "long") for n in LONG_POINTS for c in CORNERS]
 
 
+def neutral_jobs():
+    """The neutral check's runs (a tap sample after each test), every corner and tap."""
+    return [("pattern", n, c, t, 1, "neutral") for n in NEUTRAL_POINTS for c in CORNERS
+            for t in TAPS]
+
+
 def jobs():
     """The recorded run's list: (kind, point, corner, tap, selft, length); the long runs first."""
-    out = long_jobs()
+    out = long_jobs() + neutral_jobs()
     for n in POINTS:
         for c in CORNERS:
             for t in TAPS:
@@ -752,19 +772,25 @@ def record(job_list=None, workers=3, folder=RUNS):
     return pat, stp, failed
 
 
-def record_long(workers=3, folder=RUNS):
-    """Rerun the 25 ns check alone (long_jobs) and put its rows in place of the long rows of
-    study/memory/pattern.csv, keeping its other rows and notes and adding a note of this run."""
+PARTS = {"long": ("the 25 ns check", COMMAND_LONG, long_jobs),
+         "neutral": ("the neutral check", COMMAND_NEUTRAL, neutral_jobs)}
+
+
+def record_part(length, workers=3, folder=RUNS):
+    """Rerun one part of the pattern runs alone (PARTS: 'long' or 'neutral') and put its rows in
+    place of that length's rows of study/memory/pattern.csv, keeping its other rows and notes and
+    adding a note of this run."""
+    what, command, make = PARTS[length]
     rows, notes = read_records(PATTERN_CSV, PATTERN_FIELDS)
     start = time.time()
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        done = list(pool.map(lambda j: _one(j, folder), long_jobs()))
+        done = list(pool.map(lambda j: _one(j, folder), make()))
     wall = time.time() - start
-    keep = [r for r in rows if r["length"] != "long"]
+    keep = [r for r in rows if r["length"] != length]
     new = [r for _, r in done]
-    note = "\n".join(n.lstrip("# ") for n in notes[1:] if "(the 25 ns check)" not in n)
-    note += (f"\nthe {len(new)} rows of length 'long' (the 25 ns check): made by "
-             f"{COMMAND_LONG} (under taskset -c 0-2), {wall:.0f} s wall")
+    note = "\n".join(n.lstrip("# ") for n in notes[1:] if f"({what})" not in n)
+    note += (f"\nthe {len(new)} rows of length '{length}' ({what}): made by "
+             f"{command} (under taskset -c 0-2), {wall:.0f} s wall")
     write_records(PATTERN_CSV, PATTERN_FIELDS, new + keep, note.replace("\n", "\n# "))
     return new
 
@@ -786,7 +812,8 @@ def read_records(path, fields):
                     r[k] = v
                 elif k in INT_FIELDS or k.startswith("wrong_"):
                     r[k] = int(v)
-                elif v == "none" and k.startswith("rec_c_"):
+                elif v == "none" and (k.startswith("rec_c_") or (
+                        k.startswith("jn_") and rec["length"] == "neutral")):
                     r[k] = math.nan
                 else:
                     r[k] = float(v)
@@ -1000,7 +1027,7 @@ def report(pattern_csv=PATTERN_CSV, step_csv=STEP_CSV):
            "`python3 study/memory.py` from the recorded runs study/memory/pattern.csv and "
            "study/memory/step.csv.", "",
            f"Run: `{COMMAND}` under `taskset -c 0-2` ({_run_note(pnotes)}"
-           + "".join(f"; {n.lstrip('# ')}" for n in pnotes if "(the 25 ns check)" in n)
+           + "".join(f"; {n.lstrip('# ')}" for n in pnotes if "rows of length" in n)
            + "). Kit models as "
            "shipped (self-heating on) except in the rows marked selft 0, which switch it off "
            "on every npn13G2 of the deck to split the two mechanisms. No mismatch, no noise "
@@ -1085,6 +1112,28 @@ def report(pattern_csv=PATTERN_CSV, step_csv=STEP_CSV):
             f"(selft 1, {SHORT_NS:g} ns runs): after full scale high {blocks.get('hi', 0)}, "
             "after full "
             f"scale low {blocks.get('lo', 0)}.", ""]
+    # the neutral check
+    neut = [n for n in NEUTRAL_POINTS if cases(pat, n, 1, "neutral")]
+    if neut:
+        out += ["The neutral check: the same history before each test (full scale of the other "
+                "sign), but the sample after each test sits at the tap, so nothing pushes the "
+                f"latch while it decides ({TESTS_NEUTRAL} tests a block, 6 at each d; full scale "
+                "one sample in three, so the heated side warms less than in the alternation). "
+                "Least level 2 mV / 0.5 mV over the nine cases (mV), where, and wrong counts, "
+                "beside the alternation's:", "",
+                "| point | alternation | wrong | neutral | where (0.5 mV) | wrong |",
+                "|---|---|---|---|---|---|"]
+        for n in neut:
+            cells = []
+            for length in ("short", "neutral"):
+                lv = [point_worst(pat, n, d, 1, length) for d in D_MV]
+                cells.append(f"{_mv(lv[0][1])} / {_mv(lv[1][1])}")
+                if length == "neutral":
+                    cells.append(f"{lv[1][0][0]} {lv[1][0][1]}, after "
+                                 f"{'high' if lv[1][2] == 'hi' else 'low'}")
+                cells.append(f"{lv[0][3]} + {lv[1][3]}")
+            out.append(f"| {n} | " + " | ".join(cells) + " |")
+        out.append("")
     # where the memory sits: the preamp's output at the sampling instant
     out += ["Where the memory sits: the preamp's output difference OP - ON at the sampling "
             "instant of each test (times the input's sign), referred to the input through the "
@@ -1164,8 +1213,10 @@ def report(pattern_csv=PATTERN_CSV, step_csv=STEP_CSV):
             "latch tracking) through the gain to the latch. `thermal_tail` of a sign is the "
             "dwell copy's latch-referred shift less the sample copy's at the next sampling "
             f"instant ({PERIOD_PS - EDGE_PS / 2:g} ps after the ramp starts): what the dwell "
-            "adds to one full-scale sample, as the hyst bench's repeat from a full-scale "
-            "operating point will read it. Positive: toward the dwell's sign, against the next "
+            "adds to one full-scale sample, the difference architecture 7's thermal_tail row "
+            "names (the trip after an operating point at full scale against the trip after one "
+            "sample), read here without a trip search. Positive: toward the dwell's sign, "
+            "against the next "
             "decision of the other sign.", "",
             "thermal_tail after full scale high / low (mV):", ""]
     out += tail_table(stp, [n for n in ran])
@@ -1324,8 +1375,9 @@ def _reading(pat, stp):
     out = ["## What the figures say", "",
            "Per point over its nine cases (selft 1): least in-pattern level at 2 / 0.5 mV (mV) "
            "and wrong decisions; the junction tests' least level and wrong count (of 18); the "
-           "largest memory left at the preamp and at the latch at the sampling instant "
-           "(0.5 mV tests, mV at the input; over 0.5 the sign there is wrong); the largest "
+           "largest memory left at the preamp and at the latch at the middle of the sampling "
+           "edge (0.5 mV tests, mV at the input; the latch still tracks after that instant, so "
+           "a figure over 0.5 does not by itself make the decision wrong); the largest "
            "thermal_tail (mV); the largest VCE of the pattern runs (V):", "",
            "| point | sizes | 2 / 0.5 mV level | wrong | junction level, wrong | memory at the "
            "preamp / latch | thermal_tail | VCE |", "|---|---|---|---|---|---|---|---|"]
@@ -1344,6 +1396,10 @@ def _reading(pat, stp):
     if any(n not in f for n in need):
         return out + ["", "Not read: a point of the reading has no record."]
     longs = {(r["point"], r["corner"]): r for r in pat if r["length"] == "long"}
+
+    def neutral_wrong(n):
+        got = cases(pat, n, 1, "neutral")
+        return "not run" if not got else str(sum(case_worst(r)[0.5][2] for r in got.values()))
 
     def long_wrong(n, c):
         r = longs.get((n, c))
@@ -1372,13 +1428,15 @@ def _reading(pat, stp):
         "better at slow_hot's lowest tap and at fast_cold). The stage's size hardly matters "
         f"(3/3/2/2 with 1, 2, 3 units: memory at the preamp {f['p3322_st1']['op_mem']:.2f}, "
         f"{f['p3322']['op_mem']:.2f}, {f['p3322_st3']['op_mem']:.2f} mV; thermal_tail "
-        f"{f['p3322_st1']['tail']:.2f}, {f['p3322']['tail']:.2f}, {f['p3322_st3']['tail']:.2f} mV). "
+        f"{f['p3322_st1']['tail']:.2f}, {f['p3322']['tail']:.2f}, "
+        f"{f['p3322_st3']['tail']:.2f} mV). "
         f"Without it the input range 1.4-1.912 V puts the off input device at VCE "
         f"{nost_vce:.2f} V (its collector at VDD), over the 1.5 V ceiling; with it the largest "
         f"VCE of the pattern runs is {pat_vce:.2f} V (clock pair or receiving pair), and up to "
         f"{max(step_vce):.2f} V in the step runs, the VREF-side input "
-        "device just after the step from a long dwell at full scale high (its collector, the "
-        "stage's unbiased emitter, stays high while its emitter falls with VIN).", "",
+        "device just after the step from a long dwell at full scale high (its collector is the "
+        "stage's emitter, which carries no current during the dwell; its emitter falls with "
+        "VIN).", "",
         "**The point of design/slice_sizes.json fails memory, electrically.** 4/2/4/4/2 units, "
         f"0.4 / 0.6 mA, R0 400, RL 500 ohm: {w('sizes')} decisions wrong (2 mV + 0.5 mV: every "
         "0.5 mV decision at tt and slow_hot and most at fast_cold, every 2 mV decision at "
@@ -1394,52 +1452,62 @@ def _reading(pat, stp):
         f"{f['p6422']['wrong_05']} wrong 0.5 mV decisions at slow_hot's lowest tap. The "
         "fast_cold levels (about 135-140 mV) sit close to the 125 mV valid level at every "
         "point with RL 400 ohm and 0.5 mA.", "",
-        "**The in-pattern 0.5 mV verdicts lean on the next sample.** The input moves right "
-        "after the sampling edge and its full-scale swing reaches the regenerating latch, "
-        "pushing it away from the new input's sign; in the specification's alternation the "
-        "next sample is always full scale of the other sign, so it pushes toward the right "
-        "answer. The junction tests (followed by full scale of their own sign) show the "
-        f"decision without that help: 3/3/2/2 gets {f['p3322']['wrong_jn']} of 18 wrong, and its "
-        f"latch already holds the wrong sign at the sampling instant ({f['p3322']['lat_mem']:.2f} "
-        "mV of memory against a 0.5 mV test); 8/3/2/2 gets "
-        f"{f['p8322']['wrong_jn']} wrong ({f['p8322_f01']['wrong_jn']} with 0.1 mA followers), "
-        "all at slow_hot, with "
-        f"{f['p8322']['lat_mem']:.2f} mV at the latch. The 25 ns check says the same from the "
-        "thermal side: 3/3/2/2's middle-tap 0.5 mV decisions turn wrong 15-20 ns into a block "
+        "**The next sample reaches the deciding latch.** The input moves right after the "
+        "sampling edge, and its full-scale swing reaches the regenerating latch through the "
+        "track pair, pushing it away from the new input's sign. In the specification's "
+        "alternation the next sample is always full scale of the other sign, so it pushes "
+        "toward the right answer; the junction tests (followed by full scale of their own "
+        "sign) take the push against them: 3/3/2/2 gets "
+        f"{f['p3322']['wrong_jn']} of 18 wrong, 6/4/2/2 {f['p6422']['wrong_jn']}, 8/3/2/2 "
+        f"{f['p8322']['wrong_jn']} ({f['p8322_f01']['wrong_jn']} with 0.1 mA followers, all at "
+        "slow_hot), the sizes point all 18. With nothing after the test (the neutral check, a "
+        "sample at the tap after each test) 3/3/2/2 and 8/3/2/2 decide every 0.5 mV sample "
+        f"right at the nine cases ({neutral_wrong('p3322')} and {neutral_wrong('p8322')} wrong), "
+        "so their in-pattern verdicts do not rest on the alternation's push; the junction "
+        "failures are the input's feedthrough into the latch while it regenerates, a mechanism "
+        "beside memory that the decide bench's alternation never shows. Memory itself: the "
+        "preamp still holds "
+        f"{f['p3322']['op_mem']:.2f} mV (3/3/2/2) and {f['p8322']['op_mem']:.2f} mV (8/3/2/2) "
+        "of the previous sample at the middle of the sampling edge, input-referred.", "",
+        "**The thermal steady state changes the 0.5 mV verdicts at 3/3/2/2.** In the 25 ns "
+        "check its middle-tap 0.5 mV decisions turn wrong 15-20 ns into a block "
         f"(tt {long_wrong('p3322', 'tt')}, fast_cold {long_wrong('p3322', 'fast_cold')} "
-        "wrong in 25 ns a block, junctions apart; the preamp's output at the sampling instant "
-        "drifts to the wrong sign as the heated side warms, from about 10 ns, and the next "
-        "sample's help carries the latch a few ns longer), so its short runs' 0.5 mV verdicts "
-        "do not hold at the "
-        "pattern's thermal steady state; 6/4/2/2 and 8/3/2/2 (both follower currents) keep "
-        "every verdict at 25 ns. The dwell shift decays with "
+        "wrong in 25 ns a block, junctions apart): the preamp's output at the sampling instant "
+        "drifts to the wrong sign from about 10 ns as the heated side warms, and the next "
+        "sample's push carries the latch a few ns longer. Its short runs' 0.5 mV verdicts do "
+        "not hold at the pattern's thermal steady state; 6/4/2/2 and 8/3/2/2 (both follower "
+        "currents) keep every verdict at 25 ns. The dwell shift decays with "
         f"{min(decays):.0f}-{max(decays):.0f} ns in these runs (the card's rth x cth is 4.9 ns), "
-        "so a pattern shorter than about 25 ns does not reach that state.", "",
+        "so a pattern much shorter than 25 ns does not reach that state.", "",
         "**thermal_tail** (long dwell, latch-referred) is "
         f"{f['p3322']['tail']:.1f} mV at 3/3/2/2, {f['p8322']['tail']:.1f} at 8/3/2/2, "
         f"{f['p6422']['tail']:.1f} at 6/4/2/2 and {f['sizes']['tail']:.1f} at the sizes point; "
         "its preamp-referred share falls with the preamp's units (3 units "
         f"{tail_pre['p3322']:.2f}, 6 units {tail_pre['p6422']:.2f}, 8 units "
-        f"{tail_pre['p8322']:.2f} mV), the rest is the track pair's own heating divided by the "
-        "preamp's gain, and at the lowest tap after full scale high an electrical share: VIN at "
-        "1.912 V forward-biases the input device's base-collector junction against a collector "
-        "held at VDD - VBE by the stage, and a long dwell leaves more stored charge than one "
-        f"sample (self-heating off: up to {elec:.2f} mV at 3/3/2/2, {elec_s:.1f} mV at the sizes "
-        "point). The hand check at the sizes point, tt, middle tap, gives run / hand "
+        f"{tail_pre['p8322']:.2f} mV); the rest arises after the preamp (the latch tracking: its "
+        "track pair's heating and its own recovery, not split further). At the lowest tap after "
+        "full scale high part of it is electrical (self-heating off: up to "
+        f"{elec:.2f} mV at 3/3/2/2, {elec_s:.1f} mV at the sizes point); there VIN at 1.912 V "
+        "stands above the input device's collector, which the stage holds at VDD - VBE (least "
+        "input pair VCE 0.35-0.5 V in the runs), and the long dwell and the single sample leave "
+        "it in different states: a reading of the figures, not a split made here. The hand "
+        "check at the sizes point, tt, middle tap, gives run / hand "
         f"{hand[0]:.2f} (full scale high) and {hand[1]:.2f} (low).", "",
         "**For the next issue's sizing**: keep the stage (2 units; 1 and 3 change little); "
         "3 track and 2 cross units on RL 400 ohm, R0 300 ohm; the preamp at 0.6-0.8 mA with "
-        "more units (8/3/2/2 at 0.8 / 0.5 mA keeps the 25 ns verdicts, has the fewest wrong "
-        f"junction tests, {f['p8322']['wrong_jn']} of 18, and lowers the preamp-referred tail "
+        "more units (8/3/2/2 at 0.8 / 0.5 mA keeps the 25 ns verdicts and the neutral check's, "
+        f"has the fewest wrong junction tests, {f['p8322']['wrong_jn']} of 18, and lowers the "
+        "preamp-referred tail "
         f"from {tail_pre['p3322']:.2f} to {tail_pre['p8322']:.2f} mV against 3 units; 6/4/2/2 "
         "also keeps the 25 ns verdicts at the middle tap but fails at slow_hot's lowest); "
         "weigh the fast_cold level margin (135-140 mV against 125 mV), the input "
         "pair's least VCE at the top of the range (down to 0.35 V with 8 units), and the step "
-        f"runs' {max(step_vce):.2f} V after a long dwell. The decide and hyst benches should run the pattern "
-        "for 25 ns or more, and the report of their verdicts should say that the alternation "
-        "helps the latch (a junction test shows the decision against the next sample's push; "
-        "a test followed by a sample at the tap, which would show it with none, was not run "
-        "here).",
+        f"runs' {max(step_vce):.2f} V after a long dwell. The decide and hyst benches should "
+        "run the pattern "
+        "for 25 ns or more, and should say that the alternation's next sample pushes the "
+        "latch toward the right answer; the input's feedthrough into the regenerating latch "
+        "(the junction tests) is for the sizing to weigh with the track pair's size and the "
+        "input edge, as the kick is.",
     ]
     return out + [""] + text
 
@@ -1478,10 +1546,10 @@ def main(argv):
     if argv == ["--record"]:
         record()
         write_decks()
-    elif argv == ["--record-long"]:
-        record_long()
+    elif argv in (["--record-long"], ["--record-neutral"]):
+        record_part(argv[0].split("-")[-1])
     elif argv:
-        sys.exit("usage: python3 study/memory.py [--record | --record-long]")
+        sys.exit("usage: python3 study/memory.py [--record | --record-long | --record-neutral]")
     REPORT.write_text(report())
     print(f"wrote {REPORT.relative_to(ROOT)}")
 

@@ -329,3 +329,22 @@ def test_ngspice_error_fails(tmp_path):
             ".control\nset num_threads=1\nop\nwrdata wave.dat @VECTORS@\n.endc\n.end\n")
     with pytest.raises(RuntimeError, match="ngspice failed"):
         m.run_deck(text, tmp_path, [])
+
+
+def test_neutral_pattern_puts_the_tap_after_each_test():
+    p = dict(slice_point.load(), tap=1.656)
+    blk = m.pattern("hi", 2, p, neutral=True)
+    assert [s[1] for s in blk] == ["fs", "test", "tap"] * 2
+    assert all(s[0] == 1.656 and s[3] == 0 for s in blk if s[1] == "tap")
+    samples = [s + ("hi",) for s in blk]
+    dec = m.decisions(_wave(samples, [0.3, -0.3, 0.0, 0.3, -0.3, 0.0]), samples, VALID)
+    # the tap samples are not decisions, and no test is a junction
+    assert [d["k"] for d in dec] == [1, 2, 4, 5]
+    assert not any(d["junction"] for d in dec)
+
+
+def test_junction_may_be_missing_only_in_a_neutral_row():
+    rows, _ = m.read_records(CASES / "pattern_jn_none_neutral.csv", m.PATTERN_FIELDS)
+    assert math.isnan(rows[0]["jn_hi"])
+    with pytest.raises(RuntimeError, match="garbled"):
+        m.read_records(CASES / "pattern_jn_none_short.csv", m.PATTERN_FIELDS)
