@@ -1066,6 +1066,8 @@ def report(pattern_csv=PATTERN_CSV, step_csv=STEP_CSV):
             kinds.append(f"pattern selft 0 {len(cases(pat, n, 0))}")
         if cases(pat, n, 1, "long"):
             kinds.append(f"25 ns pattern {len(cases(pat, n, 1, 'long'))}")
+        if cases(pat, n, 1, "neutral"):
+            kinds.append(f"neutral pattern {len(cases(pat, n, 1, 'neutral'))}")
         kinds.append(f"step {len(cases(stp, n))}")
         if cases(stp, n, 0):
             kinds.append(f"step selft 0 {len(cases(stp, n, 0))}")
@@ -1223,7 +1225,8 @@ def report(pattern_csv=PATTERN_CSV, step_csv=STEP_CSV):
     # largest per point
     out += ["", "The larger sign per point (over its nine cases), and the preamp-referred share:",
             "", "| point | thermal_tail (mV) | where | preamp-referred (mV) | preamp gain "
-            "| decay time of the dwell shift (ns) |", "|---|---|---|---|---|---|"]
+            "| decay time of the dwell shift, from 1 to 4 ns after the step (ns) |",
+            "|---|---|---|---|---|---|"]
     for n in ran:
         got = cases(stp, n)
         if not got:
@@ -1263,7 +1266,7 @@ def report(pattern_csv=PATTERN_CSV, step_csv=STEP_CSV):
                 "next sampling instant, over the nine cases: OP - ON referred to the input "
                 "(toward the previous sign), the common emitter's and the stage emitters' "
                 "(CN - CP) distance from their final values (mV):", "",
-                "| point | |thermal_tail| selft 0 | preamp recovery | ep | cn - cp | "
+                "| point | thermal_tail, selft 0 (largest size) | preamp recovery | ep | cn - cp | "
                 "preamp recovery, selft 1 |", "|---|---|---|---|---|---|"]
         for n in offs:
             off = cases(stp, n, 0)
@@ -1339,7 +1342,8 @@ def report(pattern_csv=PATTERN_CSV, step_csv=STEP_CSV):
             "the hyst bench's own bisected trips (thermal_tail here is read from the output "
             "difference through the measured gain, with the clock held in track); stage sizes "
             "1 and 3 only at the 3/3/2/2 point; the 25 ns check only at the middle tap of "
-            f"{', '.join(LONG_POINTS)}; self-heating off only at {', '.join(SPLIT_PATTERN)} "
+            f"{', '.join(LONG_POINTS)}; the neutral check only at {', '.join(NEUTRAL_POINTS)}; "
+            f"junction tests only at 0.5 mV; self-heating off only at {', '.join(SPLIT_PATTERN)} "
             f"(pattern) and {', '.join(SPLIT_STEP)} (step). The card gives each device its own "
             "thermal node with no coupling between "
             "neighbours, so interdigitation cannot lower the tail here (architecture 3.1.1).", ""]

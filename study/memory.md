@@ -12,12 +12,12 @@ Points (units a side preamp/stage/track/cross/clock; 'nostage' = the input pair 
 |---|---|---|
 | sizes | 4/2/4/4/2 units, 0.4/0.6 mA, followers 0.15 mA, R0 400, RL 500 ohm | pattern 9 cases, pattern selft 0 9, 25 ns pattern 3, step 9, step selft 0 9 |
 | sizes_nostage | 4/0/4/4/2 units, 0.4/0.6 mA, followers 0.15 mA, R0 400, RL 500 ohm | pattern 9 cases, step 9, step selft 0 9 |
-| p3322 | 3/2/3/2/2 units, 0.6/0.5 mA, followers 0.15 mA, R0 300, RL 400 ohm | pattern 9 cases, pattern selft 0 9, 25 ns pattern 3, step 9, step selft 0 9 |
+| p3322 | 3/2/3/2/2 units, 0.6/0.5 mA, followers 0.15 mA, R0 300, RL 400 ohm | pattern 9 cases, pattern selft 0 9, 25 ns pattern 3, neutral pattern 9, step 9, step selft 0 9 |
 | p3322_nostage | 3/0/3/2/2 units, 0.6/0.5 mA, followers 0.15 mA, R0 300, RL 400 ohm | pattern 9 cases, step 9 |
-| p8322 | 8/2/3/2/2 units, 0.8/0.5 mA, followers 0.15 mA, R0 300, RL 400 ohm | pattern 9 cases, 25 ns pattern 3, step 9 |
-| p8322_f01 | 8/2/3/2/2 units, 0.8/0.5 mA, followers 0.1 mA, R0 300, RL 400 ohm | pattern 9 cases, 25 ns pattern 3, step 9 |
-| p6422 | 6/2/4/2/2 units, 0.6/0.5 mA, followers 0.15 mA, R0 300, RL 400 ohm | pattern 9 cases, 25 ns pattern 3, step 9 |
-| sizes_i65 | 4/2/4/4/2 units, 0.6/0.5 mA, followers 0.15 mA, R0 300, RL 400 ohm | pattern 9 cases, step 9 |
+| p8322 | 8/2/3/2/2 units, 0.8/0.5 mA, followers 0.15 mA, R0 300, RL 400 ohm | pattern 9 cases, 25 ns pattern 3, neutral pattern 9, step 9 |
+| p8322_f01 | 8/2/3/2/2 units, 0.8/0.5 mA, followers 0.1 mA, R0 300, RL 400 ohm | pattern 9 cases, 25 ns pattern 3, neutral pattern 9, step 9 |
+| p6422 | 6/2/4/2/2 units, 0.6/0.5 mA, followers 0.15 mA, R0 300, RL 400 ohm | pattern 9 cases, 25 ns pattern 3, neutral pattern 9, step 9 |
+| sizes_i65 | 4/2/4/4/2 units, 0.6/0.5 mA, followers 0.15 mA, R0 300, RL 400 ohm | pattern 9 cases, neutral pattern 9, step 9 |
 | p3322_st1 | 3/1/3/2/2 units, 0.6/0.5 mA, followers 0.15 mA, R0 300, RL 400 ohm | pattern 9 cases, step 9 |
 | p3322_st3 | 3/3/3/2/2 units, 0.6/0.5 mA, followers 0.15 mA, R0 300, RL 400 ohm | pattern 9 cases, step 9 |
 
@@ -159,7 +159,7 @@ thermal_tail after full scale high / low (mV):
 
 The larger sign per point (over its nine cases), and the preamp-referred share:
 
-| point | thermal_tail (mV) | where | preamp-referred (mV) | preamp gain | decay time of the dwell shift (ns) |
+| point | thermal_tail (mV) | where | preamp-referred (mV) | preamp gain | decay time of the dwell shift, from 1 to 4 ns after the step (ns) |
 |---|---|---|---|---|---|
 | sizes | 5.78 | slow_hot, low tap, after full scale high | 2.21 | 2.28 - 3.31 | 11.4 - 12.7 |
 | sizes_nostage | 2.02 | fast_cold, mid tap, after full scale low | 1.74 | 2.29 - 3.31 | 11.5 - 12.9 |
@@ -191,7 +191,7 @@ Through the range (tt): the heated unit's VCE at the full-scale operating point 
 
 With self-heating off (selft 0) the same runs give what is electrical: the largest |thermal_tail| and the sample copy's electrical recovery at the next sampling instant, over the nine cases: OP - ON referred to the input (toward the previous sign), the common emitter's and the stage emitters' (CN - CP) distance from their final values (mV):
 
-| point | |thermal_tail| selft 0 | preamp recovery | ep | cn - cp | preamp recovery, selft 1 |
+| point | thermal_tail, selft 0 (largest size) | preamp recovery | ep | cn - cp | preamp recovery, selft 1 |
 |---|---|---|---|---|---|
 | sizes | 5.064 | 0.852 | 0.090 | 0.003 | 0.877 |
 | sizes_nostage | 0.189 | 0.558 | 0.068 | no stage | 0.599 |
@@ -254,5 +254,5 @@ Per point over its nine cases (selft 1): least in-pattern level at 2 / 0.5 mV (m
 
 ## Not run
 
-Mismatch (no seeds: every run is the nominal stand-in), trnoise, the averaging chain and the ladder's resistance (VREF is an ideal source at the tap), extraction; the hyst bench's own bisected trips (thermal_tail here is read from the output difference through the measured gain, with the clock held in track); stage sizes 1 and 3 only at the 3/3/2/2 point; the 25 ns check only at the middle tap of sizes, p3322, p6422, p8322, p8322_f01; self-heating off only at sizes, p3322 (pattern) and sizes, sizes_nostage, p3322 (step). The card gives each device its own thermal node with no coupling between neighbours, so interdigitation cannot lower the tail here (architecture 3.1.1).
+Mismatch (no seeds: every run is the nominal stand-in), trnoise, the averaging chain and the ladder's resistance (VREF is an ideal source at the tap), extraction; the hyst bench's own bisected trips (thermal_tail here is read from the output difference through the measured gain, with the clock held in track); stage sizes 1 and 3 only at the 3/3/2/2 point; the 25 ns check only at the middle tap of sizes, p3322, p6422, p8322, p8322_f01; the neutral check only at sizes_i65, p3322, p6422, p8322, p8322_f01; junction tests only at 0.5 mV; self-heating off only at sizes, p3322 (pattern) and sizes, sizes_nostage, p3322 (step). The card gives each device its own thermal node with no coupling between neighbours, so interdigitation cannot lower the tail here (architecture 3.1.1).
 
