@@ -145,7 +145,7 @@ test: $(SETUP)
 STUDY_LIB := study/kitsim.py study/kitcard.py signoff/slice.limits.toml study/standin.py \
              design/slice_point.py design/slice_sizes.json benches/lib/slice_levels.inc
 .PHONY: study
-study: study/offset_budget.md study/averaging.md study/kickback.md
+study: study/offset_budget.md study/averaging.md study/kickback.md study/memory.md
 study/averaging.md: study/averaging.py study/averaging/row5_check.sp study/ladder.py study/kickback.py \
                     $(wildcard study/ladder/*.csv) $(STUDY_LIB) $(wildcard cells/*.spice) | $(SETUP)
 	$(PYTHON) study/averaging.py
@@ -155,6 +155,8 @@ study/kickback.md: study/kickback.py study/ladder.py \
 study/offset_budget.md: study/offset_budget.py study/averaging.py study/slice_track.py \
                         $(wildcard study/slice_track/*.csv) $(STUDY_LIB) | $(SETUP)
 	$(PYTHON) study/offset_budget.py
+study/memory.md: study/memory.py measure/vce.py $(wildcard study/memory/*.csv) $(STUDY_LIB) | $(SETUP)
+	$(PYTHON) study/memory.py
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"
