@@ -1457,19 +1457,24 @@ def _reading(pat, stp):
         "fast_cold levels (about 135-140 mV) sit close to the 125 mV valid level at every "
         "point with RL 400 ohm and 0.5 mA.", "",
         "**The next sample reaches the deciding latch.** The input moves right after the "
-        "sampling edge, and its full-scale swing reaches the regenerating latch through the "
-        "track pair, pushing it away from the new input's sign. In the specification's "
-        "alternation the next sample is always full scale of the other sign, so it pushes "
-        "toward the right answer; the junction tests (followed by full scale of their own "
-        "sign) take the push against them: 3/3/2/2 gets "
+        "sampling edge, and its full-scale swing reaches the regenerating latch, pushing it "
+        "away from the new input's sign (the path was not split here; the track pair, whose "
+        "bases are OP/ON, is the likely one). In the blocks run here (full scale of one sign, "
+        "then the test, repeated) the next sample is full scale of the other sign, so it "
+        "pushes toward the right answer. The specification's wording (each decision after a "
+        "full-scale sample of the other sign) also admits the alternation full scale high, "
+        "tap - d, full scale low, tap + d, in which every test is followed by full scale of its "
+        "own sign: every test is then a junction test. The junction tests take the push "
+        "against them: 3/3/2/2 gets "
         f"{f['p3322']['wrong_jn']} of 18 wrong, 6/4/2/2 {f['p6422']['wrong_jn']}, 8/3/2/2 "
         f"{f['p8322']['wrong_jn']} ({f['p8322_f01']['wrong_jn']} with 0.1 mA followers, all at "
         "slow_hot), the sizes point all 18. With nothing after the test (the neutral check, a "
         "sample at the tap after each test) 3/3/2/2 and 8/3/2/2 decide every 0.5 mV sample "
         f"right at the nine cases ({neutral_wrong('p3322')} and {neutral_wrong('p8322')} wrong), "
-        "so their in-pattern verdicts do not rest on the alternation's push; the junction "
+        "so their in-pattern verdicts do not rest on the blocks' push; the junction "
         "failures are the input's feedthrough into the latch while it regenerates, a mechanism "
-        "beside memory that the decide bench's alternation never shows. Memory itself: the "
+        "beside memory, and a decide bench that runs the alternation above meets it at every "
+        "test. Memory itself: the "
         "preamp still holds "
         f"{f['p3322']['op_mem']:.2f} mV (3/3/2/2) and {f['p8322']['op_mem']:.2f} mV (8/3/2/2) "
         "of the previous sample at the middle of the sampling edge, input-referred.", "",
@@ -1508,10 +1513,12 @@ def _reading(pat, stp):
         "pair's least VCE at the top of the range (down to 0.35 V with 8 units), and the step "
         f"runs' {max(step_vce):.2f} V after a long dwell. The decide and hyst benches should "
         "run the pattern "
-        "for 25 ns or more, and should say that the alternation's next sample pushes the "
-        "latch toward the right answer; the input's feedthrough into the regenerating latch "
-        "(the junction tests) is for the sizing to weigh with the track pair's size and the "
-        "input edge, as the kick is.",
+        "for 25 ns or more and in both sequences (the blocks, where the next sample helps, "
+        "and the alternation, where it pushes against every test), and say which each "
+        "verdict comes from; the input's feedthrough into the regenerating latch (the junction "
+        "tests: 3 of 18 wrong at the best point here) is a row-deciding mechanism for the "
+        "sizing to weigh with the track pair's size, the latch's tail and the input edge, as "
+        "the kick is.",
     ]
     return out + [""] + text
 

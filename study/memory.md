@@ -244,13 +244,13 @@ Per point over its nine cases (selft 1): least in-pattern level at 2 / 0.5 mV (m
 
 **The point of design/slice_sizes.json fails memory, electrically.** 4/2/4/4/2 units, 0.4 / 0.6 mA, R0 400, RL 500 ohm: 54 + 130 decisions wrong (2 mV + 0.5 mV: every 0.5 mV decision at tt and slow_hot and most at fast_cold, every 2 mV decision at slow_hot), the same with self-heating off; the latch still holds 5.3 mV (input-referred) of the previous sample at the sampling instant, the preamp 2.3 mV. At 3.1.1's currents and loads (0.6 / 0.5 mA, R0 300, RL 400) the same units improve to 2.3 mV and still fail at slow_hot (9 + 54 wrong). The points with 3 track and 2 cross units decide every in-pattern 2 mV and 0.5 mV sample right at the nine cases: 3/3/2/2 (least level 137 mV, fast_cold), 8/3/2/2 (136 mV; 132 mV with 0.1 mA followers); 6/4/2/2 has 6 wrong 0.5 mV decisions at slow_hot's lowest tap. The fast_cold levels (about 135-140 mV) sit close to the 125 mV valid level at every point with RL 400 ohm and 0.5 mA.
 
-**The next sample reaches the deciding latch.** The input moves right after the sampling edge, and its full-scale swing reaches the regenerating latch through the track pair, pushing it away from the new input's sign. In the specification's alternation the next sample is always full scale of the other sign, so it pushes toward the right answer; the junction tests (followed by full scale of their own sign) take the push against them: 3/3/2/2 gets 11 of 18 wrong, 6/4/2/2 8, 8/3/2/2 3 (1 with 0.1 mA followers, all at slow_hot), the sizes point all 18. With nothing after the test (the neutral check, a sample at the tap after each test) 3/3/2/2 and 8/3/2/2 decide every 0.5 mV sample right at the nine cases (0 and 0 wrong), so their in-pattern verdicts do not rest on the alternation's push; the junction failures are the input's feedthrough into the latch while it regenerates, a mechanism beside memory that the decide bench's alternation never shows. Memory itself: the preamp still holds 0.65 mV (3/3/2/2) and 0.37 mV (8/3/2/2) of the previous sample at the middle of the sampling edge, input-referred.
+**The next sample reaches the deciding latch.** The input moves right after the sampling edge, and its full-scale swing reaches the regenerating latch, pushing it away from the new input's sign (the path was not split here; the track pair, whose bases are OP/ON, is the likely one). In the blocks run here (full scale of one sign, then the test, repeated) the next sample is full scale of the other sign, so it pushes toward the right answer. The specification's wording (each decision after a full-scale sample of the other sign) also admits the alternation full scale high, tap - d, full scale low, tap + d, in which every test is followed by full scale of its own sign: every test is then a junction test. The junction tests take the push against them: 3/3/2/2 gets 11 of 18 wrong, 6/4/2/2 8, 8/3/2/2 3 (1 with 0.1 mA followers, all at slow_hot), the sizes point all 18. With nothing after the test (the neutral check, a sample at the tap after each test) 3/3/2/2 and 8/3/2/2 decide every 0.5 mV sample right at the nine cases (0 and 0 wrong), so their in-pattern verdicts do not rest on the blocks' push; the junction failures are the input's feedthrough into the latch while it regenerates, a mechanism beside memory, and a decide bench that runs the alternation above meets it at every test. Memory itself: the preamp still holds 0.65 mV (3/3/2/2) and 0.37 mV (8/3/2/2) of the previous sample at the middle of the sampling edge, input-referred.
 
 **The thermal steady state changes the 0.5 mV verdicts at 3/3/2/2.** In the 25 ns check its middle-tap 0.5 mV decisions turn wrong 15-20 ns into a block (tt 5, fast_cold 17 wrong in 25 ns a block, junctions apart): the preamp's output at the sampling instant drifts to the wrong sign from about 10 ns as the heated side warms, and the next sample's push carries the latch a few ns longer. Its short runs' 0.5 mV verdicts do not hold at the pattern's thermal steady state; 6/4/2/2 and 8/3/2/2 (both follower currents) keep every verdict at 25 ns. The dwell shift decays with 11-14 ns in these runs (the card's rth x cth is 4.9 ns), so a pattern much shorter than 25 ns does not reach that state.
 
 **thermal_tail** (long dwell, latch-referred) is 2.2 mV at 3/3/2/2, 2.4 at 8/3/2/2, 3.5 at 6/4/2/2 and 5.8 at the sizes point; its preamp-referred share falls with the preamp's units (3 units 1.80, 6 units 1.59, 8 units 1.11 mV); the rest arises after the preamp (the latch tracking: its track pair's heating and its own recovery, not split further). At the lowest tap after full scale high part of it is electrical (self-heating off: up to 0.56 mV at 3/3/2/2, 5.1 mV at the sizes point); there VIN at 1.912 V stands above the input device's collector, which the stage holds at VDD - VBE (least input pair VCE 0.35-0.5 V in the runs), and the long dwell and the single sample leave it in different states: a reading of the figures, not a split made here. The hand check at the sizes point, tt, middle tap, gives run / hand 0.93 (full scale high) and 0.97 (low).
 
-**For the next issue's sizing**: keep the stage (2 units; 1 and 3 change little); 3 track and 2 cross units on RL 400 ohm, R0 300 ohm; the preamp at 0.6-0.8 mA with more units (8/3/2/2 at 0.8 / 0.5 mA keeps the 25 ns verdicts and the neutral check's, has the fewest wrong junction tests, 3 of 18, and lowers the preamp-referred tail from 1.80 to 1.11 mV against 3 units; 6/4/2/2 also keeps the 25 ns verdicts at the middle tap but fails at slow_hot's lowest); weigh the fast_cold level margin (135-140 mV against 125 mV), the input pair's least VCE at the top of the range (down to 0.35 V with 8 units), and the step runs' 1.47 V after a long dwell. The decide and hyst benches should run the pattern for 25 ns or more, and should say that the alternation's next sample pushes the latch toward the right answer; the input's feedthrough into the regenerating latch (the junction tests) is for the sizing to weigh with the track pair's size and the input edge, as the kick is.
+**For the next issue's sizing**: keep the stage (2 units; 1 and 3 change little); 3 track and 2 cross units on RL 400 ohm, R0 300 ohm; the preamp at 0.6-0.8 mA with more units (8/3/2/2 at 0.8 / 0.5 mA keeps the 25 ns verdicts and the neutral check's, has the fewest wrong junction tests, 3 of 18, and lowers the preamp-referred tail from 1.80 to 1.11 mV against 3 units; 6/4/2/2 also keeps the 25 ns verdicts at the middle tap but fails at slow_hot's lowest); weigh the fast_cold level margin (135-140 mV against 125 mV), the input pair's least VCE at the top of the range (down to 0.35 V with 8 units), and the step runs' 1.47 V after a long dwell. The decide and hyst benches should run the pattern for 25 ns or more and in both sequences (the blocks, where the next sample helps, and the alternation, where it pushes against every test), and say which each verdict comes from; the input's feedthrough into the regenerating latch (the junction tests: 3 of 18 wrong at the best point here) is a row-deciding mechanism for the sizing to weigh with the track pair's size, the latch's tail and the input edge, as the kick is.
 
 ## Not run
 
