@@ -9,7 +9,7 @@ The second review's cases are in `doc/design_review.rst`.
 
 | finding | what it asked | covered by | state |
 |---|---|---|---|
-| F1 | track pair driven straight from OP/ON (VCE ~ VBE + dV); a stack table at every corner, held to a schematic .op within 30 mV | `benches/pair.sp` holds both reference pairs at that operating point (collectors 0.2 V above the bases) and row `vce_pair` reads 0.90 to 1.05 V over tt, slow_hot, fast_cold (primitives run). The other npn13G2 primitives at the slice's levels (`benches/lib/slice_levels.inc`, the starting numbers of architecture 3.1): `vce_follower` 1.02 to 1.16 V (base at the latch's low level, highest at fast_cold) and `vce_clockpair` 1.37 to 1.39 V (primitives run of the issue that added them), set by the clock device that is off, whose collector floats up to about vq_hi - ck_lo - Vt ln 2 with the stand-in latch devices of `benches/clockpair.sp`; `tests/test_clockpair_bench.py` holds the meter's figure to that node difference within 1 mV and the hand formula within 2 mV. The slice, `design/size_slice.py` and its stack table test | partly; the slice is not built yet |
+| F1 | track pair driven straight from OP/ON (VCE ~ VBE + dV); a stack table at every corner, held to a schematic .op within 30 mV | `benches/pair.sp` holds both reference pairs at that operating point (bases at the middle tap of `benches/lib/slice_levels.inc`, collectors 0.2 V above them) and row `vce_pair` reads 0.90 to 1.05 V over tt, slow_hot, fast_cold (primitives run). The other npn13G2 primitives at the slice's levels (`benches/lib/slice_levels.inc`, the starting numbers of architecture 3.1): `vce_follower` 1.02 to 1.16 V (base at the latch's low level, highest at fast_cold) and `vce_clockpair` 1.18 to 1.19 V at the clock levels of the slice's point (VDD - 1.2 / VDD - 0.9 V, issue 15: `signoff sim signoff/primitives.toml clockpair --corner C` and the primitives run; 1.37 to 1.39 V at the primitives' first levels, primitives run of the issue that added them), set by the clock device that is off, whose collector floats up to about vq_hi - ck_lo - Vt ln 2 with the stand-in latch devices of `benches/clockpair.sp`; `tests/test_clockpair_bench.py` holds the meter's figure to that node difference within 1 mV and the hand formula within 2 mV. The slice, `design/size_slice.py` and its stack table test | partly; the slice is not built yet |
 | F2 | `slice_row5` measured at its middle slice; the averaging-open fault in one link, two entries (lvs, offset_systematic) | `study/averaging.py` (report `study/averaging.md`, run `python3 study/averaging.py`, no Monte Carlo for the shifts): in `slice_row5` with R0/R1 = 1, one link between the middle slice and its right neighbour opened moves the middle trip by -7.7 to -8.0 mV on either polarity and by -14.3 to -15.3 mV on both (tt, slow_hot, fast_cold), past the 1 mV of offset_systematic; the same open in every slice moves it by 0.000 mV and raises sigma from 1.67 to 2.18 mV (one polarity) and 2.65 mV (both) at tt (numpy seed 2024, 2000 draws). The network is held to ngspice on a schematic row of five (cells pl_diffpair_n4_nx1, pl_rload_w1p00_l5p86_u4, pl_rseg_w2p00_l0p50; open-link shift -10.95 mV in both at R0/R1 = 2, within 0.4 % on every figure) by `tests/test_averaging.py`. The slice, `slice_row5` and fault `averaging_segment_open` | partly; the slice and the fault are not built yet |
 | F3 | a decision is correct only at the receiving stage's valid level; latch-tail fault a listed miss if it still clears it | the slice's decide bench and fault `latch_tail_halved`; the level (125 mV, one receiving npn13G2 pair at 0.3 mA, 50 fF) is derived in `doc/design_review.rst` case 1 from `study/review2/ecl_pair_*.sp` | not built yet |
 | F4 | offset by clocked bisection over +-32 mV to 0.05 mV, same history, both sides, checked against +-0.6 mV series offsets | the slice's offset bench and the trip search in `measure/`; the bisection stop with mismatch on is set by review 2 case 3 | not built yet |
@@ -35,3 +35,23 @@ repair and passes after it.
 | R3.2 | every parameter that changes a drawing in the cell's name when not the default, or refused (`pl::clockpair -units 1 -nx 10 -bus_s 1.27` wrote `pl_clockpair_n1_nx10` and `pl_diffpair_n1_nx10`) | `pl::nametags` (lib/peaklatch/util.tcl) adds `_bw`, `_bs`, `_sw`, `_bar` tags in `pl::diffpair`, `pl::clockpair`, `pl::follower`, `pl::rload` and `pl::tailmirror`; such lengths must lie on the 5 nm grid (`pl::length`). `tests/test_layout_procs.py::test_names_carry_every_parameter_that_changes_the_drawing` (the draw's call now writes `pl_clockpair_n1_nx10_bs1p27` around `pl_diffpair_n1_nx10_bs1p27`; default values spelled another way keep the short name) and `::test_mirrors_differing_in_wiring_get_their_own_names`; the off-grid and under-rule lengths in `::test_wrong_parameters_stop_the_procedure` | covered |
 | R3.3 | the kit's npn13G2 range Nx 1..10 refused in one shared check for every procedure that takes `-nx` (`pl::clockpair` passed it to `pl::diffpair` unchecked) | `pl::npn_nx` (lib/peaklatch/devices.tcl), called by `pl::diffpair`, `pl::clockpair` (before its pair is drawn), `pl::follower` and `pl::npn`; `tests/test_layout_procs.py::test_wrong_parameters_stop_the_procedure`: -nx 0, 11 and a fraction for each of the three procedures, each a one-line error naming the procedure and the range (the old code stopped inside KLayout or on a missing file); -nx 10 is drawn in the names test | covered |
 | R3.4 | `pl::diffpair`'s abba as the mirror-image pattern of `pl::rload` (A B B A \| B A A B); the reference cell signed off again; the pair bench prints its capacitance balance as a project row | `pl::pair_sides` (lib/peaklatch/util.tcl), shared by `pl::diffpair` and `pl::rload`; abba takes units a multiple of 4. `tests/test_layout_procs.py::test_pair_patterns_as_drawn` reads each device's side from the drawn GDS (the Via2 on its collector and base stubs) and holds A B B A B A A B, the mirror image with A and B exchanged and the common centroid for 4 and 8 units (the old code drew A B B A A B B A and failed it). `benches/pair.sp` measures `pl_diffpair_n4_nx1_abba` at the latch's 0.6 mA tail: project row `pair4_abba_cap_balance` (figure `cimb4_abba_pct`, at most 2 %) reads 0.18 % (tt), 0.17 % (slow_hot), 0.19 % (fast_cold) in the primitives run, against 0.78, 0.74 and 0.83 % for the old pattern (`signoff sim signoff/primitives.toml pair` at each corner on the old cell with this bench); `tests/test_pair_bench.py` holds the figure to known capacitors, the larger-of pick in both orders and the 2 % bar from both sides | covered |
+
+## Memory plan review (M1..M5) and kickback change review (K1..K3)
+
+The reviews of the memory plan and of the common-base stage (`design-review.md` beside the
+project). "Memory study" is `study/memory.py` (report `study/memory.md`, runs `python3
+study/memory.py --record`, `--record-long`, `--record-neutral`); "kickback study" is
+`study/kickback.py` (report `study/kickback.md`, run `python3 study/kickback.py --record`) with
+`study/ladder.py` (its section of `study/averaging.md`); both on the stand-in of
+`study/standin.py` (schematic, no mismatch, no extraction), built in issue 15.
+
+| finding | what it asked | covered by | state |
+|---|---|---|---|
+| M1 | the offset search relies on signoff's per-sample seed, and a test pins that reset draws the same sample under it | the offset bench, not built yet (issue 17) | not built yet |
+| M2 | the thermal tail of each sign, the larger reported | the memory study runs each sign of full scale at every corner and tap and reports `thermal_tail` after full scale high and low and the larger per point (2.19 mV at 3/3/2/2, 2.45 mV at 8/3/2/2, 5.78 mV at the point of `design/slice_sizes.json`, all latch-referred); its one-point hand check (rth 11.35 kK/W from the card, Ic x VCE of the heated unit from the run, dVBE/dT from the run's thermometer devices) reads run / hand 0.93 and 0.97, held within 0.75-1.33 by `tests/test_memory.py`. The hyst bench's own `thermal_tail` row waits for issue 17 | covered by the study; the bench is not built yet |
+| M3 | decide and hyst start at the tap and run the specification's pattern; 25 ns of it checked once | the memory study's pattern runs start from an operating point at the tap; its 25 ns check (middle tap, three corners, five points) changes the 0.5 mV verdicts of 3/3/2/2 at tt and fast_cold (wrong 15-20 ns into a block), so the short runs do not stand for the pattern's thermal steady state; its junction and neutral checks show that the next sample's swing reaches the regenerating latch (3/3/2/2: 11 of 18 junction tests wrong, 8/3/2/2: 3), which the decide bench must run in both sequences (report, "What the figures say") | covered by the study; the benches are not built yet |
+| M4 | hyst has its own no-mismatch runs at three corners; the long dwell is the own row `thermal_tail` | the hyst bench, not built yet (issue 17) | not built yet |
+| M5 | power from a lone slice on its own VDD and IBIAS; the receiving stage on its own supply | the decide bench, not built yet (issue 16); the receiving stage's own rail is in `design/slice_sizes.json` (`receiver.load_rail_v`) and `study/standin.py` | not built yet |
+| K1 | decide's receiving npn13G2 pair with its loads on their own 2.0 V rail; the stack table includes it | `design/slice_sizes.json`'s `receiver` section (0.3 mA, 1 kohm loads on a 2.0 V rail, 50 fF a side, 125 mV valid level) and `study/standin.py`'s `receiver()`; the memory study's pattern runs put it on QP/QN and count it in their largest VCE (1.28-1.31 V over the pattern runs with the stage; 1.31 V is the receiving pair at the point of `design/slice_sizes.json`, fast_cold), and every copy of the kickback study's runs drives one; `doc/design_review.rst` case 1's rule puts its loads on the 2.0 V rail. The stack table waits for `design/size_slice.py` (issue 16) | partly; the decide bench and the stack table are not built yet |
+| K2 | the clock at VDD - 1.2 / VDD - 0.9 V; the largest VCE of a clocked run counts the first edge; the clock pair's bench at the sizing's levels | the levels are in `design/slice_sizes.json` and `benches/lib/slice_levels.inc` (generated from it); `benches/clockpair.sp` reads them: `vce_clockpair` 1.175-1.186 V and the latch tail node 0.73-0.85 V (`signoff sim signoff/primitives.toml clockpair --corner C`, issue 15); every clocked study run reads VCE over the whole run from the operating point: the kickback study's largest with the stage is 1.359 V (the clock pair at the first edge, fast_cold; 1.318 V in steady clocking), the memory study's pattern runs 1.28-1.31 V; the memory study's step runs (clock held) read up to 1.47 V, the VREF-side input device just after a long dwell at full scale high (fast_cold, lowest tap) | partly; the stack table's short clocked run waits for `design/size_slice.py` |
+| K3 | one source for the slice's range, levels and sizes; no file keeps the old range; the ladder study rerun with the stage and the pending kickback row rewritten from it | `design/slice_point.py` reads `design/slice_sizes.json` and writes `benches/lib/slice_levels.inc` (`tests/test_slice_point.py`: the committed file is the generated one, a stale one fails, and each bad or missing entry fails with its name); `study/standin.py` builds the stand-in at any size from it (`tests/test_standin.py` holds each generated part to the committed cell at its size); `tests/test_one_source.py` scans every tracked file for the old range, its taps read as levels, and the old clock levels (on commit efba66b it flags twelve files, among them the four files of the review's five that held the range: `doc/design_review.rst`, `study/ladder.py`, `study/slice_track.py`, `study/offset_budget.py`; none now); the studies and `doc/design_review.rst` take their levels from the module; the ladder rerun with the stage chose the segment from the bank's middle-tap kick and rewrote `signoff/pending`'s kickback row | covered |
