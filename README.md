@@ -42,10 +42,11 @@ ERROR stops the build. `signoff/pending` lists every row not met and every part 
 | `rules/` | the project's own KLayout rule deck `guardring.drc` (the substrate guard ring: `klayout -b -r rules/guardring.drc -rd gds=FILE`; `make guardring` runs it on every cell with a ring, and `make check` does too), with its tests in `tests/` |
 | `layout/` | one Magic script per signed-off cell, calling the primitives |
 | `cells/` | the schematics, one SPICE `.subckt` per cell, written apart from the layout |
-| `benches/` | ngspice decks named as in the specification (`pair.sp`, `rload.sp`, `rseg.sp`, `mirror.sp`, `follower.sp`, `clockpair.sp`); `benches/lib/slice_levels.inc`, the slice's currents and levels that they share |
+| `benches/` | ngspice decks named as in the specification (`pair.sp`, `rload.sp`, `rseg.sp`, `mirror.sp`, `follower.sp`, `clockpair.sp`); `benches/lib/slice_levels.inc`, the slice's currents, levels and input range that they share, generated from `design/slice_sizes.json` |
+| `design/` | the slice's one source: `slice_sizes.json` (every size, current, level, the input range and the LSB) and `slice_point.py`, which reads it and writes `benches/lib/slice_levels.inc` (`python3 design/slice_point.py --write`; `--check` fails on a stale file) |
 | `measure/` | Python support for benches: `vce.py`, the VCE meter |
 | `signoff/` | the configurations, the locked limits' copies, `pending` |
-| `study/` | the offset budget (`offset_budget.py`) and the averaging study (`averaging.py`, with the ladder's segment from `ladder.py`), the preamp-and-latch stand-in they check against (`slice_track.py`), their shared ngspice and kit-card readers (`kitsim.py`, `kitcard.py`), each report beside its script; the second review's runs (`review2/`) |
+| `study/` | the slice stand-in at any size (`standin.py`: the primitives' schematic forms, the common-base stage, the decide bench's receiving stage); the offset budget (`offset_budget.py`) and the averaging study (`averaging.py`, with the ladder's segment from `ladder.py`), the track-mode trips they check against (`slice_track.py`), the memory study (`memory.py`) and the kickback study (`kickback.py`), their shared ngspice and kit-card readers (`kitsim.py`, `kitcard.py`), each report beside its script; the second review's runs (`review2/`) |
 | `doc/` | `review.md` (each design-review finding and what covers it), `design_review.rst` (second review) |
 | `tests/` | pytest for the project's own code; `tests/cases/` own inputs |
 
@@ -92,25 +93,60 @@ to 0.83 % (`signoff sim signoff/primitives.toml pair` at each corner); mirror_ra
 -0.14 to -0.20 % (worst at fast_cold, the 8-unit preamp tail) with the order that centres every
 leg, where the earlier order read -0.13 to -0.17 %.
 
+### The slice's point and topology
+
+The slice's point lives in one file, `design/slice_sizes.json`, read through
+`design/slice_point.py`; the benches' `benches/lib/slice_levels.inc` is generated from it and
+every study takes its levels and sizes from it (design review K3). Today it holds architecture
+3.1's starting numbers with the topology settled in issue 15: input range 1.4 to 1.912 V (LSB 32
+mV, taps 1.432 to 1.880 V, the middle 1.656 V), clock CK/CKB between VDD - 1.2 and VDD - 0.9 V,
+and a common-base stage of two npn13G2 units a side (bases on VDD) between the preamp's input
+pair and R0. The sizing script of the next issue will write the file.
+
+Why the stage (from `study/kickback.md` and `study/memory.md`, stand-in of `study/standin.py`,
+schematic): without it the clock edge's common-mode step on OP/ON reaches VREF through the input
+pair's base-collector capacitance, 0.082-0.086 mV per ohm of tap resistance; with it 0.0099-0.0107
+mV per ohm (1 and 3 units within about 10 % of 2), and at the lower range the input pair's VCE
+stays under 1.5 V (without the stage the off input device reads 1.91 V). The memory rows are
+unchanged by it at equal sizes. What the stage leaves of the kick comes mostly through the tail
+mirror's gate line that the preamp shares with the latch; the kickback study measures a gate
+filter on the preamp's tail leg as a lever, not yet in the point.
+
 ### Studies
 
-Two studies feed the slice's sizing; each report names its run and says what it did not run.
-`make study` remakes both reports (not part of `make check`; their tests are).
+Four studies feed the slice's sizing; each report names its run and says what it did not run.
+`make study` remakes the reports from their recorded runs (not part of `make check`; their tests
+are).
 
 - `study/offset_budget.md` (`python3 study/offset_budget.py`): the slice's input-referred offset
   from the kit's mismatch cards, contributor by contributor, as a root-sum-square beside the
   thesis's linear sum, with and without averaging, for 2 to 8 units a side at the three corners.
   At slow_hot, the budget's corner, with the plan's currents and every pair at N units a side,
   the middle slice of `slice_row5` reads 2.10 mV (N = 4) and 1.44 mV (N = 8) against the plan's
-  1.6 mV; the preamp gain is 2.37 there (2.87 at tt). It agrees with 40 seeds of a
-  preamp-and-latch schematic in track mode (`study/slice_track.py`) within 5 % at each corner.
+  1.6 mV; the preamp gain is 2.38 there (2.89 at tt). It agrees with 40 seeds of the stand-in
+  in track mode (`study/slice_track.py`) within two standard errors of a 40-sample sigma at each
+  corner (slow_hot: preamp 2.67 mV against 2.80, latch 2.90 against 3.34).
 - `study/averaging.md` (`python3 study/averaging.py`): offset reduction and gain loss against
   R0/R1 and the number of coupled preamps (a network model held to ngspice within 0.4 %), the
   choice R0/R1 = 1, the bank's end termination (Pan's cross connection with R_comp 248 ohm, set
   by the thesis's appendix D method) with 2 dummies a side, the open-link shift of `slice_row5`
-  (-7.7 to -8.0 mV on one polarity), and the ladder's segment against the kick row: the stand-in
-  slice kicks its tap by 0.12 mV per ohm, so segment resistance alone cannot meet the kick row at
-  a practical ladder current (`signoff/pending`, row `slice:spec:kickback`).
+  (-7.7 to -8.0 mV on one polarity), and the ladder's segment against the kick row, chosen from
+  the bank's middle-tap kick (every slice kicks on the same edge): 0.935 ohm segments, a 34.2 mA
+  ladder, more than the bank's slices draw (`signoff/pending`, row `slice:spec:kickback`).
+- `study/kickback.md` (`python3 study/kickback.py`; `--record` reruns): the kick at the tap against
+  tap resistance (8 to 512 ohm) with and without the common-base stage (0 to 3 units), its
+  mechanism measured (OP/ON's and the stage emitters' motion, the current into VREF) and held by
+  hand (the card's base-collector capacitance times the measured rate times R_tap, ratio 0.95),
+  the input feedthrough beside it, the bank's middle tap from the transfer resistances held to a
+  19-slice ngspice run (within 6 %), and the gate-filter lever.
+- `study/memory.md` (`python3 study/memory.py`; `--record` reruns): what a full-scale sample
+  leaves behind, electrical recovery and the npn13G2 self-heating tail, at three corners and
+  three taps for ten points (units, tails, R0, RL, with and without the stage), under the
+  specification's pattern from an operating point at the tap, 25 ns of it, and after a long dwell
+  (`thermal_tail`, held to a hand calculation from the card's rth within 7 %). The point of
+  `design/slice_sizes.json` fails the 0.5 mV decisions electrically; 8/3/2/2 units at 0.8 / 0.5
+  mA (R0 300, RL 400 ohm) passes every in-pattern and 25 ns case but 3 of 18 decisions followed
+  by full scale of their own sign, where the next sample's swing reaches the regenerating latch.
 
 ### Using a primitive
 
