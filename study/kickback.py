@@ -725,10 +725,16 @@ def write_records(path, command, note, fields, rows, jobs=3):
                                             for r in rows]) + "\n")
 
 
-def read_rows(path, fields, what, text=TEXT):
+def _st_absent(field, rec):
+    """The step copy's st_ fields are absent by design where a run had no step copy."""
+    return field.startswith("st_")
+
+
+def read_rows(path, fields, what, text=TEXT, absent=_st_absent):
     """(rows, comment lines) of a file written by write_records: text fields kept, the others
-    numbers ('nan' allowed only where a field is absent by design: the st_ fields). Fails on a
-    missing file, another header, a row of another length or a figure that is not a number."""
+    numbers ('nan' allowed only where absent(field, record) says a field is absent by design).
+    Fails on a missing file, another header, a row of another length or a figure that is not a
+    number."""
     raw, notes = kitsim.read_records(path, fields, what)
     rows = []
     for rec in raw:
@@ -745,7 +751,7 @@ def read_rows(path, fields, what, text=TEXT):
             except ValueError:
                 raise RuntimeError(f"{path} row {rec['_row']}: {k} = {v!r} is not a number") \
                     from None
-            if not (math.isfinite(r[k]) or (k.startswith("st_") and math.isnan(r[k]))):
+            if not (math.isfinite(r[k]) or (absent(k, rec) and math.isnan(r[k]))):
                 raise RuntimeError(f"{path} row {rec['_row']}: {k} = {v!r} is not finite")
         rows.append(r)
     return rows, notes
@@ -888,28 +894,13 @@ def record_levers(path=LEVERS, jobs=3, folder=RUNS / "levers"):
 
 
 def read_levers(path=LEVERS):
-    """(rows, notes) of the levers record; a bank row's feedthrough is nan by design."""
-    raw, notes = kitsim.read_records(path, LEVER_FIELDS, "kickback levers record")
-    rows = []
-    for rec in raw:
-        r = {}
-        for k in LEVER_FIELDS:
-            v = rec[k]
-            if k in LEVER_TEXT:
-                if not v:
-                    raise RuntimeError(f"{path} row {rec['_row']}: {k} is empty")
-                r[k] = v
-                continue
-            try:
-                r[k] = float(v)
-            except ValueError:
-                raise RuntimeError(f"{path} row {rec['_row']}: {k} = {v!r} is not a number") \
-                    from None
-            if not math.isfinite(r[k]) and not (k == "feedthrough_mv" and rec["kind"] == "bank"):
-                raise RuntimeError(f"{path} row {rec['_row']}: {k} = {v!r} is not finite")
+    """(rows, notes) of the levers record (read_rows); a bank row's feedthrough is nan by design.
+    Fails as read_rows does, and on a kind other than lone or bank."""
+    rows, notes = read_rows(path, LEVER_FIELDS, "kickback levers record", LEVER_TEXT,
+                            lambda k, rec: k == "feedthrough_mv" and rec["kind"] == "bank")
+    for n, r in enumerate(rows, start=2):
         if r["kind"] not in ("lone", "bank"):
-            raise RuntimeError(f"{path} row {rec['_row']}: kind {r['kind']!r} is not lone or bank")
-        rows.append(r)
+            raise RuntimeError(f"{path} row {n}: kind {r['kind']!r} is not lone or bank")
     return rows, notes
 
 

@@ -963,51 +963,39 @@ def _failures(notes):
     return [n[len("# failed: "):] for n in notes if n.startswith("# failed: ")]
 
 
+def _grid(rows, points, cell):
+    """Markdown rows: one line per corner and tap, one column per point, each cell cell(case row)
+    or 'not run'."""
+    out = ["| corner | tap | " + " | ".join(points) + " |", "|---|---|" + "---|" * len(points)]
+    per = {p: cases(rows, p) for p in points}
+    for c in CORNERS:
+        for t in TAPS:
+            cells = [("not run" if per[p].get((c, t)) is None else cell(per[p][(c, t)]))
+                     for p in points]
+            out.append(f"| {c} | {t} | " + " | ".join(cells) + " |")
+    return out
+
+
 def decision_table(rows, points, junction=False):
     """Markdown rows: per corner and tap, each point's least 2 mV and 0.5 mV levels (mV at the
     strobe, times the expected sign) and its wrong decisions; with junction, the junction tests'
     levels after block hi / block lo and their wrong count."""
-    head = "| corner | tap | " + " | ".join(points) + " |"
-    out = [head, "|---|---|" + "---|" * len(points)]
-    per = {p: cases(rows, p) for p in points}
-    for c in CORNERS:
-        for t in TAPS:
-            cells = []
-            for p in points:
-                r = per[p].get((c, t))
-                if r is None:
-                    cells.append("not run")
-                    continue
-                if junction:
-                    txt = f"{_mv(r['jn_hi'])} / {_mv(r['jn_lo'])}"
-                    if r["wrong_jn"]:
-                        txt += f" ({r['wrong_jn']} wrong)"
-                    cells.append(txt)
-                    continue
-                w = case_worst(r)
-                txt = f"{_mv(w[2.0][0])} / {_mv(w[0.5][0])}"
-                wrong = w[2.0][2] + w[0.5][2]
-                if wrong:
-                    txt += f" ({w[2.0][2]} + {w[0.5][2]} wrong)"
-                cells.append(txt)
-            out.append(f"| {c} | {t} | " + " | ".join(cells) + " |")
-    return out
+    def cell(r):
+        if junction:
+            txt = f"{_mv(r['jn_hi'])} / {_mv(r['jn_lo'])}"
+            return txt + (f" ({r['wrong_jn']} wrong)" if r["wrong_jn"] else "")
+        w = case_worst(r)
+        txt = f"{_mv(w[2.0][0])} / {_mv(w[0.5][0])}"
+        if w[2.0][2] + w[0.5][2]:
+            txt += f" ({w[2.0][2]} + {w[0.5][2]} wrong)"
+        return txt
+    return _grid(rows, points, cell)
 
 
 def tail_table(rows, points):
     """Markdown rows: per corner and tap, each point's thermal_tail after a dwell at full scale
     high / low (mV, latch-referred, toward the dwell's sign)."""
-    out = ["| corner | tap | " + " | ".join(points) + " |", "|---|---|" + "---|" * len(points)]
-    per = {p: cases(rows, p) for p in points}
-    for c in CORNERS:
-        for t in TAPS:
-            cells = []
-            for p in points:
-                r = per[p].get((c, t))
-                cells.append("not run" if r is None else
-                             f"{r['tail_hi_mv']:.2f} / {r['tail_lo_mv']:.2f}")
-            out.append(f"| {c} | {t} | " + " | ".join(cells) + " |")
-    return out
+    return _grid(rows, points, lambda r: f"{r['tail_hi_mv']:.2f} / {r['tail_lo_mv']:.2f}")
 
 
 def report(pattern_csv=PATTERN_CSV, step_csv=STEP_CSV):

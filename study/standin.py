@@ -88,14 +88,19 @@ def _tag(x):
     return f"{x:.2f}".replace(".", "p")
 
 
+def _pair_lines(n, side_a, side_b):
+    """Device lines of n units a side, A B A B (side_x = 'collector base' of that side, emitters
+    on E), then one dummy at each end with every terminal on VSS: pl::diffpair's form."""
+    lines = []
+    for k in range(1, n + 1):
+        lines += [f"XQA{k} {side_a} E VSS {NPN}", f"XQB{k} {side_b} E VSS {NPN}"]
+    return lines + [f"XQD1 VSS VSS VSS VSS {NPN}", f"XQD2 VSS VSS VSS VSS {NPN}"]
+
+
 def pair(n):
     """(name, text) of an npn13G2 pair of n units a side, pl::diffpair's schematic form."""
     name = f"pl_diffpair_n{n}_nx1"
-    lines = []
-    for k in range(1, n + 1):
-        lines += [f"XQA{k} C1 B1 E VSS {NPN}", f"XQB{k} C2 B2 E VSS {NPN}"]
-    lines += [f"XQD1 VSS VSS VSS VSS {NPN}", f"XQD2 VSS VSS VSS VSS {NPN}"]
-    return name, _subckt(name, "C1 C2 B1 B2 E VSS", lines)
+    return name, _subckt(name, "C1 C2 B1 B2 E VSS", _pair_lines(n, "C1 B1", "C2 B2"))
 
 
 def stage(n):
@@ -114,11 +119,7 @@ def follower(n):
 def clockpair(n):
     """(name, text) of the clock pair's devices, n units a side (pl::clockpair without SIG)."""
     name = f"sa_clockpair_n{n}_nx1"
-    lines = []
-    for k in range(1, n + 1):
-        lines += [f"XQA{k} CA CK E VSS {NPN}", f"XQB{k} CB CKB E VSS {NPN}"]
-    lines += [f"XQD1 VSS VSS VSS VSS {NPN}", f"XQD2 VSS VSS VSS VSS {NPN}"]
-    return name, _subckt(name, "CK CKB CA CB E VSS", lines)
+    return name, _subckt(name, "CK CKB CA CB E VSS", _pair_lines(n, "CA CK", "CB CKB"))
 
 
 def load_length(r_ohm):
