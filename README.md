@@ -93,6 +93,15 @@ to 0.83 % (`signoff sim signoff/primitives.toml pair` at each corner); mirror_ra
 -0.14 to -0.20 % (worst at fast_cold, the 8-unit preamp tail) with the order that centres every
 leg, where the earlier order read -0.13 to -0.17 %.
 
+The same run on issue 15 (the slice's point in `design/slice_sizes.json`, its clock levels and
+input range) ended in **SIGNOFF PASS** with the new library cell `pl_follower_u2_nx1_cb` (DRC,
+LVS, extraction): the pair bench now biases its bases at the middle tap (collectors 0.2 V above)
+and its tails from `benches/lib/slice_levels.inc`, and reads pair_cap_balance 0.20 % and
+vce_pair 1.05 V at worst; the clock pair at VDD - 1.2 / VDD - 0.9 V reads vce_clockpair 1.18 to
+1.19 V (1.19 V at fast_cold) and keeps its tail node at 0.73 V at fast_cold; the follower and mirror
+rows are unchanged (vce_follower 1.16 V, mirror_ratio_error -0.20 % at worst). Run: `bash
+.ci/run` on a clean clone (`build/signoff/primitives/report.json`).
+
 ### The slice's point and topology
 
 The slice's point lives in one file, `design/slice_sizes.json`, read through
