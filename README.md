@@ -144,8 +144,9 @@ are).
   ladder, more than the bank's slices draw (`signoff/pending`, row `slice:spec:kickback`).
 - `study/kickback.md` (`python3 study/kickback.py`; `--record` reruns): the kick at the tap against
   tap resistance (8 to 512 ohm) with and without the common-base stage (0 to 3 units), its
-  mechanism measured (OP/ON's and the stage emitters' motion, the current into VREF) and held by
-  hand (the card's base-collector capacitance times the measured rate times R_tap, ratio 0.95),
+  mechanism measured (OP/ON's and the stage emitters' motion, the current into VREF) and held to
+  a calculation from the card (base-collector capacitance times the measured rate times R_tap,
+  ratio 0.95),
   the input feedthrough beside it, the bank's middle tap from the transfer resistances held to a
   19-slice ngspice run (within 6 %), and the gate-filter lever.
 - `study/memory.md` (`python3 study/memory.py`; `--record` reruns): what a full-scale sample
