@@ -123,8 +123,8 @@ against the first run. The stand-in preamp is:
   0.4 mA preamp tail (``itail_pre``);
 * 30 fF on each of OP/ON for the latch input and its wire, and 10 fF on the emitter.
 
-The range, the taps, R0 and the tail come from design/slice_sizes.json through
-``benches/lib/slice_levels.inc``, which the deck includes: 1.4 V to 1.912 V with a 32 mV LSB, taps
+The range, the taps, R0 and the tail come from the starting point, design/start_sizes.json, through
+``study/start_levels.inc``, which the deck includes: 1.4 V to 1.912 V with a 32 mV LSB, taps
 at 1.4 V + k*32 mV, the lowest 1.432 V, the middle 1.656 V, the top 1.880 V. VIN starts at the
 test level (tap +-2 mV) and takes the full-scale level (the far end of the range) for one 250 ps
 period. It then returns to the test level. Edges are 10 ps and the transient uses a 1 ps maximum

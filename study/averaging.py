@@ -42,9 +42,9 @@ RE_UNIT_OHM = 7.13 * 4
 XRE = -0.42
 VBIC_RE = {"hbt_typ": 1.0, "hbt_wcs": 1.27, "hbt_bcs": 0.73}
 
-# The slice's point (design/slice_sizes.json, design/slice_point.py): preamp tail, R0, the
+# The slice's point (design/start_sizes.json, design/slice_point.py): preamp tail, R0, the
 # LSB, the input range's low end, the bank's real slices (one a tap) and the middle tap.
-POINT = slice_point.load()
+POINT = slice_point.load(slice_point.START)
 I_TAIL = POINT["currents_a"]["preamp_tail"]
 R0_OHM = POINT["loads_ohm"]["r0"]
 LSB = POINT["input"]["lsb_v"]
@@ -736,7 +736,7 @@ def write_report(out, check, path=REPORT):
         "Linearised figures are the weights of each preamp's offset on the trip at the "
         "mismatch-free trip. Corners of the specification: tt 27 C, slow_hot 125 C, fast_cold "
         "-40 C. The ngspice check: tt, run folder `build/study/averaging/check`. The point: "
-        f"design/slice_sizes.json (input range {LOW_END:g} to "
+        f"design/start_sizes.json (input range {LOW_END:g} to "
         f"{slice_point.full_scale(POINT)[1]:g} V, LSB {LSB * 1e3:g} mV, {N_REAL} taps, the middle "
         f"one {MIDDLE_TAP:g} V). Not run: mismatch in R0 or R1, finite tail impedance, the "
         "common-base stage (its alpha, near 1, scales both the chain's and the lone preamp's "

@@ -2,7 +2,7 @@
 with and without the common-base stage, its mechanism, and the bank's middle tap.
 
 Every level, range, tap, clock level, current, load and unit count comes from the slice's point
-(design/slice_point.py; the decks include benches/lib/slice_levels.inc). The clock runs at 4 GHz,
+(design/slice_point.py; the decks include study/start_levels.inc). The clock runs at 4 GHz,
 50 % duty (mid-edge to mid-edge), 25 ps edges, CK/CKB between ck_lo and ck_hi, CK high (track) at
 t = 0, first fall (track to hold, the sampling edge) from DELAY_PS. Each stand-in copy drives the
 decide bench's receiving stage (standin.receiver, loads on their own rail: design review K1), so
@@ -105,7 +105,7 @@ def peak(up, down):
 def levels(point=None):
     """{name: VIN} of the static copies: the middle tap -2 mV (klo), +2 mV (khi), the range's
     low end (flo) and high end (fhi)."""
-    p = point or slice_point.load()
+    p = point or slice_point.load(slice_point.START)
     mid = slice_point.tap(p, "mid")
     lo, hi = slice_point.full_scale(p)
     return {"klo": mid - OVERDRIVE_V, "khi": mid + OVERDRIVE_V, "flo": lo, "fhi": hi}
@@ -154,7 +154,7 @@ def _vce(x, n_stage):
 def _header(corner, title, n_stage, point, over):
     vdd = standin.corner_vdd(corner)
     return vdd, f"""{title}
-{kitsim.header(corner)}.include $ROOT/benches/lib/slice_levels.inc
+{kitsim.header(corner)}.include $ROOT/study/start_levels.inc
 * gmin and reltol as the slice studies: the off clock side's collector floats on pA
 .option gmin=1e-15 reltol=1e-4
 {standin.standin(point, n_stage=n_stage, **over)}vvdd vdd 0 dc {{vdd}}
@@ -197,7 +197,7 @@ def clocked_deck(r_tap, corner, n_stage=None, names=None, step=True, point=None,
     tap_static_shift_mv (tap with VIN at vin_lo minus tap at vin_hi, unclocked); vce_/vcs_
     figures (_vce)."""
     _check_r(r_tap)
-    p = point or slice_point.load()
+    p = point or slice_point.load(slice_point.START)
     s = standin.sizes(p, **({} if n_stage is None else {"n_stage": n_stage}), **over)
     names = _names(names, step)
     lev = levels(p)
@@ -295,7 +295,7 @@ def run_point(r_tap, corner, n_stage=None, folder=RUNS, names=None, step=True, p
               **over):
     """One clocked run in its own folder; its figures (point_from_figures) with corner, r_tap and
     n_stage."""
-    p = point or slice_point.load()
+    p = point or slice_point.load(slice_point.START)
     s = standin.sizes(p, **({} if n_stage is None else {"n_stage": n_stage}), **over)
     sub = (Path(folder) / f"{corner}_s{s['n_stage']}_r{r_tap:g}"
            / (("all" if names is None else "_".join(names)) + ("_step" if step else "")))
@@ -323,7 +323,7 @@ def source_deck(corner, n_stage=None, names=None, point=None, c_iref=None, **ove
     V(C) at the operating point; vce_/vcs_ figures. `c_iref` (farad) adds an ideal capacitor
     from the mirror's gate line IREF to VSS inside the stand-in: a diagnostic of the kick's path
     through the shared mirror, not a design."""
-    p = point or slice_point.load()
+    p = point or slice_point.load(slice_point.START)
     s = standin.sizes(p, **({} if n_stage is None else {"n_stage": n_stage}), **over)
     names = _names(names, False)
     lev = levels(p)
@@ -423,7 +423,7 @@ def mechanism_from_figures(figures, names=None, n_stage=1):
 
 def run_mechanism(corner, n_stage=None, folder=RUNS, point=None, c_iref=None, **over):
     """source_deck at one corner and stage size, every level; {level: figures} + vce."""
-    p = point or slice_point.load()
+    p = point or slice_point.load(slice_point.START)
     s = standin.sizes(p, **({} if n_stage is None else {"n_stage": n_stage}), **over)
     tag = "" if c_iref is None else f"_ciref{c_iref:g}"
     figures, _ = kitsim.run(source_deck(corner, s["n_stage"], None, p, c_iref, **over),
@@ -519,7 +519,7 @@ def hand_kick_mv(c_ff, rate_max_v_per_ns, rate_min_v_per_ns, r_tap):
 
 def signal_segments(point=None):
     """The ladder's signal segments: one an LSB, lsb_count of them."""
-    return (point or slice_point.load())["input"]["lsb_count"]
+    return (point or slice_point.load(slice_point.START))["input"]["lsb_count"]
 
 
 def ladder_size(n_dummy=N_DUMMY, point=None):
@@ -544,7 +544,7 @@ def transfer(a, j, n):
 def bank_taps(n_dummy=N_DUMMY, point=None):
     """{j: VREF} of the bank's slices: one at every interior node j = 1 .. n - 1 of the ladder
     (the signal taps, the range's two ends and the dummies' taps beyond them, one LSB apart)."""
-    p = point or slice_point.load()
+    p = point or slice_point.load(slice_point.START)
     _, n = ladder_size(n_dummy, p)
     lo, _ = slice_point.full_scale(p)
     lsb = p["input"]["lsb_v"]
@@ -556,7 +556,7 @@ def bank_currents_deck(corner, vin, taps, n_stage=None, point=None, **over):
     `vin`, clocked; writes bank.dat (time and the current into each VREF less its operating-point
     value, column pairs in `taps`' order) and prints per slice j i_j_max_ua / i_j_min_ua over the
     kick's window, and the vce_/vcs_ figures."""
-    p = point or slice_point.load()
+    p = point or slice_point.load(slice_point.START)
     s = standin.sizes(p, **({} if n_stage is None else {"n_stage": n_stage}), **over)
     if not taps:
         raise ValueError("no taps")
@@ -626,7 +626,7 @@ def run_bank_currents(corner, vin_name, n_stage=None, folder=RUNS, n_dummy=N_DUM
     """bank_currents_deck for the bank's taps with VIN at levels()[vin_name] ('khi': the middle
     tap +2 mV, 'flo', 'fhi'); returns {corner, vin, per slice {j: (max, min, dc) uA}, the bank's
     and the lone middle slice's up and down deviation per ohm of segment (mV/ohm), vce}."""
-    p = point or slice_point.load()
+    p = point or slice_point.load(slice_point.START)
     s = standin.sizes(p, **({} if n_stage is None else {"n_stage": n_stage}), **over)
     vin = levels(p)[vin_name]
     taps = bank_taps(n_dummy, p)
@@ -653,7 +653,7 @@ def bank_deck(corner, vin, r_seg, slices, n_dummy=N_DUMMY, n_stage=None, point=N
     at each tap of `slices`, VIN common at `vin`, clocked. Prints kick_mid_max_mv / _min_mv (the
     middle tap's deviation from its value at t = 0 over the kick's window), the ladder's current
     (ladder_ma) and the vce_/vcs_ figures."""
-    p = point or slice_point.load()
+    p = point or slice_point.load(slice_point.START)
     s = standin.sizes(p, **({} if n_stage is None else {"n_stage": n_stage}), **over)
     _check_r(r_seg)
     a, n = ladder_size(n_dummy, p)
@@ -812,7 +812,7 @@ def run_bank_check(r_seg, corner, vin_name, slices=None, folder=RUNS, n_dummy=N_
                    point=None):
     """bank_deck at r_seg with a slice at each tap of `slices` (None: every interior tap); its
     figures {kick_up_mv, kick_down_mv, ladder_ma, vce_...}."""
-    p = point or slice_point.load()
+    p = point or slice_point.load(slice_point.START)
     taps = bank_taps(n_dummy, p)
     slices = list(taps) if slices is None else list(slices)
     figures, _ = kitsim.run(bank_deck(corner, levels(p)[vin_name], r_seg, slices, n_dummy, None,
@@ -924,7 +924,7 @@ def lever_summary(rows, kick_max=None, point=None):
     worst_bank = max(((f"{r['level']} {peak(r['up_mv'], r['down_mv'])[0]}",
                        peak(r["up_mv"], r["down_mv"])[1]) for r in bank), key=lambda t: t[1])
     r_seg = kick_max / worst_bank[1]
-    p = point or slice_point.load()
+    p = point or slice_point.load(slice_point.START)
     span = p["input"]["lsb_count"] * p["input"]["lsb_v"]
     current = span / (p["input"]["lsb_count"] * r_seg) * 1e3
     return out, dict(bank=worst_bank, r_seg=r_seg, current_ma=current)
@@ -940,7 +940,7 @@ def hand_check(table_rows, mech_rows, corner, n_stage, level, r_tap, point=None)
     the VREF side's base-collector capacitance from the card (its units at the measured V_bc)
     times the measured rates of its collector node times r_tap, beside the kick the table
     recorded there. Fails when either record lacks the point."""
-    p = point or slice_point.load()
+    p = point or slice_point.load(slice_point.START)
     m = [r for r in mech_rows if (r["corner"], int(r["n_stage"]), r["level"]) ==
          (corner, n_stage, level) and not r.get("c_iref_pf", 0)]
     t = [r for r in table_rows if (r["corner"], int(r["n_stage"]), r["r_tap"]) ==
@@ -965,7 +965,7 @@ def hand_feed(table_rows, corner, n_stage, r_tap, point=None):
     card's base-emitter capacitance of the VREF side's units at HAND_FEED_VBE and VIN's slew,
     full scale over one edge) beside the table's feed_peak_mv there. Fails when the table lacks
     the point."""
-    p = point or slice_point.load()
+    p = point or slice_point.load(slice_point.START)
     t = [r for r in table_rows if (r["corner"], int(r["n_stage"]), r["r_tap"]) ==
          (corner, n_stage, float(r_tap))]
     if len(t) != 1:
@@ -992,7 +992,7 @@ def report(table_path=TABLE, mech_path=MECHANISM, check_path=BANK_CHECK, levers_
     check, cnotes = read_rows(check_path, BANK_CHECK_FIELDS, "kickback bank check")
     lrows, lnotes = ladder.read_table()
     brows, bnotes = ladder.read_bank()
-    p = slice_point.load()
+    p = slice_point.load(slice_point.START)
     s = standin.sizes(p)
     pick = ladder.choose(lrows, brows)
     lev, levnotes = read_levers(levers_path)
@@ -1012,7 +1012,7 @@ def report(table_path=TABLE, mech_path=MECHANISM, check_path=BANK_CHECK, levers_
          f"{notes[1].lstrip('# ')}), `study/kickback/mechanism.csv` ({mnotes[1].lstrip('# ')}), "
          f"`study/kickback/bank_check.csv` ({cnotes[1].lstrip('# ')}); and `{ladder.COMMAND}`: "
          f"`study/ladder/table.csv` and `study/ladder/bank.csv` ({bnotes[1].lstrip('# ')}).",
-         f"- The slice stand-in of study/standin.py at the slice's point (design/slice_sizes.json:"
+         f"- The slice stand-in of study/standin.py at the slice's point (design/start_sizes.json:"
          f" preamp {s['n_pre']}, track {s['n_trk']}, cross {s['n_crs']}, clock {s['n_clk']} units"
          f" a side, tails {s['i_pre'] * 1e3:g} / {s['i_latch'] * 1e3:g} mA, R0 {s['r0']:g} ohm, "
          f"RL {s['rl']:g} ohm), the common-base stage {', '.join(map(str, stages))} units a side "

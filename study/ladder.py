@@ -80,7 +80,7 @@ def ladder_cost(r_seg, n_dummy=N_DUMMY, point=None, vdd=None):
     if isinstance(r_seg, bool) or not (isinstance(r_seg, (int, float)) and math.isfinite(r_seg)
                                        and r_seg > 0):
         raise ValueError(f"segment resistance {r_seg!r} must be a number > 0")
-    p = point or slice_point.load()
+    p = point or slice_point.load(slice_point.START)
     lo, hi = slice_point.full_scale(p)
     _, n = middle_tap(n_dummy, p)
     current = (hi - lo) / (kickback.signal_segments(p) * r_seg)
@@ -251,7 +251,7 @@ def report_section(path=DATA, bank=BANK, slices=SLICES, n_dummy=N_DUMMY):
     rows, notes = read_table(path)
     brows, bnotes = read_bank(bank)
     srows, _ = read_slices(slices)
-    p = slice_point.load()
+    p = slice_point.load(slice_point.START)
     pick = choose(rows, brows, n_dummy)
     a, n = middle_tap(n_dummy)
     t_mid = kickback.transfer(a, a, n)
@@ -264,7 +264,7 @@ def report_section(path=DATA, bank=BANK, slices=SLICES, n_dummy=N_DUMMY):
            f"Run: `{COMMAND}` under `taskset -c 3-5`, data `study/ladder/table.csv` "
            f"({notes[1].lstrip('# ')}), `study/ladder/bank.csv` and `study/ladder/bank_slices.csv` "
            f"({bnotes[1].lstrip('# ').split(';')[0]}). The slice stand-in of study/standin.py at "
-           f"the slice's point (design/slice_sizes.json; common-base stage {stage} units a side; "
+           f"the slice's point (design/start_sizes.json; common-base stage {stage} units a side; "
            "schematic forms, no mismatch, no extraction), each copy driving the decide bench's "
            "receiving stage, clocked at 4 GHz (50 % duty, 25 ps edges, CK/CKB between ck_lo and "
            "ck_hi); decks from study/kickback.py. Corners: " + ", ".join(corners) + ".", "",

@@ -1,7 +1,7 @@
 """What a full-scale sample leaves behind in the slice stand-in (architecture 3.1.1, 3.1.2, 7;
 issue 15 item 3): electrical recovery and the thermal tail of the kit's npn13G2 self-heating.
 
-Every size, level, tap and range comes from design/slice_point.py (design/slice_sizes.json) and
+Every size, level, tap and range comes from design/slice_point.py (design/start_sizes.json) and
 the stand-in from study/standin.py; the study's other points are overrides of that point (POINTS).
 
 Two kinds of run, each one ngspice run (one thread) in its own folder under build/study/memory/:
@@ -99,11 +99,11 @@ def strobe_ps(k):
     return _sample_ps(k) + PERIOD_PS / 2
 
 
-# ---- the study's points: overrides of design/slice_sizes.json (study/standin.py's keywords)
+# ---- the study's points: overrides of design/start_sizes.json (study/standin.py's keywords)
 
 PLAN = dict(n_trk=3, n_crs=2, n_clk=2, i_pre=0.6e-3, i_latch=0.5e-3, r0=300.0, rl=400.0)
 POINTS = {
-    # the point of design/slice_sizes.json, with its stage and without one
+    # the starting point (design/start_sizes.json), with its stage and without one
     "sizes": {},
     "sizes_nostage": dict(n_stage=0),
     # architecture 3.1.1 / 3.1.2: 3/3/2/2 units (preamp/track/cross/clock), 0.6 / 0.5 mA
@@ -186,7 +186,7 @@ def _selft_off(text):
 
 
 def _point(tap_where):
-    p = slice_point.load()
+    p = slice_point.load(slice_point.START)
     return dict(p, tap=slice_point.tap(p, tap_where))
 
 
@@ -210,7 +210,7 @@ def pattern_deck(name, corner, tap_where, selft=1, n_tests=TESTS_SHORT, orders=S
     elif selft != 1:
         raise ValueError("selft must be 1 or 0")
     text = f"""Peaklatch memory study: {name} at {corner}, {tap_where} tap, selft {selft}, pattern {'/'.join(orders)} x {n_tests} tests
-{kitsim.header(corner)}.include $ROOT/benches/lib/slice_levels.inc
+{kitsim.header(corner)}.include $ROOT/study/start_levels.inc
 * reltol 1e-4: a 0.5 mV test moves OP - ON by about 1.5 mV on nodes near 2.4 V. gmin 1e-15 as
 * benches/clockpair.sp (the off clock side carries pA at fast_cold). Gear integration: with the
 * trapezoidal rule a trial run (8/3/2/2, 0.1 mA followers, slow_hot) stopped at an input
@@ -293,7 +293,7 @@ def step_deck(name, corner, tap_where, selft=1, nodeset=False):
         nodes = ".nodeset " + " ".join(f"v(x{c}.{n})={v:.4g}" for c in STEP_COPIES for n, v in
                                        _nodeset_values(vdd, tap, over).items()) + "\n"
     return f"""Peaklatch memory study: {name} at {corner}, {tap_where} tap, selft {selft}, step from a full-scale dwell and from one full-scale sample
-{kitsim.header(corner)}.include $ROOT/benches/lib/slice_levels.inc
+{kitsim.header(corner)}.include $ROOT/study/start_levels.inc
 * reltol 1e-5: the shifts read here are tenths of a mV at the input, on nodes near 2.4 V; gmin
 * and Gear integration as in the pattern runs
 .option gmin=1e-15 reltol=1e-5 method=gear
@@ -559,7 +559,7 @@ def run_pattern(name, corner, tap_where, selft=1, length="short", folder=RUNS):
                                neutral=length == "neutral"),
         lambda deck: (deck[1], run_deck(deck[0], sub, PATTERN_EXTRA)), TMAX_PS)
     wall = time.time() - start
-    p = slice_point.load()
+    p = slice_point.load(slice_point.START)
     dec = decisions(wave, samples, p["receiver"]["valid_v"])
     row = dict(point=name, selft=selft, corner=corner, tap=tap_where, length=length,
                tmax_ps=tmax)
@@ -1002,7 +1002,7 @@ def report(pattern_csv=PATTERN_CSV, step_csv=STEP_CSV):
     """The text of study/memory.md from the recorded runs."""
     pat, pnotes = read_records(pattern_csv, PATTERN_FIELDS)
     stp, snotes = read_records(step_csv, STEP_FIELDS)
-    p = slice_point.load()
+    p = slice_point.load(slice_point.START)
     valid_mv = p["receiver"]["valid_v"] * 1e3
     low, high = slice_point.full_scale(p)
     taps = {t: slice_point.tap(p, t) for t in TAPS}
@@ -1429,7 +1429,7 @@ def _reading(pat, stp):
         "device just after the step from a long dwell at full scale high (its collector is the "
         "stage's emitter, which carries no current during the dwell; its emitter falls with "
         "VIN).", "",
-        "**The point of design/slice_sizes.json fails memory, electrically.** 4/2/4/4/2 units, "
+        "**The starting point (design/start_sizes.json) fails memory, electrically.** 4/2/4/4/2 units, "
         f"0.4 / 0.6 mA, R0 400, RL 500 ohm: {w('sizes')} decisions wrong (2 mV + 0.5 mV: every "
         "0.5 mV decision at tt and slow_hot and most at fast_cold, every 2 mV decision at "
         "slow_hot), the same with self-heating "

@@ -45,7 +45,7 @@ CORNERS = ("slow_hot", "tt", "fast_cold")
 UNITS = (2, 3, 4, 6, 8)
 LOAD_W = 1.0             # um, the rppd load cells' width (pl::rload), 4 segments a side
 LOAD_SEGMENTS = 4
-SLICE = slice_point.load()                # the slice's point, design/slice_sizes.json
+SLICE = slice_point.load(slice_point.START)                # the slice's point, design/start_sizes.json
 VCM_IN = slice_point.tap(SLICE, "mid")    # V, the middle tap
 MOS_W, MOS_L, MOS_FINGERS_UNIT = 10.0, 1.5, 2   # the tail mirror's unit (pl::tailmirror)
 RUNS = kitsim.RUNS / "offset_budget"
@@ -73,7 +73,7 @@ def input_vce(vdd, tap, units_pre, units_stage, temp_c, nf=None):
 @dataclass(frozen=True)
 class Point:
     """One slice sizing: currents in A, resistances in ohm (at tt), unit counts a side. The
-    defaults are the slice's point (design/slice_sizes.json)."""
+    defaults are the slice's point (design/start_sizes.json)."""
     itail_pre: float = SLICE["currents_a"]["preamp_tail"]
     itail_latch: float = SLICE["currents_a"]["latch_tail"]
     r0: float = SLICE["loads_ohm"]["r0"]
@@ -534,7 +534,7 @@ def main(out=Path(__file__).with_suffix(".md"), jobs=None):
       f"{R0_OVER_R1:g} and {DUMMIES} dummies a side, for the middle slice of `slice_row5` (what "
       "the specification's offset_sigma row measures) and the middle of the bank.")
     w("")
-    w(f"Inputs at the point of design/slice_sizes.json ({_point_text(base)}):")
+    w(f"Inputs at the starting point (design/start_sizes.json) ({_point_text(base)}):")
     w("")
     w("| corner | S preamp (mV) | S latch (mV) | G preamp | A track | R0 (ohm) | RL (ohm) | "
       "sigma dR0/R0 | sigma dRL/RL | F row5 | L row5 | F bank | L bank | G x L row5 |")
@@ -555,7 +555,7 @@ def main(out=Path(__file__).with_suffix(".md"), jobs=None):
     w("")
     w("## 2. Each contributor, referred to the preamp input")
     w("")
-    w(f"The point of design/slice_sizes.json ({_point_text(base)}); sigma in mV; no averaging "
+    w(f"The starting point (design/start_sizes.json) ({_point_text(base)}); sigma in mV; no averaging "
       "(a lone slice).")
     w("")
     w("| corner | preamp pair | preamp loads | track pair / G | latch loads / A / G | "
@@ -676,7 +676,7 @@ def check_section(runs):
     point = Point()
     L = ["## 4. One-point check against a Monte Carlo",
          "",
-         f"The budget at the point of design/slice_sizes.json ({_point_text(point)}), lone "
+         f"The budget at the starting point (design/start_sizes.json) ({_point_text(point)}), lone "
          "slice, against the recorded mismatch samples of the same point's stand-in "
          "(study/standin.py, run by study/slice_track.py) in track mode (DC trips, below): the "
          "preamp's own trip "

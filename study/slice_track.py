@@ -3,10 +3,10 @@ V(LP) = V(LN).
 
 The stand-in is study/standin.py's (the primitives' schematic forms wired as architecture 3.1
 draws the slice, with the common-base stage on the preamp), at the sizes of the slice's one
-source, design/slice_sizes.json (design/slice_point.py), any of them overridden by keyword
+source, design/start_sizes.json (design/slice_point.py), any of them overridden by keyword
 (standin.sizes: n_pre, n_stage, ..., r0, rl). Its nodes are named in standin.py's docstring: vin,
 vref (preamp bases), ep, cn/cp (the stage's emitters), on/op (OP rises when VIN > VREF), ln/lp,
-ca/cb/etl, qp/qn, iref. Track mode: CK at ck_hi, CKB at ck_lo (benches/lib/slice_levels.inc);
+ca/cb/etl, qp/qn, iref. Track mode: CK at ck_hi, CKB at ck_lo (study/start_levels.inc);
 VREF at the point's middle tap.
 
 `python3 study/slice_track.py` prints the report fragment from the committed recorded run
@@ -30,7 +30,7 @@ from study import kitsim, standin  # noqa: E402
 
 RUNS = kitsim.RUNS / "slice_track"
 DATA = Path(__file__).resolve().parent / "slice_track"
-POINT = slice_point.load()
+POINT = slice_point.load(slice_point.START)
 VREF = slice_point.tap(POINT, "mid")     # the middle tap, from the slice's point
 
 
@@ -78,7 +78,7 @@ def trip_deck(corner, seed=None, vos_mv=None, span_mv=SPAN_MV, step_mv=STEP_MV, 
         f"vtestos vin vinb dc {vos_mv:.9g}m\n")
     vectors = " ".join(columns(sizes["n_stage"]).values())
     return f"""Peaklatch slice stand-in: track-mode trips of the preamp (OP = ON) and the latch (LP = LN), {corner}, seed {seed}
-{kitsim.header(corner, seed=seed)}.include $ROOT/benches/lib/slice_levels.inc
+{kitsim.header(corner, seed=seed)}.include $ROOT/study/start_levels.inc
 * gmin 1e-15, as benches/clockpair.sp: the off clock side carries pA at fast_cold and the default
 * gmin would pull its collector (CB in track mode) down. reltol 1e-4: in a trial at tt, two sweeps
 * of one sample agreed on the trip to 0.03 uV with it and to 0.4 uV with the default 1e-3.
@@ -363,7 +363,7 @@ def report_section(path=CSV):
     out = ["### Track-mode trips of the slice stand-in (study/slice_track.py)", "",
            f"Run: `{COMMAND}` ({made}), data `study/slice_track/trips.csv` "
            f"({notes[1].lstrip('# ') if len(notes) > 1 else 'no run note'}). "
-           "The stand-in is study/standin.py's at the point of design/slice_sizes.json: the "
+           "The stand-in is study/standin.py's at the starting point (design/start_sizes.json): the "
            "primitives' schematic forms wired as architecture 3.1 draws the slice, preamp "
            f"{z['n_pre']} units a side into a common-base stage of {z['n_stage']} units a side "
            f"(bases on VDD), R0 {z['r0']:g} ohm, track and cross pairs {z['n_trk']} and "
@@ -371,7 +371,7 @@ def report_section(path=CSV):
            f"side, followers {z['n_fol']} unit, tails {z['i_pre'] * 1e3:g} / "
            f"{z['i_latch'] * 1e3:g} mA and sinks {z['i_sink'] * 1e3:g} mA from the tail "
            f"mirror, its reference an ideal {z['i_ref'] * 1e3:g} mA; held in track mode (CK at "
-           "ck_hi, CKB at ck_lo of benches/lib/slice_levels.inc), VREF at the middle tap "
+           "ck_hi, CKB at ck_lo of study/start_levels.inc), VREF at the middle tap "
            f"({VREF:g} V of the {low:g}-{high:g} V range), "
            f"VIN - VREF swept over +-{SPAN_MV:g} mV in {STEP_MV:g} mV steps; each trip by linear "
            "interpolation (largest estimated interpolation error "

@@ -2,7 +2,7 @@
 draws the slice, with the common-base stage on the preamp (0 to 3 units a side), and the decide
 bench's receiving stage (design review K1).
 
-A study netlist, not a cell: its sizes come from design/slice_sizes.json (design/slice_point.py)
+A study netlist, not a cell: its sizes come from design/start_sizes.json (design/slice_point.py)
 with any entry overridden by keyword, so a study can sweep units, currents, R0 and RL. Each part
 is written in the form of the primitive's committed schematic (cells/*.spice), and the tests hold
 the generated text to the committed cells at their sizes:
@@ -40,14 +40,14 @@ LOAD_SEGMENTS = 4     # segments a side, in parallel
 
 
 def sizes(point=None, **over):
-    """The stand-in's sizes as a flat dict, from the slice's point (design/slice_sizes.json)
+    """The stand-in's sizes as a flat dict, from the slice's point (design/start_sizes.json)
     with entries overridden by keyword: n_pre, n_stage, n_trk, n_crs, n_clk, n_fol (units a side),
     i_ref, i_pre, i_latch, i_sink (A), r0, rl (ohm at tt), and r_gate (ohm at tt; not in the
     point, default 0): with r_gate > 0 the preamp's tail leg takes its gate from the mirror's
     gate line through an rppd resistor of r_gate, a lever the kickback study tries (the leg's own
     gate capacitance and the resistor filter the latch's clocked motion of the line). Fails on an unknown keyword, a count
     that is not whole, a stage outside 0..3 or a value that is not positive."""
-    p = point or slice_point.load()
+    p = point or slice_point.load(slice_point.START)
     u, c, r = p["units"], p["currents_a"], p["loads_ohm"]
     s = dict(n_pre=u["preamp"], n_stage=u["stage"], n_trk=u["track"], n_crs=u["cross"],
              n_clk=u["clock"], n_fol=u["follower"], i_ref=c["ref"], i_pre=c["preamp_tail"],
@@ -248,7 +248,7 @@ def receiver(x, point=None):
     pair (Nx = 1) with an ideal tail, its loads (ideal resistors) on their own rail, and the wire
     capacitance on each output (doc/design_review.rst case 1; design review K1). Bench elements,
     not part of the slice. Nodes: rxc{a,b}_x collectors, rxe_x emitter, rail vrx."""
-    r = (point or slice_point.load())["receiver"]
+    r = (point or slice_point.load(slice_point.START))["receiver"]
     return (f"* receiving stage of copy {x}: one npn13G2 pair, {r['tail_a'] * 1e3:g} mA, "
             f"loads on the {r['load_rail_v']:g} V rail\n"
             f"xrxa_{x} rxca_{x} qp_{x} rxe_{x} 0 {NPN}\n"
@@ -262,7 +262,7 @@ def receiver(x, point=None):
 
 def receiver_rail(point=None):
     """The receiving stages' own supply line (node vrx)."""
-    r = (point or slice_point.load())["receiver"]
+    r = (point or slice_point.load(slice_point.START))["receiver"]
     return f"vvrx vrx 0 dc {r['load_rail_v']:g}\n"
 
 
@@ -280,7 +280,7 @@ def nodesets(vdd, vin, inst="xs", point=None, **over):
     vbe = 0.85
     op = vdd - s["r0"] * s["i_pre"] / 2
     lp = vdd - s["rl"] * s["i_latch"] / 2
-    ck_hi, _ = slice_point.clock_levels(point or slice_point.load(), vdd)
+    ck_hi, _ = slice_point.clock_levels(point or slice_point.load(slice_point.START), vdd)
     nodes = dict(op=op, on=op, lp=lp, ln=lp, ep=vin - vbe, ca=op - vbe, cb=lp - vbe - 0.35,
                  etl=ck_hi - vbe, iref=vbe)
     if s["n_stage"]:

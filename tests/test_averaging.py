@@ -107,7 +107,7 @@ def test_ngspice_gain_ratio_and_cells(check):
 
 
 def test_study_takes_the_slices_point():
-    p = slice_point.load()
+    p = slice_point.load(slice_point.START)
     assert av.MIDDLE_TAP == slice_point.tap(p, "mid") == pytest.approx(1.656)
     assert av.LOW_END == slice_point.full_scale(p)[0] == pytest.approx(1.4)
     assert (av.I_TAIL, av.R0_OHM, av.LSB) == (p["currents_a"]["preamp_tail"],
@@ -127,7 +127,7 @@ def test_check_cells_are_the_points():
     takes its levels from the levels file."""
     import re
     from study import kitcard
-    p = slice_point.load()
+    p = slice_point.load(slice_point.START)
     assert av.CHECK_CELLS[0] == standin.pair(p["units"]["preamp"])[0]
     m = re.fullmatch(r"pl_rload_w1p00_l(\d+)p(\d+)_u4", av.CHECK_CELLS[1])
     assert m, av.CHECK_CELLS[1]

@@ -52,7 +52,7 @@ def test_worst_in_either_order():
 
 
 def test_levels_come_from_the_point():
-    p = slice_point.load()
+    p = slice_point.load(slice_point.START)
     lev = kickback.levels(p)
     lo, hi = slice_point.full_scale(p)
     mid = slice_point.tap(p, "mid")
@@ -199,7 +199,7 @@ def test_transfer_against_a_nodal_solve(a, j, n):
 
 
 def test_bank_taps_and_size_from_the_point():
-    p = slice_point.load()
+    p = slice_point.load(slice_point.START)
     taps = kickback.bank_taps(2, p)
     a, n = kickback.ladder_size(2, p)
     assert (a, n) == (10, 20) and sorted(taps) == list(range(1, 20))

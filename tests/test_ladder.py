@@ -59,7 +59,7 @@ def test_thevenin_closed_forms_and_limits():
 def test_ladder_cost_from_the_point():
     # the point's range (512 mV) over 16 segments of 2 ohm: 16 mA; all 20 segments (40 ohm,
     # 0.64 V) carry it: 10.24 mW
-    lo, hi = slice_point.full_scale(slice_point.load())
+    lo, hi = slice_point.full_scale(slice_point.load(slice_point.START))
     current, power = ladder.ladder_cost(2.0, n_dummy=2)
     assert current == pytest.approx((hi - lo) / 32 * 1e3)
     assert power == pytest.approx((current * 1e-3) ** 2 * 40 * 1e3)

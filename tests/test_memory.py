@@ -1,7 +1,7 @@
 """Tests of study/memory.py: the memory study's decision reading, worst-case picks, records,
 waveform reader, thermal hand check and one short ngspice run.
 
-The ngspice test runs the stand-in of design/slice_sizes.json at tt for 8 samples (about 3 s on
+The ngspice test runs the stand-in of design/start_sizes.json at tt for 8 samples (about 3 s on
 one core). The hand check reads the committed record study/memory/step.csv. A test that needs
 ngspice or the kit fails when either is missing.
 """
@@ -19,7 +19,7 @@ from design import slice_point  # noqa: E402
 from study import memory as m  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "memory"
-VALID = slice_point.load()["receiver"]["valid_v"]
+VALID = slice_point.load(slice_point.START)["receiver"]["valid_v"]
 
 
 # ---- the decision's limit: sign and the receiver's valid level
@@ -51,7 +51,7 @@ def _wave(samples, dq, dop=0.0):
 
 
 def test_decisions_read_at_the_strobe_with_sign_and_level():
-    p = dict(slice_point.load(), tap=1.656)
+    p = dict(slice_point.load(slice_point.START), tap=1.656)
     samples = [s + ("hi",) for s in m.pattern("hi", 2, p)]   # fs, tap-2mV, fs, tap-0.5mV
     # the tests expect -1: -0.1251 right, -0.1249 wrong; the full-scale samples expect +1
     dec = m.decisions(_wave(samples, [0.3, -0.1251, 0.3, -0.1249], dop=0.001), samples, VALID)
@@ -69,7 +69,7 @@ def test_decisions_read_at_the_strobe_with_sign_and_level():
 
 
 def test_junction_is_a_test_followed_by_its_own_sign():
-    p = dict(slice_point.load(), tap=1.656)
+    p = dict(slice_point.load(slice_point.START), tap=1.656)
     samples = [s + ("hi",) for s in m.pattern("hi", 2, p)]
     samples += [s + ("lo",) for s in m.pattern("lo", 2, p)]
     dec = m.decisions(_wave(samples, [0.3, -0.3, 0.3, -0.3, -0.3, 0.3, -0.3, 0.3]), samples,
@@ -85,7 +85,7 @@ def test_junction_is_a_test_followed_by_its_own_sign():
 
 
 def test_pattern_and_its_timing():
-    p = dict(slice_point.load(), tap=1.656)
+    p = dict(slice_point.load(slice_point.START), tap=1.656)
     low, high = slice_point.full_scale(p)
     hi = m.pattern("hi", 4, p)
     assert [s[0] for s in hi[::2]] == [high] * 4
@@ -332,7 +332,7 @@ def test_ngspice_error_fails(tmp_path):
 
 
 def test_neutral_pattern_puts_the_tap_after_each_test():
-    p = dict(slice_point.load(), tap=1.656)
+    p = dict(slice_point.load(slice_point.START), tap=1.656)
     blk = m.pattern("hi", 2, p, neutral=True)
     assert [s[1] for s in blk] == ["fs", "test", "tap"] * 2
     assert all(s[0] == 1.656 and s[3] == 0 for s in blk if s[1] == "tap")

@@ -95,7 +95,7 @@ def test_recovery_deck_takes_its_levels_from_the_point(tmp_path):
     tap from the full-scale sample; the levels are the point's, read through slice_levels.inc."""
     sys.path.insert(0, ROOT)
     from design import slice_point
-    p = slice_point.load()
+    p = slice_point.load(slice_point.START)
     low, high = slice_point.full_scale(p)
     lo, mid, top = (slice_point.tap(p, w) for w in ("low", "mid", "top"))
     text = open(DECK).read()

@@ -1,6 +1,6 @@
 """Tests of study/slice_track.py: the slice stand-in's track-mode trips.
 
-The ngspice tests run study/standin.py's stand-in at the point of design/slice_sizes.json at tt
+The ngspice tests run study/standin.py's stand-in at the starting point (design/start_sizes.json) at tt
 (about 2 s a run on one core, seven runs): the trip without mismatch, a known offset of each sign
 in series with VIN, a seed twice and a second seed, a sweep too small to hold the crossing. The
 rest are the module's number functions and the deck's text. A test that needs ngspice or the kit
@@ -50,7 +50,7 @@ def test_nominal_sweep_reads_the_stage_and_the_middle_tap(nominal):
     sweep = st.read_sweep(nominal["folder"] / "tt_nominal" / "sweep.dat")
     i = min(range(len(sweep["x"])), key=lambda k: abs(sweep["x"][k]))
     vce_in = sweep["cn"][i] - sweep["ep"][i]
-    tap = slice_point.tap(slice_point.load(), "mid")
+    tap = slice_point.tap(slice_point.load(slice_point.START), "mid")
     assert tap == pytest.approx(1.656)
     assert vce_in == pytest.approx(2.5 - tap - 1.018 * 0.02587 * math.log(2), abs=0.03)
 
@@ -160,7 +160,7 @@ def test_deck_takes_the_point_and_the_levels_file():
     deck = st.trip_deck("tt")
     assert "vvref vref 0 dc {tap_mid}" in deck
     assert "vck ck 0 dc {ck_hi}" in deck and "vckb ckb 0 dc {ck_lo}" in deck
-    assert ".include $ROOT/benches/lib/slice_levels.inc" in deck
+    assert ".include $ROOT/study/start_levels.inc" in deck
     assert "xcbn vdd cn on vss pl_follower_u2_nx1_cb" in deck     # the point's 2-unit stage
     # the nodeset starts EP one VBE under the middle tap
     assert f"v(xs.ep)={st.VREF - 0.85:.4g}" in deck

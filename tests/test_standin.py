@@ -59,7 +59,7 @@ def test_load_length_gives_the_resistance_by_the_card():
 
 
 def test_sizes_come_from_the_point_and_overrides():
-    p = slice_point.load()
+    p = slice_point.load(slice_point.START)
     s = sa.sizes(p)
     assert (s["n_pre"], s["n_stage"], s["i_pre"], s["r0"]) == (
         p["units"]["preamp"], p["units"]["stage"], p["currents_a"]["preamp_tail"],
@@ -103,7 +103,7 @@ def test_balanced_operating_point_with_the_stage(tmp_path):
     # Hand estimate: each stage side carries half the preamp tail, so its emitter (the input
     # pair's collector) sits one VBE under VDD and the input pair's VCE is VDD - VIN plus the
     # difference of the two VBEs; the outputs sit R0 x half the tail under VDD.
-    p = slice_point.load()
+    p = slice_point.load(slice_point.START)
     s = sa.sizes(p)
     tap = slice_point.tap(p, "mid")
     deck = f"""stand-in operating point with the common-base stage

@@ -16,13 +16,13 @@ Peaklatch averaging check: five preamps with the chain against the network model
 * model, which has none either (the pair's collectors drive R0 and the chain directly).
 * R0 and R1 are read in the same run: the load with half the tail a side drawn from it, two half
 * segments with 50 mV across them.
-* The slice's point (design/slice_sizes.json) through the generated levels file: the preamp tail
+* The slice's point (design/start_sizes.json) through the generated levels file: the preamp tail
 * itail_pre, the LSB and the middle tap tap_mid. The cells are named, so their sizes are
 * written here: pl_diffpair_n4_nx1 is the point's preamp (4 units a side) and
 * pl_rload_w1p00_l5p86_u4 the committed R0 cell for the point's 400 ohm (394 ohm at tt by the
 * kit's card; the run reads it); tests/test_averaging.py fails when the point moves off them
 * (CHECK_CELLS in study/averaging.py).
-.include $ROOT/benches/lib/slice_levels.inc
+.include $ROOT/study/start_levels.inc
 * the sweep's ends and the load's test current as vectors for the .control block
 .csparam vin_from={tap_mid - 30m} vin_to={tap_mid + 30m} i_half={itail_pre/2}
 * The row's outer half segments end on nodes that nothing else holds, as in slice_row5; a 1 Tohm

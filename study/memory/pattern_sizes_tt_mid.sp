@@ -5,7 +5,7 @@ Peaklatch memory study: sizes at tt, mid tap, selft 1, pattern hi/lo x 18 tests
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .temp 27
 .param vdd=2.5
-.include $ROOT/benches/lib/slice_levels.inc
+.include $ROOT/study/start_levels.inc
 * reltol 1e-4: a 0.5 mV test moves OP - ON by about 1.5 mV on nodes near 2.4 V. gmin 1e-15 as
 * benches/clockpair.sp (the off clock side carries pA at fast_cold). Gear integration: with the
 * trapezoidal rule a trial run (8/3/2/2, 0.1 mA followers, slow_hot) stopped at an input

@@ -5,7 +5,7 @@ Peaklatch memory study: sizes at tt, mid tap, selft 1, step from a full-scale dw
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .temp 27
 .param vdd=2.5
-.include $ROOT/benches/lib/slice_levels.inc
+.include $ROOT/study/start_levels.inc
 * reltol 1e-5: the shifts read here are tenths of a mV at the input, on nodes near 2.4 V; gmin
 * and Gear integration as in the pattern runs
 .option gmin=1e-15 reltol=1e-5 method=gear

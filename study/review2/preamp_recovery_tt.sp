@@ -5,8 +5,8 @@ Review 2, case 2: preamp stand-in with its common-base stage, recovery from a fu
 * pair and the loads (2 unit npn13G2 a side, bases on VDD), plain resistors R0 in place of the
 * matched rppd loads (no averaging chain), a sg13_hv_nmos mirror leg as the tail, a lumped load on
 * OP/ON for the latch track pair and its wire, 10 fF of wire on the common emitter.
-* Range, taps, the tail current and R0 come from the slice's point (design/slice_sizes.json)
-* through benches/lib/slice_levels.inc: VIN from vin_lo to vin_hi, taps at vin_lo + k*lsb
+* Range, taps, the tail current and R0 come from the slice's point (design/start_sizes.json)
+* through study/start_levels.inc: VIN from vin_lo to vin_hi, taps at vin_lo + k*lsb
 * (k = 1..15), the lowest tap_lo, the middle tap_mid, the top tap_top. Corner tt: all typical,
 * 27 C, 2.5 V. The first run of case 2 (before issue 15) had no stage and a range 400 mV higher.
 
@@ -17,7 +17,7 @@ Review 2, case 2: preamp stand-in with its common-base stage, recovery from a fu
 .temp 27
 .param vdd = 2.5
 * the levels file, relative to this deck (ngspice resolves it from the deck's folder)
-.include ../../benches/lib/slice_levels.inc
+.include ../start_levels.inc
 .param r0 = {r0_slice}
 .param itail = {itail_pre}
 .param clat = 30f

@@ -1,0 +1,162 @@
+"""The slice's schematics, generated from its point: cells/slice.spice and cells/slice_row5.spice
+(architecture 3.1, 3.1.1; design review F2). Every device is in a primitive's subcircuit: the
+generator only instantiates committed primitive cells (cells/pl_*.spice) and fails when a size
+needs one that is not committed, so that the primitive is added by parameters and signed off in
+signoff/primitives.toml first.
+
+`.subckt slice VIN VREF CK CKB QP QN AVLP AVLN AVRP AVRN IBIAS VDD VSS`:
+  preamp      npn13G2 pair, VIN side to CN (ON through the stage), VREF side to CP (OP): OP rises
+              when VIN > VREF; emitters on EP, the mirror's first leg
+  stage       common-base npn13G2 a side, bases on VDD, emitters CN / CP, collectors ON / OP
+  R0          rppd load pair from VDD to OP / ON
+  averaging   R1/2 from OP to AVLP and to AVRP, from ON to AVLN and to AVRN: abutted slices join
+              AVR* of one to AVL* of the next, so the chain is R1 between neighbours
+  latch       track pair (bases OP / ON; OP's device pulls LN down, so LP follows OP), cross pair,
+              RL load pair from VDD to LP / LN, clock pair (CK steers the tail to the track pair's
+              emitters CA, CKB to the cross pair's CB; its SIG wire on VSS, one more shield)
+  followers   LP -> QP, LN -> QN, sinks from the mirror's third and fourth legs
+  mirror      sg13_hv_nmos, reference on IBIAS (a current into the slice from VDD, supplied by the
+              bench or the bank), legs: preamp tail, latch tail, two follower sinks
+Track mode: CK high. A decision: QP - QN > 0 when VIN > VREF at the sampling edge (CK's fall).
+
+`.subckt slice_row5 VIN VREF1 .. VREF5 CK CKB QP1 QN1 .. QP5 QN5 AVLP AVLN AVRP AVRN IBIAS1 ..
+IBIAS5 VDD VSS`: five slices abutted, slice k on tap VREFk, each on its own IBIASk; the chain's
+outer ends are the row's AVL* (slice 1) and AVR* (slice 5) ports, left open by the benches
+(the averaging study's row5: outer ends open). The middle slice is slice 3 (instance x3).
+"""
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ROOT / "cells"
+PORTS = "VIN VREF CK CKB QP QN AVLP AVLN AVRP AVRN IBIAS VDD VSS"
+ROW = 5
+MIDDLE = 3
+
+# committed rppd cells by their resistance at tt (ohm), each drawn by pl::rload / pl::rseg and
+# checked by extraction in the primitives' run: the load pairs (a side) and the chain's half
+# segment
+LOAD_CELLS = {300.0: "pl_rload_w1p00_l4p33_u4", 400.0: "pl_rload_w1p00_l5p86_u4"}
+HALF_SEGMENT_CELLS = {100.0: "pl_rseg_w2p00_l0p50", 150.0: "pl_rseg_w2p00_l0p89"}
+
+
+def _committed(name):
+    if not (CELLS / f"{name}.spice").is_file():
+        raise ValueError(f"the primitive {name} is not committed (cells/{name}.spice): add it by "
+                         "parameters and sign it off in signoff/primitives.toml first")
+    return name
+
+
+def _by_value(table, value, what):
+    for v, name in table.items():
+        if abs(v - value) <= 1e-9 * v:
+            return _committed(name)
+    raise ValueError(f"no committed {what} cell of {value:g} ohm (known: "
+                     + ", ".join(f"{v:g}" for v in table) + ")")
+
+
+def mirror_units(p):
+    """The tail mirror's legs in reference units: (preamp, latch, sink, sink); fails unless each
+    current is a whole number of reference currents."""
+    c = p["currents_a"]
+    out = []
+    for key in ("preamp_tail", "latch_tail", "follower_sink", "follower_sink"):
+        k = c[key] / c["ref"]
+        if abs(k - round(k)) > 1e-6 or round(k) < 1:
+            raise ValueError(f"currents_a.{key} = {c[key]:g} A is not a whole number of the "
+                             f"reference's {c['ref']:g} A")
+        out.append(int(round(k)))
+    return tuple(out)
+
+
+def cell_names(p):
+    """{part: primitive cell name} for the point p (design/slice_point.py's dict)."""
+    u, r = p["units"], p["loads_ohm"]
+    if u["preamp_vref"] != u["preamp"]:
+        raise ValueError(f"units.preamp = {u['preamp']} and units.preamp_vref = "
+                         f"{u['preamp_vref']}: the preamp's primitive pair has equal sides")
+    names = {
+        "pre": f"pl_diffpair_n{u['preamp']}_nx1",
+        "cb": f"pl_follower_u{u['stage']}_nx1_cb",
+        "trk": f"pl_diffpair_n{u['track']}_nx1",
+        "crs": f"pl_diffpair_n{u['cross']}_nx1",
+        "clk": f"pl_clockpair_n{u['clock']}_nx1_sig",
+        "fol": f"pl_follower_u{u['follower']}_nx1",
+        "mir": "pl_tailmirror_w10p00_l1p50_r1_" + "_".join(str(k) for k in mirror_units(p)),
+    }
+    if u["stage"] == 0:
+        raise ValueError("units.stage = 0: the slice has its common-base stage (architecture 3.1)")
+    names = {k: _committed(v) for k, v in names.items()}
+    names["r0"] = _by_value(LOAD_CELLS, r["r0"], "R0 load")
+    names["rl"] = _by_value(LOAD_CELLS, r["rl"], "RL load")
+    names["r1h"] = _by_value(HALF_SEGMENT_CELLS, r["r1_half"], "half segment")
+    return names
+
+
+def _header(command, source):
+    return (f"* Generated by `{command}`\n"
+            f"* from {source}; edit that file and rerun the command, never this one.\n")
+
+
+def slice_text(p, command, source="design/slice_sizes.json"):
+    """The text of cells/slice.spice for the point p."""
+    n = cell_names(p)
+    u, c, r = p["units"], p["currents_a"], p["loads_ohm"]
+    legs = mirror_units(p)
+    return f"""* slice: the comparator slice (architecture 3.1): HBT preamp with its common-base stage, the
+* averaging chain's half segments, ECL master latch driven straight from OP/ON, emitter followers,
+* the tail mirror. Built only from primitive cells.
+{_header(command, source)}* Sizes: preamp {u['preamp']} units a side, stage {u['stage']}, track {u['track']}, cross {u['cross']}, clock {u['clock']},
+* followers {u['follower']}; mirror reference {c['ref'] * 1e6:g} uA on IBIAS, legs {legs[0]}/{legs[1]}/{legs[2]}/{legs[3]} units: preamp tail
+* {c['preamp_tail'] * 1e3:g} mA, latch tail {c['latch_tail'] * 1e3:g} mA, follower sinks {c['follower_sink'] * 1e3:g} mA; R0 {r['r0']:g} ohm, RL {r['rl']:g} ohm,
+* R1/2 {r['r1_half']:g} ohm (at tt).
+* Ports: {PORTS}
+.subckt slice {PORTS}
+* tail mirror: legs OUT1 preamp tail (EP), OUT2 latch tail (ETL), OUT3/OUT4 follower sinks
+Xmir IBIAS EP ETL QP QN VSS {n['mir']}
+* preamp: C1 (VIN side) toward ON, C2 (VREF side) toward OP, so OP rises when VIN > VREF
+Xpre CN CP VIN VREF EP VSS {n['pre']}
+* common-base stage: bases on VDD, emitters on the input pair's collectors (kickback, 3.1.2)
+Xcbn VDD CN ON VSS {n['cb']}
+Xcbp VDD CP OP VSS {n['cb']}
+Xr0 OP ON VDD VSS {n['r0']}
+* averaging chain: R1/2 to each side on each polarity; abutment joins AVR* to the next AVL*
+Xavlp OP AVLP VSS {n['r1h']}
+Xavrp OP AVRP VSS {n['r1h']}
+Xavln ON AVLN VSS {n['r1h']}
+Xavrn ON AVRN VSS {n['r1h']}
+* master latch: track pair driven straight from OP/ON (design review F1); B1 = OP pulls LN down
+Xtrk LN LP OP ON CA VSS {n['trk']}
+Xrl LP LN VDD VSS {n['rl']}
+* cross pair: LP's device has its base on LN, LN's on LP
+Xcrs LP LN LN LP CB VSS {n['crs']}
+* clock pair: CK steers the latch tail to the track pair (CA), CKB to the cross pair (CB); its SIG
+* wire is one more ground shield here
+Xclk CK CKB CA CB ETL VSS VSS {n['clk']}
+* output followers
+Xfp LP QP VDD VSS {n['fol']}
+Xfn LN QN VDD VSS {n['fol']}
+.ends slice
+"""
+
+
+def row5_text(command, source="design/slice_sizes.json"):
+    """The text of cells/slice_row5.spice (five slices abutted)."""
+    vrefs = " ".join(f"VREF{k}" for k in range(1, ROW + 1))
+    qs = " ".join(f"QP{k} QN{k}" for k in range(1, ROW + 1))
+    ib = " ".join(f"IBIAS{k}" for k in range(1, ROW + 1))
+    ports = f"VIN {vrefs} CK CKB {qs} AVLP AVLN AVRP AVRN {ib} VDD VSS"
+    lines = []
+    for k in range(1, ROW + 1):
+        left = "AVLP AVLN" if k == 1 else f"AP{k - 1} AN{k - 1}"
+        right = "AVRP AVRN" if k == ROW else f"AP{k} AN{k}"
+        lines.append(f"X{k} VIN VREF{k} CK CKB QP{k} QN{k} {left} {right} IBIAS{k} VDD VSS slice")
+    body = "\n".join(lines)
+    return f"""* slice_row5: five slices abutted (design review F2: the benches measure the middle slice, x3, of
+* this row, so that one link of the chain can be opened between it and its right neighbour). Slice
+* k sits on tap VREFk and its own reference input IBIASk; neighbours share the chain's nodes
+* APk / ANk (R1 between their OP and ON); the outer ends are the row's AVL* and AVR* ports.
+{_header(command, source)}* Ports: {ports}
+.subckt slice_row5 {ports}
+{body}
+.ends slice_row5
+"""

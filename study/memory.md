@@ -242,7 +242,7 @@ Per point over its nine cases (selft 1): least in-pattern level at 2 / 0.5 mV (m
 
 **The stage keeps the memory rows; the failures come from the loads and the latch's units.** At the same units, currents and loads the in-pattern levels with and without the stage agree to a few mV (sizes: 54 + 130 wrong with it, 54 + 131 without; 3/3/2/2: 0 + 0 with it, 0 + 11 without, the stage better at slow_hot's lowest tap and at fast_cold). The stage's size hardly matters (3/3/2/2 with 1, 2, 3 units: memory at the preamp 0.57, 0.65, 0.70 mV; thermal_tail 2.11, 2.19, 2.39 mV). Without it the input range 1.4-1.912 V puts the off input device at VCE 1.91 V (its collector at VDD), over the 1.5 V ceiling; with it the largest VCE of the pattern runs is 1.31 V (clock pair or receiving pair), and up to 1.47 V in the step runs, the VREF-side input device just after the step from a long dwell at full scale high (its collector is the stage's emitter, which carries no current during the dwell; its emitter falls with VIN).
 
-**The point of design/slice_sizes.json fails memory, electrically.** 4/2/4/4/2 units, 0.4 / 0.6 mA, R0 400, RL 500 ohm: 54 + 130 decisions wrong (2 mV + 0.5 mV: every 0.5 mV decision at tt and slow_hot and most at fast_cold, every 2 mV decision at slow_hot), the same with self-heating off; the latch still holds 5.3 mV (input-referred) of the previous sample at the sampling instant, the preamp 2.3 mV. At 3.1.1's currents and loads (0.6 / 0.5 mA, R0 300, RL 400) the same units improve to 2.3 mV and still fail at slow_hot (9 + 54 wrong). The points with 3 track and 2 cross units decide every in-pattern 2 mV and 0.5 mV sample right at the nine cases: 3/3/2/2 (least level 137 mV, fast_cold), 8/3/2/2 (136 mV; 132 mV with 0.1 mA followers); 6/4/2/2 has 6 wrong 0.5 mV decisions at slow_hot's lowest tap. The fast_cold levels (about 135-140 mV) sit close to the 125 mV valid level at every point with RL 400 ohm and 0.5 mA.
+**The starting point (design/start_sizes.json) fails memory, electrically.** 4/2/4/4/2 units, 0.4 / 0.6 mA, R0 400, RL 500 ohm: 54 + 130 decisions wrong (2 mV + 0.5 mV: every 0.5 mV decision at tt and slow_hot and most at fast_cold, every 2 mV decision at slow_hot), the same with self-heating off; the latch still holds 5.3 mV (input-referred) of the previous sample at the sampling instant, the preamp 2.3 mV. At 3.1.1's currents and loads (0.6 / 0.5 mA, R0 300, RL 400) the same units improve to 2.3 mV and still fail at slow_hot (9 + 54 wrong). The points with 3 track and 2 cross units decide every in-pattern 2 mV and 0.5 mV sample right at the nine cases: 3/3/2/2 (least level 137 mV, fast_cold), 8/3/2/2 (136 mV; 132 mV with 0.1 mA followers); 6/4/2/2 has 6 wrong 0.5 mV decisions at slow_hot's lowest tap. The fast_cold levels (about 135-140 mV) sit close to the 125 mV valid level at every point with RL 400 ohm and 0.5 mA.
 
 **The next sample reaches the deciding latch.** The input moves right after the sampling edge, and its full-scale swing reaches the regenerating latch, pushing it away from the new input's sign (the path was not split here; the track pair, whose bases are OP/ON, is the likely one). In the blocks run here (full scale of one sign, then the test, repeated) the next sample is full scale of the other sign, so it pushes toward the right answer. The specification's wording (each decision after a full-scale sample of the other sign) also admits the alternation full scale high, tap - d, full scale low, tap + d, in which every test is followed by full scale of its own sign: every test is then a junction test. The junction tests take the push against them: 3/3/2/2 gets 11 of 18 wrong, 6/4/2/2 8, 8/3/2/2 3 (1 with 0.1 mA followers, all at slow_hot), the sizes point all 18. With nothing after the test (the neutral check, a sample at the tap after each test) 3/3/2/2 and 8/3/2/2 decide every 0.5 mV sample right at the nine cases (0 and 0 wrong), so their in-pattern verdicts do not rest on the blocks' push; the junction failures are the input's feedthrough into the latch while it regenerates, a mechanism beside memory, and a decide bench that runs the alternation above meets it at every test. Memory itself: the preamp still holds 0.65 mV (3/3/2/2) and 0.37 mV (8/3/2/2) of the previous sample at the middle of the sampling edge, input-referred.
 
