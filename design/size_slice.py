@@ -20,6 +20,15 @@ if str(ROOT) not in sys.path:
 
 from design import slice_cells, slice_point  # noqa: E402
 
+RECORDS = ROOT / "design" / "sizing" / "records.json"
+REPORT = ROOT / "design" / "slice_sizing.md"
+RECORD_COMMAND = "python3 design/size_slice.py --record"
+CORNERS = ("tt", "slow_hot", "fast_cold")
+BUDGET_MV = 1.6            # architecture 3.1, design review F10: RSS at slow_hot, middle of row5
+POWER_MW = 4.0             # the specification's power row
+POWER_MARGIN = 0.02        # project choice: the point's hand power at least 2 % under the row
+KICK_R_TAP = 8.0           # ohm: the lone kick's run (kick is proportional to R_tap there)
+
 COMMAND = "python3 design/size_slice.py --write"
 SLICE_CELL = ROOT / "cells" / "slice.spice"
 ROW_CELL = ROOT / "cells" / "slice_row5.spice"
@@ -42,6 +51,144 @@ CHOSEN = {
     "receiver": {"tail_a": 3e-04, "load_rail_v": 2.0, "load_ohm": 1000.0, "wire_f": 5e-14,
                  "valid_v": 0.125},
 }
+
+
+# ---- the point in the studies' terms
+
+def budget_point(p):
+    """study/offset_budget.py's Point at the slice's point p."""
+    from study import offset_budget
+    c, r, u = p["currents_a"], p["loads_ohm"], p["units"]
+    return offset_budget.Point(itail_pre=c["preamp_tail"], itail_latch=c["latch_tail"],
+                               r0=r["r0"], rl=r["rl"], units_pre=u["preamp"],
+                               units_stage=u["stage"], units_track=u["track"],
+                               units_cross=u["cross"], units_fol=u["follower"],
+                               isink=c["follower_sink"], iref=c["ref"]).check()
+
+
+def standin_over(p):
+    """study/standin.py's keyword overrides that give the stand-in the point p's sizes."""
+    c, r, u = p["currents_a"], p["loads_ohm"], p["units"]
+    return dict(n_pre=u["preamp"], n_stage=u["stage"], n_trk=u["track"], n_crs=u["cross"],
+                n_clk=u["clock"], n_fol=u["follower"], i_ref=c["ref"], i_pre=c["preamp_tail"],
+                i_latch=c["latch_tail"], i_sink=c["follower_sink"], r0=r["r0"], rl=r["rl"])
+
+
+def power_mw(p, vdd=2.5):
+    """The slice's hand power (mW): every current it draws from VDD (the reference share on
+    IBIAS, the two tails, the two sinks) times vdd; base currents are left out."""
+    c = p["currents_a"]
+    amps = c["ref"] + c["preamp_tail"] + c["latch_tail"] + 2 * c["follower_sink"]
+    return amps * vdd * 1e3
+
+
+def power_ok(mw, limit=POWER_MW, margin=POWER_MARGIN):
+    """True when mw is at least `margin` (a fraction) under the limit."""
+    if not (isinstance(mw, (int, float)) and mw > 0):
+        raise ValueError(f"power {mw!r} must be a number > 0")
+    return mw <= limit * (1 - margin)
+
+
+def budget_ok(rss_mv, limit=BUDGET_MV):
+    """True when the root-sum-square is within the budget (the limit itself passes)."""
+    if not (isinstance(rss_mv, (int, float)) and rss_mv >= 0):
+        raise ValueError(f"root-sum-square {rss_mv!r} must be a number >= 0")
+    return rss_mv <= limit
+
+
+# ---- re-evaluating the studies at the point (records: design/sizing/records.json)
+
+def eval_budget(p, runs=None):
+    """The offset budget (study/offset_budget.py) at the point p, each corner: the middle slice
+    of slice_row5 and the bank's middle slice at the point's R0/R1, and the lone slice; sigma of
+    each contributor (mV at the input) and the preamp's gain. R0/R1 is chosen here first with
+    study/averaging.py's choose_ratio_worst at slow_hot, from the point's own sigmas."""
+    from study import averaging, offset_budget
+    bp = budget_point(p)
+    runs = runs or offset_budget.Runs()
+    out = {"ratio": {}, "corners": {}}
+    ratio_now = p["loads_ohm"]["r0"] / (2 * p["loads_ohm"]["r1_half"])
+    for corner in CORNERS:
+        inp = offset_budget.corner_inputs(corner, bp, runs)
+        con = offset_budget.contributors(inp, kitcard_area_sigma())
+        lone = offset_budget.sums(con, inp["gain_pre"])
+        avg = offset_budget.averaging_factors(corner, bp, inp["r0_c"], r0_over_r1=ratio_now)
+        row5 = offset_budget.sums(con, inp["gain_pre"], *avg["row5"])
+        bank = offset_budget.sums(con, inp["gain_pre"], *avg["bank"])
+        out["corners"][corner] = dict(
+            gain_pre=inp["gain_pre"], gain_track=inp["gain_track"], r0_c=inp["r0_c"],
+            contributors=con, lone=lone, row5=row5, bank=bank,
+            f_row5=avg["row5"][0], l_row5=avg["row5"][1], f_bank=avg["bank"][0],
+            l_bank=avg["bank"][1])
+        if corner == offset_budget.BUDGET_CORNER:
+            sig_pre = offset_budget.rss(con["pre_pair"], con["pre_load"])
+            sig_lat = offset_budget.rss(con["track"], con["latch_load"], con["cross"])
+            rows = {"row5": ([], []), "bank": ([], [])}
+            for ratio in averaging.RATIOS:
+                a = offset_budget.averaging_factors(corner, bp, inp["r0_c"], r0_over_r1=ratio)
+                for k in rows:
+                    rows[k][0].append(a[k][0])
+                    rows[k][1].append(a[k][1])
+            best, total = averaging.choose_ratio_worst(averaging.RATIOS, list(rows.values()),
+                                                      sig_pre, sig_lat)
+            out["ratio"] = dict(
+                corner=corner, sigma_pre_mv=sig_pre, sigma_latch_in_mv=sig_lat, chosen=best,
+                total_mv=total, now=ratio_now,
+                totals={f"{r:g}": max(averaging.offset_total(sig_pre, sig_lat, f, g)
+                                      for f, g in ((rows[k][0][i], rows[k][1][i])
+                                                   for k in rows))
+                        for i, r in enumerate(averaging.RATIOS)})
+    return out
+
+
+def kitcard_area_sigma():
+    from study import kitcard
+    return kitcard.npn_area_sigma()
+
+
+MEMORY_POINT = "sized"      # the name under which study/memory.py runs the point
+
+
+def eval_memory(p, workers=3):
+    """study/memory.py's pattern runs (tests at 2 mV and 0.5 mV after full scale of each sign,
+    the junction tests, 18.25 ns) at the point p, each corner and the lowest, middle and top
+    taps: rows as memory.run_pattern returns them."""
+    from concurrent.futures import ThreadPoolExecutor
+    from study import memory
+    memory.POINTS[MEMORY_POINT] = standin_over(p)
+    folder = memory.kitsim.RUNS / "sizing_memory"
+    jobs = [(c, tap) for c in CORNERS for tap in memory.TAPS]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futs = [pool.submit(memory.run_pattern, MEMORY_POINT, c, tap, 1, "short", folder)
+                for c, tap in jobs]
+        return [f.result() for f in futs]
+
+
+def eval_kick(p, workers=3):
+    """study/kickback.py's clocked run of the lone slice stand-in at the point p, VREF through
+    KICK_R_TAP ohm, each corner: the kick per ohm of tap resistance and the feedthrough."""
+    from concurrent.futures import ThreadPoolExecutor
+    from study import kickback
+    folder = kickback.kitsim.RUNS / "sizing_kick"
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futs = [pool.submit(kickback.run_point, KICK_R_TAP, c, None, folder, None, True, p)
+                for c in CORNERS]
+        return [f.result() for f in futs]
+
+
+def record(p=CHOSEN, workers=3):
+    """Every re-evaluation at the point p, written to RECORDS with the point and the wall time."""
+    import time
+    start = time.time()
+    rec = {"made_by": RECORD_COMMAND, "point": slice_point.check(p)}
+    rec["budget"] = eval_budget(p)
+    rec["kick"] = eval_kick(p, workers)
+    rec["memory"] = eval_memory(p, workers)
+    rec["wall_s"] = round(time.time() - start, 1)
+    RECORDS.parent.mkdir(parents=True, exist_ok=True)
+    RECORDS.write_text(json.dumps(rec, indent=1, default=float) + "\n")
+    print(f"wrote {RECORDS.relative_to(ROOT)} ({rec['wall_s']:.0f} s)")
+    return rec
 
 
 def point_json(p):
@@ -79,6 +226,8 @@ def main(argv):
         write()
     elif argv == ["--check"]:
         check()
+    elif argv == ["--record"]:
+        record()
     elif argv:
         sys.exit("usage: python3 design/size_slice.py [--write | --check]")
     else:

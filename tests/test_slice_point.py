@@ -1,5 +1,7 @@
-"""Tests of design/slice_point.py: the slice's one source (design/slice_sizes.json) and the
-benches' levels file generated from it (design review K3)."""
+"""Tests of design/slice_point.py: the slice's one source (design/slice_sizes.json), the
+starting point the studies ran at (design/start_sizes.json) and the levels files generated from
+them (design review K3): benches/lib/slice_levels.inc by design/size_slice.py,
+study/start_levels.inc by design/slice_point.py."""
 import copy
 import json
 import subprocess
@@ -21,23 +23,35 @@ def raw():
     return json.loads(sp.SIZES.read_text())
 
 
-def test_committed_levels_file_is_the_generated_one():
-    done = subprocess.run([sys.executable, "design/slice_point.py", "--check"], cwd=ROOT,
-                          capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
+def test_committed_levels_files_are_the_generated_ones():
+    for script in ("design/slice_point.py", "design/size_slice.py"):
+        done = subprocess.run([sys.executable, script, "--check"], cwd=ROOT,
+                              capture_output=True, text=True)
+        assert done.returncode == 0, script + ": " + done.stdout + done.stderr
 
 
-def test_check_fails_on_a_stale_levels_file(tmp_path, monkeypatch):
-    stale = tmp_path / "slice_levels.inc"
-    stale.write_text(sp.LEVELS_INC.read_text().replace("tap_mid=", "tap_mid=1"))
-    monkeypatch.setattr(sp, "LEVELS_INC", stale)
+def test_check_fails_on_a_stale_start_levels_file(tmp_path, monkeypatch):
+    stale = tmp_path / "start_levels.inc"
+    stale.write_text(sp.START_INC.read_text().replace("tap_mid=", "tap_mid=1"))
+    monkeypatch.setattr(sp, "START_INC", stale)
     monkeypatch.setattr(sp, "ROOT", tmp_path)
     with pytest.raises(SystemExit, match="differs"):
         sp.main(["--check"])
 
 
-def test_taps_range_and_clock_of_the_committed_point():
-    p = sp.load()
+def test_the_two_levels_files_name_their_sources_and_commands():
+    start, now = sp.START_INC.read_text(), sp.LEVELS_INC.read_text()
+    assert "design/start_sizes.json" in start and "python3 design/slice_point.py --write" in start
+    assert "design/slice_sizes.json" in now and "python3 design/size_slice.py --write" in now
+    # the range, taps and clock are the same at both points; the sizes are not
+    for same in ("ck_hi={vdd - 0.9}", "vin_lo=1.4", "tap_mid=1.656", "lsb=32m"):
+        assert same in start and same in now
+    assert "itail_pre=0.4m" in start and "r0_slice=400" in start
+
+
+@pytest.mark.parametrize("path", [sp.SIZES, sp.START])
+def test_taps_range_and_clock_of_the_committed_points(path):
+    p = sp.load(path)
     assert sp.full_scale(p) == pytest.approx((1.4, 1.912))
     t = sp.taps(p)
     assert len(t) == 15
@@ -52,9 +66,12 @@ def test_taps_range_and_clock_of_the_committed_point():
 
 
 def test_levels_file_carries_the_points_numbers():
+    p = sp.load()
     text = sp.LEVELS_INC.read_text()
+    c, r = p["currents_a"], p["loads_ohm"]
     for want in ("ck_hi={vdd - 0.9}", "ck_lo={vdd - 1.2}", "vin_lo=1.4", "vin_hi=1.912",
-                 "tap_mid=1.656", "lsb=32m", "itail_pre=0.4m", "r0_slice=400"):
+                 "tap_mid=1.656", "lsb=32m", f"itail_pre={c['preamp_tail'] * 1e3:g}m",
+                 f"r0_slice={r['r0']:g}", f"rl_slice={r['rl']:g}"):
         assert want in text
 
 
@@ -74,6 +91,10 @@ def _bad(raw, section, key, value):
     ("loads_ohm", "r0", True, "not a number"),
     ("units", "preamp", 2.5, "whole number >= 1"),
     ("units", "preamp", 0, "whole number >= 1"),
+    ("units", "preamp_vref", 0, "whole number >= 1"),
+    ("units", "preamp_vref", KeyError, "missing"),
+    ("loads_ohm", "r1_half", 0, "must be > 0"),
+    ("loads_ohm", "r1_half", KeyError, "missing"),
     ("units", "stage", -1, "whole number >= 0"),
     ("units", "stage", 4, "must be one of"),
     ("input", "lsb_count", 15, "even"),

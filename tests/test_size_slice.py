@@ -1,0 +1,125 @@
+"""Tests of design/size_slice.py and design/slice_cells.py: the generated point, schematics and
+levels file, the cells they may use, and the sizing's own checks (power, budget)."""
+import copy
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from design import size_slice, slice_cells, slice_point  # noqa: E402
+
+
+@pytest.fixture
+def point():
+    return copy.deepcopy(slice_point.check(size_slice.CHOSEN))
+
+
+def test_committed_files_are_the_generated_ones():
+    done = subprocess.run([sys.executable, "design/size_slice.py", "--check"], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+
+def test_check_fails_on_a_stale_file(tmp_path, monkeypatch):
+    stale = tmp_path / "slice.spice"
+    stale.write_text(size_slice.SLICE_CELL.read_text().replace("Xtrk", "Xtrack"))
+    monkeypatch.setattr(size_slice, "SLICE_CELL", stale)
+    monkeypatch.setattr(size_slice, "ROOT", tmp_path)
+    with pytest.raises(SystemExit, match="stale"):
+        size_slice.check()
+
+
+def test_the_committed_point_is_the_chosen_one():
+    assert slice_point.load() == slice_point.check(size_slice.CHOSEN)
+
+
+def _instances(text):
+    """[(name, cell)] of the X lines inside the subcircuit."""
+    out = []
+    for line in text.splitlines():
+        if line[:1] in "Xx":
+            parts = line.split()
+            out.append((parts[0], parts[-1]))
+    return out
+
+
+def test_the_slice_is_built_only_from_committed_primitives(point):
+    text = slice_cells.slice_text(point, "cmd")
+    inst = _instances(text)
+    assert len(inst) == 15
+    for name, cell in inst:
+        assert cell.startswith("pl_"), name
+        assert (ROOT / "cells" / f"{cell}.spice").is_file(), cell
+    assert re.search(r"^\.subckt slice VIN VREF CK CKB QP QN AVLP AVLN AVRP AVRN IBIAS VDD VSS$",
+                     text, re.M)
+    # no device line outside the primitives: every element line is an instance
+    body = text[text.index(".subckt"):text.index(".ends")].splitlines()[1:]
+    assert all(l.startswith(("X", "*")) for l in body if l.strip())
+
+
+def test_the_cells_follow_the_point(point):
+    n = slice_cells.cell_names(point)
+    assert n["pre"] == "pl_diffpair_n8_nx1" and n["trk"] == "pl_diffpair_n3_nx1"
+    assert n["crs"] == "pl_diffpair_n2_nx1" and n["cb"] == "pl_follower_u2_nx1_cb"
+    assert n["mir"] == "pl_tailmirror_w10p00_l1p50_r1_16_10_2_2"
+    assert n["r0"] == "pl_rload_w1p00_l4p33_u4" and n["rl"] == "pl_rload_w1p00_l5p86_u4"
+    assert n["r1h"] == "pl_rseg_w2p00_l0p89"
+    # the mirror's legs in the order the slice wires them: preamp, latch, sink, sink
+    assert slice_cells.mirror_units(point) == (16, 10, 2, 2)
+
+
+@pytest.mark.parametrize("section, key, value, match", [
+    ("units", "track", 5, "pl_diffpair_n5_nx1 is not committed"),
+    ("units", "preamp_vref", 4, "equal sides"),
+    ("units", "stage", 0, "common-base stage"),
+    ("loads_ohm", "r0", 350.0, "no committed R0 load cell of 350 ohm"),
+    ("loads_ohm", "r1_half", 120.0, "no committed half segment cell"),
+    ("currents_a", "latch_tail", 5.2e-4, "not a whole number"),
+])
+def test_sizes_without_a_committed_primitive_fail(point, section, key, value, match):
+    point[section][key] = value
+    with pytest.raises(ValueError, match=match):
+        slice_cells.slice_text(point, "cmd")
+
+
+def test_the_row_abuts_five_slices():
+    text = slice_cells.row5_text("cmd")
+    inst = [l.split() for l in text.splitlines() if l.startswith("X")]
+    assert [i[0] for i in inst] == ["X1", "X2", "X3", "X4", "X5"]
+    assert all(i[-1] == "slice" for i in inst)
+    # each slice's right chain nodes are its right neighbour's left ones (ports 7..10)
+    for a, b in zip(inst, inst[1:]):
+        assert a[9:11] == b[7:9]
+    assert inst[0][7:9] == ["AVLP", "AVLN"] and inst[-1][9:11] == ["AVRP", "AVRN"]
+    assert inst[2][2] == "VREF3" and inst[2][11] == "IBIAS3"
+
+
+def test_hand_power_of_the_point(point):
+    # 50 uA + 0.8 mA + 0.5 mA + 2 x 0.1 mA = 1.55 mA at 2.5 V
+    assert size_slice.power_mw(point) == pytest.approx(3.875)
+    assert size_slice.power_mw(point, 2.0) == pytest.approx(3.1)
+
+
+def test_power_margin_just_either_side():
+    assert size_slice.power_ok(3.92)          # 2 % under 4 mW is 3.92 mW
+    assert not size_slice.power_ok(3.9201)
+    with pytest.raises(ValueError):
+        size_slice.power_ok(-1.0)
+
+
+def test_budget_just_either_side():
+    assert size_slice.budget_ok(1.6)
+    assert not size_slice.budget_ok(1.6001)
+    with pytest.raises(ValueError):
+        size_slice.budget_ok(-0.1)
+
+
+def test_standin_over_gives_the_point(point):
+    from study import standin
+    s = standin.sizes(slice_point.load(slice_point.START), **size_slice.standin_over(point))
+    assert (s["n_pre"], s["n_trk"], s["n_crs"], s["i_pre"], s["r0"]) == (8, 3, 2, 8e-4, 300.0)

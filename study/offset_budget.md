@@ -3,7 +3,7 @@
 
 The thesis *New design approach for a 1.25-GS/s parallel ADC using the MCML technique* writes the comparator's input-referred offset as the preamp's plus the comparator's over the preamp gain, sigma_total ~ sigma_preamp + sigma_latch / G (section 4.3.5.2, eq. 4.17), with G near 3 V/V. Its contributors are independent, so this report gives the root-sum-square (RSS) beside that linear sum, with and without the averaging chain (study/averaging.md), at slow_hot (the budget's corner: architecture 3.1, design review F10: RSS at most 1.6 mV there), tt and fast_cold.
 
-Run: `python3 study/offset_budget.py` (83 ngspice runs of the kit's models, one thread each, 17 s on this machine with 2 side by side on cores 6,7; no mismatch sample is drawn in them: the sigmas come from the card's numbers below). The one-point check against a Monte Carlo is its own run (part 4 below).
+Run: `python3 study/offset_budget.py` (83 ngspice runs of the kit's models, one thread each, 16 s on this machine with 1 side by side on cores 7; no mismatch sample is drawn in them: the sigmas come from the card's numbers below). The one-point check against a Monte Carlo is its own run (part 4 below).
 
 ## 1. Inputs
 
@@ -14,7 +14,7 @@ Run: `python3 study/offset_budget.py` (83 ngspice runs of the kit's models, one 
 - sg13_hv_nmos mirror: delvto 7 mV and factuo 0.5 % for 1 um^2 (the kit's card), gm/Id of the mirror's unit at its 50 uA (`mos_gm_over_id`).
 - Averaging: the factor F (sigma of the slice's trip over one preamp's sigma, linearised weights) and the gain ratio L of study/averaging.py's network at the corner's n VT and the pair's emitter resistance, R0/R1 = 1 and 2 dummies a side, for the middle slice of `slice_row5` (what the specification's offset_sigma row measures) and the middle of the bank.
 
-Inputs at the point of design/slice_sizes.json (preamp tail 0.4 mA, latch tail 0.6 mA, R0 400 ohm, RL 500 ohm at tt; units a side: preamp 4, common-base stage 2, track pair 4, cross pair 4):
+Inputs at the starting point (design/start_sizes.json) (preamp tail 0.4 mA, latch tail 0.6 mA, R0 400 ohm, RL 500 ohm at tt; units a side: preamp 4, common-base stage 2, track pair 4, cross pair 4):
 
 | corner | S preamp (mV) | S latch (mV) | G preamp | A track | R0 (ohm) | RL (ohm) | sigma dR0/R0 | sigma dRL/RL | F row5 | L row5 | F bank | L bank | G x L row5 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -26,7 +26,7 @@ The preamp gain falls at slow_hot: 2.38 against 2.89 at tt (0.82 of it), althoug
 
 ## 2. Each contributor, referred to the preamp input
 
-The point of design/slice_sizes.json (preamp tail 0.4 mA, latch tail 0.6 mA, R0 400 ohm, RL 500 ohm at tt; units a side: preamp 4, common-base stage 2, track pair 4, cross pair 4); sigma in mV; no averaging (a lone slice).
+The starting point (design/start_sizes.json) (preamp tail 0.4 mA, latch tail 0.6 mA, R0 400 ohm, RL 500 ohm at tt; units a side: preamp 4, common-base stage 2, track pair 4, cross pair 4); sigma in mV; no averaging (a lone slice).
 
 | corner | preamp pair | preamp loads | track pair / G | latch loads / A / G | cross pair / A / G | followers | mirror legs |
 |---|---|---|---|---|---|---|---|
@@ -106,7 +106,7 @@ What averaging buys: it lowers only the preamp's share (by F); the latch's share
 
 ## 4. One-point check against a Monte Carlo
 
-The budget at the point of design/slice_sizes.json (preamp tail 0.4 mA, latch tail 0.6 mA, R0 400 ohm, RL 500 ohm at tt; units a side: preamp 4, common-base stage 2, track pair 4, cross pair 4), lone slice, against the recorded mismatch samples of the same point's stand-in (study/standin.py, run by study/slice_track.py) in track mode (DC trips, below): the preamp's own trip against the preamp's terms (pair and loads), the latch's track-mode trip against the budget's track-mode sum (the preamp's terms, the track pair and the latch loads over G; the cross-coupled pair carries no current in track mode). The budget's corner is slow_hot; the other two corners are shown too. Accepted within two standard errors of the sample sigma (40 samples: +-22.6 %, enough to catch a factor of 2 or of sqrt 2). The three corners draw the same samples (seeds 1..40), so they are one check at three temperatures, not three independent ones.
+The budget at the starting point (design/start_sizes.json) (preamp tail 0.4 mA, latch tail 0.6 mA, R0 400 ohm, RL 500 ohm at tt; units a side: preamp 4, common-base stage 2, track pair 4, cross pair 4), lone slice, against the recorded mismatch samples of the same point's stand-in (study/standin.py, run by study/slice_track.py) in track mode (DC trips, below): the preamp's own trip against the preamp's terms (pair and loads), the latch's track-mode trip against the budget's track-mode sum (the preamp's terms, the track pair and the latch loads over G; the cross-coupled pair carries no current in track mode). The budget's corner is slow_hot; the other two corners are shown too. Accepted within two standard errors of the sample sigma (40 samples: +-22.6 %, enough to catch a factor of 2 or of sqrt 2). The three corners draw the same samples (seeds 1..40), so they are one check at three temperatures, not three independent ones.
 
 | corner | trip | budget (mV) | Monte Carlo sigma (mV) | ratio | within |
 |---|---|---|---|---|---|
@@ -122,7 +122,7 @@ The budget at the point of design/slice_sizes.json (preamp tail 0.4 mA, latch ta
 
 ### Track-mode trips of the slice stand-in (study/slice_track.py)
 
-Run: `python3 study/slice_track.py --record` (under taskset -c 6,7, 2 ngspice runs side by side), data `study/slice_track/trips.csv` (123 ngspice runs, 320 s wall; corners tt, slow_hot, fast_cold; seeds 1..40 and none (no mismatch)). The stand-in is study/standin.py's at the point of design/slice_sizes.json: the primitives' schematic forms wired as architecture 3.1 draws the slice, preamp 4 units a side into a common-base stage of 2 units a side (bases on VDD), R0 400 ohm, track and cross pairs 4 and 4 units a side with RL 500 ohm, clock pair 2 units a side, followers 1 unit, tails 0.4 / 0.6 mA and sinks 0.15 mA from the tail mirror, its reference an ideal 0.05 mA; held in track mode (CK at ck_hi, CKB at ck_lo of benches/lib/slice_levels.inc), VREF at the middle tap (1.656 V of the 1.4-1.912 V range), VIN - VREF swept over +-32 mV in 0.25 mV steps; each trip by linear interpolation (largest estimated interpolation error 2e-05 mV). Preamp trip: V(OP) = V(ON); latch trip: V(LP) = V(LN) in track, the point the latch regenerates from; their difference is the track pair's and the RL loads' share, referred to the input. Largest VCE: every npn13G2 of the stand-in that carries current (standin.devices), at either trip.
+Run: `python3 study/slice_track.py --record` (under taskset -c 6,7, 2 ngspice runs side by side), data `study/slice_track/trips.csv` (123 ngspice runs, 320 s wall; corners tt, slow_hot, fast_cold; seeds 1..40 and none (no mismatch)). The stand-in is study/standin.py's at the starting point (design/start_sizes.json): the primitives' schematic forms wired as architecture 3.1 draws the slice, preamp 4 units a side into a common-base stage of 2 units a side (bases on VDD), R0 400 ohm, track and cross pairs 4 and 4 units a side with RL 500 ohm, clock pair 2 units a side, followers 1 unit, tails 0.4 / 0.6 mA and sinks 0.15 mA from the tail mirror, its reference an ideal 0.05 mA; held in track mode (CK at ck_hi, CKB at ck_lo of study/start_levels.inc), VREF at the middle tap (1.656 V of the 1.4-1.912 V range), VIN - VREF swept over +-32 mV in 0.25 mV steps; each trip by linear interpolation (largest estimated interpolation error 2e-05 mV). Preamp trip: V(OP) = V(ON); latch trip: V(LP) = V(LN) in track, the point the latch regenerates from; their difference is the track pair's and the RL loads' share, referred to the input. Largest VCE: every npn13G2 of the stand-in that carries current (standin.devices), at either trip.
 
 | corner | samples | preamp trip mean / sigma (mV) | latch trip mean / sigma (mV) | latch - preamp sigma (mV) | no mismatch: preamp / latch (mV) | largest VCE at the trips (V) |
 |---|---|---|---|---|---|---|
