@@ -46,7 +46,7 @@ CHOSEN = {
     "currents_a": {"ref": 5e-05, "preamp_tail": 8e-04, "latch_tail": 5e-04,
                    "follower_sink": 1e-04},
     "loads_ohm": {"r0": 300.0, "rl": 400.0, "r1_half": 150.0},
-    "units": {"preamp": 8, "preamp_vref": 8, "stage": 2, "track": 3, "cross": 2, "clock": 2,
+    "units": {"preamp": 8, "preamp_vref": 8, "stage": 2, "track": 3, "cross": 3, "clock": 2,
               "follower": 1},
     "receiver": {"tail_a": 3e-04, "load_rail_v": 2.0, "load_ohm": 1000.0, "wire_f": 5e-14,
                  "valid_v": 0.125},
