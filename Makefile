@@ -23,9 +23,12 @@ RPPD_R0 := build/gds/dev/pl_rppd_w1p00_l5p86.gds
 RPPD_RL := build/gds/dev/pl_rppd_w1p00_l7p42.gds
 RPPD_SEG := build/gds/dev/pl_rppd_w2p00_l0p50.gds
 RPPD_LAD := build/gds/dev/pl_rppd_w4p00_l0p50.gds
+RPPD_R0_300 := build/gds/dev/pl_rppd_w1p00_l4p33.gds
+RPPD_SEG_150 := build/gds/dev/pl_rppd_w2p00_l0p89.gds
 # sg13_hv_nmos rows from Magic's generator (one per mirror); the stem is w<w>_l<l>_nf<fingers>.
 HVNMOS_TAIL := build/gds/dev/pl_hvnmos_w10p00_l1p50_nf58.gds
 HVNMOS_DUMMIES := build/gds/dev/pl_hvnmos_w10p00_l1p50_nf22.gds
+HVNMOS_SIZED := build/gds/dev/pl_hvnmos_w10p00_l1p50_nf66.gds
 DEVICES := $(NPN_NX1) $(NPN_NX2)
 # Signed-off primitive cells: one layout script each under layout/.
 PRIMITIVES := build/gds/pl_diffpair_n4_nx1.gds build/gds/pl_diffpair_n8_nx1.gds \
@@ -36,7 +39,10 @@ PRIMITIVES := build/gds/pl_diffpair_n4_nx1.gds build/gds/pl_diffpair_n8_nx1.gds 
               build/gds/pl_rseg_chain4_w2p00_l0p50.gds \
               build/gds/pl_tailmirror_w10p00_l1p50_r1_8_12_3_3.gds build/gds/pl_follower_u1_nx1.gds \
               build/gds/pl_tailmirror_w10p00_l1p50_r1_2_3.gds \
-              build/gds/pl_clockpair_n2_nx1_sig.gds build/gds/pl_follower_u2_nx1_cb.gds
+              build/gds/pl_clockpair_n2_nx1_sig.gds build/gds/pl_follower_u2_nx1_cb.gds \
+              build/gds/pl_diffpair_n3_nx1.gds build/gds/pl_diffpair_n2_nx1.gds \
+              build/gds/pl_rload_w1p00_l4p33_u4.gds build/gds/pl_rseg_w2p00_l0p89.gds \
+              build/gds/pl_tailmirror_w10p00_l1p50_r1_16_10_2_2.gds
 LAYOUTS := $(PRIMITIVES)
 CONFIGS := primitives
 
@@ -108,7 +114,20 @@ build/gds/pl_follower_u1_nx1.gds: layout/follower.tcl $(LIB) $(NPN_NX1)
 	$(call run_magic,,$<)
 build/gds/pl_follower_u2_nx1_cb.gds: layout/follower_cb.tcl $(LIB) $(NPN_NX1)
 	$(call run_magic,,$<)
-build/gds/pl_clockpair_n2_nx1_sig.gds: layout/clockpair.tcl $(LIB) $(NPN_NX1)
+# pl::clockpair draws its pair with pl::diffpair, so its run writes pl_diffpair_n2_nx1's files
+# again (the same procedure and parameters, the same shapes): the pair's rule runs first, so the
+# two runs never write those files at once.
+build/gds/pl_clockpair_n2_nx1_sig.gds: layout/clockpair.tcl $(LIB) $(NPN_NX1) build/gds/pl_diffpair_n2_nx1.gds
+	$(call run_magic,,$<)
+build/gds/pl_diffpair_n3_nx1.gds: layout/diffpair_n3.tcl $(LIB) $(NPN_NX1)
+	$(call run_magic,,$<)
+build/gds/pl_diffpair_n2_nx1.gds: layout/diffpair_n2.tcl $(LIB) $(NPN_NX1)
+	$(call run_magic,,$<)
+build/gds/pl_rload_w1p00_l4p33_u4.gds: layout/rload_r0_300.tcl $(LIB) $(RPPD_R0_300)
+	$(call run_magic,,$<)
+build/gds/pl_rseg_w2p00_l0p89.gds: layout/rseg_w2_l0p89.tcl $(LIB) $(RPPD_SEG_150)
+	$(call run_magic,,$<)
+build/gds/pl_tailmirror_w10p00_l1p50_r1_16_10_2_2.gds: layout/tailmirror_sized.tcl $(LIB) $(HVNMOS_SIZED)
 	$(call run_magic,,$<)
 
 # Sign-off: each configuration whole. SIGNOFF FAIL or ERROR exits non-zero and stops make;

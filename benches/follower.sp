@@ -1,6 +1,6 @@
 Peaklatch follower bench: level shift of the emitter follower at its sink current, at both latch levels
 * DUT pl_follower_u1_nx1 (ports B E VDD VSS): collector (VDD) on {vdd}, substrate (VSS) at 0, the
-* emitter pulled down by an ideal sink of {isink} (the slice's mirror leg, 0.15 mA), the base driven
+* emitter pulled down by an ideal sink of {isink} (the slice's mirror leg), the base driven
 * by an ideal source at the latch output's levels (benches/lib/slice_levels.inc): the high level
 * {vq_hi} (the latch side that carries no tail current, at VDD) and the low level {vq_lo} (RL x the
 * latch tail under it). The base source is two in series, vblo at {vq_lo} and vbstep at

@@ -1,9 +1,9 @@
 Peaklatch pair bench: VBE difference at equal collector currents, node capacitances, VCE
 * Three DUTs, each with its own sources:
-*   pl_diffpair_n8_nx1 (the preamp and track-pair size) at the preamp's tail (itail_pre, 0.4 mA): the locked
-*     figures dvbe_mv and cimb_pct;
-*   pl_diffpair_n4_nx1 (the cross-coupled pair size) at the latch's tail (itail_latch, 0.6 mA): dvbe4_mv and
-*     cimb4_pct, the project's own rows;
+*   pl_diffpair_n8_nx1 (the preamp's size) at the preamp's tail (itail_pre): the locked figures
+*     dvbe_mv and cimb_pct;
+*   pl_diffpair_n4_nx1 (architecture 3.1's first cross-coupled pair size) at the latch's tail
+*     (itail_latch): dvbe4_mv and cimb4_pct, the project's own rows;
 *   pl_diffpair_n4_nx1_abba (the same size in the common-centroid pattern A B B A B A A B) at the
 *     same tail: cimb4_abba_pct, the project's own row beside cimb4_pct. No VBE sweep for it: its
 *     devices are the abab cell's, and its pattern moves only which neighbours each device has.

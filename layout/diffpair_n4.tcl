@@ -1,4 +1,5 @@
-# Reference cell: the smaller pair, 4 units a side (architecture 3.1: the cross-coupled pair size), abab.
+# Reference cell: the 4-unit pair, abab (architecture 3.1's cross-coupled pair size; 2 units at
+# the sized point).
 lappend auto_path [file join [pwd] lib]
 package require peaklatch
 pl::diffpair -units 4 -nx 1

@@ -1,7 +1,7 @@
-"""The mirror bench's own measurements (benches/mirror.sp), run on the schematic tail mirror in
-plain ngspice at tt: the plain cell's ratio errors, planted leg currents of each sign just inside
-and just past the 1 % bar, the worst leg picked in both orders, the compliance figure against a
-one-device run, and a missing or garbled DUT."""
+"""The mirror bench's own measurements (benches/mirror.sp), run on the schematic tail mirrors in
+plain ngspice at tt: the plain cells' ratio errors, planted leg currents of each sign just inside
+and just past the 1 % bar (in either mirror, the other one untouched), the worst leg picked in
+both orders, the compliance figure against a one-device run, and a missing or garbled DUT."""
 import pytest
 
 from benchrun import ROOT, cells, run
@@ -9,15 +9,19 @@ from benchrun import ROOT, cells, run
 DECK = ROOT / "benches" / "mirror.sp"
 CELL = "pl_tailmirror_w10p00_l1p50_r1_8_12_3_3"
 MIRROR = cells(CELL)
+# the sized slice's mirror, the bench's second DUT (figures sized_errK_pct)
+SIZED = "pl_tailmirror_w10p00_l1p50_r1_16_10_2_2"
+SIZED_TEXT = cells(SIZED)
 PORTS = "IREF OUT1 OUT2 OUT3 OUT4 VSS"
-# the output legs' ratios in units and the reference current, as the cell and the bench have them
+# the output legs' ratios in units and the reference current, as the cells and the bench have them
 RATIO = {1: 8, 2: 12, 3: 3, 4: 3}
+SRATIO = {1: 16, 2: 10, 3: 2, 4: 2}
 IREF = 0.05e-3
 
 
 @pytest.fixture(scope="module")
 def plain(tmp_path_factory):
-    values, _ = run(DECK, tmp_path_factory.mktemp("plain"), MIRROR)
+    values, _ = run(DECK, tmp_path_factory.mktemp("plain"), MIRROR + SIZED_TEXT)
     return values
 
 
@@ -26,21 +30,25 @@ def test_plain_mirror_has_no_ratio_error(plain):
     for k in RATIO:
         assert abs(plain[f"err{k}_pct"]) < 0.05
     assert abs(plain["ratio_err_pct"]) < 0.05
+    for k in SRATIO:
+        assert abs(plain[f"sized_err{k}_pct"]) < 0.05
     assert 0.0 < plain["drop_0v3_pct"] < 15.0
     assert 0.5 < plain["vgs_ref_v"] < 1.5
 
 
-def planted(pct_by_leg):
-    """The mirror with an ideal current source from OUTk to VSS inside a wrapper: leg k draws
-    pct % of its nominal current (ratio_k x 0.05 mA) more, for each leg in `pct_by_leg`."""
-    core = MIRROR.replace(CELL, "core")
-    plants = "".join(f"Iplant{k} OUT{k} VSS dc {pct / 100 * RATIO[k] * IREF:.6e}\n"
+def planted(pct_by_leg, cell=CELL):
+    """Both mirrors, `cell` with an ideal current source from OUTk to VSS inside a wrapper: leg k
+    draws pct % of its nominal current (ratio_k x 0.05 mA) more, for each leg in `pct_by_leg`."""
+    text, other, ratio = ((MIRROR, SIZED_TEXT, RATIO) if cell == CELL
+                          else (SIZED_TEXT, MIRROR, SRATIO))
+    core = text.replace(cell, "core")
+    plants = "".join(f"Iplant{k} OUT{k} VSS dc {pct / 100 * ratio[k] * IREF:.6e}\n"
                      for k, pct in pct_by_leg.items())
     return core + f"""
-.subckt {CELL} {PORTS}
+.subckt {cell} {PORTS}
 Xcore {PORTS} core
 {plants}.ends
-"""
+""" + other
 
 
 @pytest.mark.parametrize("leg", [1, 2, 3, 4])
@@ -54,6 +62,21 @@ def test_planted_leg_is_read_with_its_sign(tmp_path, leg, pct, over):
     for k in RATIO:
         if k != leg:
             assert abs(values[f"err{k}_pct"]) < 0.05
+    for k in SRATIO:
+        assert abs(values[f"sized_err{k}_pct"]) < 0.05
+
+
+@pytest.mark.parametrize("leg", [1, 2, 3, 4])
+@pytest.mark.parametrize("pct,over", [(0.9, False), (1.1, True), (-0.9, False), (-1.1, True)])
+def test_planted_sized_leg_is_read_with_its_sign(tmp_path, leg, pct, over):
+    # the sized mirror's rows hold each leg's figure within 1 %; the reference mirror is untouched
+    values, _ = run(DECK, tmp_path, planted({leg: pct}, SIZED))
+    assert values[f"sized_err{leg}_pct"] == pytest.approx(pct, abs=0.02)
+    assert (abs(values[f"sized_err{leg}_pct"]) > 1.0) is over
+    for k in SRATIO:
+        if k != leg:
+            assert abs(values[f"sized_err{k}_pct"]) < 0.05
+    assert abs(values["ratio_err_pct"]) < 0.05
 
 
 @pytest.mark.parametrize("big,small", [(1, 4), (4, 1), (2, 3), (3, 2)])
@@ -100,12 +123,18 @@ def test_missing_dut_fails_the_run(tmp_path):
         run(DECK, tmp_path, "")
 
 
+@pytest.mark.parametrize("text", [MIRROR, SIZED_TEXT], ids=["sized_missing", "reference_missing"])
+def test_either_dut_missing_fails_the_run(tmp_path, text):
+    with pytest.raises(RuntimeError):
+        run(DECK, tmp_path, text)
+
+
 @pytest.mark.parametrize("ports", ["IREF OUT1 OUT2 OUT3 VSS", "IREF OUT1 OUT2 OUT3 OUT4 OUT5 VSS"])
 def test_wrong_port_count_fails_the_run(tmp_path, ports):
     garbled = MIRROR.replace(f".subckt {CELL} {PORTS}", f".subckt {CELL} {ports}")
     assert garbled != MIRROR
     with pytest.raises(RuntimeError):
-        run(DECK, tmp_path, garbled)
+        run(DECK, tmp_path, garbled + SIZED_TEXT)
 
 
 def test_missing_leg_fails_the_run(tmp_path):
@@ -113,16 +142,35 @@ def test_missing_leg_fails_the_run(tmp_path):
     garbled = MIRROR.replace("XM4 OUT4 IREF VSS VSS sg13_hv_nmos w=10u l=1.5u ng=1 m=6\n", "")
     assert garbled != MIRROR
     with pytest.raises(RuntimeError, match=r"err4_pct = -1\.00000e\+02"):
-        run(DECK, tmp_path, garbled)
+        run(DECK, tmp_path, garbled + SIZED_TEXT)
+
+
+def test_missing_sized_leg_reads_minus_100(tmp_path):
+    # the sized mirror has no drop figure to divide by zero: the run goes on, and its leg reads
+    # -100 %, far past its row's 1 % bar
+    garbled = SIZED_TEXT.replace("XM4 OUT4 IREF VSS VSS sg13_hv_nmos w=10u l=1.5u ng=1 m=4\n", "")
+    assert garbled != SIZED_TEXT
+    values, _ = run(DECK, tmp_path, MIRROR + garbled)
+    assert values["sized_err4_pct"] == pytest.approx(-100.0, abs=1e-3)
 
 
 def test_swapped_ports_are_caught(tmp_path):
     # OUT1 and OUT2 exchanged in the port list: leg 1 carries 12 units, leg 2 eight
     swapped = "IREF OUT2 OUT1 OUT3 OUT4 VSS"
     garbled = MIRROR.replace(f".subckt {CELL} {PORTS}", f".subckt {CELL} {swapped}")
-    values, _ = run(DECK, tmp_path, garbled)
+    values, _ = run(DECK, tmp_path, garbled + SIZED_TEXT)
     assert values["err1_pct"] == pytest.approx(50.0, abs=0.1)
     assert values["ratio_err_pct"] == pytest.approx(50.0, abs=0.1)
+
+
+def test_swapped_sized_ports_are_caught(tmp_path):
+    # the sized mirror's OUT1 and OUT2 exchanged: leg 1 carries 10 units of 16, leg 2 16 of 10
+    swapped = "IREF OUT2 OUT1 OUT3 OUT4 VSS"
+    garbled = SIZED_TEXT.replace(f".subckt {SIZED} {PORTS}", f".subckt {SIZED} {swapped}")
+    assert garbled != SIZED_TEXT
+    values, _ = run(DECK, tmp_path, MIRROR + garbled)
+    assert values["sized_err1_pct"] == pytest.approx(-37.5, abs=0.1)
+    assert values["sized_err2_pct"] == pytest.approx(60.0, abs=0.1)
 
 
 DIODE_LEG = MIRROR.replace("XM3 OUT3 IREF VSS VSS", "XM3 OUT3 OUT3 VSS VSS")
@@ -134,14 +182,14 @@ DIODE_LEG = MIRROR.replace("XM3 OUT3 IREF VSS VSS", "XM3 OUT3 OUT3 VSS VSS")
 def test_leg_with_its_gate_on_its_drain_is_caught_by_the_ratio(tmp_path):
     assert DIODE_LEG != MIRROR
     try:
-        values, _ = run(DECK, tmp_path, DIODE_LEG)
+        values, _ = run(DECK, tmp_path, DIODE_LEG + SIZED_TEXT)
     except RuntimeError:
         return
     assert abs(values["ratio_err_pct"]) > 1.0
 
 
 def test_leg_with_its_gate_on_its_drain_shows_in_the_drop(plain, tmp_path):
-    values, _ = run(DECK, tmp_path, DIODE_LEG)
+    values, _ = run(DECK, tmp_path, DIODE_LEG + SIZED_TEXT)
     assert values["drop3_pct"] > 50.0
     assert values["drop_0v3_pct"] == values["drop3_pct"]
     assert values["drop4_pct"] == pytest.approx(plain["drop4_pct"], abs=0.01)

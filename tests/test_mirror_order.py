@@ -40,6 +40,7 @@ def offsets(row, legs):
 # every kind of count list the header names, each leg's centroid held at the row's centre
 CENTRED = [
     [1, 8, 12, 3, 3],           # the slice's mirror (the reference cell)
+    [1, 16, 10, 2, 2],          # the sized slice's mirror (one odd leg: the reference on the centre)
     [1, 11, 12, 5, 9],          # issue 14: three odd output legs besides the one-unit reference
     [2, 4], [4, 8, 12], [2, 2, 2, 2],        # all even
     [1, 2], [1, 8, 12], [2, 1, 4], [3, 2, 6], [2, 4, 5],    # one odd leg
@@ -89,6 +90,17 @@ def test_the_slices_mirror():
         else:
             # the two follower sinks: each one's mirror image is the other
             assert mirror == 7 - leg, (pos, row)
+
+
+def test_the_sized_slices_mirror():
+    # the one odd leg is the reference: on the centre, every other leg in symmetric slots, so
+    # the row is its own mirror image, 31 units and no dummy among them (the cell's schematic
+    # holds end dummies only)
+    row = order([1, 16, 10, 2, 2])
+    assert len(row) == 31 and -1 not in row
+    assert [row.count(i) for i in range(5)] == [1, 16, 10, 2, 2]
+    assert row[15] == 0
+    assert row == row[::-1]
 
 
 def test_issue_14_row():

@@ -14,7 +14,9 @@ from benchrun import ROOT, cells, run
 
 DECK = ROOT / "benches" / "rload.sp"
 R0, RL = "pl_rload_w1p00_l5p86_u4", "pl_rload_w1p00_l7p42_u4_abba"
-LOADS = cells(R0, RL)
+# the sized slice's preamp load, the bench's third DUT (figures *_r300*)
+R300 = "pl_rload_w1p00_l4p33_u4"
+LOADS = cells(R0, RL, R300)
 
 
 @pytest.fixture(scope="module")
@@ -25,7 +27,8 @@ def plain(tmp_path_factory):
 
 def test_plain_loads_are_balanced(plain):
     # no mismatch, a symmetric schematic: equal node capacitances and resistances
-    for figure in ("cimb_pct", "cimb_rl_pct", "mismatch_pct", "mismatch_rl_pct"):
+    for figure in ("cimb_pct", "cimb_rl_pct", "cimb_r300_pct", "mismatch_pct", "mismatch_rl_pct",
+                   "mismatch_r300_pct"):
         assert abs(plain[figure]) < 1e-6, figure
     assert 0.5 < plain["ca0_ff"] < 50
 
@@ -34,6 +37,7 @@ def test_resistance_a_side_is_the_cards(plain):
     # four segments in parallel: sheet resistance over the widened width, plus two heads
     assert plain["r0_ohm"] == pytest.approx(rppd_card.segment_ohm(1.0, 5.86) / 4, rel=1e-3)
     assert plain["rl_ohm"] == pytest.approx(rppd_card.segment_ohm(1.0, 7.42) / 4, rel=1e-3)
+    assert plain["r300_ohm"] == pytest.approx(rppd_card.segment_ohm(1.0, 4.33) / 4, rel=1e-3)
 
 
 def extra_for(plain, figure, pct):
@@ -45,7 +49,8 @@ def extra_for(plain, figure, pct):
 
 @pytest.mark.parametrize("node,figure,cimb", [
     ("a0", "ca0_ff", "cimb_pct"), ("b0", "cb0_ff", "cimb_pct"),
-    ("al", "cal_ff", "cimb_rl_pct"), ("bl", "cbl_ff", "cimb_rl_pct")])
+    ("al", "cal_ff", "cimb_rl_pct"), ("bl", "cbl_ff", "cimb_rl_pct"),
+    ("as", "cas_ff", "cimb_r300_pct"), ("bs", "cbs_ff", "cimb_r300_pct")])
 @pytest.mark.parametrize("pct,over", [(1.9, False), (2.1, True)])
 def test_known_capacitor_at_either_node_either_side_of_the_bar(plain, tmp_path, node, figure,
                                                                cimb, pct, over):
@@ -56,27 +61,35 @@ def test_known_capacitor_at_either_node_either_side_of_the_bar(plain, tmp_path, 
     assert (values[cimb] > 2.0) is over
 
 
-def planted(side, ohms):
-    """The 400 ohm pair with `ohms` in series with one side's output, inside the cell."""
-    core = cells(R0).replace(R0, "core0")
+def planted(side, ohms, cell=R0):
+    """The three pairs, `cell` with `ohms` in series with one side's output, inside the cell."""
+    core = cells(cell).replace(cell, "core0")
     a, b = ("Ai", "B") if side == "A" else ("A", "Bi")
     inner = "A Ai" if side == "A" else "B Bi"
     return core + f"""
-.subckt {R0} A B TOP VSS
+.subckt {cell} A B TOP VSS
 Rplant {inner} {ohms}
 Xcore {a} {b} TOP VSS core0
 .ends
-""" + cells(RL)
+""" + cells(*[c for c in (R0, RL, R300) if c != cell])
 
 
+# each pair's figures: (cell, its resistance, its mismatch, the other pairs' mismatches)
+PLANTED = [(R0, "r0_ohm", "mismatch_pct", ("mismatch_rl_pct", "mismatch_r300_pct")),
+           (R300, "r300_ohm", "mismatch_r300_pct", ("mismatch_pct", "mismatch_rl_pct"))]
+
+
+@pytest.mark.parametrize("cell,r_fig,fig,others", PLANTED, ids=["r0", "r300"])
 @pytest.mark.parametrize("side,sign", [("A", 1), ("B", -1)])
-def test_mismatch_returns_a_planted_resistance_with_its_sign(plain, tmp_path, side, sign):
+def test_mismatch_returns_a_planted_resistance_with_its_sign(plain, tmp_path, side, sign,
+                                                             cell, r_fig, fig, others):
     ohms = 4.0
-    values, _ = run(DECK, tmp_path, planted(side, ohms))
-    r = plain["r0_ohm"]
+    values, _ = run(DECK, tmp_path, planted(side, ohms, cell))
+    r = plain[r_fig]
     # 200 (R + 4 - R) / (2 R + 4), with the sign of the side that carries it
-    assert values["mismatch_pct"] == pytest.approx(sign * 200 * ohms / (2 * r + ohms), rel=1e-3)
-    assert abs(values["mismatch_rl_pct"]) < 1e-6
+    assert values[fig] == pytest.approx(sign * 200 * ohms / (2 * r + ohms), rel=1e-3)
+    for other in others:
+        assert abs(values[other]) < 1e-6
 
 
 SEEDS = range(1, 121)
@@ -84,7 +97,7 @@ SEEDS = range(1, 121)
 
 def sample(seed, folder):
     values, _ = run(DECK, folder / f"s{seed}", LOADS, seed=seed)
-    return values["mismatch_pct"], values["mismatch_rl_pct"]
+    return values["mismatch_pct"], values["mismatch_rl_pct"], values["mismatch_r300_pct"]
 
 
 def test_mismatch_sigma_is_the_cards(tmp_path):
@@ -93,7 +106,7 @@ def test_mismatch_sigma_is_the_cards(tmp_path):
     # sqrt(2) (a side counted as one segment, or the difference not doubled in variance)
     with ThreadPoolExecutor(max_workers=min(4, os.cpu_count() or 1)) as pool:
         got = list(pool.map(lambda s: sample(s, tmp_path), SEEDS))
-    for k, (w, l) in enumerate([(1.0, 5.86), (1.0, 7.42)]):
+    for k, (w, l) in enumerate([(1.0, 5.86), (1.0, 7.42), (1.0, 4.33)]):
         xs = [g[k] for g in got]
         mean = sum(xs) / len(xs)
         sigma = math.sqrt(sum((x - mean) ** 2 for x in xs) / (len(xs) - 1))
@@ -101,9 +114,11 @@ def test_mismatch_sigma_is_the_cards(tmp_path):
         assert sigma == pytest.approx(hand, rel=0.20), (w, l, sigma, hand)
 
 
-def test_missing_dut_fails_the_run(tmp_path):
+@pytest.mark.parametrize("present", [(R0,), (R0, RL), (R0, R300), (RL, R300)],
+                         ids=["only_r0", "r300_missing", "rl_missing", "r0_missing"])
+def test_missing_dut_fails_the_run(tmp_path, present):
     with pytest.raises(RuntimeError):
-        run(DECK, tmp_path, cells(R0))
+        run(DECK, tmp_path, cells(*present))
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: ngspice reads 'l=' with no value as the "

@@ -9,7 +9,9 @@ from benchrun import ROOT, cells, run
 
 DECK = ROOT / "benches" / "rseg.sp"
 SEG, LADDER, CHAIN = "pl_rseg_w2p00_l0p50", "pl_rseg_w4p00_l0p50", "pl_rseg_chain4_w2p00_l0p50"
-SEGS = cells(SEG, LADDER, CHAIN)
+# the sized slice's half segment R1/2, the bench's fourth DUT (figure r150_ohm)
+HALF = "pl_rseg_w2p00_l0p89"
+SEGS = cells(SEG, LADDER, CHAIN, HALF)
 
 
 @pytest.fixture(scope="module")
@@ -22,6 +24,8 @@ def test_segments_are_the_cards(plain):
     # 260 ohm/sq x 0.5 / 2.012 + 2 x 35 / 2 = 99.6 ohm; 260 x 0.5 / 4.012 + 2 x 35 / 4 = 49.9 ohm
     assert plain["r_ohm"] == pytest.approx(rppd_card.segment_ohm(2.0, 0.5), rel=2e-3)
     assert plain["r_ladder_ohm"] == pytest.approx(rppd_card.segment_ohm(4.0, 0.5), rel=2e-3)
+    # 260 x 0.89 / 2.012 + 2 x 35 / 2 = 150.0 ohm
+    assert plain["r150_ohm"] == pytest.approx(rppd_card.segment_ohm(2.0, 0.89), rel=2e-3)
 
 
 def test_chain_is_four_segments(plain):
@@ -36,17 +40,35 @@ def test_a_planted_series_resistance_is_read(plain, tmp_path):
 Rplant A Ai 10
 Xcore Ai B VSS core
 .ends
-""" + cells(LADDER, CHAIN)
+""" + cells(LADDER, CHAIN, HALF)
     values, _ = run(DECK, tmp_path, planted)
     assert values["r_ohm"] - plain["r_ohm"] == pytest.approx(10.0, rel=1e-3)
     assert values["r_ladder_ohm"] == pytest.approx(plain["r_ladder_ohm"], rel=1e-6)
+    assert values["r150_ohm"] == pytest.approx(plain["r150_ohm"], rel=1e-6)
     # the chain is built of the same cell, so it carries the plant four times
     assert values["r_chain_ohm"] - plain["r_chain_ohm"] == pytest.approx(40.0, rel=1e-3)
 
 
-def test_missing_dut_fails_the_run(tmp_path):
+def test_a_planted_series_resistance_in_the_half_segment_is_read(plain, tmp_path):
+    # 2 ohm more in the 150 ohm segment: r150_ohm moves by 2 ohm, the others not at all
+    core = cells(HALF).replace(HALF, "core")
+    planted = cells(SEG, LADDER, CHAIN) + core + f"""
+.subckt {HALF} A B VSS
+Rplant A Ai 2
+Xcore Ai B VSS core
+.ends
+"""
+    values, _ = run(DECK, tmp_path, planted)
+    assert values["r150_ohm"] - plain["r150_ohm"] == pytest.approx(2.0, rel=1e-3)
+    for other in ("r_ohm", "r_ladder_ohm", "r_chain_ohm"):
+        assert values[other] == pytest.approx(plain[other], rel=1e-6)
+
+
+@pytest.mark.parametrize("present", [(SEG, LADDER), (SEG, LADDER, CHAIN)],
+                         ids=["chain_and_half_missing", "half_missing"])
+def test_missing_dut_fails_the_run(tmp_path, present):
     with pytest.raises(RuntimeError):
-        run(DECK, tmp_path, cells(SEG, LADDER))
+        run(DECK, tmp_path, cells(*present))
 
 
 def test_garbled_dut_fails_the_run(tmp_path):
