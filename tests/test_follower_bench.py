@@ -9,14 +9,18 @@ import pytest
 from benchrun import ROOT, cells, run
 
 sys.path.insert(0, str(ROOT))
+from design import slice_point  # noqa: E402
 from measure import vce  # noqa: E402
 
 DECK = ROOT / "benches" / "follower.sp"
 ONE_DEVICE = ROOT / "tests" / "cases" / "follower" / "vbe.sp"
 CELL = "pl_follower_u1_nx1"
 FOLLOWER = cells(CELL)
-# benches/lib/slice_levels.inc at vdd = 2.5 V (benchrun's header): the latch's high and low levels
-VQ_HI, VQ_LO = 2.5, 2.5 - 500 * 0.6e-3
+# benches/lib/slice_levels.inc at vdd = 2.5 V (benchrun's header): the latch's high and low levels,
+# RL x the latch tail apart, from the slice's point (the inc is generated from it)
+_POINT = slice_point.load()
+VQ_HI = 2.5
+VQ_LO = VQ_HI - _POINT["loads_ohm"]["rl"] * _POINT["currents_a"]["latch_tail"]
 
 
 def bench(folder, cells_text, extra=""):
