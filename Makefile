@@ -41,6 +41,7 @@ PRIMITIVES := build/gds/pl_diffpair_n4_nx1.gds build/gds/pl_diffpair_n8_nx1.gds 
               build/gds/pl_tailmirror_w10p00_l1p50_r1_2_3.gds \
               build/gds/pl_clockpair_n2_nx1_sig.gds build/gds/pl_follower_u2_nx1_cb.gds \
               build/gds/pl_diffpair_n3_nx1.gds build/gds/pl_diffpair_n2_nx1.gds \
+              build/gds/pl_diffpair_n10_nx1.gds \
               build/gds/pl_rload_w1p00_l4p33_u4.gds build/gds/pl_rseg_w2p00_l0p89.gds \
               build/gds/pl_tailmirror_w10p00_l1p50_r1_16_10_2_2.gds
 LAYOUTS := $(PRIMITIVES)
@@ -120,6 +121,8 @@ build/gds/pl_follower_u2_nx1_cb.gds: layout/follower_cb.tcl $(LIB) $(NPN_NX1)
 build/gds/pl_clockpair_n2_nx1_sig.gds: layout/clockpair.tcl $(LIB) $(NPN_NX1) build/gds/pl_diffpair_n2_nx1.gds
 	$(call run_magic,,$<)
 build/gds/pl_diffpair_n3_nx1.gds: layout/diffpair_n3.tcl $(LIB) $(NPN_NX1)
+	$(call run_magic,,$<)
+build/gds/pl_diffpair_n10_nx1.gds: layout/diffpair_n10.tcl $(LIB) $(NPN_NX1)
 	$(call run_magic,,$<)
 build/gds/pl_diffpair_n2_nx1.gds: layout/diffpair_n2.tcl $(LIB) $(NPN_NX1)
 	$(call run_magic,,$<)

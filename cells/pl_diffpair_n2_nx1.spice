@@ -1,5 +1,6 @@
 * pl_diffpair_n2_nx1: npn13G2 differential pair, 2 unit devices a side, interdigitated A B A B,
-* one dummy at each end with all terminals on VSS (the slice's cross-coupled pair). Written apart from the layout.
+* one dummy at each end with all terminals on VSS (the sized slice's cross-coupled pair, and the
+* pair pl::clockpair places whole). Written apart from the layout.
 * Ports: C1 C2 B1 B2 E VSS
 .subckt pl_diffpair_n2_nx1 C1 C2 B1 B2 E VSS
 XQA1 C1 B1 E VSS npn13G2 Nx=1 le=0.9u we=0.07u

@@ -46,11 +46,50 @@ CHOSEN = {
     "currents_a": {"ref": 5e-05, "preamp_tail": 8e-04, "latch_tail": 5e-04,
                    "follower_sink": 1e-04},
     "loads_ohm": {"r0": 300.0, "rl": 400.0, "r1_half": 150.0},
-    "units": {"preamp": 8, "preamp_vref": 8, "stage": 2, "track": 3, "cross": 3, "clock": 2,
+    "units": {"preamp": 10, "preamp_vref": 10, "stage": 2, "track": 3, "cross": 2, "clock": 2,
               "follower": 1},
     "receiver": {"tail_a": 3e-04, "load_rail_v": 2.0, "load_ohm": 1000.0, "wire_f": 5e-14,
                  "valid_v": 0.125},
 }
+
+
+# The attempts before the chosen point, each a change of CHOSEN, with what it tried. Each is
+# re-evaluated by `--record` (the offset budget at every corner, the memory pattern at slow_hot,
+# where the 0.5 mV tests fail first) and its figures are in the report. Some need primitive
+# cells that are not drawn (R0 330 ohm, RL 450 ohm): the stand-in draws any size, so their
+# memory runs, but they could not be written as cells/slice.spice without those cells.
+ATTEMPTS = (
+    ("8/2/3/2", {"units": {"preamp": 8, "preamp_vref": 8}},
+     "architecture 3.1.2's point (0.8 / 0.5 mA, 0.1 mA followers, R0 300, RL 400 ohm), which "
+     "the memory study (point p8322_f01) found right in its pattern runs"),
+    ("8/2/3/3", {"units": {"preamp": 8, "preamp_vref": 8, "cross": 3}},
+     "the cross pair at 3 units, to bring the root-sum-square under 1.6 mV"),
+    ("8/2/3/2, R0 330", {"units": {"preamp": 8, "preamp_vref": 8},
+                         "loads_ohm": {"r0": 330.0, "r1_half": 165.0}},
+     "more preamp gain (R0 330 ohm, R0/R1 = 1) in place of a larger cross pair"),
+    ("8/2/3/2, RL 450", {"units": {"preamp": 8, "preamp_vref": 8}, "loads_ohm": {"rl": 450.0}},
+     "more track-pair gain (RL 450 ohm), which divides the cross pair's share"),
+)
+
+
+def attempt_point(change, base=None):
+    """CHOSEN (or base) with the sections of `change` updated entry by entry."""
+    p = copy.deepcopy(base or CHOSEN)
+    for section, entries in change.items():
+        for key, value in entries.items():
+            if key not in p[section]:
+                raise ValueError(f"{section}.{key} is not an entry of the point")
+            p[section][key] = value
+    return slice_point.check(p)
+
+
+def label(p):
+    """The point's units (preamp/stage/track/cross/clock), currents and loads in a few words."""
+    u, c, r = p["units"], p["currents_a"], p["loads_ohm"]
+    return (f"{u['preamp']}/{u['stage']}/{u['track']}/{u['cross']}/{u['clock']} units, "
+            f"{c['preamp_tail'] * 1e3:g}/{c['latch_tail'] * 1e3:g} mA, followers "
+            f"{c['follower_sink'] * 1e3:g} mA, R0 {r['r0']:g}, RL {r['rl']:g}, "
+            f"R1/2 {r['r1_half']:g} ohm")
 
 
 # ---- the point in the studies' terms
@@ -149,17 +188,17 @@ def kitcard_area_sigma():
 MEMORY_POINT = "sized"      # the name under which study/memory.py runs the point
 
 
-def eval_memory(p, workers=3):
+def eval_memory(p, workers=3, corners=CORNERS, name=MEMORY_POINT):
     """study/memory.py's pattern runs (tests at 2 mV and 0.5 mV after full scale of each sign,
-    the junction tests, 18.25 ns) at the point p, each corner and the lowest, middle and top
-    taps: rows as memory.run_pattern returns them."""
+    the junction tests, 18.25 ns) on the stand-in at the point p's sizes, each corner of
+    `corners` and the lowest, middle and top taps: rows as memory.run_pattern returns them."""
     from concurrent.futures import ThreadPoolExecutor
     from study import memory
-    memory.POINTS[MEMORY_POINT] = standin_over(p)
+    memory.POINTS[name] = standin_over(p)
     folder = memory.kitsim.RUNS / "sizing_memory"
-    jobs = [(c, tap) for c in CORNERS for tap in memory.TAPS]
+    jobs = [(c, tap) for c in corners for tap in memory.TAPS]
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futs = [pool.submit(memory.run_pattern, MEMORY_POINT, c, tap, 1, "short", folder)
+        futs = [pool.submit(memory.run_pattern, name, c, tap, 1, "short", folder)
                 for c, tap in jobs]
         return [f.result() for f in futs]
 
@@ -176,14 +215,24 @@ def eval_kick(p, workers=3):
         return [f.result() for f in futs]
 
 
-def record(p=CHOSEN, workers=3):
+def record(p=CHOSEN, workers=4):
     """Every re-evaluation at the point p, written to RECORDS with the point and the wall time."""
     import time
     start = time.time()
+    from design import stack_table
     rec = {"made_by": RECORD_COMMAND, "point": slice_point.check(p)}
     rec["budget"] = eval_budget(p)
     rec["kick"] = eval_kick(p, workers)
     rec["memory"] = eval_memory(p, workers)
+    rec["attempts"] = []
+    for k, (name, change, why) in enumerate(ATTEMPTS, 1):
+        q = attempt_point(change, p)
+        rec["attempts"].append(dict(
+            name=name, why=why, point=q, budget=eval_budget(q),
+            memory=eval_memory(q, workers, ("slow_hot",), f"attempt{k}")))
+    rows = stack_table.build(p, jobs=workers)
+    stack_table.write(rows)
+    rec["stack_refusals"] = stack_table.refusals(rows)
     rec["wall_s"] = round(time.time() - start, 1)
     RECORDS.parent.mkdir(parents=True, exist_ok=True)
     RECORDS.write_text(json.dumps(rec, indent=1, default=float) + "\n")

@@ -134,7 +134,7 @@ def test_check_cells_are_the_points():
     r0_cell = kitcard.segment_ohm(1.0, float(f"{m[1]}.{m[2]}")) / 4
     assert r0_cell == pytest.approx(p["loads_ohm"]["r0"], rel=0.02)
     deck = av.check_deck()
-    assert ".include $ROOT/benches/lib/slice_levels.inc" in deck
+    assert ".include $ROOT/study/start_levels.inc" in deck
     for cell in av.CHECK_CELLS:
         assert f".subckt {cell}" in deck
     assert "Vin vin 0 {tap_mid}" in deck and "It E VSS {itail_pre}" in deck

@@ -264,7 +264,7 @@ def test_decks_refuse_bad_inputs():
 
 def test_decks_take_the_point_and_count_every_device():
     deck = kickback.clocked_deck(64, "tt", n_stage=2)
-    assert "vvsrc vsrc 0 dc {tap_mid}" in deck and "slice_levels.inc" in deck
+    assert "vvsrc vsrc 0 dc {tap_mid}" in deck and "start_levels.inc" in deck
     assert "pulse({ck_hi} {ck_lo}" in deck
     for x in ("klo", "khi", "flo", "fhi", "st"):
         for d in list(standin.devices(2)) + ["rx_a", "rx_b"]:

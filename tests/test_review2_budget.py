@@ -77,7 +77,7 @@ def _case_levels(tmp_path, deck_text):
               if ln.startswith((".param sel", ".param tap", ".param v0", ".param v1"))]
     assert len(params) == 4, params
     text = "\n".join(["case levels of preamp_recovery_tt.sp", ".param vdd = 2.5",
-                      ".include $ROOT/benches/lib/slice_levels.inc", *params,
+                      ".include $ROOT/study/start_levels.inc", *params,
                       "vt t 0 {tap}", "va a 0 {v0}", "vb b 0 {v1}",
                       "rt t 0 1k", "ra a 0 1k", "rb b 0 1k", ".control",
                       "foreach k 1 2 3 4", "alterparam sel = $k", "reset", "op",
@@ -92,14 +92,14 @@ def _case_levels(tmp_path, deck_text):
 def test_recovery_deck_takes_its_levels_from_the_point(tmp_path):
     """Case 2's four cases: mid_fall, low_fall (the lowest tap after full-scale high), mid_rise,
     top_rise (the top tap after full-scale low), each test level 2 mV on the other side of the
-    tap from the full-scale sample; the levels are the point's, read through slice_levels.inc."""
+    tap from the full-scale sample; the levels are the point's, read through study/start_levels.inc."""
     sys.path.insert(0, ROOT)
     from design import slice_point
     p = slice_point.load(slice_point.START)
     low, high = slice_point.full_scale(p)
     lo, mid, top = (slice_point.tap(p, w) for w in ("low", "mid", "top"))
     text = open(DECK).read()
-    assert ".include ../../benches/lib/slice_levels.inc" in text
+    assert ".include ../start_levels.inc" in text
     got = _case_levels(tmp_path, text)
     want = {1: (mid, high, mid - 2e-3), 2: (lo, high, lo - 2e-3),
             3: (mid, low, mid + 2e-3), 4: (top, low, top + 2e-3)}

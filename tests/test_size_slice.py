@@ -64,8 +64,8 @@ def test_the_slice_is_built_only_from_committed_primitives(point):
 
 def test_the_cells_follow_the_point(point):
     n = slice_cells.cell_names(point)
-    assert n["pre"] == "pl_diffpair_n8_nx1" and n["trk"] == "pl_diffpair_n3_nx1"
-    assert n["crs"] == "pl_diffpair_n3_nx1" and n["cb"] == "pl_follower_u2_nx1_cb"
+    assert n["pre"] == "pl_diffpair_n10_nx1" and n["trk"] == "pl_diffpair_n3_nx1"
+    assert n["crs"] == "pl_diffpair_n2_nx1" and n["cb"] == "pl_follower_u2_nx1_cb"
     assert n["mir"] == "pl_tailmirror_w10p00_l1p50_r1_16_10_2_2"
     assert n["r0"] == "pl_rload_w1p00_l4p33_u4" and n["rl"] == "pl_rload_w1p00_l5p86_u4"
     assert n["r1h"] == "pl_rseg_w2p00_l0p89"
@@ -122,4 +122,4 @@ def test_budget_just_either_side():
 def test_standin_over_gives_the_point(point):
     from study import standin
     s = standin.sizes(slice_point.load(slice_point.START), **size_slice.standin_over(point))
-    assert (s["n_pre"], s["n_trk"], s["n_crs"], s["i_pre"], s["r0"]) == (8, 3, 3, 8e-4, 300.0)
+    assert (s["n_pre"], s["n_trk"], s["n_crs"], s["i_pre"], s["r0"]) == (10, 3, 2, 8e-4, 300.0)
