@@ -123,3 +123,49 @@ def test_standin_over_gives_the_point(point):
     from study import standin
     s = standin.sizes(slice_point.load(slice_point.START), **size_slice.standin_over(point))
     assert (s["n_pre"], s["n_trk"], s["n_crs"], s["i_pre"], s["r0"]) == (10, 3, 2, 8e-4, 300.0)
+
+
+def test_the_committed_report_is_the_generated_one():
+    import json
+    from design import stack_table
+    rec = json.loads(size_slice.RECORDS.read_text())
+    assert size_slice.REPORT.read_text() == size_slice.report(rec, stack_table.read()), \
+        "design/slice_sizing.md is stale: run `python3 design/size_slice.py --report`"
+
+
+def test_the_report_refuses_records_of_another_point():
+    import json
+    from design import stack_table
+    rec = json.loads(size_slice.RECORDS.read_text())
+    rec["point"]["units"]["track"] = 4
+    with pytest.raises(RuntimeError, match="another point"):
+        size_slice.report(rec, stack_table.read())
+
+
+def _row(corner, tap, **lv):
+    r = dict(corner=corner, tap=tap, wrong_jn=0, jn_hi=0.2, jn_lo=0.2)
+    for o in ("hi", "lo"):
+        for d in ("2", "05"):
+            r[f"lvl_{o}_{d}"] = 0.2
+            r[f"wrong_{o}_{d}"] = 0
+    r.update(lv)
+    return r
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_least_memory_picks_the_least_in_either_order(order):
+    rows = [_row("tt", "low", lvl_hi_05=0.130), _row("slow_hot", "mid", lvl_lo_05=0.126)]
+    rows = rows if order == 0 else rows[::-1]
+    least, wrong, wrong_jn = size_slice._least_memory(rows)
+    assert least["0.5 mV"][0] == pytest.approx(0.126)
+    assert least["0.5 mV"][1] == "slow_hot mid after lo"
+    rows[0]["jn_hi"] = -0.3           # a wrong sign is the least, whatever its magnitude
+    least, _, _ = size_slice._least_memory(rows)
+    assert least["junction 0.5 mV"][0] == pytest.approx(-0.3)
+
+
+def test_attempts_change_only_named_entries():
+    q = size_slice.attempt_point({"units": {"cross": 3}})
+    assert q["units"]["cross"] == 3 and q["units"]["preamp"] == size_slice.CHOSEN["units"]["preamp"]
+    with pytest.raises(ValueError, match="not an entry"):
+        size_slice.attempt_point({"units": {"crosss": 3}})
