@@ -45,7 +45,7 @@ PRIMITIVES := build/gds/pl_diffpair_n4_nx1.gds build/gds/pl_diffpair_n8_nx1.gds 
               build/gds/pl_rload_w1p00_l4p33_u4.gds build/gds/pl_rseg_w2p00_l0p89.gds \
               build/gds/pl_tailmirror_w10p00_l1p50_r1_16_10_2_2.gds
 LAYOUTS := $(PRIMITIVES)
-CONFIGS := primitives
+CONFIGS := primitives slice
 
 .PHONY: all layout signoff test check pending clean setup
 all: signoff
@@ -143,6 +143,9 @@ build/verdict/%.txt: signoff/%.toml signoff/%.limits.toml $(LAYOUTS) $(SIGNOFF_I
 	signoff run $< | tee $(LOG)/signoff-$*.txt
 	tail -n 1 $(LOG)/signoff-$*.txt > $@
 signoff: $(foreach c,$(CONFIGS),build/verdict/$(c).txt)
+# The slice's configuration runs after the primitives' (architecture 6: one after another); its
+# cells are generated schematics (design/size_slice.py), with no layout yet.
+build/verdict/slice.txt: build/verdict/primitives.txt
 
 # The project's own guard-ring rule (rules/guardring.drc, KLayout) on every signed-off cell that
 # carries a guard ring. The stamp of a cell is the deck's pass line, kept only when the deck
