@@ -60,6 +60,7 @@ if __name__ == "__main__":
 
 from design import slice_point  # noqa: E402
 from measure import vce  # noqa: E402
+from measure.noise import NoiseError, trnoise_amplitude  # noqa: E402
 
 RAW = "decide.raw"
 NETLIST = "run.sp"
@@ -204,19 +205,7 @@ def pwl_text(copy):
     return "pwl(" + " ".join(words) + f" r={_ps(ramp_ps(1) + EDGE_PS)})"
 
 
-# ---- noise sizing
-
-def trnoise_amplitude(s_in, nt_s):
-    """trnoise's NA (V rms) for a one-sided input-referred density s_in (V^2/Hz) and sample
-    interval nt_s (s): linear interpolation between independent samples of rms NA spaced NT has
-    a one-sided density 2 NA^2 NT at low frequency, so NA = sqrt(s_in / (2 NT))."""
-    for name, v in (("s_in", s_in), ("nt_s", nt_s)):
-        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
-            raise ValueError(f"{name} = {v!r} is not a finite number")
-    if s_in < 0 or nt_s <= 0:
-        raise ValueError(f"s_in = {s_in!r} must be >= 0 and nt_s = {nt_s!r} > 0")
-    return math.sqrt(s_in / (2 * nt_s))
-
+# ---- noise sizing: measure/noise.py's trnoise_amplitude (the noise bench's), one formula for both
 
 # ---- the run
 
@@ -490,7 +479,7 @@ def main(argv):
         point = slice_point.load()
         figures, details = read(argv[0], point)
         lines = report(details)
-    except (DecideError, vce.VceError, ValueError, OSError) as exc:
+    except (DecideError, NoiseError, vce.VceError, ValueError, OSError) as exc:
         print(f"decide: error: {' '.join(str(exc).split())}", file=sys.stderr)
         return 1
     except Exception as exc:  # a fault of the reader itself: still one line, still a failure

@@ -92,6 +92,8 @@ def _spectrum(f, s, name: str) -> tuple[np.ndarray, np.ndarray]:
 
 
 def _number(x, name: str) -> float:
+    if isinstance(x, bool):
+        raise NoiseError(f"{name} is not a number: {x!r}")
     try:
         v = float(x)
     except (TypeError, ValueError):

@@ -159,12 +159,26 @@ def test_a_wrong_sign_is_the_worst(a, b):
         d.worst([_dec("top", a)], "lo")
 
 
+def _slice_npn():
+    """The npn13G2 devices of one slice, counted from cells/slice.spice's instances and each
+    primitive's schematic (dummies included: the meter counts every npn13G2)."""
+    total = 0
+    for line in (ROOT / "cells" / "slice.spice").read_text().splitlines():
+        if line.startswith("X"):
+            cell = line.split()[-1]
+            text = (ROOT / "cells" / f"{cell}.spice").read_text()
+            total += sum(1 for ln in text.splitlines()
+                         if ln.startswith("X") and " npn13G2 " in ln)
+    return total
+
+
 def test_trnoise_amplitude_by_hand():
     # 1.553 nV/rtHz, NT 10 ps: NA = 1.553e-9 / sqrt(2e-11) = 0.3473 mV
+    # measure/noise.py's function (the noise bench's), which decide.py imports
     assert d.trnoise_amplitude(1.553e-9 ** 2, 10e-12) == pytest.approx(0.34726e-3, rel=1e-4)
-    assert d.trnoise_amplitude(0.0, 10e-12) == 0.0
-    for bad in ((-1e-18, 10e-12), (1e-18, 0.0), (math.nan, 10e-12), (1e-18, True)):
-        with pytest.raises(ValueError):
+    for bad in ((0.0, 10e-12), (-1e-18, 10e-12), (1e-18, 0.0), (math.nan, 10e-12),
+                (1e-18, True)):
+        with pytest.raises(d.NoiseError):
             d.trnoise_amplitude(*bad)
 
 
@@ -400,10 +414,10 @@ def _rising_crossings_ps(t, x):
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     deck_dir = tmp_path_factory.mktemp("deck")
-    row = cells("pl_tailmirror_w10p00_l1p50_r1_16_10_2_2", "pl_diffpair_n8_nx1",
-                "pl_follower_u2_nx1_cb", "pl_rload_w1p00_l4p33_u4", "pl_rseg_w2p00_l0p89",
-                "pl_diffpair_n3_nx1", "pl_rload_w1p00_l5p86_u4", "pl_diffpair_n2_nx1",
-                "pl_clockpair_n2_nx1_sig", "pl_follower_u1_nx1", "slice", "slice_row5")
+    # the slice's primitive cells at the point (design/slice_cells.py), then the slice and row
+    from design import slice_cells
+    prims = sorted(set(slice_cells.cell_names(POINT).values()))
+    row = cells(*prims, "slice", "slice_row5")
     run(DECK, deck_dir, row)
     figures, details = d.read(deck_dir, POINT)
     sd = tmp_path_factory.mktemp("standin")
@@ -457,6 +471,7 @@ def test_deck_figures_at_tt(runs):
     assert 1.0 < figures["power_mw"] < 6.0
     assert 0.8 < figures["vce_max_v"] < 1.6
     # every npn13G2 of the run: three rows, the lone slice and four receiving pairs
-    assert details["devices"] == 16 * 44 + 4 * 2
+    # every npn13G2 of 16 slices (three rows of five and the lone one) and 4 receiving pairs
+    assert details["devices"] == 16 * _slice_npn() + 4 * 2
     assert all(d.NOISE_RMS_RANGE[0] <= r <= d.NOISE_RMS_RANGE[1]
                for r in details["ratios"].values())
