@@ -455,15 +455,8 @@ def devices(path, stage_cell):
 # ---------------------------------------------------------------- reading the runs
 
 def _volts(plot):
-    """{node: array} of a plot's node voltages."""
-    out = {}
-    for name, vec in plot.vectors.items():
-        if plot.types.get(name) != "voltage":
-            continue
-        if name.startswith("v(") and name.endswith(")"):
-            name = name[2:-1]
-        out[name] = numpy.real(vec)
-    return out
+    """{node: array} of a plot's node voltages (measure/vce.py's reader), real parts."""
+    return {k: numpy.real(v) for k, v in vce_meter.node_voltages(plot).items()}
 
 
 def _at(volts, node, what):

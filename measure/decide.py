@@ -479,13 +479,9 @@ def main(argv):
         point = slice_point.load()
         figures, details = read(argv[0], point)
         lines = report(details)
-    except (DecideError, NoiseError, vce.VceError, ValueError, OSError) as exc:
-        print(f"decide: error: {' '.join(str(exc).split())}", file=sys.stderr)
-        return 1
-    except Exception as exc:  # a fault of the reader itself: still one line, still a failure
-        print(f"decide: error: internal {type(exc).__name__}: {' '.join(str(exc).split())}",
-              file=sys.stderr)
-        return 1
+    except Exception as exc:  # a fault of the reader itself too: still one line, still a failure
+        return vce.failed("decide", exc, (DecideError, NoiseError, vce.VceError, ValueError,
+                                          OSError))
     for line in lines:
         print(line, file=sys.stderr)
     for name in FIGURES:

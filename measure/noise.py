@@ -422,13 +422,8 @@ def main(argv: list[str]) -> int:
         return 1
     try:
         figures, note = measure(argv[0])
-    except NoiseError as exc:
-        print(f"noise: error: {' '.join(str(exc).split())}", file=sys.stderr)
-        return 1
-    except Exception as exc:  # a fault of the script itself: still one line, still a failure
-        print(f"noise: error: internal {type(exc).__name__}: {' '.join(str(exc).split())}",
-              file=sys.stderr)
-        return 1
+    except Exception as exc:  # a fault of the script itself too: still one line, still a failure
+        return vce.failed("noise", exc, (NoiseError,))
     print(note, file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -534,7 +534,8 @@ def split_plots(plots: list[Plot]) -> tuple[list[Plot], list[Plot]]:
     return measured, skipped
 
 
-def _node_voltages(plot: Plot) -> dict[str, np.ndarray]:
+def node_voltages(plot: Plot) -> dict[str, np.ndarray]:
+    """{node: values} of a plot's node voltages, v(...) names read as the node's."""
     out = {}
     for name, vec in plot.vectors.items():
         if plot.types.get(name) != "voltage":
@@ -559,7 +560,7 @@ def vce_max(devices: list[tuple[str, str, str]], plots: list[Plot]) -> tuple[flo
         npoints = len(p.vectors[p.scale])
         if npoints == 0:
             raise VceError(f"{p.source}: plot {p.index} '{p.name}' has no points")
-        volts = _node_voltages(p)
+        volts = node_voltages(p)
         zero = np.zeros(npoints)
         for path, c, e in devices:
             wave = []
@@ -583,6 +584,18 @@ def vce_max(devices: list[tuple[str, str, str]], plots: list[Plot]) -> tuple[flo
     return best
 
 
+def failed(tool: str, exc: BaseException, expected: tuple) -> int:
+    """Print a post script's failure as one line on stderr, `TOOL: error: ...` (with 'internal'
+    and the exception's type when it is not one of `expected`, a fault of the script itself), and
+    return the exit code 1: a measurement that cannot be made fails, never passes."""
+    words = " ".join(str(exc).split())
+    if isinstance(exc, expected):
+        print(f"{tool}: error: {words}", file=sys.stderr)
+    else:
+        print(f"{tool}: error: internal {type(exc).__name__}: {words}", file=sys.stderr)
+    return 1
+
+
 def main(argv: list[str]) -> int:
     if len(argv) < 2:
         print("usage: vce.py NETLIST RAW [RAW ...]", file=sys.stderr)
@@ -594,13 +607,8 @@ def main(argv: list[str]) -> int:
             plots.extend(read_raw(raw))
         value, where = vce_max(devices, plots)
         _, skipped = split_plots(plots)
-    except VceError as exc:
-        print(f"vce: error: {' '.join(str(exc).split())}", file=sys.stderr)
-        return 1
-    except Exception as exc:  # a fault of the meter itself: still one line, still a failure
-        print(f"vce: error: internal {type(exc).__name__}: {' '.join(str(exc).split())}",
-              file=sys.stderr)
-        return 1
+    except Exception as exc:  # a fault of the meter itself too: still one line, still a failure
+        return failed("vce", exc, (VceError,))
     for p in skipped:
         print(f"vce: skipped plot {p.index} '{p.name}' of {p.source} ({p.kind})", file=sys.stderr)
     print(f"vce: {len(devices)} npn13G2; max set by {where}", file=sys.stderr)
