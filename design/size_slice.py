@@ -2,8 +2,15 @@
 
     python3 design/size_slice.py            prints the chosen point, why each size is what it
                                             is, and the checks at that point
+    python3 design/size_slice.py --record   re-evaluates the studies' functions and the stack
+                                            table at the point (design/sizing/records.json,
+                                            design/stack_table.csv) and writes the report
+    python3 design/size_slice.py --report   writes design/slice_sizing.md from the records
     python3 design/size_slice.py --write    writes design/slice_sizes.json, cells/slice.spice,
-                                            cells/slice_row5.spice, benches/lib/slice_levels.inc
+                                            cells/slice_row5.spice, benches/lib/slice_levels.inc;
+                                            it refuses a point without records, one the stack
+                                            table refuses (naming the entry), one over the offset
+                                            budget or too near the power row
     python3 design/size_slice.py --check    fails if any of the four committed files differs
 
 The point is CHOSEN below; every number in it is a size of the slice (units a side, currents,
@@ -269,7 +276,7 @@ def record(p=CHOSEN, workers=6):
             memory=eval_memory(q, workers, ("slow_hot",), f"attempt{k}")))
     rows = stack_table.build(p, jobs=workers)
     stack_table.write(rows)
-    rec["stack_refusals"] = stack_table.refusals(rows)
+    rec["stack_refusals"] = stack_table.refusals(rows)   # write() refuses the point on any
     rec["wall_s"] = round(time.time() - start, 1)
     RECORDS.parent.mkdir(parents=True, exist_ok=True)
     RECORDS.write_text(json.dumps(rec, indent=1, default=float) + "\n")
@@ -528,7 +535,33 @@ def outputs(p):
     }
 
 
+def refusals(p, rec=None):
+    """Why the point p must not be written, as lines: no records at p (run --record), the stack
+    table's refusals (VCE over 1.5 V, a mirror leg under 0.3 V, the common-base stage past its
+    saturation limit: design/stack_table.py), the offset budget's root-sum-square at slow_hot
+    over BUDGET_MV for the middle slice of slice_row5, or the hand power within POWER_MARGIN of
+    the power row. Empty when none."""
+    if rec is None:
+        rec = json.loads(RECORDS.read_text()) if RECORDS.is_file() else None
+    if rec is None or slice_point.check(rec["point"]) != slice_point.check(p):
+        return [f"no records at this point: run `{RECORD_COMMAND}` first"]
+    out = list(rec["stack_refusals"])
+    rss = rec["budget"]["corners"]["slow_hot"]["row5"]["rss"]
+    if not budget_ok(rss):
+        out.append(f"offset budget: root-sum-square {rss:.3f} mV at slow_hot (middle slice of "
+                   f"slice_row5) over {BUDGET_MV:g} mV")
+    mw = power_mw(p)
+    if not power_ok(mw):
+        out.append(f"power: {mw:.3f} mW by the point's currents, less than "
+                   f"{100 * POWER_MARGIN:g} % under the {POWER_MW:g} mW row")
+    return out
+
+
 def write(p=CHOSEN):
+    """Write the four generated files for p, unless refusals(p) names a reason."""
+    refused = refusals(p)
+    if refused:
+        sys.exit("size_slice: the point is refused:\n  " + "\n  ".join(refused))
     for path, text in outputs(p).items():
         path.write_text(text)
         print(f"wrote {path.relative_to(ROOT)}")
@@ -554,7 +587,13 @@ def main(argv):
     elif argv:
         sys.exit("usage: python3 design/size_slice.py [--write | --check]")
     else:
-        print(json.dumps(slice_point.check(CHOSEN), indent=1))
+        p = slice_point.check(CHOSEN)
+        print(f"the point: {label(p)}; {power_mw(p):.3f} mW from its currents")
+        for k, v in REASONS.items():
+            print(f"  {k}: {v}")
+        refused = refusals(p)
+        print("refused: " + ("none" if not refused else "\n  " + "\n  ".join(refused)))
+        print(f"figures at the point: {REPORT.relative_to(ROOT)}")
 
 
 if __name__ == "__main__":

@@ -169,3 +169,31 @@ def test_attempts_change_only_named_entries():
     assert q["units"]["cross"] == 3 and q["units"]["preamp"] == size_slice.CHOSEN["units"]["preamp"]
     with pytest.raises(ValueError, match="not an entry"):
         size_slice.attempt_point({"units": {"crosss": 3}})
+
+
+def _records():
+    import json
+    return json.loads(size_slice.RECORDS.read_text())
+
+
+def test_the_chosen_point_is_not_refused():
+    assert size_slice.refusals(size_slice.CHOSEN) == []
+
+
+def test_refusals_name_their_reason():
+    rec = _records()
+    other = size_slice.attempt_point({"units": {"track": 4}})
+    assert "no records at this point" in size_slice.refusals(other, rec)[0]
+    rec["stack_refusals"] = ["tt tap_mid/vin_hi vce xtrk.a (lp ca): 1.5010 V, over the limit 1.5000 V"]
+    assert size_slice.refusals(size_slice.CHOSEN, rec) == rec["stack_refusals"]
+    rec = _records()
+    rec["budget"]["corners"]["slow_hot"]["row5"]["rss"] = 1.6001
+    assert "root-sum-square 1.600 mV" in size_slice.refusals(size_slice.CHOSEN, rec)[0]
+    rec["budget"]["corners"]["slow_hot"]["row5"]["rss"] = 1.6
+    assert size_slice.refusals(size_slice.CHOSEN, rec) == []
+
+
+def test_write_refuses_a_refused_point(monkeypatch, tmp_path):
+    monkeypatch.setattr(size_slice, "RECORDS", tmp_path / "none.json")
+    with pytest.raises(SystemExit, match="no records"):
+        size_slice.write()

@@ -120,7 +120,7 @@ the middle 1.656 V), clock CK/CKB between VDD - 1.2 and VDD - 0.9 V, and a commo
 two npn13G2 units a side (bases on VDD) between the preamp's input pair and R0. Issue 16 sized it:
 10/2/3/2/2 units a side (preamp, stage, track, cross, clock), the preamp tail 0.8 mA, the latch
 tail 0.5 mA, 0.1 mA followers, a 50 uA reference on IBIAS, R0 300 ohm, RL 400 ohm, R1/2 150 ohm;
-3.875 mW by hand at 2.5 V. `design/slice_sizing.md` says why each size is what it is, with the
+3.875 mW at 2.5 V from the point's currents. `design/slice_sizing.md` says why each size is what it is, with the
 attempts before it and the studies' functions re-evaluated at the point (offset budget:
 root-sum-square 1.517 mV at slow_hot for the middle slice of `slice_row5`, linear sum 2.141 mV;
 memory, kick, stack table); `design/stack_table.py` holds the stack table. The studies of issue

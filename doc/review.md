@@ -51,7 +51,7 @@ study/memory.py --record`, `--record-long`, `--record-neutral`); "kickback study
 | M2 | the thermal tail of each sign, the larger reported | the memory study runs each sign of full scale at every corner and tap and reports `thermal_tail` after full scale high and low and the larger per point (2.19 mV at 3/3/2/2, 2.45 mV at 8/3/2/2, 5.78 mV at the point of `design/slice_sizes.json`, all latch-referred); its one-point hand check (rth 11.35 kK/W from the card, Ic x VCE of the heated unit from the run, dVBE/dT from the run's thermometer devices) reads run / hand 0.93 and 0.97, held within 0.75-1.33 by `tests/test_memory.py`. The hyst bench's own `thermal_tail` row waits for issue 17 | covered by the study; the bench is not built yet |
 | M3 | decide and hyst start at the tap and run the specification's pattern; 25 ns of it checked once | the memory study's pattern runs start from an operating point at the tap; its 25 ns check changes the 0.5 mV verdicts of 3/3/2/2 at tt and fast_cold, and its junction and neutral checks show that the next sample's swing reaches the regenerating latch. `benches/decide.sp` with `measure/decide.py` (row decide_4gsps, on the generated schematic until the layout exists) starts from the operating point at each tap and runs both sequences after full scale of each sign: 4 tests a tap followed by full scale of the other sign and 4 followed by full scale of their own sign, after each sign (16 a tap, 2 mV, noise on); at the sized point the tests followed by full scale of their own sign read higher than the others (tt 166.7-181.3 mV against 161.5-168.6 mV), 0 wrong at the three corners (`signoff run signoff/slice.toml`, issue 16). The 8.5 ns pattern's worst levels fall in its last cycle, and a 25 ns decide run was not made. The sizing's memory runs (`design/slice_sizing.md`) repeat the memory study's pattern at the point. The hyst bench is issue 17's | covered for decide on the schematic; hyst is not built yet |
 | M4 | hyst has its own no-mismatch runs at three corners; the long dwell is the own row `thermal_tail` | the hyst bench, not built yet (issue 17) | not built yet |
-| M5 | power from a lone slice on its own VDD and IBIAS; the receiving stage on its own supply | `benches/decide.sp` with `measure/decide.py` (row decide_4gsps, on the generated schematic until the layout exists): the power is the lone `slice` beside the rows on its own VDD, its IBIAS fed from that VDD (3.917-3.926 mW, `signoff run signoff/slice.toml`; 3.875 mW by hand from the point's currents, `design/size_slice.py` power_mw); the rows' slices share one rail that the power does not read; the receiving stages' loads are on their own 2.0 V rail and their tails ideal, neither counted; `tests/test_decide.py` holds the power reading to a hand figure (1.5 mA on 2.5 V is 3.75 mW) | covered on the schematic |
+| M5 | power from a lone slice on its own VDD and IBIAS; the receiving stage on its own supply | `benches/decide.sp` with `measure/decide.py` (row decide_4gsps, on the generated schematic until the layout exists): the power is the lone `slice` beside the rows on its own VDD, its IBIAS fed from that VDD (3.917-3.926 mW, `signoff run signoff/slice.toml`; 3.875 mW from the point's currents, `design/size_slice.py` power_mw, a hand calculation); the rows' slices share one rail that the power does not read; the receiving stages' loads are on their own 2.0 V rail and their tails ideal, neither counted; `tests/test_decide.py` holds the power reading to a hand figure (1.5 mA on 2.5 V is 3.75 mW) | covered on the schematic |
 | K1 | decide's receiving npn13G2 pair with its loads on their own 2.0 V rail; the stack table includes it | `design/slice_sizes.json`'s `receiver` section (0.3 mA, 1 kohm loads on a 2.0 V rail, 50 fF a side, 125 mV valid level) and `study/standin.py`'s `receiver()`; the stack table puts the pair on QP/QN at every corner, tap and input: static VCE at most 1.224 V (fast_cold), 1.244 V in the clocked runs (fast_cold, CK starting high); the decide bench `benches/decide.sp` puts one pair on each measured slice with its loads on their own 2.0 V rail and counts it in `vce_decide`: 1.295-1.331 V over the three corners, 776 npn13G2 a run (`signoff run signoff/slice.toml`, issue 16) | covered on the schematic |
 | K2 | the clock at VDD - 1.2 / VDD - 0.9 V; the largest VCE of a clocked run counts the first edge; the clock pair's bench at the sizing's levels | the levels are in `design/slice_sizes.json` and `benches/lib/slice_levels.inc`; the stack table's clocked runs (1 ns of the 4 GHz clock from the operating point, CK starting high and CK starting low, VIN at the trip and each full scale, middle tap) read at most 1.324 V (tt), 1.305 V (slow_hot) and 1.338 V (fast_cold), each the CKB-side clock device at the first edge with CK starting high; with CK starting low the largest is 1.297 V (issue 16's stack helper run); every clocked bench reads VCE over its whole run from the operating point (`vce_decide` 1.331 V at worst, a clock device at the first clock edge, fast_cold; `vce_noise` 1.198 V at worst, issue 16's `signoff run signoff/slice.toml`); `benches/clockpair.sp` reads the levels: `vce_clockpair` 1.19 V at worst (primitives run) | covered on the schematic |
 | K3 | one source for the slice's range, levels and sizes; no file keeps the old range; the ladder study rerun with the stage and the pending kickback row rewritten from it | `design/size_slice.py` writes `design/slice_sizes.json`, `cells/slice.spice`, `cells/slice_row5.spice` and `benches/lib/slice_levels.inc` from one point and `--check` fails on a stale one (`tests/test_size_slice.py`); the studies keep the starting point they ran at in `design/start_sizes.json`, whose levels `design/slice_point.py` writes to `study/start_levels.inc` (`tests/test_slice_point.py`: both committed files are the generated ones, a stale one fails, each bad or missing entry fails with its name); `study/standin.py` builds the stand-in at any size (`tests/test_standin.py`); `tests/test_one_source.py` scans every tracked file for the old range, its taps read as levels, and the old clock levels (none now); the ladder rerun with the stage chose the segment from the bank's middle-tap kick, and the sizing re-evaluates the kick at the point (`design/slice_sizing.md`) | covered |
