@@ -291,7 +291,7 @@ REASONS = {
     "preamp": "10 units a side: the offset budget's preamp pair term falls as 1/sqrt(N) and the "
               "thermal tail as 1/N; at 8 units the root-sum-square missed 1.6 mV (attempts); "
               "the units load only the inputs, the common emitter and the stage's emitters, so "
-              "at 0.8 mA they keep the memory rows (below)",
+              "at 0.8 mA they keep the memory rows (design/slice_sizing.md, memory)",
     "stage": "2 units a side, bases on VDD: the kickback study found 1 and 3 units within about "
              "10 % of 2 and the memory study equal verdicts (p3322_st1, p3322_st3)",
     "track": "3 units a side: the track pair loads OP/ON, and 4 units fell under the 125 mV "
