@@ -135,7 +135,7 @@ mismatch, schematic): decide_4gsps/schematic 0 wrong decisions at tt, slow_hot a
 a tap after full scale of either sign and followed by full scale of either sign, noise on; the
 least level at the receiving pair's strobe 135.8 mV at fast_cold against the 125 mV valid level),
 power/schematic 3.917-3.926 mW (the lone slice with its reference share), vce_decide 1.331 V at
-worst, noise_match/schematic 0.97-0.99 (`benches/noise.sp`: the .noise integral of the latch's
+worst, noise_match/schematic 0.97-1.01 over issue 16's runs (trnoise differs from run to run) (`benches/noise.sp`: the .noise integral of the latch's
 input over 1/T to the latch's input bandwidth, 9.2-14.5 GHz, against a transient with an
 input-referred trnoise source sized from it) and vce_noise 1.198 V at worst. The offset,
 hysteresis, kick, ac and meta benches are not built yet.
