@@ -32,15 +32,19 @@ def test_chain_is_four_segments(plain):
     assert plain["r_chain_ohm"] == pytest.approx(4 * plain["r_ohm"], rel=1e-4)
 
 
-def test_a_planted_series_resistance_is_read(plain, tmp_path):
-    # 10 ohm more in the 100 ohm segment: r_ohm moves by 10 ohm, the others not at all
-    core = cells(SEG).replace(SEG, "core")
-    planted = core + f"""
-.subckt {SEG} A B VSS
-Rplant A Ai 10
+def _planted(cell, ohm):
+    """The committed cell renamed `core`, and `cell` redefined as `ohm` in series with it."""
+    return cells(cell).replace(cell, "core") + f"""
+.subckt {cell} A B VSS
+Rplant A Ai {ohm}
 Xcore Ai B VSS core
 .ends
-""" + cells(LADDER, CHAIN, HALF)
+"""
+
+
+def test_a_planted_series_resistance_is_read(plain, tmp_path):
+    # 10 ohm more in the 100 ohm segment: r_ohm moves by 10 ohm, the others not at all
+    planted = _planted(SEG, 10) + cells(LADDER, CHAIN, HALF)
     values, _ = run(DECK, tmp_path, planted)
     assert values["r_ohm"] - plain["r_ohm"] == pytest.approx(10.0, rel=1e-3)
     assert values["r_ladder_ohm"] == pytest.approx(plain["r_ladder_ohm"], rel=1e-6)
@@ -51,13 +55,7 @@ Xcore Ai B VSS core
 
 def test_a_planted_series_resistance_in_the_half_segment_is_read(plain, tmp_path):
     # 2 ohm more in the 150 ohm segment: r150_ohm moves by 2 ohm, the others not at all
-    core = cells(HALF).replace(HALF, "core")
-    planted = cells(SEG, LADDER, CHAIN) + core + f"""
-.subckt {HALF} A B VSS
-Rplant A Ai 2
-Xcore Ai B VSS core
-.ends
-"""
+    planted = cells(SEG, LADDER, CHAIN) + _planted(HALF, 2)
     values, _ = run(DECK, tmp_path, planted)
     assert values["r150_ohm"] - plain["r150_ohm"] == pytest.approx(2.0, rel=1e-3)
     for other in ("r_ohm", "r_ladder_ohm", "r_chain_ohm"):

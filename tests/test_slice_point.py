@@ -23,11 +23,11 @@ def raw():
     return json.loads(sp.SIZES.read_text())
 
 
-def test_committed_levels_files_are_the_generated_ones():
-    for script in ("design/slice_point.py", "design/size_slice.py"):
-        done = subprocess.run([sys.executable, script, "--check"], cwd=ROOT,
-                              capture_output=True, text=True)
-        assert done.returncode == 0, script + ": " + done.stdout + done.stderr
+def test_committed_start_levels_file_is_the_generated_one():
+    # the slice's own levels file is held by tests/test_size_slice.py (size_slice.py --check)
+    done = subprocess.run([sys.executable, "design/slice_point.py", "--check"], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
 
 
 def test_check_fails_on_a_stale_start_levels_file(tmp_path, monkeypatch):
