@@ -529,9 +529,9 @@ def outputs(p):
     """{path: text} of the four generated files for the point p."""
     return {
         slice_point.SIZES: point_json(p),
-        SLICE_CELL: slice_cells.slice_text(p, COMMAND),
-        ROW_CELL: slice_cells.row5_text(COMMAND),
-        slice_point.LEVELS_INC: slice_point.levels_inc(p),
+        SLICE_CELL: slice_cells.slice_text(p, slice_cells.COMMAND),
+        ROW_CELL: slice_cells.row5_text(slice_cells.COMMAND),
+        slice_point.LEVELS_INC: slice_point.levels_inc(p, command=slice_cells.COMMAND),
     }
 
 

@@ -210,41 +210,10 @@ def pwl_text(copy):
 # ---- the run
 
 def netlist_devices(path):
-    """[(instance path, c node, e node)] of every npn13G2 of the netlist signoff wrote (the VCE
-    meter's reader). A subcircuit defined twice with the same text is read once: signoff's cell
-    file holds the slice's subcircuits once for `slice` and once for `slice_row5`, and ngspice
-    keeps the first of identical definitions (measure/vce.py alone refuses any second one). Two
-    definitions that differ still fail."""
-    cards = vce.load_cards(path)
-    kept, seen, block = [], {}, None
-    for card in cards:
-        head = card.text.split()[0].lower()
-        if block is None and head == ".subckt":
-            block = [card]
-            continue
-        if block is not None:
-            block.append(card)
-            if head == ".subckt":
-                raise vce.VceError(f"{card.origin}: a .subckt inside a .subckt is not read here")
-            if head == ".ends":
-                name = block[0].text.split()[1].lower()
-                text = tuple(c.text for c in block)
-                if name not in seen:
-                    seen[name] = text
-                    kept.extend(block)
-                elif seen[name] != text:
-                    raise vce.VceError(f"{block[0].origin}: subcircuit {name} defined twice, "
-                                       "with different text")
-                block = None
-            continue
-        kept.append(card)
-    if block is not None:
-        raise vce.VceError(f"{block[0].origin}: .subckt has no .ends")
-    top, subckts, globals_ = vce.parse_cards(kept)
-    devices = vce.flatten(top, subckts, globals_)
-    if not devices:
-        raise vce.VceError(f"{path}: no npn13G2 instance in the netlist")
-    return devices
+    """[(instance path, c node, e node)] of every npn13G2 of the netlist signoff wrote:
+    measure/vce.py's netlist_devices, which reads a subcircuit defined twice with the same text
+    once (signoff's cell file holds the slice's subcircuits for `slice` and for `slice_row5`)."""
+    return vce.netlist_devices(path)
 
 
 def plots_of(plots):

@@ -331,6 +331,44 @@ def flatten(top: list[Instance], subckts: dict[str, Subckt],
     return found
 
 
+def netlist_devices(path):
+    """[(instance path, c node, e node)] of every npn13G2 of the netlist signoff wrote, for the
+    slice's post scripts. A subcircuit defined twice with the same text is read once: signoff's
+    cell file holds the slice's subcircuits once for `slice` and once for `slice_row5`, and
+    ngspice keeps the first of identical definitions (parse_netlist, this meter's own reader,
+    refuses any second one). Two definitions that differ still fail."""
+    cards = load_cards(path)
+    kept, seen, block = [], {}, None
+    for card in cards:
+        head = card.text.split()[0].lower()
+        if block is None and head == ".subckt":
+            block = [card]
+            continue
+        if block is not None:
+            block.append(card)
+            if head == ".subckt":
+                raise VceError(f"{card.origin}: a .subckt inside a .subckt is not read here")
+            if head == ".ends":
+                name = block[0].text.split()[1].lower()
+                text = tuple(c.text for c in block)
+                if name not in seen:
+                    seen[name] = text
+                    kept.extend(block)
+                elif seen[name] != text:
+                    raise VceError(f"{block[0].origin}: subcircuit {name} defined twice, "
+                                   "with different text")
+                block = None
+            continue
+        kept.append(card)
+    if block is not None:
+        raise VceError(f"{block[0].origin}: .subckt has no .ends")
+    top, subckts, globals_ = parse_cards(kept)
+    devices = flatten(top, subckts, globals_)
+    if not devices:
+        raise VceError(f"{path}: no npn13G2 instance in the netlist")
+    return devices
+
+
 def parse_netlist(path: str | os.PathLike) -> list[tuple[str, str, str]]:
     """Netlist file -> [(instance path, c node, e node)] for every npn13G2.
     Fails if there is none."""

@@ -75,7 +75,7 @@ def test_the_cells_follow_the_point(point):
 
 @pytest.mark.parametrize("section, key, value, match", [
     ("units", "track", 5, "pl_diffpair_n5_nx1 is not committed"),
-    ("units", "preamp_vref", 4, "equal sides"),
+    ("units", "preamp_vref", 4, r"pl_diffpair_n10_n4_nx1 is not committed \(cells/pl_diffpair_n10_n4_nx1\.spice\)"),
     ("units", "stage", 0, "common-base stage"),
     ("loads_ohm", "r0", 350.0, "no committed R0 load cell of 350 ohm"),
     ("loads_ohm", "r1_half", 120.0, "no committed half segment cell"),

@@ -42,7 +42,8 @@ def test_check_fails_on_a_stale_start_levels_file(tmp_path, monkeypatch):
 def test_the_two_levels_files_name_their_sources_and_commands():
     start, now = sp.START_INC.read_text(), sp.LEVELS_INC.read_text()
     assert "design/start_sizes.json" in start and "python3 design/slice_point.py --write" in start
-    assert "design/slice_sizes.json" in now and "python3 design/size_slice.py --write" in now
+    assert "design/slice_sizes.json" in now and "python3 design/slice_cells.py --write" in now
+    assert "design/size_slice.py" in now
     # the range, taps and clock are the same at both points; the sizes are not
     for same in ("ck_hi={vdd - 0.9}", "vin_lo=1.4", "tap_mid=1.656", "lsb=32m"):
         assert same in start and same in now

@@ -1,0 +1,121 @@
+Peaklatch offset bench: the middle slice of slice_row5, its trip found by clocked decisions
+* Architecture 7 (offset), design review F4 and M1, doc/design_review.rst case 3. The circuit is
+* benches/lib/trip_row.inc (slice_row5, its middle slice X3 measured on the middle tap, the
+* receiving stage, a mismatch probe); the search is benches/lib/trip_search.inc in its pattern
+* mode; measure/trip.py (the post script) checks the run and prints the figures.
+*
+* The run, one ngspice process (one mismatch sample, or the nominal run):
+*  1. the DC trip in track mode (CK held high, every PWL at its t = 0 value): a dc sweep of
+*     VIN's offset from the tap (vdc) over the search's span, +-32 mV in 1 mV steps, the first
+*     zero of QP3 - QN3 on it by linear interpolation (a start for the clocked search, nothing
+*     more); if it has none, the run records so and ends, and the post script fails with no
+*     figure. The sweep's first point reads the mismatch probe, which sets the bracket: 0.5 mV
+*     in a mismatch sample, 0.05 mV in the nominal run (doc/design_review.rst case 3), with
+*     first steps of 0.5 and 0.1 mV.
+*  2. one transient from an operating point at the tap (CK high, track), 4 GHz clock, the
+*     pattern full scale high, test of trip 0, full scale low, test of trip 1, repeated, one
+*     sample a period (each level ramps in 25 ps from the end of the previous sampling edge
+*     and is held through its own): every test comes right after a full-scale sample of the
+*     other sign than the side its trip is approached from, trip 0 from above and trip 1 from
+*     below. Both start at the DC trip; the search stops the run at each test's strobe and
+*     sets that trip's next level while the full-scale sample that follows is applied.
+* vos_mv is the mean of the two brackets' middles less the tap: approached from both sides and
+* averaged, so that what a full-scale sample leaves behind (its sign's memory, and the next
+* sample's push on the regenerating latch, which in this pattern is the other full scale)
+* cancels to first order. vce_max_v: the VCE meter over every npn13G2 of the run (the sweep and
+* the transient, its operating point included).
+*
+* Why one transient and not one operating point a test: the operating point of this row takes
+* about 1300 Newton iterations (the kit's npn13G2 with every terminal on VSS, the cells' end
+* dummies, does not converge by plain Newton: a lone one takes 132 iterations through gmin
+* stepping), 3 to 4 s of a run, against about 2.6 s for a test's 0.66 ns; a test in the pattern
+* costs 0.5 ns. A mismatch sample keeps its mismatch through the run: nothing is reset.
+.include $ROOT/benches/lib/slice_levels.inc
+.include $ROOT/benches/lib/trip_row.inc
+* Solver: as benches/decide.sp (gmin 1e-15, reltol 1e-4, Gear), and gmin stepping by factors of 3:
+* with the default 10 the operating point of 3 of 8 mismatch samples at tt (seeds 3, 5, 6)
+* failed (gmin stepping, source stepping, then the transient operating point); with 3 the
+* operating point at the tap converged in all 40 samples and the nominal run at each of the three
+* corners (773 to 1305 Newton iterations), in trial runs of this circuit.
+.option gmin=1e-15 reltol=1e-4 method=gear gminfactor=3
+
+* VIN = the pattern (vpat: the operating point at the tap, full scale high from 2.5 ps, then the
+* cycle of 1 ns repeated from 52.5 ps) + vdc (the DC trip's sweep; 0 in the transient) + each
+* trip's offset (DC sources vla, vlb, altered by the search) gated into its own test samples
+* (ga, gb: 0 or 1, ramping with VIN's edges). The levels: measure/trip.py pattern_pwl().
+vpat vin0 0 pwl(0 {tap} 2.5p {tap} 27.5p {vin_hi} 52.5p {vin_hi} 277.5p {vin_hi} 302.5p {tap}
++ 527.5p {tap} 552.5p {vin_lo} 777.5p {vin_lo} 802.5p {tap} 1027.5p {tap} 1052.5p {vin_hi}
++ r=52.5p)
+vdc vin1 vin0 dc 0
+bofs vin vin1 v = v(ga)*v(la) + v(gb)*v(lb)
+vga ga 0 pwl(0 0 52.5p 0 277.5p 0 302.5p 1 527.5p 1 552.5p 0 1052.5p 0 r=52.5p)
+vgb gb 0 pwl(0 0 52.5p 0 777.5p 0 802.5p 1 1027.5p 1 1052.5p 0 r=52.5p)
+vla la 0 dc 0
+vlb lb 0 dc 0
+* clock: 4 GHz, 50 % duty, 25 ps edges, CK high is track; sampling edge k is CK's fall from
+* 252.5 ps + 250 ps k (k = 0 samples the first full-scale high level)
+vck ck 0 pulse({ck_hi} {ck_lo} 252.5p 25p 25p 100p 250p)
+vckb ckb 0 pulse({ck_lo} {ck_hi} 252.5p 25p 25p 100p 250p)
+
+.control
+setplot const
+set ts_rec = offset_steps.txt
+set ts_raw = offset.raw
+echo "bench offset" > $ts_rec
+* 1. the DC trip, and the mismatch probe at the sweep's first point. Each vector is made in the
+* sweep's plot and handed to the const plot as text, where the search keeps its state.
+dc vdc -32m 32m 1m
+write $ts_raw
+set appendwrite
+let dc_d = v(qp3) - v(qn3)
+let dc_n = length(dc_d)
+let dc_p = abs(v(mpa)[0] - v(mpb)[0])
+let dc_k = 0
+let dc_f = -1
+while dc_k < dc_n - 1
+  if dc_d[dc_k] * dc_d[dc_k + 1] <= 0
+    if dc_f < 0
+      let dc_f = dc_k
+    end
+  end
+  let dc_k = dc_k + 1
+end
+let dc_g = max(dc_f, 0)
+let dc_t = -32e-3 + dc_g * 1e-3 - dc_d[dc_g] * 1e-3 / (dc_d[dc_g + 1] - dc_d[dc_g])
+set dc_ts = "$&dc_t"
+set dc_fs = "$&dc_f"
+set dc_ps = "$&dc_p"
+setplot const
+let dc_found = $dc_fs
+let dc_trip = $dc_ts
+let dc_probe = $dc_ps
+echo "dc 0.032 $dc_fs $dc_ts $dc_ps" >> $ts_rec
+if dc_found < 0
+  echo "end no DC trip within +-32 mV of the tap" >> $ts_rec
+  set noaskquit
+  quit
+end
+* 2. the two trips in the pattern, from the DC trip; the bracket by the probe
+if dc_probe > 1e-07
+  let ts_w = 0.5e-3
+  let ts_s = vector(2) * 0 + 0.5e-3
+else
+  let ts_w = 0.05e-3
+  let ts_s = vector(2) * 0 + 0.1e-3
+end
+let ts_c = vector(2) * 0 + dc_trip
+let ts_fsel = vector(2) * 0
+let ts_fsel[0] = 1
+let ts_fsel[1] = -1
+let ts_osel = vector(2) * 0
+let ts_lim = 32e-3
+let ts_nmax = 24
+let ts_ntrips = 2
+let ts_pattern = 1
+echo "search pattern $&ts_w" >> $ts_rec
+.endc
+.include $ROOT/benches/lib/trip_search.inc
+.control
+echo "end" >> $ts_rec
+.endc
+.end
