@@ -6,12 +6,14 @@ Peaklatch offset bench: the middle slice of slice_row5, its trip found by clocke
 *
 * The run, one ngspice process (one mismatch sample, or the nominal run):
 *  1. the DC trip in track mode (CK held high, every PWL at its t = 0 value): a dc sweep of
-*     VIN's offset from the tap (vdc) over the search's span, +-32 mV in 1 mV steps, the first
-*     zero of QP3 - QN3 on it by linear interpolation (a start for the clocked search, nothing
-*     more); if it has none, the run records so and ends, and the post script fails with no
-*     figure. The sweep's first point reads the mismatch probe, which sets the bracket: 0.5 mV
-*     in a mismatch sample, 0.05 mV in the nominal run (doc/design_review.rst case 3), with
-*     first steps of 0.5 and 0.1 mV.
+*     VIN's offset from the tap (vdc) from 0 up to the search's span, 32 mV, in 1 mV steps, and
+*     when it holds no zero of QP3 - QN3, one from 0 down to -32 mV; the zero by linear
+*     interpolation (a start for the clocked search, nothing more). Both sweeps start at the tap,
+*     whose operating point converged in every trial sample (below); one from -32 mV did not at
+*     slow_hot sample 35. With no zero in either the run records so and ends, and the post
+*     script fails with no figure. The first sweep's first point reads the mismatch probe,
+*     which sets the bracket: 0.5 mV in a mismatch sample, 0.05 mV in the nominal run
+*     (doc/design_review.rst case 3), with first steps of 0.5 and 0.1 mV.
 *  2. one transient from an operating point at the tap (CK high, track), 4 GHz clock, the
 *     pattern full scale high, test of trip 0, full scale low, test of trip 1, repeated, one
 *     sample a period (each level ramps in 25 ps from the end of the previous sampling edge
@@ -62,39 +64,49 @@ setplot const
 set ts_rec = offset_steps.txt
 set ts_raw = offset.raw
 echo "bench offset" > $ts_rec
-* 1. the DC trip, and the mismatch probe at the sweep's first point. Each vector is made in the
-* sweep's plot and handed to the const plot as text, where the search keeps its state.
-dc vdc -32m 32m 1m
-write $ts_raw
-set appendwrite
-let dc_d = v(qp3) - v(qn3)
-let dc_n = length(dc_d)
-let dc_p = abs(v(mpa)[0] - v(mpb)[0])
-let dc_k = 0
-let dc_f = -1
-while dc_k < dc_n - 1
-  if dc_d[dc_k] * dc_d[dc_k + 1] <= 0
-    if dc_f < 0
-      let dc_f = dc_k
+* 1. the DC trip, and the mismatch probe at the first sweep's first point: a sweep from the tap
+* up, and, when it holds no zero, one from the tap down. Each vector is made in the sweep's plot
+* and handed to the const plot as text, where the search keeps its state.
+let dc_found = -1
+let dc_trip = 0
+let dc_probe = -1
+foreach dc_end 32m -32m
+  setplot const
+  if dc_found < 0
+    let dc_dx = $dc_end / 32
+    dc vdc 0 $dc_end $&dc_dx
+    write $ts_raw
+    set appendwrite
+    let dc_d = v(qp3) - v(qn3)
+    let dc_n = length(dc_d)
+    let dc_p = abs(v(mpa)[0] - v(mpb)[0])
+    let dc_k = 0
+    let dc_f = -1
+    while dc_k < dc_n - 1
+      if dc_d[dc_k] * dc_d[dc_k + 1] <= 0
+        if dc_f < 0
+          let dc_f = dc_k
+        end
+      end
+      let dc_k = dc_k + 1
     end
+    let dc_g = max(dc_f, 0)
+    let dc_t = (dc_g + dc_d[dc_g] / (dc_d[dc_g] - dc_d[dc_g + 1])) * dc_dx
+    set dc_ts = "$&dc_t"
+    set dc_fs = "$&dc_f"
+    set dc_ps = "$&dc_p"
+    set dc_xs = "$&dc_dx"
+    setplot const
+    let dc_found = $dc_fs
+    let dc_trip = $dc_ts
+    if dc_probe < 0
+      let dc_probe = $dc_ps
+    end
+    let dc_span = 32 * $dc_xs
+    echo "dc $&dc_span $dc_fs $dc_ts $dc_ps" >> $ts_rec
   end
-  let dc_k = dc_k + 1
 end
-let dc_g = max(dc_f, 0)
-let dc_t = -32e-3 + dc_g * 1e-3 - dc_d[dc_g] * 1e-3 / (dc_d[dc_g + 1] - dc_d[dc_g])
-set dc_ts = "$&dc_t"
-set dc_fs = "$&dc_f"
-set dc_ps = "$&dc_p"
 setplot const
-let dc_found = $dc_fs
-let dc_trip = $dc_ts
-let dc_probe = $dc_ps
-echo "dc 0.032 $dc_fs $dc_ts $dc_ps" >> $ts_rec
-if dc_found < 0
-  echo "end no DC trip within +-32 mV of the tap" >> $ts_rec
-  set noaskquit
-  quit
-end
 * 2. the two trips in the pattern, from the DC trip; the bracket by the probe
 if dc_probe > 1e-07
   let ts_w = 0.5e-3

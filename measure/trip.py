@@ -259,17 +259,24 @@ def read_records(path, bench):
 
 
 def dc_start(rec):
-    """(the DC trip's offset, the probe's |dVBE|) from an offset run's one 'dc' record."""
+    """(the DC trip's offset, the probe's |dVBE|) from an offset run's 'dc' records: the sweep
+    from the tap up, and the one from the tap down only when the first found no zero."""
     dc = rec["dc"]
-    if len(dc) != 1:
-        raise TripError(f"{len(dc)} DC trip records, not one")
-    span, found, trip, probe = dc[0]
-    if not math.isclose(span, DC_SPAN[0]):
-        raise TripError(f"the DC sweep spans +-{span * 1e3:g} mV, not the bench's")
+    if not dc or len(dc) > 2:
+        raise TripError(f"{len(dc)} DC trip records, not one or two")
+    for (span, found, trip, probe), want in zip(dc, (DC_SPAN[0], -DC_SPAN[0])):
+        if not math.isclose(span, want):
+            raise TripError(f"a DC sweep to {span * 1e3:g} mV, not the bench's {want * 1e3:g} mV")
+    span, found, trip, _ = dc[-1]
+    if len(dc) == 2 and dc[0][1] >= 0:
+        raise TripError("a second DC sweep after the first found the trip")
     if found < 0:
-        raise TripError(f"no DC trip within +-{span * 1e3:g} mV of the tap")
-    if not abs(trip) <= span:
+        if len(dc) < 2:
+            raise TripError("the sweep from the tap up found no trip and none followed down")
+        raise TripError(f"no DC trip within +-{DC_SPAN[0] * 1e3:g} mV of the tap")
+    if not (min(0.0, span) <= trip <= max(0.0, span)):
         raise TripError(f"the DC trip {trip * 1e3:g} mV lies outside its sweep")
+    probe = dc[0][3]
     if not probe >= 0:
         raise TripError(f"the mismatch probe reads {probe!r}")
     return trip, probe
@@ -450,14 +457,19 @@ def hyst_figures(mids):
     m0, m1, m2, m3 = (x * 1e3 for x in mids)
     return abs(m0 - m1), max(abs(m2 - m0), abs(m3 - m1))
 
-def read_offset(folder, point=None):
-    """({vos_mv, trip_hi_mv, trip_lo_mv, dc_trip_mv, vce_max_v}, details) of an offset run."""
+def _open(folder, bench, point):
+    """(the middle tap, the input range's ends, the run's npn13G2, the records) of a run."""
     folder = Path(folder)
     point = point or slice_point.load()
-    tap = slice_point.tap(point, "mid")
     low, high = slice_point.full_scale(point)
     devices = vce.netlist_devices(folder / NETLIST)
-    rec = read_records(folder / "offset_steps.txt", "offset")
+    rec = read_records(folder / f"{bench}_steps.txt", bench)
+    return slice_point.tap(point, "mid"), low, high, devices, rec
+
+
+def read_offset(folder, point=None):
+    """({vos_mv, trip_hi_mv, trip_lo_mv, dc_trip_mv, vce_max_v}, details) of an offset run."""
+    tap, low, high, devices, rec = _open(folder, "offset", point)
     dc_trip, probe = dc_start(rec)
     if rec["mode"] != "pattern":
         raise TripError("the offset run's search is not in pattern mode")
@@ -467,7 +479,7 @@ def read_offset(folder, point=None):
                         f"{'mismatch sample' if probe > PROBE_V else 'nominal run'} stops at "
                         f"{stop * 1e3:g} mV")
     found = trips(rec, [dc_trip] * 2, [FIRST_STEP_V[stop]] * 2, stop)
-    plots = vce.read_raw(folder / "offset.raw")
+    plots = vce.read_raw(Path(folder) / "offset.raw")
     check_pattern(plots, rec, tap, low, high)
     vmax, where = vce.vce_max(devices, plots)
     mids = [t.middle for t in found]
@@ -479,19 +491,14 @@ def read_offset(folder, point=None):
 
 def read_hyst(folder, point=None):
     """({hyst_mv, thermal_tail_mv, trip_*_mv, vce_max_v}, details) of a hyst run."""
-    folder = Path(folder)
-    point = point or slice_point.load()
-    tap = slice_point.tap(point, "mid")
-    low, high = slice_point.full_scale(point)
-    devices = vce.netlist_devices(folder / NETLIST)
-    rec = read_records(folder / "hyst_steps.txt", "hyst")
+    tap, low, high, devices, rec = _open(folder, "hyst", point)
     if rec["dc"] or rec["mode"] != "step":
         raise TripError("the hyst run's search is not in step mode from the tap")
     if not math.isclose(rec["stop"], STOP_NOMINAL_V, rel_tol=1e-6):
         raise TripError(f"the hyst search stopped at {rec['stop'] * 1e3:g} mV, not "
                         f"{STOP_NOMINAL_V * 1e3:g} mV")
     found = trips(rec, [0.0] * len(HYST_TRIPS), HYST_FIRST_STEP_V, STOP_NOMINAL_V)
-    plots = vce.read_raw(folder / "hyst.raw")
+    plots = vce.read_raw(Path(folder) / "hyst.raw")
     check_steps(plots, rec, tap, low, high, HYST_TRIPS)
     vmax, where = vce.vce_max(devices, plots)
     m = [t.middle * 1e3 for t in found]

@@ -13,9 +13,10 @@ With ngspice (tests/benchrun.py, the committed schematic cells, tt, no mismatch)
 with a known offset of +0.6 mV and of -0.6 mV in series with VIN returns it within 0.05 mV
 (architecture 8; three runs side by side, about 30 s each on one core); a known offset of
 32.5 mV, just past the search's +-32 mV span, fails with a clear message and no figure; the hyst
-deck's step mode, its trip after full scale high alone, returns the +0.6 mV offset too; and the
-kit's mismatch under `.option seed` (design review M1): two operating points at one level on
-either side of a reset are equal under a seed and differ without it.
+deck's step mode returns +0.6 mV within 0.05 mV for its trips after full scale high and low (a
+listed miss: one trip moved by 0.65 mV) and its thermal_tail stands near a hand figure from the
+card; and the kit's mismatch under `.option seed` (design review M1): two operating points at one
+level on either side of a reset are equal under a seed and differ without it.
 """
 import os
 import re
@@ -119,8 +120,8 @@ def test_decks_search_settings_are_the_modules():
         assert f"let ts_nmax = {tr.NMAX}" in text
     assert f"if dc_probe > {tr.PROBE_V:g}" in off
     span, step = tr.DC_SPAN
-    assert f"dc vdc -{span * 1e3:g}m {span * 1e3:g}m {step * 1e3:g}m" in off
-    assert f"let dc_t = -{span * 1e3:g}e-3 + dc_g * {step * 1e3:g}e-3" in off
+    assert f"foreach dc_end {span * 1e3:g}m -{span * 1e3:g}m" in off
+    assert f"let dc_dx = $dc_end / {span / step:g}" in off and "dc vdc 0 $dc_end $&dc_dx" in off
     hyst = HYST.read_text()
     assert f"let ts_w = {tr.STOP_NOMINAL_V * 1e3:g}e-3" in hyst
     steps = re.findall(r"let ts_s\[(\d)\] = ([0-9.e-]+)", hyst)
@@ -263,7 +264,7 @@ def synth_offset(folder, trips=(0.3e-3, 0.45e-3), dc=0.12e-3, probe=0.0, stop=No
     stop = stop or (tr.STOP_MISMATCH_V if probe > tr.PROBE_V else tr.STOP_NOMINAL_V)
     step = tr.FIRST_STEP_V[stop]
     made = [tr.replay(dc, step, stop, comparator(t)) for t in trips]
-    lines = ["bench offset", f"dc 0.032 31 {dc:.6g} {probe:.6g}", f"search pattern {stop:.6g}"]
+    lines = ["bench offset", f"dc 0.032 0 {dc:.6g} {probe:.6g}", f"search pattern {stop:.6g}"]
     # the deck's order: stop k is trip k mod 2's test k // 2; a trip that has ended records none
     k, levels, strobes = 0, [], []
     count = [len(m[0]) for m in made]
@@ -405,15 +406,19 @@ def test_offset_run_faults_fail(tmp_path):
         "garbled": (lambda f: _edit(f / "offset_steps.txt", "search pattern", "search patern"),
                     "garbled"),
         "early end": (lambda f: (f / "offset_steps.txt").write_text(
-            "bench offset\ndc 0.032 -1 0 0\nend no DC trip within +-32 mV of the tap\n"),
+            "bench offset\ndc 0.032 -1 0 0\ndc -0.032 -1 0 0\n"
+            "end no DC trip within +-32 mV of the tap\n"),
             "ended early: no DC trip"),
         "other bench": (lambda f: _edit(f / "offset_steps.txt", "bench offset", "bench hyst"),
                         "does not start"),
         "missing raw": (lambda f: (f / "offset.raw").unlink(), "offset.raw"),
         "garbled raw": (lambda f: (f / "offset.raw").write_bytes(b"Title: x\nnot a raw\n"),
                         "offset.raw"),
-        "stop not the probe's": (lambda f: _edit(f / "offset_steps.txt", "dc 0.032 31 0.00012 0",
-                                                 "dc 0.032 31 0.00012 0.004"), "stops at 0.5"),
+        "stop not the probe's": (lambda f: _edit(f / "offset_steps.txt", "dc 0.032 0 0.00012 0",
+                                                 "dc 0.032 0 0.00012 0.004"), "stops at 0.5"),
+        "second sweep after a found trip": (lambda f: _edit(
+            f / "offset_steps.txt", "dc 0.032 0 0.00012 0\n",
+            "dc 0.032 0 0.00012 0\ndc -0.032 3 -0.0031 0\n"), "second DC sweep"),
     }
     for name, (damage, words) in cases.items():
         folder = tmp_path / name.replace(" ", "_").replace("'", "")
@@ -588,13 +593,17 @@ def test_hyst_step_mode_returns_a_known_offset(hyst_runs):
 
 
 def test_thermal_tail_by_hand(hyst_runs):
-    """The long dwell at full scale low (the hyst bench's trip 3) moves the trip up (the VREF
-    side's units heat, their VBE falls, which reads as VIN lower) by about the hand figure
-    |dVBE/dT| x rth x Ic x VCE of one VREF-side unit: rth from the kit's card, Ic and VCE from the
-    dwell's operating point, dVBE/dT from one unit of the card at that Ic and VCE. That is the
-    preamp's share only; the track pair's heating adds to it, divided by the preamp's gain, and
-    a trial run of this bench read 1.46 times the hand figure. Held within 1.0 to 1.8 times: a
-    factor of 2 either way, or a swapped sense, falls outside."""
+    """The long dwell at full scale low (the hyst bench's trip 3) moves the trip up, against the
+    trip after one full-scale low sample (trip 1), by about the hand figure |dVBE/dT| x rth x
+    P: during the dwell a VREF-side input unit carries Ic = I_tail / units at its VCE, and an
+    ON-side track unit I_latch / units at its; each heats, its VBE falls, and both read as VIN
+    lower (the track unit's through the preamp's gain). rth from the kit's card, Ic from the
+    point, each VCE from the dwell's operating point, dVBE/dT from one unit of the card at the
+    input unit's Ic and VCE, the preamp's gain from design/sizing/records.json (the budget's,
+    tt). A trial run of the bench at tt read 1.22 times this figure (1.26 for the dwell at full
+    scale high; what is left out: the other devices' heating, the chain's effect on the gain).
+    Held within 0.75 to 1.5 times: a factor of 2 either way, or a swapped sense, falls outside."""
+    import json
     from study import memory
     (mid0, mid1, mid3), plots, rec = hyst_runs["none"]
     tail = (mid3 - mid1) * 1e3
@@ -603,14 +612,20 @@ def test_thermal_tail_by_hand(hyst_runs):
     # bench's trip 3; one plot a test, in the records' order)
     step3 = next(k for k, (t, _, _) in enumerate(rec["tests"]) if t == 2)
     volts = vce.node_voltages(plots[step3])
-    vce_on = float(volts["xrow.x3.cp"][0] - volts["xrow.x3.ep"][0])
-    ic = POINT["currents_a"]["preamp_tail"] / POINT["units"]["preamp_vref"]
+    vce_pre = float(volts["xrow.x3.cp"][0] - volts["xrow.x3.ep"][0])
+    vce_trk = float(volts["xrow.x3.lp"][0] - volts["xrow.x3.ca"][0])
+    ic_pre = POINT["currents_a"]["preamp_tail"] / POINT["units"]["preamp_vref"]
+    ic_trk = POINT["currents_a"]["latch_tail"] / POINT["units"]["track"]
+    records = json.loads((ROOT / "design" / "sizing" / "records.json").read_text())
+    gain = records["budget"]["corners"]["tt"]["gain_pre"]
     folder = hyst_runs["root"] / "dvbe"
-    deck = DVBE_DT_DECK.replace("VCE", f"{vce_on:.4f}").replace("IC", f"{ic:.6g}")
+    deck = DVBE_DT_DECK.replace("VCE", f"{vce_pre:.4f}").replace("IC", f"{ic_pre:.6g}")
     figs, _ = run(_write(folder / "d.sp", deck), folder / "run", "")
     dvbe_dt = (figs["vbe28"] - figs["vbe27"]) * 1e3
-    hand = memory.hand_tail_mv(ic, vce_on, dvbe_dt, memory.card_rth(1))
-    assert 1.0 <= tail / hand <= 1.8, (tail, hand, vce_on, dvbe_dt)
+    rth = memory.card_rth(1)
+    hand = (memory.hand_tail_mv(ic_pre, vce_pre, dvbe_dt, rth)
+            + memory.hand_tail_mv(ic_trk, vce_trk, dvbe_dt, rth) / gain)
+    assert 0.75 <= tail / hand <= 1.5, (tail, hand, vce_pre, vce_trk, dvbe_dt, gain)
 
 
 def _write(path, text):
