@@ -5,22 +5,30 @@ Peaklatch offset bench: the middle slice of slice_row5, its trip found by clocke
 * mode; measure/trip.py (the post script) checks the run and prints the figures.
 *
 * The run, one ngspice process (one mismatch sample, or the nominal run):
-*  1. the DC trip in track mode (CK held high, every PWL at its t = 0 value): a dc sweep of
-*     VIN's offset from the tap (vdc) from 0 up to the search's span, 32 mV, in 1 mV steps, and
-*     when it holds no zero of QP3 - QN3, one from 0 down to -32 mV; the zero by linear
-*     interpolation (a start for the clocked search, nothing more). Both sweeps start at the tap,
-*     whose operating point converged in every trial sample (below); one from -32 mV did not at
-*     slow_hot sample 35. With no zero in either the run records so and ends, and the post
-*     script fails with no figure. The first sweep's first point reads the mismatch probe,
-*     which sets the bracket: 0.5 mV in a mismatch sample, 0.05 mV in the nominal run
-*     (doc/design_review.rst case 3), with first steps of 0.5 and 0.1 mV.
+*  1. the DC trip in track mode (CK held high, every PWL at its t = 0 value), as a start for the
+*     clocked search and nothing more: QP3 - QN3 at the tap and with VIN 1 mV above it (a dc
+*     sweep of vdc, VIN's offset from the tap, over two points), and the zero of the line through
+*     them. Where that zero lies past 4 mV or the line does not rise (the latch held at one
+*     side: a trip past its linear range), a dc sweep from the tap over the span on the side the
+*     trip lies, 1 mV steps, gives the zero instead (the span's edge when it holds none). Why:
+*     a sweep over the whole span cost up to 28 s a run at fast_cold (single points of it fell
+*     to gmin stepping, some 1000 Newton iterations each), and one that began 32 mV below the
+*     tap failed to converge at slow_hot sample 35, while every sweep here begins at the tap,
+*     whose operating point converged in every trial sample (below); a start far from the trip
+*     moves the result too (see 2). The first point reads the mismatch probe, which sets the
+*     bracket: 0.5 mV in a mismatch sample, 0.05 mV in the nominal run (doc/design_review.rst
+*     case 3), with first steps of 0.5 and 0.1 mV.
 *  2. one transient from an operating point at the tap (CK high, track), 4 GHz clock, the
 *     pattern full scale high, test of trip 0, full scale low, test of trip 1, repeated, one
 *     sample a period (each level ramps in 25 ps from the end of the previous sampling edge
 *     and is held through its own): every test comes right after a full-scale sample of the
 *     other sign than the side its trip is approached from, trip 0 from above and trip 1 from
 *     below. Both start at the DC trip; the search stops the run at each test's strobe and
-*     sets that trip's next level while the full-scale sample that follows is applied.
+*     sets that trip's next level while the full-scale sample that follows is applied. The
+*     tests before a test are part of its history: a test level far from the trip heats one
+*     side of the preamp as part of a full-scale sample would, so a search that starts far
+*     from the trip ends a little elsewhere (the planted fault preamp_emitters_halved at tt:
+*     -19.53 mV from the span's edge, -19.85 mV from its DC sweep's zero, in trial runs).
 * vos_mv is the mean of the two brackets' middles less the tap: approached from both sides and
 * averaged, so that what a full-scale sample leaves behind (its sign's memory, and the next
 * sample's push on the regenerating latch, which in this pattern is the other full scale)
@@ -64,49 +72,66 @@ setplot const
 set ts_rec = offset_steps.txt
 set ts_raw = offset.raw
 echo "bench offset" > $ts_rec
-* 1. the DC trip, and the mismatch probe at the first sweep's first point: a sweep from the tap
-* up, and, when it holds no zero, one from the tap down. Each vector is made in the sweep's plot
-* and handed to the const plot as text, where the search keeps its state.
-let dc_found = -1
+* 1. the DC trip and the mismatch probe, from two DC points at the tap and 1 mV above it. Each
+* vector is made in the sweep's plot and handed to the const plot as text, where the search
+* keeps its state.
+dc vdc 0 1m 1m
+write $ts_raw
+set appendwrite
+let dc_d = v(qp3) - v(qn3)
+let dc_a = dc_d[0]
+let dc_b = dc_d[1]
+let dc_p = abs(v(mpa)[0] - v(mpb)[0])
+set dc_as = "$&dc_a"
+set dc_bs = "$&dc_b"
+set dc_ps = "$&dc_p"
+setplot const
+let dc_a = $dc_as
+let dc_b = $dc_bs
+let dc_probe = $dc_ps
 let dc_trip = 0
-let dc_probe = -1
-foreach dc_end 32m -32m
-  setplot const
-  if dc_found < 0
-    let dc_dx = $dc_end / 32
-    dc vdc 0 $dc_end $&dc_dx
-    write $ts_raw
-    set appendwrite
-    let dc_d = v(qp3) - v(qn3)
-    let dc_n = length(dc_d)
-    let dc_p = abs(v(mpa)[0] - v(mpb)[0])
-    let dc_k = 0
-    let dc_f = -1
-    while dc_k < dc_n - 1
-      if dc_d[dc_k] * dc_d[dc_k + 1] <= 0
-        if dc_f < 0
-          let dc_f = dc_k
-        end
-      end
-      let dc_k = dc_k + 1
-    end
-    let dc_g = max(dc_f, 0)
-    let dc_t = (dc_g + dc_d[dc_g] / (dc_d[dc_g] - dc_d[dc_g + 1])) * dc_dx
-    set dc_ts = "$&dc_t"
-    set dc_fs = "$&dc_f"
-    set dc_ps = "$&dc_p"
-    set dc_xs = "$&dc_dx"
-    setplot const
-    let dc_found = $dc_fs
-    let dc_trip = $dc_ts
-    if dc_probe < 0
-      let dc_probe = $dc_ps
-    end
-    let dc_span = 32 * $dc_xs
-    echo "dc $&dc_span $dc_fs $dc_ts $dc_ps" >> $ts_rec
+let dc_far = 1
+if dc_b > dc_a
+  let dc_trip = max(min(-dc_a * 1e-3 / (dc_b - dc_a), 32e-3), -32e-3)
+  if abs(dc_trip) <= 4e-3
+    let dc_far = 0
   end
 end
-setplot const
+echo "dc 0.001 $dc_as $dc_bs $&dc_trip $dc_ps" >> $ts_rec
+* a zero past 4 mV, or a line that does not rise (QP3 - QN3 held at one side): a sweep from the
+* tap over the span on that side, 1 mV steps, and its first zero (the span's edge if none)
+if dc_far > 0
+  let dc_end = 32e-3
+  if dc_a > 0
+    let dc_end = -32e-3
+  end
+  let dc_dx = dc_end / 32
+  dc vdc 0 $&dc_end $&dc_dx
+  write $ts_raw
+  let dc_d = v(qp3) - v(qn3)
+  let dc_n = length(dc_d)
+  let dc_k = 0
+  let dc_f = -1
+  while dc_k < dc_n - 1
+    if dc_d[dc_k] * dc_d[dc_k + 1] <= 0
+      if dc_f < 0
+        let dc_f = dc_k
+      end
+    end
+    let dc_k = dc_k + 1
+  end
+  let dc_g = max(dc_f, 0)
+  let dc_t = (dc_g + dc_d[dc_g] / (dc_d[dc_g] - dc_d[dc_g + 1])) * dc_dx
+  set dc_ts = "$&dc_t"
+  set dc_fs = "$&dc_f"
+  setplot const
+  let dc_found = $dc_fs
+  let dc_trip = dc_end
+  if dc_found >= 0
+    let dc_trip = $dc_ts
+  end
+  echo "sweep $&dc_end $dc_fs $&dc_trip" >> $ts_rec
+end
 * 2. the two trips in the pattern, from the DC trip; the bracket by the probe
 if dc_probe > 1e-07
   let ts_w = 0.5e-3

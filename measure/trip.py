@@ -27,7 +27,8 @@ figure is its bracket's middle.
 Figures (stdout, `name = value`, mV and V):
   offset: vos_mv (the mean of trip 0's and trip 1's middles: after full scale high and after
           full scale low, so the trip approached from both sides and averaged), trip_hi_mv,
-          trip_lo_mv, dc_trip_mv (the track-mode trip the search started from), vce_max_v
+          trip_lo_mv, dc_trip_mv (the track-mode trip, from two DC points, the search started
+          from), vce_max_v
   hyst:   hyst_mv (|trip 0 - trip 1|), thermal_tail_mv (the larger of |trip 2 - trip 0| and
           |trip 3 - trip 1|: what an operating point at full scale, the long dwell, adds to one
           full-scale sample), trip_hi_mv, trip_lo_mv, trip_hi_dwell_mv, trip_lo_dwell_mv,
@@ -70,7 +71,9 @@ STOP_NOMINAL_V = 0.05e-3   # the bracket of a run without mismatch
 FIRST_STEP_V = {STOP_MISMATCH_V: 0.5e-3, STOP_NOMINAL_V: 0.1e-3}   # offset bench, by bracket
 HYST_FIRST_STEP_V = (0.1e-3, 0.1e-3, 0.4e-3, 0.4e-3)               # hyst bench, by trip
 PROBE_V = 1e-7             # the mismatch probe's |dVBE| above which the run is a mismatch sample
-DC_SPAN = (32e-3, 1e-3)    # the DC trip's sweep: (span, step)
+DC_STEP_V = 1e-3           # the DC trip's second point, above the tap
+DC_FAR_V = 4e-3            # a line's zero past this, or a line that does not rise: a sweep
+DC_SWEEP = (32e-3, 1e-3)   # that sweep, from the tap on the trip's side: (span, step)
 # each trip: (full-scale sign before its tests, operating point at full scale)
 OFFSET_TRIPS = ((1, False), (-1, False))
 HYST_TRIPS = ((1, False), (-1, False), (1, True), (-1, True))
@@ -216,17 +219,17 @@ def _floats(words, n, line):
 
 
 def read_records(path, bench):
-    """{'dc': [(span, found, trip, probe)], 'stop': W, 'mode': 'pattern'|'step', 'tests':
-    [(trip, offset, dq)], 'results': {trip: (ok, lo, hi)}} from a records file. Fails on a
-    missing file, another bench's records, a garbled line, or a run that did not reach 'end'
-    (the deck's own reason is in the message)."""
+    """{'dc': [(step, d0, d1, trip, probe)], 'sweep': [(end, found, trip)], 'stop': W, 'mode':
+    'pattern'|'step', 'tests': [(trip, offset, dq)], 'results': {trip: (ok, lo, hi)}} from a
+    records file. Fails on a
+    missing file, another bench's records, a garbled line, or a run that did not reach 'end'."""
     path = Path(path)
     if not path.is_file():
         raise TripError(f"the search's records {path.name} are missing: the run did not search")
     lines = [ln.strip() for ln in path.read_text(errors="replace").splitlines() if ln.strip()]
     if not lines or lines[0] != f"bench {bench}":
         raise TripError(f"{path.name} does not start with 'bench {bench}'")
-    rec = {"dc": [], "stop": None, "mode": None, "tests": [], "results": {}}
+    rec = {"dc": [], "sweep": [], "stop": None, "mode": None, "tests": [], "results": {}}
     ended = False
     for line in lines[1:]:
         words = line.split()
@@ -235,11 +238,12 @@ def read_records(path, bench):
             raise TripError(f"a record after 'end': {line!r}")
         if head == "end":
             if len(words) > 1:
-                raise TripError(f"the search ended early: {' '.join(words[1:])}")
+                raise TripError(f"garbled record {line!r}")
             ended = True
         elif head == "dc":
-            span, found, trip, probe = _floats(words[1:], 4, line)
-            rec["dc"].append((span, int(found), trip, probe))
+            rec["dc"].append(tuple(_floats(words[1:], 5, line)))
+        elif head == "sweep":
+            rec["sweep"].append(tuple(_floats(words[1:], 3, line)))
         elif head == "search":
             if len(words) != 3 or words[1] not in ("pattern", "step"):
                 raise TripError(f"garbled record {line!r}")
@@ -258,33 +262,59 @@ def read_records(path, bench):
     return rec
 
 
+def dc_trip(d0, d1, step=DC_STEP_V, span=SPAN_V):
+    """The DC trip's offset from QP3 - QN3 at the tap (d0) and `step` above it (d1): the zero
+    of the line through them, held within +-span; 0 (the tap) when the line does not rise."""
+    if not d1 > d0:
+        return 0.0
+    return max(min(-d0 * step / (d1 - d0), span), -span)
+
+
+def dc_far(d0, d1, step=DC_STEP_V):
+    """True when the two points call for the sweep: the line does not rise, or its zero lies
+    past DC_FAR_V."""
+    return not d1 > d0 or abs(dc_trip(d0, d1, step)) > DC_FAR_V
+
+
 def dc_start(rec):
-    """(the DC trip's offset, the probe's |dVBE|) from an offset run's 'dc' records: the sweep
-    from the tap up, and the one from the tap down only when the first found no zero."""
-    dc = rec["dc"]
-    if not dc or len(dc) > 2:
-        raise TripError(f"{len(dc)} DC trip records, not one or two")
-    for (span, found, trip, probe), want in zip(dc, (DC_SPAN[0], -DC_SPAN[0])):
-        if not math.isclose(span, want):
-            raise TripError(f"a DC sweep to {span * 1e3:g} mV, not the bench's {want * 1e3:g} mV")
-    span, found, trip, _ = dc[-1]
-    if len(dc) == 2 and dc[0][1] >= 0:
-        raise TripError("a second DC sweep after the first found the trip")
-    if found < 0:
-        if len(dc) < 2:
-            raise TripError("the sweep from the tap up found no trip and none followed down")
-        raise TripError(f"no DC trip within +-{DC_SPAN[0] * 1e3:g} mV of the tap")
-    if not (min(0.0, span) <= trip <= max(0.0, span)):
-        raise TripError(f"the DC trip {trip * 1e3:g} mV lies outside its sweep")
-    probe = dc[0][3]
+    """(the DC trip's offset, the probe's |dVBE|) from an offset run's 'dc' record and, where
+    the two points call for it, its 'sweep' record; the line's zero and the sweep's side are
+    recomputed here and held to the deck's."""
+    dc, sweeps = rec["dc"], rec["sweep"]
+    if len(dc) != 1:
+        raise TripError(f"{len(dc)} DC trip records, not one")
+    step, d0, d1, trip, probe = dc[0]
+    if not math.isclose(step, DC_STEP_V):
+        raise TripError(f"the DC trip's second point is {step * 1e3:g} mV above the tap, not "
+                        f"{DC_STEP_V * 1e3:g} mV")
+    if abs(dc_trip(d0, d1) - trip) > 1e-8 + 1e-4 * abs(trip):
+        raise TripError(f"the DC trip {trip * 1e3:g} mV is not the zero of its two points "
+                        f"({dc_trip(d0, d1) * 1e3:g} mV)")
     if not probe >= 0:
         raise TripError(f"the mismatch probe reads {probe!r}")
-    return trip, probe
+    if not dc_far(d0, d1):
+        if sweeps:
+            raise TripError("a DC sweep where the two points gave the trip")
+        return trip, probe
+    if len(sweeps) != 1:
+        raise TripError("the two DC points call for a sweep, and the run made none")
+    end, found, swept = sweeps[0]
+    want = -DC_SWEEP[0] if d0 > 0 else DC_SWEEP[0]
+    if not math.isclose(end, want):
+        raise TripError(f"the DC sweep went to {end * 1e3:g} mV, the trip's side is "
+                        f"{want * 1e3:g} mV")
+    if found < 0:
+        if not math.isclose(swept, end):
+            raise TripError("a sweep with no zero must start the search at the span's edge")
+    elif not min(0.0, end) <= swept <= max(0.0, end):
+        raise TripError(f"the swept DC trip {swept * 1e3:g} mV lies outside its sweep")
+    return swept, probe
 
 
 def _same(a, b):
-    """Two offsets equal as the deck writes them (six significant digits)."""
-    return abs(a - b) <= max(1e-9, 1e-5 * max(abs(a), abs(b)))
+    """Two offsets equal as the deck writes them (six significant digits, and the sums the
+    search makes of such numbers): within 10 nV, or 1e-5 of the offset."""
+    return abs(a - b) <= max(1e-8, 1e-5 * max(abs(a), abs(b)))
 
 
 def trips(rec, starts, steps, stop):
@@ -404,9 +434,10 @@ def check_pattern(plots, rec, tap, low, high):
     every test of the pattern (the search's stops: trip k mod 2's test k // 2), read against the
     records."""
     dcs, trans = _split(plots)
-    if len(dcs) != len(rec["dc"]) or len(trans) != 1:
+    n_dc = len(rec["dc"]) + len(rec["sweep"])
+    if len(dcs) != n_dc or len(trans) != 1:
         raise TripError(f"the raw file holds {len(dcs)} DC sweeps and {len(trans)} transients; "
-                        f"the records name {len(rec['dc'])} and 1")
+                        f"the records name {n_dc} and 1")
     wave = Wave(trans[0])
     per = {0: [(x, dq) for t, x, dq in rec["tests"] if t == 0],
            1: [(x, dq) for t, x, dq in rec["tests"] if t == 1]}
@@ -470,7 +501,7 @@ def _open(folder, bench, point):
 def read_offset(folder, point=None):
     """({vos_mv, trip_hi_mv, trip_lo_mv, dc_trip_mv, vce_max_v}, details) of an offset run."""
     tap, low, high, devices, rec = _open(folder, "offset", point)
-    dc_trip, probe = dc_start(rec)
+    start, probe = dc_start(rec)
     if rec["mode"] != "pattern":
         raise TripError("the offset run's search is not in pattern mode")
     stop = STOP_MISMATCH_V if probe > PROBE_V else STOP_NOMINAL_V
@@ -478,13 +509,13 @@ def read_offset(folder, point=None):
         raise TripError(f"the search stopped at {rec['stop'] * 1e3:g} mV; a "
                         f"{'mismatch sample' if probe > PROBE_V else 'nominal run'} stops at "
                         f"{stop * 1e3:g} mV")
-    found = trips(rec, [dc_trip] * 2, [FIRST_STEP_V[stop]] * 2, stop)
+    found = trips(rec, [start] * 2, [FIRST_STEP_V[stop]] * 2, stop)
     plots = vce.read_raw(Path(folder) / "offset.raw")
     check_pattern(plots, rec, tap, low, high)
     vmax, where = vce.vce_max(devices, plots)
     mids = [t.middle for t in found]
     figures = {"vos_mv": offset_mv(*mids), "trip_hi_mv": mids[0] * 1e3,
-               "trip_lo_mv": mids[1] * 1e3, "dc_trip_mv": dc_trip * 1e3, "vce_max_v": vmax}
+               "trip_lo_mv": mids[1] * 1e3, "dc_trip_mv": start * 1e3, "vce_max_v": vmax}
     return figures, dict(trips=found, probe=probe, stop=stop, vce_where=where,
                          devices=len(devices))
 
@@ -492,7 +523,7 @@ def read_offset(folder, point=None):
 def read_hyst(folder, point=None):
     """({hyst_mv, thermal_tail_mv, trip_*_mv, vce_max_v}, details) of a hyst run."""
     tap, low, high, devices, rec = _open(folder, "hyst", point)
-    if rec["dc"] or rec["mode"] != "step":
+    if rec["dc"] or rec["sweep"] or rec["mode"] != "step":
         raise TripError("the hyst run's search is not in step mode from the tap")
     if not math.isclose(rec["stop"], STOP_NOMINAL_V, rel_tol=1e-6):
         raise TripError(f"the hyst search stopped at {rec['stop'] * 1e3:g} mV, not "

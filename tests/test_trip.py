@@ -119,9 +119,10 @@ def test_decks_search_settings_are_the_modules():
         assert f"let ts_lim = {tr.SPAN_V * 1e3:g}e-3" in text
         assert f"let ts_nmax = {tr.NMAX}" in text
     assert f"if dc_probe > {tr.PROBE_V:g}" in off
-    span, step = tr.DC_SPAN
-    assert f"foreach dc_end {span * 1e3:g}m -{span * 1e3:g}m" in off
-    assert f"let dc_dx = $dc_end / {span / step:g}" in off and "dc vdc 0 $dc_end $&dc_dx" in off
+    step = f"{tr.DC_STEP_V * 1e3:g}"
+    assert f"dc vdc 0 {step}m {step}m" in off and f"dc {tr.DC_STEP_V:g} $dc_as" in off
+    assert (f"let dc_trip = max(min(-dc_a * {step}e-3 / (dc_b - dc_a), {tr.SPAN_V * 1e3:g}e-3), "
+            f"-{tr.SPAN_V * 1e3:g}e-3)") in off
     hyst = HYST.read_text()
     assert f"let ts_w = {tr.STOP_NOMINAL_V * 1e3:g}e-3" in hyst
     steps = re.findall(r"let ts_s\[(\d)\] = ([0-9.e-]+)", hyst)
@@ -182,6 +183,56 @@ def test_count_limit_ends_a_trip():
     assert not ok and len(tests) == 6
     with pytest.raises(ValueError):
         tr.replay(0.0, 0.0, 0.05e-3, comparator(0.0))
+
+
+def test_dc_trip_is_the_zero_of_its_two_points():
+    assert tr.dc_trip(-0.014, 0.0) == pytest.approx(1e-3)
+    assert tr.dc_trip(0.007, 0.021) == pytest.approx(-0.5e-3)
+    # held within the span, just past it on either side
+    assert tr.dc_trip(-0.3201, -0.3101) == pytest.approx(32e-3)
+    assert tr.dc_trip(-0.3199, -0.3099) == pytest.approx(31.99e-3)
+    assert tr.dc_trip(0.3201, 0.3301) == pytest.approx(-32e-3)
+    assert tr.dc_trip(0.3199, 0.3299) == pytest.approx(-31.99e-3)
+    # a line that does not rise: the tap
+    assert tr.dc_trip(0.01, 0.01) == 0.0 and tr.dc_trip(0.01, -0.02) == 0.0
+
+
+def test_dc_sweep_only_past_the_lines_reach():
+    # a zero just inside 4 mV: the two points give the start; just past it, or a line that
+    # does not rise: the sweep
+    assert not tr.dc_far(-0.0399, -0.0299) and tr.dc_far(-0.0401, -0.0301)
+    assert not tr.dc_far(0.0399, 0.0499) and tr.dc_far(0.0401, 0.0501)
+    assert tr.dc_far(0.2, 0.2) and tr.dc_far(0.2, 0.1)
+
+
+def _offset_records(tmp_path, dc_line, sweep_line=None):
+    synth_offset(tmp_path)
+    text = (tmp_path / "offset_steps.txt").read_text().splitlines()
+    text[1] = dc_line
+    if sweep_line:
+        text.insert(2, sweep_line)
+    (tmp_path / "offset_steps.txt").write_text("\n".join(text) + "\n")
+    return tr.read_records(tmp_path / "offset_steps.txt", "offset")
+
+
+def test_dc_start_takes_the_sweep_only_where_called_for(tmp_path):
+    # far below the tap (QP3 - QN3 held high): the sweep goes down and its zero starts
+    rec = _offset_records(tmp_path, "dc 0.001 0.2 0.2 0 0.004", "sweep -0.032 19 -0.0195")
+    assert tr.dc_start(rec) == pytest.approx((-0.0195, 0.004))
+    # no zero in the sweep: the span's edge
+    rec = _offset_records(tmp_path, "dc 0.001 0.2 0.2002 -0.032 0", "sweep -0.032 -1 -0.032")
+    assert tr.dc_start(rec)[0] == pytest.approx(-0.032)
+    bad = {
+        "a sweep on the wrong side": ("dc 0.001 0.2 0.2002 -0.032 0", "sweep 0.032 19 0.0195"),
+        "no sweep where called for": ("dc 0.001 0.2 0.2002 -0.032 0", None),
+        "a sweep where not called for": ("dc 0.001 -0.014 0 0.001 0", "sweep 0.032 1 0.0012"),
+        "an edge start with a zero": ("dc 0.001 0.2 0.2002 -0.032 0", "sweep -0.032 -1 -0.0195"),
+        "a zero outside its sweep": ("dc 0.001 0.2 0.2002 -0.032 0", "sweep -0.032 19 0.0195"),
+    }
+    for name, (dc, sweep) in bad.items():
+        rec = _offset_records(tmp_path, dc, sweep)
+        with pytest.raises(tr.TripError):
+            tr.dc_start(rec)
 
 
 # ---- the figures' picks
@@ -264,7 +315,10 @@ def synth_offset(folder, trips=(0.3e-3, 0.45e-3), dc=0.12e-3, probe=0.0, stop=No
     stop = stop or (tr.STOP_MISMATCH_V if probe > tr.PROBE_V else tr.STOP_NOMINAL_V)
     step = tr.FIRST_STEP_V[stop]
     made = [tr.replay(dc, step, stop, comparator(t)) for t in trips]
-    lines = ["bench offset", f"dc 0.032 0 {dc:.6g} {probe:.6g}", f"search pattern {stop:.6g}"]
+        # two DC points on a line of 14 mV a mV through the DC trip
+    d0 = -dc / tr.DC_STEP_V * 0.014
+    lines = ["bench offset", f"dc {tr.DC_STEP_V:g} {d0:.6g} {d0 + 0.014:.6g} {dc:.6g} {probe:.6g}",
+             f"search pattern {stop:.6g}"]
     # the deck's order: stop k is trip k mod 2's test k // 2; a trip that has ended records none
     k, levels, strobes = 0, [], []
     count = [len(m[0]) for m in made]
@@ -405,20 +459,17 @@ def test_offset_run_faults_fail(tmp_path):
         "no end": (lambda f: _edit(f / "offset_steps.txt", "end\n", ""), "no 'end'"),
         "garbled": (lambda f: _edit(f / "offset_steps.txt", "search pattern", "search patern"),
                     "garbled"),
-        "early end": (lambda f: (f / "offset_steps.txt").write_text(
-            "bench offset\ndc 0.032 -1 0 0\ndc -0.032 -1 0 0\n"
-            "end no DC trip within +-32 mV of the tap\n"),
-            "ended early: no DC trip"),
+        "end with words": (lambda f: _edit(f / "offset_steps.txt", "end\n", "end early\n"),
+                           "garbled"),
         "other bench": (lambda f: _edit(f / "offset_steps.txt", "bench offset", "bench hyst"),
                         "does not start"),
         "missing raw": (lambda f: (f / "offset.raw").unlink(), "offset.raw"),
         "garbled raw": (lambda f: (f / "offset.raw").write_bytes(b"Title: x\nnot a raw\n"),
                         "offset.raw"),
-        "stop not the probe's": (lambda f: _edit(f / "offset_steps.txt", "dc 0.032 0 0.00012 0",
-                                                 "dc 0.032 0 0.00012 0.004"), "stops at 0.5"),
-        "second sweep after a found trip": (lambda f: _edit(
-            f / "offset_steps.txt", "dc 0.032 0 0.00012 0\n",
-            "dc 0.032 0 0.00012 0\ndc -0.032 3 -0.0031 0\n"), "second DC sweep"),
+        "stop not the probe's": (lambda f: _edit(f / "offset_steps.txt", "0.00012 0\n",
+                                                 "0.00012 0.004\n"), "stops at 0.5"),
+        "DC trip off its points": (lambda f: _edit(f / "offset_steps.txt", " 0.00012 0\n",
+                                                   " 0.00022 0\n"), "not the zero"),
     }
     for name, (damage, words) in cases.items():
         folder = tmp_path / name.replace(" ", "_").replace("'", "")
@@ -511,7 +562,7 @@ def test_known_offset_comes_back_within_0p05_mv(tmp_path):
 def test_offset_just_past_the_span_fails_with_no_figure(tmp_path):
     code, figs, err = _run_offset(tmp_path, 32.5e-3)
     assert code == 1 and not figs
-    assert "no DC trip within +-32 mV of the tap" in err
+    assert "no trip bracketed within the span" in err and "+-32 mV" in err
 
 
 def _hyst_deck(folder, trips, known_v=0.0):

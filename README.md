@@ -146,7 +146,8 @@ right after one full-scale sample, with one search (`benches/lib/trip_search.inc
 steps outward doubling from the first until a decision of the other sign brackets the trip, then
 bisection to the bracket, never past the tap +-32 mV; `measure/trip.py` replays the search from
 the run's records and checks every test's input level, clock and decision in the raw file.
-`benches/offset.sp` starts at the DC trip in track mode and holds every test of a run in one
+`benches/offset.sp` starts at the DC trip in track mode (from two DC points at the tap, or a sweep
+from it where the trip lies past 4 mV) and holds every test of a run in one
 transient from one operating point at the tap, in the pattern full scale high, test, full scale
 low, test: two trips, approached from above and from below and averaged (vos_mv); the bracket is
 0.5 mV in a mismatch sample and 0.05 mV without (doc/design_review.rst case 3; a probe pair of
