@@ -35,18 +35,19 @@ Peaklatch offset bench: the middle slice of slice_row5, its trip found by clocke
 * cancels to first order. vce_max_v: the VCE meter over every npn13G2 of the run (the sweep and
 * the transient, its operating point included).
 *
-* Why one transient and not one operating point a test: the operating point of this row takes
-* about 1300 Newton iterations (the kit's npn13G2 with every terminal on VSS, the cells' end
-* dummies, does not converge by plain Newton: a lone one takes 132 iterations through gmin
-* stepping), 3 to 4 s of a run, against about 2.6 s for a test's 0.66 ns; a test in the pattern
-* costs 0.5 ns. A mismatch sample keeps its mismatch through the run: nothing is reset.
+* Why one transient and not a reset and an operating point a test (architecture 7's wording):
+* the operating point of this row takes 800 to 1300 Newton iterations (the kit's npn13G2 with
+* every terminal on VSS, the cells' end dummies, does not converge by plain Newton: a lone one
+* takes 132 iterations through gmin stepping), 3 to 4 s of a run at tt, against about 2.6 s for
+* a test's own 0.66 ns transient; a test in the pattern costs 0.5 ns. A mismatch sample keeps
+* its mismatch through the run: nothing is reset.
 .include $ROOT/benches/lib/slice_levels.inc
 .include $ROOT/benches/lib/trip_row.inc
 * Solver: as benches/decide.sp (gmin 1e-15, reltol 1e-4, Gear), and gmin stepping by factors of 3:
 * with the default 10 the operating point of 3 of 8 mismatch samples at tt (seeds 3, 5, 6)
 * failed (gmin stepping, source stepping, then the transient operating point); with 3 the
-* operating point at the tap converged in all 40 samples and the nominal run at each of the three
-* corners (773 to 1305 Newton iterations), in trial runs of this circuit.
+* operating point at the tap converged in each of the 40 samples at each of the three corners and
+* in the three nominal runs (773 to 1305 Newton iterations), in trial runs of this circuit.
 .option gmin=1e-15 reltol=1e-4 method=gear gminfactor=3
 
 * VIN = the pattern (vpat: the operating point at the tap, full scale high from 2.5 ps, then the

@@ -74,8 +74,7 @@ PROBE_V = 1e-7             # the mismatch probe's |dVBE| above which the run is 
 DC_STEP_V = 1e-3           # the DC trip's second point, above the tap
 DC_FAR_V = 4e-3            # a line's zero past this, or a line that does not rise: a sweep
 DC_SWEEP = (32e-3, 1e-3)   # that sweep, from the tap on the trip's side: (span, step)
-# each trip: (full-scale sign before its tests, operating point at full scale)
-OFFSET_TRIPS = ((1, False), (-1, False))
+# the hyst bench's trips: (full-scale sign before its tests, operating point at full scale)
 HYST_TRIPS = ((1, False), (-1, False), (1, True), (-1, True))
 
 LEVEL_TOL_V = 10e-6        # VIN against the schedule

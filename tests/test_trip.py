@@ -123,6 +123,10 @@ def test_decks_search_settings_are_the_modules():
     assert f"dc vdc 0 {step}m {step}m" in off and f"dc {tr.DC_STEP_V:g} $dc_as" in off
     assert (f"let dc_trip = max(min(-dc_a * {step}e-3 / (dc_b - dc_a), {tr.SPAN_V * 1e3:g}e-3), "
             f"-{tr.SPAN_V * 1e3:g}e-3)") in off
+    assert f"if abs(dc_trip) <= {tr.DC_FAR_V * 1e3:g}e-3" in off
+    span, dstep = tr.DC_SWEEP
+    assert f"let dc_end = {span * 1e3:g}e-3" in off and f"let dc_end = -{span * 1e3:g}e-3" in off
+    assert f"let dc_dx = dc_end / {span / dstep:g}" in off
     hyst = HYST.read_text()
     assert f"let ts_w = {tr.STOP_NOMINAL_V * 1e3:g}e-3" in hyst
     steps = re.findall(r"let ts_s\[(\d)\] = ([0-9.e-]+)", hyst)

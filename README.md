@@ -155,16 +155,18 @@ npn13G2 in the deck tells the two runs apart). `benches/hyst.sp` makes every tes
 transient from its own operating point (a neutral start, design review M4): the trips after one
 full-scale sample of each sign, from the tap, bisected to 0.05 mV (hyst_mv, their difference), and
 the same two from an operating point at full scale, a long dwell (the project's stretch row
-`thermal_tail`, the larger shift). On the schematic (issue 17's first `signoff run
-signoff/slice.toml`): offset_sigma/schematic 1.128 / 1.558 / 0.926 mV at tt / slow_hot /
-fast_cold, 40 seeds each, against the sizing's budget root-sum-square 1.086 / 1.517 / 0.838 mV
-(measured over budget 1.04 / 1.03 / 1.10, within the 11 % scatter of a 40-sample sigma);
-offset_systematic/schematic +0.124 / +0.118 / +0.078 mV; hysteresis/schematic 0.25 / 0.30 /
-0.05 mV; thermal_tail 1.20 / 1.00 / 1.15 mV; vce_offset 1.327 V and vce_hysteresis 1.328 V at
-worst. The two faults planted in the size table (`tests/faults/`) are caught:
-`preamp_emitters_halved` (the VREF side's units 10 -> 5) moves offset_systematic to -19.85 mV at
-tt (`signoff run`'s fault rerun; VT ln 2 is 17.9 mV there), and `latch_tail_halved` (0.25 mA)
-leaves every decide decision under the 125 mV valid level (99 of 99 wrong a corner).
+`thermal_tail`, the larger shift). On the schematic (the slice's `signoff run` in issue 17's CI run
+pinned to 2 cores, `taskset -c 0,1 bash .ci/run` on a clean clone of 5302d64): offset_sigma/schematic
+1.136 / 1.564 / 0.919 mV at tt / slow_hot / fast_cold, 40 seeds each, against the sizing's budget
+root-sum-square 1.086 / 1.517 / 0.838 mV (measured over budget 1.05 / 1.03 / 1.10, within the 11 %
+scatter of a 40-sample sigma); offset_systematic/schematic +0.124 / +0.118 / +0.078 mV;
+hysteresis/schematic 0.25 / 0.30 / 0.05 mV; thermal_tail 1.20 / 1.00 / 1.15 mV; vce_offset 1.327 V
+and vce_hysteresis 1.328 V at worst. The two faults planted in the size table (`tests/faults/`)
+are caught in the same run: `preamp_emitters_halved` (the VREF side's units 10 -> 5) moves
+offset_systematic to -19.85 / -26.56 / -15.27 mV (VT ln 2 is 17.9 / 23.9 / 13.4 mV), and
+`latch_tail_halved` (0.25 mA) leaves every decide decision under the 125 mV valid level (99 of 99
+wrong a corner). That CI run took 3394 s; pytest 1040 s of it beside the sign-off, the slice's
+spec 2296 s and its faults 798 s: within the 60 minutes, by little (doc/review.md, F9).
 
 Why the stage (from `study/kickback.md` and `study/memory.md`, stand-in of `study/standin.py`,
 schematic): without it the clock edge's common-mode step on OP/ON reaches VREF through the input
