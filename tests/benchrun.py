@@ -2,7 +2,10 @@
 
 The deck is assembled as signoff assembles it (title, the kit's model sections for a corner, the
 cells, then the deck's body) with the schematic cells from cells/ or a test's own subcircuits.
-One run folder per call, one ngspice thread, and every ngspice error fails the call.
+One run folder per call, one ngspice thread, and every ngspice error fails the call. The
+subprocess's time-out (HANG_S) only guards against a hung ngspice, as signoff's own 30-minute
+limit a run does: in CI the test runs beside the sign-off on the same cores, and the decide deck,
+about 75 s alone, passed 300 s there on 8 cores in issue 17 (the old limit, which failed CI).
 """
 import os
 import re
@@ -14,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2"
 MODELS = KIT / "libs.tech" / "ngspice" / "models"
+HANG_S = 1800
 NUMBER = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
@@ -49,7 +53,7 @@ def run(deck: Path, folder: Path, cells: str, extra: str = "", temp=27, seed=Non
     (folder / "run.sp").write_text(text)
     env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
-                          capture_output=True, text=True, timeout=300)
+                          capture_output=True, text=True, timeout=HANG_S)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     if done.returncode != 0 or re.search(r"(?m)^Error|error:", log):

@@ -29,7 +29,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benchrun import KIT, PDK_ROOT, ROOT, cells, header, run
+from benchrun import HANG_S, KIT, PDK_ROOT, ROOT, cells, header, run
 
 sys.path.insert(0, str(ROOT))
 from design import slice_point  # noqa: E402
@@ -414,7 +414,7 @@ def synth_hyst(folder, trips=(0.2e-3, -0.1e-3, -0.8e-3, 1.1e-3), level_error=Non
 
 def _post(bench, folder):
     done = subprocess.run([sys.executable, str(SCRIPT), bench, str(folder)],
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True, timeout=HANG_S)
     figs = {}
     for line in done.stdout.splitlines():
         k, v = line.split(" = ")
@@ -728,7 +728,7 @@ def test_reset_keeps_a_seeded_mismatch_sample(tmp_path):
         shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
         (folder / "run.sp").write_text(title + "\n" + head + body)
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                              text=True, timeout=120,
+                              text=True, timeout=HANG_S,
                               env=dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2"))
         got = dict(re.findall(r"(?m)^(first|second) = (\S+)$", done.stdout))
         assert set(got) == {"first", "second"}, done.stdout[-1500:] + done.stderr[-1500:]
