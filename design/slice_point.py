@@ -8,8 +8,9 @@ here, so no file keeps a number of its own.
     python3 design/slice_point.py --check    fails if the committed study/start_levels.inc differs
 
 benches/lib/slice_levels.inc (the slice's own point) is written with levels_inc() by
-design/slice_cells.py --write (and by design/size_slice.py --write, after the JSON); the starting point (design/start_sizes.json, START) is where the topology issue's
-studies ran, and their decks include study/start_levels.inc.
+design/slice_cells.py --write (and by design/size_slice.py --write, after the JSON); the
+starting point (design/start_sizes.json, START) is where the topology issue's studies ran, and
+their decks include study/start_levels.inc.
 
 Levels are in volts, currents in amperes, resistances in ohms (at tt). The clock levels are
 given below VDD, since VDD is the corner's.

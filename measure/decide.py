@@ -209,13 +209,6 @@ def pwl_text(copy):
 
 # ---- the run
 
-def netlist_devices(path):
-    """[(instance path, c node, e node)] of every npn13G2 of the netlist signoff wrote:
-    measure/vce.py's netlist_devices, which reads a subcircuit defined twice with the same text
-    once (signoff's cell file holds the slice's subcircuits for `slice` and for `slice_row5`)."""
-    return vce.netlist_devices(path)
-
-
 def plots_of(plots):
     """(noise spectrum plot, tran plot) of the run: exactly one of each, and nothing but them."""
     noise = [p for p in plots if p.name.strip().lower() == "noise spectral density curves"]
@@ -391,7 +384,7 @@ def read(folder, point=None):
     and the details (decisions, noise, the VCE device) for stderr."""
     folder = Path(folder)
     point = point or slice_point.load()
-    devices = netlist_devices(folder / NETLIST)
+    devices = vce.netlist_devices(folder / NETLIST)
     plots = vce.read_raw(folder / RAW)
     noise_plot, tran = plots_of(plots)
     wave = Wave(tran)

@@ -364,7 +364,7 @@ def test_noise_off_its_sizing_or_not_independent_fails(tmp_path, kw):
 
 
 def test_identical_subcircuits_read_once_and_different_ones_fail(tmp_path):
-    devs = d.netlist_devices(NETLIST)
+    devs = vce.netlist_devices(NETLIST)
     assert sorted(p for p, _, _ in devs) == ["xa.xq1", "xb.xq1", "xrx"]
     with pytest.raises(vce.VceError):
         vce.parse_netlist(NETLIST)          # the meter alone refuses the second definition
@@ -372,7 +372,7 @@ def test_identical_subcircuits_read_once_and_different_ones_fail(tmp_path):
     bad.write_text(NETLIST.read_text().replace("xq1 c1 vdd e1 0 npn13G2",
                                                "xq1 e1 vdd c1 0 npn13G2", 1))
     with pytest.raises(vce.VceError, match="different text"):
-        d.netlist_devices(bad)
+        vce.netlist_devices(bad)
 
 
 # ---- the deck at tt, against the stand-in through the same pattern
