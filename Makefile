@@ -168,7 +168,7 @@ test: $(SETUP)
 # The studies' reports (committed, each with its generator; `make study` remakes them, `check`
 # does not: their tests run in `test`). Each report names its run.
 STUDY_LIB := study/kitsim.py study/kitcard.py signoff/slice.limits.toml study/standin.py \
-             design/slice_point.py design/slice_sizes.json benches/lib/slice_levels.inc
+             measure/slice_point.py design/slice_sizes.json benches/lib/slice_levels.inc
 .PHONY: study
 study: study/offset_budget.md study/averaging.md study/kickback.md study/memory.md
 study/averaging.md: study/averaging.py study/averaging/row5_check.sp study/ladder.py study/kickback.py \

@@ -51,7 +51,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from design import slice_point  # noqa: E402
+from measure import slice_point  # noqa: E402
 
 CELLS = ROOT / "cells"
 COMMAND = "python3 design/slice_cells.py --write"
@@ -109,7 +109,7 @@ def pair_name(a, b):
 
 
 def cell_names(p, cells=CELLS):
-    """{part: primitive cell name} for the point p (design/slice_point.py's dict); every name
+    """{part: primitive cell name} for the point p (measure/slice_point.py's dict); every name
     must have its schematic in `cells` (the project's cells/ folder)."""
     u, r = p["units"], p["loads_ohm"]
     names = {

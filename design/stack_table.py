@@ -13,7 +13,7 @@ operating point, each clock phase first. Sizes that break a limit are refused, n
     python3 design/stack_table.py --show     prints the committed table (no run)
     (--jobs N runs N ngspice runs side by side; prefix the command with `taskset -c LIST`)
 
-design/size_slice.py calls, for its point p (design/slice_point.py's checked dict):
+design/size_slice.py calls, for its point p (measure/slice_point.py's checked dict):
     rows = stack_table.build(p)          the table (list of dicts, one per entry)
     print(stack_table.text(rows))        the table, the tightest entry per corner, the hand check
     stack_table.refuse(rows)             raises Refused naming every entry past a limit
@@ -90,7 +90,8 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from design import slice_cells, slice_point  # noqa: E402
+from design import slice_cells  # noqa: E402
+from measure import slice_point  # noqa: E402
 from measure import vce as vce_meter  # noqa: E402
 from study import kitcard, kitsim, standin  # noqa: E402
 
@@ -572,7 +573,7 @@ def clocked_rows(p, corner, kind, folder, table=None):
 
 
 def build(p=None, corners=None, jobs=1, folder=RUNS, clocked=True, table=None):
-    """The stack table of point p (design/slice_point.py's dict; the committed point when None)
+    """The stack table of point p (measure/slice_point.py's dict; the committed point when None)
     at `corners` (all of the specification's when None): a list of rows (dicts with FIELDS).
     Runs ngspice: one run a corner for the operating points, and with `clocked` one a corner and
     clock phase, `jobs` side by side."""

@@ -58,7 +58,7 @@ import numpy as np
 if __name__ == "__main__":
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from design import slice_point  # noqa: E402
+from measure import slice_point  # noqa: E402
 from measure import vce  # noqa: E402
 from measure.noise import NoiseError, trnoise_amplitude  # noqa: E402
 
@@ -77,7 +77,7 @@ CYCLE = ("hi", "test", "hi", "test", "lo", "test", "lo", "test")
 CYCLES = 4
 NT_PS = 10.0               # trnoise sample interval (the deck's .control sets the same)
 NOISE_HZ = 1e9             # where the deck reads the input-referred density (mid-band)
-# deck copy -> the slice's tap (design/slice_point.tap); the deck's nodes carry the copy's name
+# deck copy -> the slice's tap (measure/slice_point.py, tap); the deck's nodes carry the copy's name
 COPIES = {"lo": "low", "mid": "mid", "top": "top"}
 LONE = "one"               # the lone slice: power
 NOISE_LINES = {"lo": ("vinn_lo", "vin_lo"), "mid": ("vinn_mid", "vin_mid"),
@@ -384,7 +384,7 @@ def read(folder, point=None):
     and the details (decisions, noise, the VCE device) for stderr."""
     folder = Path(folder)
     point = point or slice_point.load()
-    devices = vce.netlist_devices(folder / NETLIST)
+    devices = vce.parse_netlist(folder / NETLIST)
     plots = vce.read_raw(folder / RAW)
     noise_plot, tran = plots_of(plots)
     wave = Wave(tran)

@@ -49,7 +49,7 @@ import numpy as np
 if __name__ == "__main__":
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from design import slice_point  # noqa: E402
+from measure import slice_point  # noqa: E402
 from measure import vce  # noqa: E402
 
 NETLIST = "run.sp"
@@ -492,7 +492,7 @@ def _open(folder, bench, point):
     folder = Path(folder)
     point = point or slice_point.load()
     low, high = slice_point.full_scale(point)
-    devices = vce.netlist_devices(folder / NETLIST)
+    devices = vce.parse_netlist(folder / NETLIST)
     rec = read_records(folder / f"{bench}_steps.txt", bench)
     return slice_point.tap(point, "mid"), low, high, devices, rec
 

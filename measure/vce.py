@@ -101,6 +101,7 @@ class Subckt:
     instances: list[Instance] = field(default_factory=list)
     parent: Subckt | None = None  # the subcircuit it is defined in
     local: dict[str, Subckt] = field(default_factory=dict)  # defined inside it
+    text: list[str] = field(default_factory=list)  # its cards, .subckt to .ends, as compared
 
 
 def _strip_comment(line: str) -> str:
@@ -228,8 +229,12 @@ def parse_cards(cards: list[Card]) -> tuple[list[Instance], dict[str, Subckt], s
     """Sort cards into top-level instances, top-level subcircuit
     definitions and `.global` nets. A `.subckt` defined inside another is
     kept in that one's `local` and seen only from inside it, as in ngspice.
-    Only X cards, `.subckt`/`.ends` and `.global` matter for finding
-    npn13G2 instances; other cards hold no subcircuit call."""
+    A subcircuit defined twice in one scope with the same text (compared
+    card by card, case and spacing aside) is read once, as the first
+    definition: signoff's cell file holds the slice's subcircuits once for
+    `slice` and once for `slice_row5`. Two definitions that differ fail,
+    naming both. Only X cards, `.subckt`/`.ends` and `.global` matter for
+    finding npn13G2 instances; other cards hold no subcircuit call."""
     top: list[Instance] = []
     subckts: dict[str, Subckt] = {}
     globals_: set[str] = set()
@@ -237,6 +242,8 @@ def parse_cards(cards: list[Card]) -> tuple[list[Instance], dict[str, Subckt], s
     for card in cards:
         words = card.text.lower().split()
         head = words[0]
+        for open_sub in stack:
+            open_sub.text.append(" ".join(words))
         if head == ".subckt":
             if len(words) < 2:
                 raise VceError(f"{card.origin}: .subckt without a name")
@@ -245,7 +252,8 @@ def parse_cards(cards: list[Card]) -> tuple[list[Instance], dict[str, Subckt], s
                 if "=" in w or w == "params:":
                     break
                 ports.append(w)
-            sub = Subckt(words[1], ports, card.origin, parent=stack[-1] if stack else None)
+            sub = Subckt(words[1], ports, card.origin, parent=stack[-1] if stack else None,
+                         text=[" ".join(words)])
             stack.append(sub)
             continue
         if head == ".ends":
@@ -256,8 +264,10 @@ def parse_cards(cards: list[Card]) -> tuple[list[Instance], dict[str, Subckt], s
                 continue  # the kit's own transistor is never expanded
             scope = stack[-1].local if stack else subckts
             if sub.name in scope:
+                if scope[sub.name].text == sub.text:
+                    continue  # the same definition again: the first one stands
                 raise VceError(
-                    f"{card.origin}: subcircuit {sub.name} defined twice "
+                    f"{card.origin}: subcircuit {sub.name} defined twice with different text "
                     f"({scope[sub.name].origin} and {sub.origin})"
                 )
             scope[sub.name] = sub
@@ -331,47 +341,10 @@ def flatten(top: list[Instance], subckts: dict[str, Subckt],
     return found
 
 
-def netlist_devices(path):
-    """[(instance path, c node, e node)] of every npn13G2 of the netlist signoff wrote, for the
-    slice's post scripts. A subcircuit defined twice with the same text is read once: signoff's
-    cell file holds the slice's subcircuits once for `slice` and once for `slice_row5`, and
-    ngspice keeps the first of identical definitions (parse_netlist, this meter's own reader,
-    refuses any second one). Two definitions that differ still fail."""
-    cards = load_cards(path)
-    kept, seen, block = [], {}, None
-    for card in cards:
-        head = card.text.split()[0].lower()
-        if block is None and head == ".subckt":
-            block = [card]
-            continue
-        if block is not None:
-            block.append(card)
-            if head == ".subckt":
-                raise VceError(f"{card.origin}: a .subckt inside a .subckt is not read here")
-            if head == ".ends":
-                name = block[0].text.split()[1].lower()
-                text = tuple(c.text for c in block)
-                if name not in seen:
-                    seen[name] = text
-                    kept.extend(block)
-                elif seen[name] != text:
-                    raise VceError(f"{block[0].origin}: subcircuit {name} defined twice, "
-                                   "with different text")
-                block = None
-            continue
-        kept.append(card)
-    if block is not None:
-        raise VceError(f"{block[0].origin}: .subckt has no .ends")
-    top, subckts, globals_ = parse_cards(kept)
-    devices = flatten(top, subckts, globals_)
-    if not devices:
-        raise VceError(f"{path}: no npn13G2 instance in the netlist")
-    return devices
-
-
 def parse_netlist(path: str | os.PathLike) -> list[tuple[str, str, str]]:
     """Netlist file -> [(instance path, c node, e node)] for every npn13G2.
-    Fails if there is none."""
+    Fails if there is none, and on a subcircuit defined twice with
+    different text (parse_cards)."""
     top, subckts, globals_ = parse_cards(load_cards(path))
     devices = flatten(top, subckts, globals_)
     if not devices:

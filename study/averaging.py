@@ -28,7 +28,7 @@ from scipy.optimize import brentq
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from design import slice_point  # noqa: E402
+from measure import slice_point  # noqa: E402
 from study import kitsim  # noqa: E402
 
 # The npn13G2 card (sg13g2_hbt_mod.lib): emission coefficient nf at tnom = 27 C and its
@@ -42,7 +42,7 @@ RE_UNIT_OHM = 7.13 * 4
 XRE = -0.42
 VBIC_RE = {"hbt_typ": 1.0, "hbt_wcs": 1.27, "hbt_bcs": 0.73}
 
-# The slice's point (design/start_sizes.json, design/slice_point.py): preamp tail, R0, the
+# The slice's point (design/start_sizes.json, measure/slice_point.py): preamp tail, R0, the
 # LSB, the input range's low end, the bank's real slices (one a tap) and the middle tap.
 POINT = slice_point.load(slice_point.START)
 I_TAIL = POINT["currents_a"]["preamp_tail"]

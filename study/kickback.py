@@ -2,7 +2,7 @@
 with and without the common-base stage, its mechanism, and the bank's middle tap.
 
 Every level, range, tap, clock level, current, load and unit count comes from the slice's point
-(design/slice_point.py; the decks include study/start_levels.inc). The clock runs at 4 GHz,
+(measure/slice_point.py; the decks include study/start_levels.inc). The clock runs at 4 GHz,
 50 % duty (mid-edge to mid-edge), 25 ps edges, CK/CKB between ck_lo and ck_hi, CK high (track) at
 t = 0, first fall (track to hold, the sampling edge) from DELAY_PS. Each stand-in copy drives the
 decide bench's receiving stage (standin.receiver, loads on their own rail: design review K1), so
@@ -52,7 +52,7 @@ import numpy
 if __name__ == "__main__":
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from design import slice_point  # noqa: E402
+from measure import slice_point  # noqa: E402
 from study import kitcard, kitsim, standin  # noqa: E402
 
 RUNS = kitsim.RUNS / "kickback"
@@ -763,6 +763,137 @@ def _pool(jobs):
     return concurrent.futures.ThreadPoolExecutor(max_workers=jobs)
 
 
+# ---- the ladder's segment: study/ladder.py's records and its choice, read here by the report
+# and the bank check (ladder.py records them and imports these; this module imports no study above
+# it)
+
+KICK_MAX_MV = 0.5          # project choice: half the specification's 1.0 mV kickback limit
+FEED_MAX_MV = 0.5          # project choice: a quarter of decide's 2 mV overdrive
+LADDER_TABLE = Path(__file__).resolve().parent / "ladder" / "table.csv"
+LADDER_BANK = LADDER_TABLE.parent / "bank.csv"
+LADDER_COMMAND = "python3 study/ladder.py --record"
+LADDER_FIELDS = ("corner", "n_stage", "r_tap", "kick_mv", "kick_level", "kick_sense",
+                 "feed_peak_mv", "feedthrough_mv", "feed_way", "tap_static_shift_mv", "vce_max_v",
+                 "vce_device", "vce_steady_v", "vce_steady_device")
+LADDER_BANK_FIELDS = ("corner", "vin", "n_stage", "bank_up", "bank_down", "lone_up", "lone_down",
+                      "vce_max_v", "vce_device", "vce_steady_v", "vce_steady_device")
+
+
+def ladder_cost(r_seg, n_dummy=N_DUMMY, point=None, vdd=None):
+    """(current mA, power mW) of the ladder: the input range across its signal segments sets the
+    current; the dummy segments carry it too. The power is current * the whole string's
+    voltage."""
+    if isinstance(r_seg, bool) or not (isinstance(r_seg, (int, float)) and math.isfinite(r_seg)
+                                       and r_seg > 0):
+        raise ValueError(f"segment resistance {r_seg!r} must be a number > 0")
+    p = point or slice_point.load(slice_point.START)
+    lo, hi = slice_point.full_scale(p)
+    _, n = ladder_size(n_dummy, p)
+    current = (hi - lo) / (signal_segments(p) * r_seg)
+    return current * 1e3, current * current * n * r_seg * 1e3
+
+
+def largest_r(points, limit):
+    """The largest R for which a rising figure stays at or under `limit`, from (R, figure) pairs:
+    the listed points are taken in rising R up to the first one above the limit; the answer is
+    interpolated in log-log between it and the last point before it. math.inf when no listed
+    point is above the limit (no bound within the list). Fails on fewer than two points, a
+    repeated or non-positive R, a negative or non-finite figure, or a first point already above
+    the limit (no bracket: extend the list downward)."""
+    pts = sorted(points)
+    if len(pts) < 2:
+        raise ValueError("need at least two (R, figure) points")
+    for r, v in pts:
+        if not (math.isfinite(r) and r > 0 and math.isfinite(v) and v >= 0):
+            raise ValueError(f"bad point ({r!r}, {v!r})")
+    if len({r for r, _ in pts}) != len(pts):
+        raise ValueError("an R is listed twice")
+    if pts[0][1] > limit:
+        raise RuntimeError(f"the smallest R ({pts[0][0]} ohm) already gives {pts[0][1]} > "
+                           f"{limit}: extend the list downward")
+    for (r0, v0), (r1, v1) in zip(pts, pts[1:]):
+        if v1 > limit:
+            if v0 == limit or v0 == 0:
+                return float(r0)
+            f = (math.log(limit) - math.log(v0)) / (math.log(v1) - math.log(v0))
+            return math.exp(math.log(r0) + f * (math.log(r1) - math.log(r0)))
+    return math.inf
+
+
+def interp_at(points, r):
+    """The figure at R = r, interpolated in log-log between the two listed (R, figure) points
+    that bracket it (r itself when listed). Fails outside the listed range or on a figure that
+    is not positive where interpolation needs its logarithm."""
+    pts = sorted(points)
+    for r0, v0 in pts:
+        if r0 == r:
+            return v0
+    for (r0, v0), (r1, v1) in zip(pts, pts[1:]):
+        if r0 < r < r1:
+            if not (v0 > 0 and v1 > 0):
+                raise ValueError(f"figures {v0}, {v1} must be > 0 to interpolate in log-log")
+            f = (math.log(r) - math.log(r0)) / (math.log(r1) - math.log(r0))
+            return math.exp(math.log(v0) + f * (math.log(v1) - math.log(v0)))
+    raise ValueError(f"R = {r} lies outside the listed {pts[0][0]}..{pts[-1][0]}")
+
+
+def bank_per_ohm(bank_rows):
+    """{(corner, vin): (sense, mV per ohm of segment)}: the larger magnitude of each bank row's up
+    and down deviation (peak). Fails on no rows."""
+    if not bank_rows:
+        raise ValueError("no bank rows")
+    return {(r["corner"], r["vin"]): peak(r["bank_up"], r["bank_down"])
+            for r in bank_rows}
+
+
+def choose(rows, bank_rows, n_dummy=N_DUMMY, corners=None, kick_max=KICK_MAX_MV,
+           feed_max=FEED_MAX_MV, point=None):
+    """The segment resistance: the bank's middle-tap kick bound kick_max / (the largest mV per
+    ohm of segment over bank_rows), and per corner the lone slice's feedthrough bound (largest_r
+    of feedthrough_mv against R_tap, over the middle tap's transfer resistance); the least binds.
+    Returns {r_seg, binding, bounds {(corner, criterion): R_seg}, bank_mv_per_ohm, bank_at
+    (corner, vin, sense), current_ma, power_mw, n_dummy}. Fails on a corner with no rows, a
+    bank row at no corner of the table, or no bound at all."""
+    corners = list(kitsim.corners()) if corners is None else list(corners)
+    a, n = ladder_size(n_dummy, point)
+    t_mid = transfer(a, a, n)
+    bounds = {}
+    per_ohm = bank_per_ohm(bank_rows)
+    for c in corners:
+        mine = [r for r in rows if r["corner"] == c]
+        if not mine:
+            raise ValueError(f"no rows at {c}")
+        if not any(k[0] == c for k in per_ohm):
+            raise ValueError(f"no bank row at {c}")
+        bounds[(c, "feedthrough")] = largest_r(
+            [(r["r_tap"], r["feedthrough_mv"]) for r in mine], feed_max) / t_mid
+    unknown = {k[0] for k in per_ohm} - set(corners)
+    if unknown:
+        raise ValueError(f"bank rows at corners {sorted(unknown)} outside {corners}")
+    at = max(per_ohm, key=lambda k: per_ohm[k][1])
+    k_bank = per_ohm[at][1]
+    if not k_bank > 0:
+        raise RuntimeError("the bank's kick is zero: no bound")
+    bounds[(at[0], "bank kick")] = kick_max / k_bank
+    binding = min(bounds, key=lambda k: bounds[k])
+    r_seg = bounds[binding]
+    if math.isinf(r_seg):
+        raise RuntimeError("no criterion bounds R_seg")
+    current, power = ladder_cost(r_seg, n_dummy, point)
+    return dict(r_seg=r_seg, binding=binding, bounds=bounds, bank_mv_per_ohm=k_bank,
+                bank_at=(at[0], at[1], per_ohm[at][0]), current_ma=current, power_mw=power,
+                n_dummy=n_dummy)
+
+
+def read_table(path=LADDER_TABLE):
+    """(rows, comment lines) of the lone slice's table; fails on a missing or garbled file."""
+    return read_rows(path, LADDER_FIELDS, "ladder table")
+
+
+def read_bank(path=LADDER_BANK):
+    return read_rows(path, LADDER_BANK_FIELDS, "ladder bank record")
+
+
 def table(r_taps=R_TAPS, stages=STAGES, corners=None, jobs=3, folder=RUNS, **over):
     """run_point for every corner, stage size and r_tap; rows in that order."""
     corners = list(kitsim.corners()) if corners is None else list(corners)
@@ -827,11 +958,10 @@ def record_bank_check(path=BANK_CHECK, folder=RUNS):
     """The bank's check: every slice on an ideal resistor ladder at the segment resistance that
     study/ladder.py chooses from its records, at BANK_CHECK_AT, beside the estimate there
     (ladder's bank record, per ohm of segment, times R_seg)."""
-    from study import ladder   # ladder imports this module for its decks; read at call time
     start = time.time()
-    rows, _ = ladder.read_table()
-    brows, _ = ladder.read_bank()
-    r_seg = ladder.choose(rows, brows)["r_seg"]
+    rows, _ = read_table()
+    brows, _ = read_bank()
+    r_seg = choose(rows, brows)["r_seg"]
     corner, vin = BANK_CHECK_AT
     est = [r for r in brows if (r["corner"], r["vin"]) == (corner, vin)]
     if len(est) != 1:
@@ -909,8 +1039,7 @@ def lever_summary(rows, kick_max=None, point=None):
     {'bank': (vin sense, mV/ohm), 'r_seg': ohm, 'current_ma': mA}: the bank's worst deviation per
     ohm of segment with the filter and the segment resistance and ladder current it would allow
     at kick_max (study/ladder.py's margin). Fails on no lone or no bank row."""
-    from study import ladder
-    kick_max = ladder.KICK_MAX_MV if kick_max is None else kick_max
+    kick_max = KICK_MAX_MV if kick_max is None else kick_max
     lone = [r for r in rows if r["kind"] == "lone"]
     bank = [r for r in rows if r["kind"] == "bank"]
     if not lone or not bank:
@@ -984,17 +1113,16 @@ def _kick_cell(r):
 
 def report(table_path=TABLE, mech_path=MECHANISM, check_path=BANK_CHECK, levers_path=LEVERS):
     """The text of study/kickback.md from the records (this study's and study/ladder.py's)."""
-    from study import ladder   # ladder imports this module for its decks; read at call time
     rows, notes = read_rows(table_path, TABLE_FIELDS, "kickback table")
     mech, mnotes = read_rows(mech_path, MECH_ROW, "kickback mechanism record")
     diag = [r for r in mech if r["c_iref_pf"] > 0]
     mech = [r for r in mech if r["c_iref_pf"] == 0]
     check, cnotes = read_rows(check_path, BANK_CHECK_FIELDS, "kickback bank check")
-    lrows, lnotes = ladder.read_table()
-    brows, bnotes = ladder.read_bank()
+    lrows, lnotes = read_table()
+    brows, bnotes = read_bank()
     p = slice_point.load(slice_point.START)
     s = standin.sizes(p)
-    pick = ladder.choose(lrows, brows)
+    pick = choose(lrows, brows)
     lev, levnotes = read_levers(levers_path)
     lone_lev, bank_lev = lever_summary(lev, point=p)
     a, n = ladder_size()
@@ -1010,7 +1138,7 @@ def report(table_path=TABLE, mech_path=MECHANISM, check_path=BANK_CHECK, levers_
          "## What was run", "",
          f"- `{COMMAND}` under `taskset -c 3-5`: `study/kickback/table.csv` ("
          f"{notes[1].lstrip('# ')}), `study/kickback/mechanism.csv` ({mnotes[1].lstrip('# ')}), "
-         f"`study/kickback/bank_check.csv` ({cnotes[1].lstrip('# ')}); and `{ladder.COMMAND}`: "
+         f"`study/kickback/bank_check.csv` ({cnotes[1].lstrip('# ')}); and `{LADDER_COMMAND}`: "
          f"`study/ladder/table.csv` and `study/ladder/bank.csv` ({bnotes[1].lstrip('# ')}).",
          f"- The slice stand-in of study/standin.py at the slice's point (design/start_sizes.json:"
          f" preamp {s['n_pre']}, track {s['n_trk']}, cross {s['n_crs']}, clock {s['n_clk']} units"
@@ -1189,7 +1317,7 @@ def report(table_path=TABLE, mech_path=MECHANISM, check_path=BANK_CHECK, levers_
     r_th = pick["r_seg"] * t_mid
     if min(r_taps) <= r_th <= max(r_taps):
         def kick_at(cc, st):
-            return ladder.interp_at([(r["r_tap"], r["kick_mv"]) for r in rows
+            return interp_at([(r["r_tap"], r["kick_mv"]) for r in rows
                                      if r["corner"] == cc and int(r["n_stage"]) == st], r_th)
         L += ["Lone slice's kick at that Thevenin resistance (interpolated in log-log, mV): "
               + "; ".join(f"{cc} " + ", ".join(f"stage {st} {kick_at(cc, st):.3g}"
@@ -1247,7 +1375,7 @@ def report(table_path=TABLE, mech_path=MECHANISM, check_path=BANK_CHECK, levers_
           "segment, up / down: " + "; ".join(
               f"VIN {r['level']} {r['up_mv']:+.4f} / {r['down_mv']:+.4f}" for r in bk)
           + f". Its worst, {bank_lev['bank'][1]:.3g} mV/ohm ({bank_lev['bank'][0]}), would allow "
-          f"segments of {bank_lev['r_seg']:.3g} ohm at the same {ladder.KICK_MAX_MV:g} mV "
+          f"segments of {bank_lev['r_seg']:.3g} ohm at the same {KICK_MAX_MV:g} mV "
           f"margin, a ladder current of {bank_lev['current_ma']:.3g} mA (an estimate at one "
           "corner, no ngspice check of the bank with the filter; the feedthrough bound above "
           "is not moved by it). The filter is not in the slice's point: the sizing decides, "
@@ -1288,7 +1416,7 @@ def report(table_path=TABLE, mech_path=MECHANISM, check_path=BANK_CHECK, levers_
                + senses(lambda r: int(r["n_stage"]) == 0) + "; with it "
                + senses(lambda r: int(r["n_stage"]) > 0) + ".",
                f"- The bank: every slice kicks on the same edge; the middle tap sees "
-               f"{min(v[1] for v in ladder.bank_per_ohm(brows).values()):.3g} to "
+               f"{min(v[1] for v in bank_per_ohm(brows).values()):.3g} to "
                f"{pick['bank_mv_per_ohm']:.3g} mV per ohm of segment, {min(ratio):.3g} to "
                f"{max(ratio):.3g} times the middle slice alone; a run of {int(ck['slices'])} "
                "slices on a resistor ladder read "

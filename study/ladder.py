@@ -38,24 +38,23 @@ from pathlib import Path
 if __name__ == "__main__":
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from design import slice_point  # noqa: E402
+from measure import slice_point  # noqa: E402
 from study import kickback, kitsim, standin  # noqa: E402
+# the segment's choice and the records' readers sit in study/kickback.py, the lower module, whose
+# report and bank check read them too
+from study.kickback import (KICK_MAX_MV, FEED_MAX_MV, bank_per_ohm, choose,  # noqa: E402,F401
+                            interp_at, ladder_cost, largest_r, read_bank, read_table)
 
 RUNS = kitsim.RUNS / "ladder"
-DATA = Path(__file__).resolve().parent / "ladder" / "table.csv"
-BANK = DATA.parent / "bank.csv"
+DATA = kickback.LADDER_TABLE
+BANK = kickback.LADDER_BANK
 SLICES = DATA.parent / "bank_slices.csv"
-KICK_MAX_MV = 0.5          # project choice: half the specification's 1.0 mV kickback limit
-FEED_MAX_MV = 0.5          # project choice: a quarter of decide's 2 mV overdrive
 N_DUMMY = kickback.N_DUMMY
 R_TAPS = (4, 8, 16, 32, 64, 128, 256, 512, 1024)   # ohm, the recorded run's list
 BANK_VIN = ("khi", "flo", "fhi")   # VIN for the bank's currents: the middle tap +2 mV, each end
-COMMAND = "python3 study/ladder.py --record"
-FIELDS = ("corner", "n_stage", "r_tap", "kick_mv", "kick_level", "kick_sense",
-          "feed_peak_mv", "feedthrough_mv", "feed_way", "tap_static_shift_mv", "vce_max_v",
-          "vce_device", "vce_steady_v", "vce_steady_device")
-BANK_FIELDS = ("corner", "vin", "n_stage", "bank_up", "bank_down", "lone_up", "lone_down",
-               "vce_max_v", "vce_device", "vce_steady_v", "vce_steady_device")
+COMMAND = kickback.LADDER_COMMAND
+FIELDS = kickback.LADDER_FIELDS
+BANK_FIELDS = kickback.LADDER_BANK_FIELDS
 SLICE_FIELDS = ("corner", "vin", "tap", "vref", "i_max_ua", "i_min_ua", "i_dc_ua")
 
 
@@ -73,118 +72,12 @@ def middle_tap(n_dummy=N_DUMMY, point=None):
     return kickback.ladder_size(n_dummy, point)
 
 
-def ladder_cost(r_seg, n_dummy=N_DUMMY, point=None, vdd=None):
-    """(current mA, power mW) of the ladder: the input range across its signal segments sets the
-    current; the dummy segments carry it too. The power is current * the whole string's
-    voltage."""
-    if isinstance(r_seg, bool) or not (isinstance(r_seg, (int, float)) and math.isfinite(r_seg)
-                                       and r_seg > 0):
-        raise ValueError(f"segment resistance {r_seg!r} must be a number > 0")
-    p = point or slice_point.load(slice_point.START)
-    lo, hi = slice_point.full_scale(p)
-    _, n = middle_tap(n_dummy, p)
-    current = (hi - lo) / (kickback.signal_segments(p) * r_seg)
-    return current * 1e3, current * current * n * r_seg * 1e3
-
-
-def largest_r(points, limit):
-    """The largest R for which a rising figure stays at or under `limit`, from (R, figure) pairs:
-    the listed points are taken in rising R up to the first one above the limit; the answer is
-    interpolated in log-log between it and the last point before it. math.inf when no listed
-    point is above the limit (no bound within the list). Fails on fewer than two points, a
-    repeated or non-positive R, a negative or non-finite figure, or a first point already above
-    the limit (no bracket: extend the list downward)."""
-    pts = sorted(points)
-    if len(pts) < 2:
-        raise ValueError("need at least two (R, figure) points")
-    for r, v in pts:
-        if not (math.isfinite(r) and r > 0 and math.isfinite(v) and v >= 0):
-            raise ValueError(f"bad point ({r!r}, {v!r})")
-    if len({r for r, _ in pts}) != len(pts):
-        raise ValueError("an R is listed twice")
-    if pts[0][1] > limit:
-        raise RuntimeError(f"the smallest R ({pts[0][0]} ohm) already gives {pts[0][1]} > "
-                           f"{limit}: extend the list downward")
-    for (r0, v0), (r1, v1) in zip(pts, pts[1:]):
-        if v1 > limit:
-            if v0 == limit or v0 == 0:
-                return float(r0)
-            f = (math.log(limit) - math.log(v0)) / (math.log(v1) - math.log(v0))
-            return math.exp(math.log(r0) + f * (math.log(r1) - math.log(r0)))
-    return math.inf
-
-
-def interp_at(points, r):
-    """The figure at R = r, interpolated in log-log between the two listed (R, figure) points
-    that bracket it (r itself when listed). Fails outside the listed range or on a figure that
-    is not positive where interpolation needs its logarithm."""
-    pts = sorted(points)
-    for r0, v0 in pts:
-        if r0 == r:
-            return v0
-    for (r0, v0), (r1, v1) in zip(pts, pts[1:]):
-        if r0 < r < r1:
-            if not (v0 > 0 and v1 > 0):
-                raise ValueError(f"figures {v0}, {v1} must be > 0 to interpolate in log-log")
-            f = (math.log(r) - math.log(r0)) / (math.log(r1) - math.log(r0))
-            return math.exp(math.log(v0) + f * (math.log(v1) - math.log(v0)))
-    raise ValueError(f"R = {r} lies outside the listed {pts[0][0]}..{pts[-1][0]}")
-
-
 def common_kick_factor(n_dummy=N_DUMMY, point=None):
     """How much larger the middle tap's deviation is when every interior tap draws the same
     current at once than when the middle tap alone does: sum_j R(a, j) / R(a, a). An estimate
     with equal currents (the recorded bank run weights each slice's own current instead)."""
     a, n = middle_tap(n_dummy, point)
     return sum(kickback.transfer(a, j, n) for j in range(1, n)) / kickback.transfer(a, a, n)
-
-
-def bank_per_ohm(bank_rows):
-    """{(corner, vin): (sense, mV per ohm of segment)}: the larger magnitude of each bank row's up
-    and down deviation (kickback.peak). Fails on no rows."""
-    if not bank_rows:
-        raise ValueError("no bank rows")
-    return {(r["corner"], r["vin"]): kickback.peak(r["bank_up"], r["bank_down"])
-            for r in bank_rows}
-
-
-def choose(rows, bank_rows, n_dummy=N_DUMMY, corners=None, kick_max=KICK_MAX_MV,
-           feed_max=FEED_MAX_MV, point=None):
-    """The segment resistance: the bank's middle-tap kick bound kick_max / (the largest mV per
-    ohm of segment over bank_rows), and per corner the lone slice's feedthrough bound (largest_r
-    of feedthrough_mv against R_tap, over the middle tap's transfer resistance); the least binds.
-    Returns {r_seg, binding, bounds {(corner, criterion): R_seg}, bank_mv_per_ohm, bank_at
-    (corner, vin, sense), current_ma, power_mw, n_dummy}. Fails on a corner with no rows, a
-    bank row at no corner of the table, or no bound at all."""
-    corners = list(kitsim.corners()) if corners is None else list(corners)
-    a, n = middle_tap(n_dummy, point)
-    t_mid = kickback.transfer(a, a, n)
-    bounds = {}
-    per_ohm = bank_per_ohm(bank_rows)
-    for c in corners:
-        mine = [r for r in rows if r["corner"] == c]
-        if not mine:
-            raise ValueError(f"no rows at {c}")
-        if not any(k[0] == c for k in per_ohm):
-            raise ValueError(f"no bank row at {c}")
-        bounds[(c, "feedthrough")] = largest_r(
-            [(r["r_tap"], r["feedthrough_mv"]) for r in mine], feed_max) / t_mid
-    unknown = {k[0] for k in per_ohm} - set(corners)
-    if unknown:
-        raise ValueError(f"bank rows at corners {sorted(unknown)} outside {corners}")
-    at = max(per_ohm, key=lambda k: per_ohm[k][1])
-    k_bank = per_ohm[at][1]
-    if not k_bank > 0:
-        raise RuntimeError("the bank's kick is zero: no bound")
-    bounds[(at[0], "bank kick")] = kick_max / k_bank
-    binding = min(bounds, key=lambda k: bounds[k])
-    r_seg = bounds[binding]
-    if math.isinf(r_seg):
-        raise RuntimeError("no criterion bounds R_seg")
-    current, power = ladder_cost(r_seg, n_dummy, point)
-    return dict(r_seg=r_seg, binding=binding, bounds=bounds, bank_mv_per_ohm=k_bank,
-                bank_at=(at[0], at[1], per_ohm[at][0]), current_ma=current, power_mw=power,
-                n_dummy=n_dummy)
 
 
 # ---- records
@@ -220,15 +113,6 @@ def record_bank(path=BANK, slices=SLICES, jobs=3, folder=RUNS):
                            "segment", BANK_FIELDS, rows)
     kickback.write_records(slices, COMMAND, note + "; currents into VREF in uA, less their "
                            "operating-point value (dc: that value)", SLICE_FIELDS, srows)
-
-
-def read_table(path=DATA):
-    """(rows, comment lines) of the lone slice's table; fails on a missing or garbled file."""
-    return kickback.read_rows(path, FIELDS, "ladder table")
-
-
-def read_bank(path=BANK):
-    return kickback.read_rows(path, BANK_FIELDS, "ladder bank record")
 
 
 def read_slices(path=SLICES):

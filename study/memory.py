@@ -1,7 +1,7 @@
 """What a full-scale sample leaves behind in the slice stand-in (architecture 3.1.1, 3.1.2, 7;
 issue 15 item 3): electrical recovery and the thermal tail of the kit's npn13G2 self-heating.
 
-Every size, level, tap and range comes from design/slice_point.py (design/start_sizes.json) and
+Every size, level, tap and range comes from measure/slice_point.py (design/start_sizes.json) and
 the stand-in from study/standin.py; the study's other points are overrides of that point (POINTS).
 
 Two kinds of run, each one ngspice run (one thread) in its own folder under build/study/memory/:
@@ -59,7 +59,7 @@ import numpy
 if __name__ == "__main__":
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from design import slice_point  # noqa: E402
+from measure import slice_point  # noqa: E402
 from measure import vce as vce_meter  # noqa: E402
 from study import kitsim, standin  # noqa: E402
 
@@ -1021,7 +1021,7 @@ def report(pattern_csv=PATTERN_CSV, step_csv=STEP_CSV):
            "on every npn13G2 of the deck to split the two mechanisms. No mismatch, no noise "
            f"sources. Input range {low:g} to {high:g} V; taps "
            + ", ".join(f"{t} {v:.3f} V" for t, v in taps.items())
-           + f" (design/slice_point.py). A decision counts as correct when QP - QN at the "
+           + f" (measure/slice_point.py). A decision counts as correct when QP - QN at the "
            f"strobe instant has the input's sign and reaches the receiver's {valid_mv:g} mV "
            "(doc/design_review.rst, after *New design approach for a 1.25-GS/s parallel ADC "
            "using the MCML technique*, H. Dang, 2005, section 2.2.2.5: an error is an output "

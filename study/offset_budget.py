@@ -36,7 +36,7 @@ from pathlib import Path
 if __package__ in (None, ""):          # run as a script: the project's root holds `study`
     import sys
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from design import slice_point  # noqa: E402
+from measure import slice_point  # noqa: E402
 from study import kitcard, kitsim  # noqa: E402
 
 BUDGET_MV = 1.6          # architecture 3.1, design review F10: RSS at slow_hot

@@ -3,7 +3,7 @@ V(LP) = V(LN).
 
 The stand-in is study/standin.py's (the primitives' schematic forms wired as architecture 3.1
 draws the slice, with the common-base stage on the preamp), at the sizes of the slice's one
-source, design/start_sizes.json (design/slice_point.py), any of them overridden by keyword
+source, design/start_sizes.json (measure/slice_point.py), any of them overridden by keyword
 (standin.sizes: n_pre, n_stage, ..., r0, rl). Its nodes are named in standin.py's docstring: vin,
 vref (preamp bases), ep, cn/cp (the stage's emitters), on/op (OP rises when VIN > VREF), ln/lp,
 ca/cb/etl, qp/qn, iref. Track mode: CK at ck_hi, CKB at ck_lo (study/start_levels.inc);
@@ -25,7 +25,7 @@ import numpy
 if __name__ == "__main__":
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from design import slice_point  # noqa: E402
+from measure import slice_point  # noqa: E402
 from study import kitsim, standin  # noqa: E402
 
 RUNS = kitsim.RUNS / "slice_track"

@@ -2,7 +2,7 @@
 draws the slice, with the common-base stage on the preamp (0 to 3 units a side), and the decide
 bench's receiving stage (design review K1).
 
-A study netlist, not a cell: its sizes come from design/start_sizes.json (design/slice_point.py)
+A study netlist, not a cell: its sizes come from design/start_sizes.json (measure/slice_point.py)
 with any entry overridden by keyword, so a study can sweep units, currents, R0 and RL. Each part
 is written in the form of the primitive's committed schematic (cells/*.spice), and the tests hold
 the generated text to the committed cells at their sizes:
@@ -30,7 +30,7 @@ Track mode: CK at ck_hi, CKB at ck_lo.
 """
 import math
 
-from design import slice_point
+from measure import slice_point
 from study import kitcard, kitsim
 
 NPN = "npn13G2 Nx=1 le=0.9u we=0.07u"

@@ -11,7 +11,7 @@ import pytest
 from benchrun import ROOT, cells, run
 
 sys.path.insert(0, str(ROOT))
-from design import slice_point  # noqa: E402
+from measure import slice_point  # noqa: E402
 from measure import vce  # noqa: E402
 
 DECK = ROOT / "benches" / "clockpair.sp"

@@ -23,7 +23,7 @@ import pytest
 from benchrun import ROOT, cells, run
 
 sys.path.insert(0, str(ROOT))
-from design import slice_point  # noqa: E402
+from measure import slice_point  # noqa: E402
 from measure import decide as d  # noqa: E402
 from measure import vce  # noqa: E402
 from study import kitsim, standin  # noqa: E402
@@ -364,15 +364,13 @@ def test_noise_off_its_sizing_or_not_independent_fails(tmp_path, kw):
 
 
 def test_identical_subcircuits_read_once_and_different_ones_fail(tmp_path):
-    devs = vce.netlist_devices(NETLIST)
+    devs = vce.parse_netlist(NETLIST)
     assert sorted(p for p, _, _ in devs) == ["xa.xq1", "xb.xq1", "xrx"]
-    with pytest.raises(vce.VceError):
-        vce.parse_netlist(NETLIST)          # the meter alone refuses the second definition
     bad = tmp_path / "run.sp"
     bad.write_text(NETLIST.read_text().replace("xq1 c1 vdd e1 0 npn13G2",
                                                "xq1 e1 vdd c1 0 npn13G2", 1))
     with pytest.raises(vce.VceError, match="different text"):
-        vce.netlist_devices(bad)
+        vce.parse_netlist(bad)
 
 
 # ---- the deck at tt, against the stand-in through the same pattern

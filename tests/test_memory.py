@@ -15,7 +15,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from design import slice_point  # noqa: E402
+from measure import slice_point  # noqa: E402
 from study import memory as m  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "memory"

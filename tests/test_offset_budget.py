@@ -139,7 +139,7 @@ def test_point_refuses_bad_sizes(field, value):
 
 def test_point_is_the_slices():
     """The budget's default point and its input level are design/start_sizes.json's."""
-    from design import slice_point
+    from measure import slice_point
     p = slice_point.load(slice_point.START)
     b = ob.Point()
     assert (b.itail_pre, b.itail_latch, b.isink, b.iref) == (

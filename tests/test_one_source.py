@@ -1,4 +1,4 @@
-"""The slice's point has one source (design/slice_sizes.json through design/slice_point.py;
+"""The slice's point has one source (design/slice_sizes.json through measure/slice_point.py;
 design review K3): no file of the project keeps the input range the slice had before the
 common-base stage (1.8 V up, its taps and its top) or the primitives' first clock levels.
 

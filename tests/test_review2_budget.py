@@ -94,7 +94,7 @@ def test_recovery_deck_takes_its_levels_from_the_point(tmp_path):
     top_rise (the top tap after full-scale low), each test level 2 mV on the other side of the
     tap from the full-scale sample; the levels are the point's, read through study/start_levels.inc."""
     sys.path.insert(0, ROOT)
-    from design import slice_point
+    from measure import slice_point
     p = slice_point.load(slice_point.START)
     low, high = slice_point.full_scale(p)
     lo, mid, top = (slice_point.tap(p, w) for w in ("low", "mid", "top"))

@@ -11,7 +11,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from design import size_slice, slice_cells, slice_point  # noqa: E402
+from design import size_slice, slice_cells  # noqa: E402
+from measure import slice_point  # noqa: E402
 
 
 @pytest.fixture

@@ -1,7 +1,7 @@
-"""Tests of design/slice_point.py: the slice's one source (design/slice_sizes.json), the
+"""Tests of measure/slice_point.py: the slice's one source (design/slice_sizes.json), the
 starting point the studies ran at (design/start_sizes.json) and the levels files generated from
 them (design review K3): benches/lib/slice_levels.inc by design/size_slice.py,
-study/start_levels.inc by design/slice_point.py."""
+study/start_levels.inc by measure/slice_point.py."""
 import copy
 import json
 import subprocess
@@ -13,7 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from design import slice_point as sp  # noqa: E402
+from measure import slice_point as sp  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "slice_point"
 
@@ -25,7 +25,7 @@ def raw():
 
 def test_committed_start_levels_file_is_the_generated_one():
     # the slice's own levels file is held by tests/test_size_slice.py (size_slice.py --check)
-    done = subprocess.run([sys.executable, "design/slice_point.py", "--check"], cwd=ROOT,
+    done = subprocess.run([sys.executable, "measure/slice_point.py", "--check"], cwd=ROOT,
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
 
@@ -41,7 +41,7 @@ def test_check_fails_on_a_stale_start_levels_file(tmp_path, monkeypatch):
 
 def test_the_two_levels_files_name_their_sources_and_commands():
     start, now = sp.START_INC.read_text(), sp.LEVELS_INC.read_text()
-    assert "design/start_sizes.json" in start and "python3 design/slice_point.py --write" in start
+    assert "design/start_sizes.json" in start and "python3 measure/slice_point.py --write" in start
     assert "design/slice_sizes.json" in now and "python3 design/slice_cells.py --write" in now
     assert "design/size_slice.py" in now
     # the range, taps and clock are the same at both points; the sizes are not

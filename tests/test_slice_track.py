@@ -16,7 +16,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from design import slice_point  # noqa: E402
+from measure import slice_point  # noqa: E402
 from study import slice_track as st  # noqa: E402
 from study import standin  # noqa: E402
 

@@ -19,7 +19,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from design import slice_point  # noqa: E402
+from measure import slice_point  # noqa: E402
 from design import stack_table as st  # noqa: E402
 from measure import vce as vce_meter  # noqa: E402
 from study import kitsim  # noqa: E402

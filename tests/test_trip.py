@@ -32,7 +32,7 @@ import pytest
 from benchrun import HANG_S, KIT, PDK_ROOT, ROOT, cells, header, run
 
 sys.path.insert(0, str(ROOT))
-from design import slice_point  # noqa: E402
+from measure import slice_point  # noqa: E402
 from measure import trip as tr  # noqa: E402
 from measure import vce  # noqa: E402
 

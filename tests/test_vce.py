@@ -167,6 +167,24 @@ def test_nested_definitions_are_local(ngspice):
         assert abs(vce.vce_max([dev], plots)[0] - expected) < 1e-3, dev
 
 
+def test_identical_definitions_are_read_once(ngspice):
+    deck, raw = ngspice("dup_same")
+    devices = vce.parse_netlist(deck)
+    assert devices == [("xa.xq1", "col1", "emi"), ("xb.xq1", "col2", "emi")]
+    value, where = vce.vce_max(devices, vce.read_raw(raw))
+    assert abs(value - 1.3) < 1e-3 and where.device == "xb.xq1"
+
+
+def test_different_definitions_fail_naming_both():
+    # the netlist is read before the raw file, so no simulation is needed to fail
+    case = CASES / "dup_diff.cir"
+    with pytest.raises(vce.VceError) as err:
+        vce.parse_netlist(case)
+    assert "leaf defined twice with different text" in str(err.value)
+    assert "dup_diff.cir:6 and " in str(err.value) and "dup_diff.cir:11)" in str(err.value)
+    assert_fails(case, case, says="leaf defined twice with different text")
+
+
 def test_comment_forms_and_name_case(ngspice):
     deck, raw = ngspice("comments_case", whole=True)
     devices = vce.parse_netlist(deck)

@@ -3,9 +3,9 @@ K3). Every study, the stand-in and benches/lib/slice_levels.inc take the input r
 the taps, the clock levels, the currents, R0, RL, the unit counts and the receiving stage from
 here, so no file keeps a number of its own.
 
-    python3 design/slice_point.py            prints the point and its taps
-    python3 design/slice_point.py --write    writes study/start_levels.inc from the starting point
-    python3 design/slice_point.py --check    fails if the committed study/start_levels.inc differs
+    python3 measure/slice_point.py            prints the point and its taps
+    python3 measure/slice_point.py --write    writes study/start_levels.inc from the starting point
+    python3 measure/slice_point.py --check    fails if the committed study/start_levels.inc differs
 
 benches/lib/slice_levels.inc (the slice's own point) is written with levels_inc() by
 design/slice_cells.py --write (and by design/size_slice.py --write, after the JSON); the
@@ -33,7 +33,7 @@ LEVELS_INC = ROOT / "benches" / "lib" / "slice_levels.inc"
 COMMAND = "python3 design/slice_cells.py --write"
 # the starting point's levels file, which the studies' decks include (their records ran there)
 START_INC = ROOT / "study" / "start_levels.inc"
-START_COMMAND = "python3 design/slice_point.py --write"
+START_COMMAND = "python3 measure/slice_point.py --write"
 
 # every entry the file must hold: section -> {key: kind}; 'count' is a whole number, 'pos' a
 # number > 0, 'count0' a whole number >= 0
@@ -196,7 +196,7 @@ def main(argv):
             sys.exit(f"{START_INC.relative_to(ROOT)} differs from design/start_sizes.json: "
                      f"run `{START_COMMAND}`")
     elif argv:
-        sys.exit("usage: python3 design/slice_point.py [--write | --check]")
+        sys.exit("usage: python3 measure/slice_point.py [--write | --check]")
     else:
         p = load()
         low, high = full_scale(p)

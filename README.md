@@ -43,10 +43,10 @@ ERROR stops the build. `signoff/pending` lists every row not met and every part 
 | `layout/` | one Magic script per signed-off cell, calling the primitives |
 | `cells/` | the schematics, one SPICE `.subckt` per cell, written apart from the layout; `slice.spice` and `slice_row5.spice` are generated from `design/slice_sizes.json` by `design/slice_cells.py` |
 | `benches/` | ngspice decks named as in the specification: the primitives' (`pair.sp`, `rload.sp`, `rseg.sp`, `mirror.sp`, `follower.sp`, `clockpair.sp`) and the slice's (`noise.sp`, `decide.sp`, `offset.sp`, `hyst.sp`); `benches/lib/slice_levels.inc`, the slice's currents, levels and input range that they share, generated from `design/slice_sizes.json`; `benches/lib/trip_row.inc` (the row the offset and hyst benches search) and `benches/lib/trip_search.inc` (their clocked trip search, an ngspice `.control` block) |
-| `design/` | the slice sized in code: `size_slice.py` (the chosen point, its attempts and reasons; `--write` writes `slice_sizes.json`, `cells/slice.spice`, `cells/slice_row5.spice` and `benches/lib/slice_levels.inc`, `--check` fails on a stale one; `--record` re-evaluates the offset budget, R0/R1, memory, kick and the stack table at the point into `sizing/records.json`, `--report` writes `slice_sizing.md`), `slice_cells.py` (the slice's schematics from primitive cells only; `--write` writes `cells/slice.spice`, `cells/slice_row5.spice` and `benches/lib/slice_levels.inc` from `slice_sizes.json` as it stands, the build of the faults planted in the size table, `--check` fails on a stale one), `stack_table.py` (the stack table, `stack_table.csv`), `slice_point.py` (reads a point; `start_sizes.json` is the starting point the topology issue's studies ran at, with `study/start_levels.inc`) |
-| `measure/` | Python support for benches: `vce.py`, the VCE meter; `noise.py`, the noise bench's post script (band integral, trnoise sizing, rms ratio); `decide.py`, the decide bench's decision reader; `trip.py`, the offset and hyst benches' post script (replays the trip search from its records, checks them against the raw file, prints the trips and the VCE) |
+| `design/` | the slice sized in code: `size_slice.py` (the chosen point, its attempts and reasons; `--write` writes `slice_sizes.json`, `cells/slice.spice`, `cells/slice_row5.spice` and `benches/lib/slice_levels.inc`, `--check` fails on a stale one; `--record` re-evaluates the offset budget, R0/R1, memory, kick and the stack table at the point into `sizing/records.json`, `--report` writes `slice_sizing.md`), `slice_cells.py` (the slice's schematics from primitive cells only; `--write` writes `cells/slice.spice`, `cells/slice_row5.spice` and `benches/lib/slice_levels.inc` from `slice_sizes.json` as it stands, the build of the faults planted in the size table, `--check` fails on a stale one), `stack_table.py` (the stack table, `stack_table.csv`); `start_sizes.json` is the starting point the topology issue's studies ran at (its levels in `study/start_levels.inc`) |
+| `measure/` | Python support code the benches and studies share, at the bottom of the imports (it imports nothing above it): `slice_point.py`, the point's reader (`design/slice_sizes.json`, and `design/start_sizes.json` with `--write` for `study/start_levels.inc`); `vce.py`, the VCE meter; `noise.py`, the noise bench's post script (band integral, trnoise sizing, rms ratio); `decide.py`, the decide bench's decision reader; `trip.py`, the offset and hyst benches' post script (replays the trip search from its records, checks them against the raw file, prints the trips and the VCE) |
 | `signoff/` | the configurations, the locked limits' copies, `pending` |
-| `study/` | the slice stand-in at any size (`standin.py`: the primitives' schematic forms, the common-base stage, the decide bench's receiving stage); the offset budget (`offset_budget.py`) and the averaging study (`averaging.py`, with the ladder's segment from `ladder.py`), the track-mode trips they check against (`slice_track.py`), the memory study (`memory.py`) and the kickback study (`kickback.py`), their shared ngspice and kit-card readers (`kitsim.py`, `kitcard.py`), each report beside its script; the second review's runs (`review2/`) |
+| `study/` | the slice stand-in at any size (`standin.py`: the primitives' schematic forms, the common-base stage, the decide bench's receiving stage); the offset budget (`offset_budget.py`) and the averaging study (`averaging.py`, with the ladder's segment from `ladder.py`), the track-mode trips they check against (`slice_track.py`), the memory study (`memory.py`) and the kickback study (`kickback.py`), their shared ngspice and kit-card readers (`kitsim.py`, `kitcard.py`, which import no study and sit at the bottom with `measure/`), each report beside its script; imports run one way, `measure/` and the kit helpers, then the studies, then `design/` (`tests/test_imports.py`); the second review's runs (`review2/`) |
 | `doc/` | `review.md` (each design-review finding and what covers it), `design_review.rst` (second review) |
 | `tests/` | pytest for the project's own code; `tests/cases/` own inputs; `tests/faults/` the planted faults' patches |
 

@@ -54,4 +54,4 @@ study/memory.py --record`, `--record-long`, `--record-neutral`); "kickback study
 | M5 | power from a lone slice on its own VDD and IBIAS; the receiving stage on its own supply | `benches/decide.sp` with `measure/decide.py` (row decide_4gsps, on the generated schematic until the layout exists): the power is the lone `slice` beside the rows on its own VDD, its IBIAS fed from that VDD (3.917-3.926 mW, `signoff run signoff/slice.toml`; 3.875 mW from the point's currents, `design/size_slice.py` power_mw, a hand calculation); the rows' slices share one rail that the power does not read; the receiving stages' loads are on their own 2.0 V rail and their tails ideal, neither counted; `tests/test_decide.py` holds the power reading to a hand figure (1.5 mA on 2.5 V is 3.75 mW) | covered on the schematic |
 | K1 | decide's receiving npn13G2 pair with its loads on their own 2.0 V rail; the stack table includes it | `design/slice_sizes.json`'s `receiver` section (0.3 mA, 1 kohm loads on a 2.0 V rail, 50 fF a side, 125 mV valid level) and `study/standin.py`'s `receiver()`; the stack table puts the pair on QP/QN at every corner, tap and input: static VCE at most 1.224 V (fast_cold), 1.244 V in the clocked runs (fast_cold, CK starting high); the decide bench `benches/decide.sp` puts one pair on each measured slice with its loads on their own 2.0 V rail and counts it in `vce_decide`: 1.295-1.331 V over the three corners, 776 npn13G2 a run (`signoff run signoff/slice.toml`, issue 16) | covered on the schematic |
 | K2 | the clock at VDD - 1.2 / VDD - 0.9 V; the largest VCE of a clocked run counts the first edge; the clock pair's bench at the sizing's levels | the levels are in `design/slice_sizes.json` and `benches/lib/slice_levels.inc`; the stack table's clocked runs (1 ns of the 4 GHz clock from the operating point, CK starting high and CK starting low, VIN at the trip and each full scale, middle tap) read at most 1.324 V (tt), 1.305 V (slow_hot) and 1.338 V (fast_cold), each the CKB-side clock device at the first edge with CK starting high; with CK starting low the largest is 1.297 V (issue 16's stack helper run); every clocked bench reads VCE over its whole run from the operating point (`vce_decide` 1.331 V at worst, a clock device at the first clock edge, fast_cold; `vce_noise` 1.198 V at worst, issue 16's `signoff run signoff/slice.toml`); `benches/clockpair.sp` reads the levels: `vce_clockpair` 1.19 V at worst (primitives run) | covered on the schematic |
-| K3 | one source for the slice's range, levels and sizes; no file keeps the old range; the ladder study rerun with the stage and the pending kickback row rewritten from it | `design/size_slice.py` writes `design/slice_sizes.json`, `cells/slice.spice`, `cells/slice_row5.spice` and `benches/lib/slice_levels.inc` from one point and `--check` fails on a stale one (`tests/test_size_slice.py`); the studies keep the starting point they ran at in `design/start_sizes.json`, whose levels `design/slice_point.py` writes to `study/start_levels.inc` (`tests/test_slice_point.py`: both committed files are the generated ones, a stale one fails, each bad or missing entry fails with its name); `study/standin.py` builds the stand-in at any size (`tests/test_standin.py`); `tests/test_one_source.py` scans every tracked file for the old range, its taps read as levels, and the old clock levels (none now); the ladder rerun with the stage chose the segment from the bank's middle-tap kick, and the sizing re-evaluates the kick at the point (`design/slice_sizing.md`) | covered |
+| K3 | one source for the slice's range, levels and sizes; no file keeps the old range; the ladder study rerun with the stage and the pending kickback row rewritten from it | `design/size_slice.py` writes `design/slice_sizes.json`, `cells/slice.spice`, `cells/slice_row5.spice` and `benches/lib/slice_levels.inc` from one point and `--check` fails on a stale one (`tests/test_size_slice.py`); the studies keep the starting point they ran at in `design/start_sizes.json`, whose levels `measure/slice_point.py` writes to `study/start_levels.inc` (`tests/test_slice_point.py`: both committed files are the generated ones, a stale one fails, each bad or missing entry fails with its name); `study/standin.py` builds the stand-in at any size (`tests/test_standin.py`); `tests/test_one_source.py` scans every tracked file for the old range, its taps read as levels, and the old clock levels (none now); the ladder rerun with the stage chose the segment from the bank's middle-tap kick, and the sizing re-evaluates the kick at the point (`design/slice_sizing.md`) | covered |
