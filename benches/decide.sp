@@ -25,11 +25,11 @@ Peaklatch decide bench: slice_row5's middle slice, 2 mV after full scale at 4 GS
 * Noise: a trnoise source in series with each row's VIN and the lone slice's VIN, each drawn on
 * its own. Their amplitude comes from a .noise of v(op, on) of the lone slice at its operating
 * point (clock held in track: CK starts high), input-referred to its noise source, at 1 GHz
-* (mid-band: in a trial at tt the density read 1.55 nV/rtHz, within 1 % from 10 MHz to 2.5 GHz):
+* (mid-band, where the input-referred density is flat; the noise bench prints it, s_in_v2_hz):
 * NA = sqrt(S_in / (2 NT)) with NT 10 ps (measure/decide.py trnoise_amplitude, which the post
 * script uses to check each source's samples), set by alter before the tran. NT 10 ps: the
 * interpolated noise keeps 94 % of its density at 10 GHz (sinc^4), and every NT is a breakpoint
-* (5475 tran points in 8.5 ns at tt, about six a NT); the noise bench (branch noise) reads the
+* (ngspice takes several solver points a NT); the noise bench (branch noise) reads the
 * density at the same 1 GHz and draws at NT 5 ps. trnoise draws anew in every run (ngspice
 * seeds it from its process, not from .option seed), so two runs differ by the noise.
 .include $ROOT/benches/lib/slice_levels.inc
@@ -207,11 +207,11 @@ foreach x lo mid top one
 end
 save vdd vdd1 vrx ck ckb vin_lo vin_mid vin_top vinn_lo vinn_mid vinn_top vin1 vvdd1#branch
 * 3. the pattern, from the operating point at the taps (the tran's first point, which the VCE
-* meter reads too). KLU: a run at tt read every decision level as the default solver did (within
-* 1e-9 mV) in 68 s against 104 s. The largest step 4 ps: with 2 ps the levels moved by 0.21 mV
-* at most and the run took 84 s (tt, noise off in both). Trials of the lone slice with NT 10 ps
-* stopped on 'timestep too small' at a clock corner with the largest step 1, 3 or 5 ps and ran
-* with 2, 2.5 or 4 ps; the cause was not found.
+* meter reads too). KLU: it reads the same decision levels as the default solver, in less
+* time (a comparison at tt with noise off, when the bench was written). The largest step 4 ps:
+* a 2 ps step moved no level by more than a fraction of a mV, at a higher run time (the same
+* comparison). Trials of the lone slice with NT 10 ps stopped on 'timestep too small' at a clock corner with the
+* largest step 1, 3 or 5 ps and ran with 2, 2.5 or 4 ps; the cause was not found.
 option klu
 tran 1p 8532.5p 0 4p
 write decide.raw

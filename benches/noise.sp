@@ -22,35 +22,25 @@ Peaklatch noise bench: noise at the latch's input, .noise against a trnoise-fed 
 *
 * The band: [1/T, f_L], T = 32 ns the transient's window (its lowest Fourier bin) and f_L the
 * latch's input bandwidth, the -3 dB frequency of the track stage (OP,ON to LP,LN, the
-* regenerating nodes, track mode): 11.6 GHz at tt, 9.2 at slow_hot and 14.5 at fast_cold
-* (`signoff sim signoff/slice.toml noise --corner C --schematic`, issue 16). The latch
-* follows its input only within that band; the comparison is made on it in both simulations. A
-* wider band does not converge, so none is taken: above about 100 GHz the .noise density of
-* V(OP,ON) falls only about as f^-0.5 (the largest contributions there, in a trial at tt: the
-* common-base stage's noise at 100 GHz, the track pair's own at 1 THz, both at OP and ON, past
-* the preamp's pole), and G levels out near 0.05 above 300 GHz (coupling through the track
-* pair's base-collector capacitance). In trial runs of this circuit at tt (.noise to 10 THz)
-* the rms of V(OP,ON) from 50 MHz was 1.01 mV to 100 GHz, 1.24 mV to 1 THz and 1.52 mV to
-* 10 THz, against 0.60 mV on the band.
-* fm = 1 GHz: a decade under the preamp's pole (11.4 GHz at tt, 10.0 at slow_hot, 13.0 at
-* fast_cold, referred to 1 GHz, in the same runs), where the input-referred density is flat:
-* at tt 1.553 to 1.556 nV/rtHz from 30 MHz to 3 GHz, 1.566 at 10 MHz and 1.582 at 10 GHz (no
-* flicker noise left at fm); 2.109 at slow_hot and 1.179 at fast_cold at fm.
+* regenerating nodes, track mode), which the post script prints as band_hi_hz. The latch follows
+* its input only within that band; the comparison is made on it in both simulations. A wider
+* band does not converge, so none is taken: above about 100 GHz the .noise density of V(OP,ON)
+* falls only slowly (the common-base stage's and the track pair's own noise, past the preamp's
+* pole), and G levels out above a few hundred GHz (coupling through the track pair's
+* base-collector capacitance).
+* fm = 1 GHz: a decade under the preamp's pole, where the input-referred density is flat (no
+* flicker noise left); the post script prints it as s_in_v2_hz. Figures of a run stand in its
+* report (signoff's report.json for the slice; the README's slice section names the run).
 * NT = 5 ps: trnoise joins Gaussian draws (rms NA, one every NT) by straight lines, one-sided
-* density 2 NA^2 NT sinc^4(f NT); at f_L (9.2 to 14.5 GHz) that is 1.4 to 3.4 % under its
-* low-frequency value, 0.5 to 1.1 % on average over the band (0.2 to 0.6 % in rms), and its
-* -3 dB point is at 64 GHz, over four times the preamp's and the latch's poles. Each NT is a
-* breakpoint, which ngspice follows with about five solver steps (5842 for 5.2 ns at NT = 4 ps
-* in a trial at slow_hot): NT and T set the run time (a 40 ns window at NT = 4 ps took 37 s at
-* slow_hot, too near the 40 s budget of architecture 6).
-* T = 32 ns: the band holds 295 to 465 Fourier bins (371 at tt), each an exponentially
-* distributed power, so the rms reads within about 1/(2 sqrt(371)) = 2.6 % at tt (2.4 to 3.0 %
-* over the corners; one sigma, the post script prints it as
-* ratio_stat_pct from the spectrum). trnoise draws anew on every run (ngspice seeds it from the
-* process id; .option seed, setseed and rndseed do not reach it: a trial on an RC deck), so the
-* ratio moves within that spread from run to run, and about 1 % more: the rms of 10^6 draws of
-* one trnoise source scattered from 0.990 to 1.006 NA over four trial runs (quoted in
-* tests/test_noise.py).
+* density 2 NA^2 NT sinc^4(f NT); at 10 GHz that is 1.6 % under its low-frequency value, and
+* its -3 dB point is at 64 GHz, several times the preamp's and the latch's poles. Each NT is a
+* breakpoint, which ngspice follows with several solver steps: NT and T set the run time, and a
+* shorter NT or a longer window breaks the bench's time budget (architecture 6).
+* T = 32 ns: the band holds a few hundred Fourier bins, each an exponentially distributed
+* power, so the rms reads within about 1/(2 sqrt(bins)) (one sigma); the post script prints it
+* as ratio_stat_pct from the spectrum. trnoise draws anew on every run (ngspice seeds it from
+* the process id; .option seed, setseed and rndseed do not reach it), so the ratio moves within
+* that spread from run to run, and about 1 % more (the draws' own scatter, tests/test_noise.py).
 .include $ROOT/benches/lib/slice_levels.inc
 * vofs: VIN's offset from the tap (the trip search sets it); na_in, nt_in: the trnoise source
 * (the .control sets them from the .noise result before the transient)

@@ -27,8 +27,9 @@ Peaklatch offset bench: the middle slice of slice_row5, its trip found by clocke
 *     sets that trip's next level while the full-scale sample that follows is applied. The
 *     tests before a test are part of its history: a test level far from the trip heats one
 *     side of the preamp as part of a full-scale sample would, so a search that starts far
-*     from the trip ends a little elsewhere (the planted fault preamp_emitters_halved at tt:
-*     -19.53 mV from the span's edge, -19.85 mV from its DC sweep's zero, in trial runs).
+*     from the trip ends a little elsewhere (trial runs of the planted fault
+*     preamp_emitters_halved at tt: some tenths of a mV between a start at the span's edge and
+*     one at its DC sweep's zero).
 * vos_mv is the mean of the two brackets' middles less the tap: approached from both sides and
 * averaged, so that what a full-scale sample leaves behind (its sign's memory, and the next
 * sample's push on the regenerating latch, which in this pattern is the other full scale)
