@@ -334,6 +334,20 @@ def _least_memory(rows):
     return out, wrong, wrong_jn
 
 
+# The rppd vmax warnings (issue 22 item 5): the runs read, and the largest body-to-substrate
+# voltage of R0 and RL on an accepted point of them (op, dc and tran points of the raw files).
+RPPD_RUNS = ("`signoff sim signoff/slice.toml noise --corner tt --schematic` and "
+             "`signoff sim signoff/slice.toml decide --schematic` (tt, slow_hot, fast_cold) on "
+             "the point of commit 0ac3296, each warning's value printed by a copy of r3_cmc.va "
+             "with one display line added (the kit's files untouched); and the logs of an "
+             "earlier `signoff run signoff/slice.toml` kept in the build folder (decide, "
+             "noise, hyst, offset; warnings classified, two of them valued)")
+RPPD_MAX = {"rl": (2.553, "decide at fast_cold, the lowest tap's first slice, node LP at "
+                          "8.20 ns"),
+            "r0": (2.526, "decide at slow_hot, the lowest tap's first slice, node OP at "
+                          "0.391 ns")}
+
+
 def report(rec, stack_rows):
     """The text of design/slice_sizing.md from the records and the stack table's rows."""
     from design import stack_table
@@ -486,6 +500,29 @@ def report(rec, stack_rows):
     w(f"The least: {min(segs):.2f} ohm segments, a ladder of {cur:.1f} mA ({pw:.1f} mW) "
       "(ladder.ladder_cost). The kickback row itself (kick bench) is not built yet; the bank's "
       "kick at this point was not run on a ladder.")
+    w("")
+    w("## The loads in the rppd model's range")
+    w("")
+    w("Some runs print `WARNING: V(i2,c) voltage is greater than specified by vmax` for R0 and "
+      "RL (and the chain's segments). The kit's rppd is the CMC R3 model (r3_cmc 1.1.2, "
+      "resistors_mod.lib); its `vmax` is the largest voltage of either body end against the "
+      "control node, which the kit ties to the substrate pin bn (VSS in the slice), not the "
+      "voltage across the resistor. The kit's model cards leave `vmax` at the model's default, "
+      "9.9e9 V (libs.tech/verilog-a/r3_cmc/r3_cmc.va in the kit, where the warning is its only "
+      "use: no equation reads it). ngspice evaluates the check at every Newton iteration, rejected ones "
+      "included.")
+    w("")
+    w(f"- Runs read: {RPPD_RUNS}. Every warning in them came from a Newton iterate that had "
+      "diverged while the operating point was found by gmin stepping (1e10 V and more), or in "
+      "the Newton iterations of an offset DC-sweep point (older offset logs); none from an "
+      "accepted point or a transient step.")
+    w(f"- Largest voltage to the substrate on an accepted point (the resistor's terminal node, "
+      f"a few mV of contact drop from its body end): RL {RPPD_MAX['rl'][0]:.3f} V "
+      f"({RPPD_MAX['rl'][1]}), R0 {RPPD_MAX['r0'][0]:.3f} V ({RPPD_MAX['r0'][1]}): far inside "
+      "the model's 9.9e9 V, so the loads stay inside the range the model states. The kit's own "
+      "rating of rppd against the substrate (its process specification) was not read.")
+    w("- What the warnings show is that these benches' operating points converge only through "
+      "gmin stepping; no figure depends on them.")
     w("")
     w("## Stack table")
     w("")

@@ -198,3 +198,29 @@ def test_write_refuses_a_refused_point(monkeypatch, tmp_path):
     monkeypatch.setattr(size_slice, "RECORDS", tmp_path / "none.json")
     with pytest.raises(SystemExit, match="no records"):
         size_slice.write()
+
+
+# ---- the rppd vmax note of the report (issue 22 item 5)
+
+def _kit_vmax():
+    """(vmax set on the kit's rppd model card or None, the r3_cmc model's default in volts), read
+    from the kit's files. Fails on a missing file or a default the reader cannot find."""
+    import os
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech"
+    lib = (kit / "ngspice" / "models" / "resistors_mod.lib").read_text().lower()
+    card = lib[lib.index(".model res_rppd r3_cmc"):]
+    card = card[:card.index("\n.ends")]
+    m = re.search(r"\bvmax\s*=\s*(\S+)", card)
+    va = (kit / "verilog-a" / "r3_cmc" / "r3_cmc.va").read_text()
+    d = re.search(r"`MPRoz\(\s*vmax\s*,\s*([0-9.eE+-]+)", va)
+    if d is None:
+        raise LookupError("no vmax default in r3_cmc.va")
+    return (m.group(1) if m else None), float(d.group(1))
+
+
+def test_the_report_s_vmax_note_holds_for_the_kit():
+    card, default = _kit_vmax()
+    assert card is None and default == pytest.approx(9.9e9)
+    # the largest voltage the note quotes lies far under the bound the warning compares
+    assert all(0 < v < 3.0 for v, _ in size_slice.RPPD_MAX.values())
+    assert max(v for v, _ in size_slice.RPPD_MAX.values()) < default * 1e-9

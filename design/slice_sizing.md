@@ -86,6 +86,14 @@ study/kickback.py's clocked run of the lone stand-in, VREF through 8 ohm, VIN he
 
 The least: 0.46 ohm segments, a ladder of 69.4 mA (44.4 mW) (ladder.ladder_cost). The kickback row itself (kick bench) is not built yet; the bank's kick at this point was not run on a ladder.
 
+## The loads in the rppd model's range
+
+Some runs print `WARNING: V(i2,c) voltage is greater than specified by vmax` for R0 and RL (and the chain's segments). The kit's rppd is the CMC R3 model (r3_cmc 1.1.2, resistors_mod.lib); its `vmax` is the largest voltage of either body end against the control node, which the kit ties to the substrate pin bn (VSS in the slice), not the voltage across the resistor. The kit's model cards leave `vmax` at the model's default, 9.9e9 V (libs.tech/verilog-a/r3_cmc/r3_cmc.va in the kit, where the warning is its only use: no equation reads it). ngspice evaluates the check at every Newton iteration, rejected ones included.
+
+- Runs read: `signoff sim signoff/slice.toml noise --corner tt --schematic` and `signoff sim signoff/slice.toml decide --schematic` (tt, slow_hot, fast_cold) on the point of commit 0ac3296, each warning's value printed by a copy of r3_cmc.va with one display line added (the kit's files untouched); and the logs of an earlier `signoff run signoff/slice.toml` kept in the build folder (decide, noise, hyst, offset; warnings classified, two of them valued). Every warning in them came from a Newton iterate that had diverged while the operating point was found by gmin stepping (1e10 V and more), or in the Newton iterations of an offset DC-sweep point (older offset logs); none from an accepted point or a transient step.
+- Largest voltage to the substrate on an accepted point (the resistor's terminal node, a few mV of contact drop from its body end): RL 2.553 V (decide at fast_cold, the lowest tap's first slice, node LP at 8.20 ns), R0 2.526 V (decide at slow_hot, the lowest tap's first slice, node OP at 0.391 ns): far inside the model's 9.9e9 V, so the loads stay inside the range the model states. The kit's own rating of rppd against the substrate (its process specification) was not read.
+- What the warnings show is that these benches' operating points converge only through gmin stepping; no figure depends on them.
+
 ## Stack table
 
 design/stack_table.py at the point (design/stack_table.csv; its tests hold it to a fresh schematic .op within 30 mV):
