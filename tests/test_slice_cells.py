@@ -22,9 +22,10 @@ FAULTS = ROOT / "tests" / "faults"
 
 @pytest.fixture
 def copy_root(tmp_path):
-    """A copy of the tracked files under design/, cells/ and benches/lib/ (what the generator
-    reads and writes, and what the fault patches touch)."""
-    done = subprocess.run(["git", "ls-files", "-z", "design", "cells", "benches/lib"], cwd=ROOT,
+    """A copy of the tracked files under design/, cells/, benches/lib/ and measure/ (what the
+    generator reads, writes and imports, and what the fault patches touch)."""
+    done = subprocess.run(["git", "ls-files", "-z", "design", "cells", "benches/lib", "measure"],
+                          cwd=ROOT,
                           capture_output=True, check=True)
     names = [n for n in done.stdout.decode().split("\0") if n]
     assert "design/slice_sizes.json" in names
