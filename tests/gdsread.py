@@ -1,6 +1,7 @@
-"""Reads a GDS file's top cell for the project's tests: the placed subcells (name and origin) and
-the shapes of given layers (boxes, um). It needs the klayout Python module, which the test's own
-interpreter may lack: `shapes()` runs this file as a script under an interpreter that has it.
+"""Reads a GDS file's top cell for the project's tests: the placed subcells (name and origin), the
+shapes of given layers (boxes, um) and the texts on them (labels: string and position, um). It
+needs the klayout Python module, which the test's own interpreter may lack: `shapes()` runs this
+file as a script under an interpreter that has it.
 
     python gdsread.py FILE LAYER/DATATYPE ...   prints one JSON object
 """
@@ -22,9 +23,9 @@ def python_with_klayout():
 
 
 def shapes(gds, layers):
-    """{'top': name, 'instances': [[cell, x, y], ...], 'layers': {'29/0': [[x1, y1, x2, y2], ...]}}
-    of the top cell of `gds` (its own shapes, not its subcells'); a missing or unreadable file,
-    or one with no single top cell, raises."""
+    """{'top': name, 'instances': [[cell, x, y], ...], 'layers': {'29/0': [[x1, y1, x2, y2], ...]},
+    'texts': {'30/25': [[string, x, y], ...]}} of the top cell of `gds` (its own shapes, not its
+    subcells'); a missing or unreadable file, or one with no single top cell, raises."""
     done = subprocess.run([python_with_klayout(), __file__, str(gds), *layers],
                           capture_output=True, text=True, timeout=120)
     if done.returncode != 0:
@@ -42,20 +43,24 @@ def main(path, layers):
     if len(tops) != 1:
         sys.exit(f"gdsread.py: {path} has {len(tops)} top cells, not one")
     top = tops[0]
-    out = {"top": top.name, "instances": [], "layers": {}}
+    out = {"top": top.name, "instances": [], "layers": {}, "texts": {}}
     for inst in top.each_inst():
         t = inst.dcplx_trans
         out["instances"].append([inst.cell.name, round(t.disp.x, 4), round(t.disp.y, 4)])
     for spec in layers:
         ln, dt = (int(v) for v in spec.split("/"))
         li = ly.find_layer(ln, dt)
-        boxes = []
+        boxes, texts = [], []
         if li is not None:
             for s in top.shapes(li).each():
-                if not s.is_text():
+                if s.is_text():
+                    t = s.dtext
+                    texts.append([t.string, round(t.x, 4), round(t.y, 4)])
+                else:
                     b = s.dbbox()
                     boxes.append([round(b.left, 4), round(b.bottom, 4), round(b.right, 4), round(b.top, 4)])
         out["layers"][spec] = boxes
+        out["texts"][spec] = texts
     print(json.dumps(out))
 
 

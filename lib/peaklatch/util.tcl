@@ -32,18 +32,42 @@ proc pl::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Snap a point that shapes are drawn symmetric about to the 5 nm grid, once: to the nearest grid
+# point, and a point half way between two (the centre of a wire an odd number of 5 nm steps wide
+# whose edges are on the grid) to the one farther from zero, as round() does for an exact half.
+# The millionth of a step settles a half that floating point left just under or over it, so the
+# result does not depend on how the caller summed the value.
+proc pl::snap_centre {v} {
+    variable grid
+    set s [expr {$v / $grid}]
+    return [format %.3f [expr {round($s + ($s < 0 ? -1e-6 : 1e-6)) * $grid}]]
+}
+
 # A via of one cut (Via1, Via2 or Via3) centred at x y, with metal below and above enclosing it
 # by via_enc_end in x and y (so the two-side end rule holds either way). The pads alone are
 # smaller than the minimum metal areas (M1.d, Mn.d): the caller's wires on both layers supply them.
+# The centre is snapped once (pl::snap_centre) and the cut area and both pads are drawn about it
+# with half sizes on the grid, so each keeps its size wherever the centre falls. Snapping each
+# edge apart, a centre 2.5 nm off the grid (a bus of an odd number of 5 nm steps) could lose 5 nm
+# of the cut area, which then held no via (Magic cuts one only in via + 2 via_border), or of a
+# pad (via_enc_end less 5 nm on one side) (issue 22).
 proc pl::via {kind x y} {
-    set h [expr {[pl::r via] / 2.0 + 0.005}]     ;# Magic's via border is 5 nm (squares-grid)
+    variable grid
+    set h [expr {[pl::r via] / 2.0 + [pl::r via_border]}]
     set e [expr {[pl::r via] / 2.0 + [pl::r via_enc_end]}]
+    foreach v [list $h $e] {
+        if {abs($v / $grid - round($v / $grid)) > 1e-6} {
+            error "pl::via: half size $v is not on the 5 nm grid"
+        }
+    }
     switch -- $kind {
         via1 { set lo m1; set hi m2 }
         via2 { set lo m2; set hi m3 }
         via3 { set lo m3; set hi m4 }
         default { error "pl::via: unknown via kind $kind" }
     }
+    set x [pl::snap_centre $x]
+    set y [pl::snap_centre $y]
     pl::rect $lo [expr {$x - $e}] [expr {$y - $e}] [expr {$x + $e}] [expr {$y + $e}]
     pl::rect $hi [expr {$x - $e}] [expr {$y - $e}] [expr {$x + $e}] [expr {$y + $e}]
     pl::rect $kind [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
