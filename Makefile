@@ -43,7 +43,8 @@ PRIMITIVES := build/gds/pl_diffpair_n4_nx1.gds build/gds/pl_diffpair_n8_nx1.gds 
               build/gds/pl_diffpair_n3_nx1.gds build/gds/pl_diffpair_n2_nx1.gds \
               build/gds/pl_diffpair_n10_nx1.gds \
               build/gds/pl_rload_w1p00_l4p33_u4.gds build/gds/pl_rseg_w2p00_l0p89.gds \
-              build/gds/pl_tailmirror_w10p00_l1p50_r1_16_10_2_2.gds
+              build/gds/pl_tailmirror_w10p00_l1p50_r1_16_10_2_2.gds \
+              build/gds/pl_diffpair_n2_nx1_bw0p335_bs0p62.gds
 LAYOUTS := $(PRIMITIVES)
 CONFIGS := primitives slice
 
@@ -125,6 +126,8 @@ build/gds/pl_diffpair_n3_nx1.gds: layout/diffpair_n3.tcl $(LIB) $(NPN_NX1)
 build/gds/pl_diffpair_n10_nx1.gds: layout/diffpair_n10.tcl $(LIB) $(NPN_NX1)
 	$(call run_magic,,$<)
 build/gds/pl_diffpair_n2_nx1.gds: layout/diffpair_n2.tcl $(LIB) $(NPN_NX1)
+	$(call run_magic,,$<)
+build/gds/pl_diffpair_n2_nx1_bw0p335_bs0p62.gds: layout/diffpair_n2_bw0p335.tcl $(LIB) $(NPN_NX1)
 	$(call run_magic,,$<)
 build/gds/pl_rload_w1p00_l4p33_u4.gds: layout/rload_r0_300.tcl $(LIB) $(RPPD_R0_300)
 	$(call run_magic,,$<)

@@ -74,9 +74,10 @@ side; the 400 ohm `pl_rload_w1p00_l5p86_u4` is now the latch load RL, and the 50
 the first plan's RL), the half segment `pl_rseg_w2p00_l0p89` (R1/2 150 ohm) and the tail mirror
 `pl_tailmirror_w10p00_l1p50_r1_16_10_2_2` (legs of 16, 10, 2 and 2 units: the preamp tail 0.8 mA,
 the latch tail 0.5 mA, the follower sinks 0.1 mA; the 8/12/3/3 mirror keeps its first plan's
-legs). The
-rppd cells and the mirrors are extracted with wire resistance (`parasitics = "rc"`); the npn13G2
-cells with capacitance only.
+legs). Issue 22 added `pl_diffpair_n2_nx1_bw0p335_bs0p62` (the 2-unit pair on 0.335 um buses
+0.62 um apart, an odd number of 5 nm steps wide, so their centres lie off the grid: DRC, LVS and
+extraction only, no bench). The rppd cells and the mirrors are extracted with wire resistance
+(`parasitics = "rc"`); the npn13G2 cells with capacitance only.
 
 Figures of the primitives run in `make check` (`signoff run signoff/primitives.toml`, report
 `build/signoff/primitives/report.json`) on the issue that added the rppd cells: load_cap_balance

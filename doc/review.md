@@ -55,3 +55,11 @@ study/memory.py --record`, `--record-long`, `--record-neutral`); "kickback study
 | K1 | decide's receiving npn13G2 pair with its loads on their own 2.0 V rail; the stack table includes it | `design/slice_sizes.json`'s `receiver` section (0.3 mA, 1 kohm loads on a 2.0 V rail, 50 fF a side, 125 mV valid level) and `study/standin.py`'s `receiver()`; the stack table puts the pair on QP/QN at every corner, tap and input: static VCE at most 1.224 V (fast_cold), 1.244 V in the clocked runs (fast_cold, CK starting high); the decide bench `benches/decide.sp` puts one pair on each measured slice with its loads on their own 2.0 V rail and counts it in `vce_decide`: 1.295-1.331 V over the three corners, 776 npn13G2 a run (`signoff run signoff/slice.toml`, issue 16) | covered on the schematic |
 | K2 | the clock at VDD - 1.2 / VDD - 0.9 V; the largest VCE of a clocked run counts the first edge; the clock pair's bench at the sizing's levels | the levels are in `design/slice_sizes.json` and `benches/lib/slice_levels.inc`; the stack table's clocked runs (1 ns of the 4 GHz clock from the operating point, CK starting high and CK starting low, VIN at the trip and each full scale, middle tap) read at most 1.324 V (tt), 1.305 V (slow_hot) and 1.338 V (fast_cold), each the CKB-side clock device at the first edge with CK starting high; with CK starting low the largest is 1.297 V (issue 16's stack helper run); every clocked bench reads VCE over its whole run from the operating point (`vce_decide` 1.331 V at worst, a clock device at the first clock edge, fast_cold; `vce_noise` 1.198 V at worst, issue 16's `signoff run signoff/slice.toml`); `benches/clockpair.sp` reads the levels: `vce_clockpair` 1.19 V at worst (primitives run) | covered on the schematic |
 | K3 | one source for the slice's range, levels and sizes; no file keeps the old range; the ladder study rerun with the stage and the pending kickback row rewritten from it | `design/size_slice.py` writes `design/slice_sizes.json`, `cells/slice.spice`, `cells/slice_row5.spice` and `benches/lib/slice_levels.inc` from one point and `--check` fails on a stale one (`tests/test_size_slice.py`); the studies keep the starting point they ran at in `design/start_sizes.json`, whose levels `design/slice_point.py` writes to `study/start_levels.inc` (`tests/test_slice_point.py`: both committed files are the generated ones, a stale one fails, each bad or missing entry fails with its name); `study/standin.py` builds the stand-in at any size (`tests/test_standin.py`); `tests/test_one_source.py` scans every tracked file for the old range, its taps read as levels, and the old clock levels (none now); the ladder rerun with the stage chose the segment from the bank's middle-tap kick, and the sizing re-evaluates the kick at the point (`design/slice_sizing.md`) | covered |
+
+## Issue 22: faults found in the primitives
+
+Each row names the test that failed on the code before the repair and passes after it.
+
+| finding | what it asked | covered by | state |
+|---|---|---|---|
+| 22.1 | vias dropped at odd bus widths: `pl::diffpair -pattern abba -units 4 -nx 10 -bus_w 0.335 -bus_s 0.620` drew no Via2 from the four B collectors to C2, and `pl::diffpair -units 2 -nx 1` with the same buses failed LVS on C2 (DRC clean: a missing via breaks no rule); repaired at the root in `pl::via`, which every procedure uses, its pads too | `pl::via` (lib/peaklatch/util.tcl) snaps its centre to the grid once (`pl::snap_centre`: the nearest grid point, a half step away from zero) and draws the cut area (via + 2 via_border, Magic's squares-grid border, now named in lib/peaklatch/rules.tcl) and both pads (via + 2 via_enc_end) about it, so none loses or gains 5 nm; it snapped each edge apart, and a centre 2.5 nm off the grid (a bus an odd number of 5 nm steps wide) could leave a 0.195 um area with no cut, or a pad 0.295 um wide or 5 nm off the cut (enclosure 0.045 um on one side). `tests/test_vias.py` draws, in one Magic run, every procedure that places vias at an odd-step bus width (`pl::diffpair` 2 units and 4 units abba at -bus_w 0.335 -bus_s 0.620; `pl::clockpair` 1 unit and its pair at -bus_w 0.335; `pl::follower` 2 units at 0.315, and at 0.335 with -collector C; `pl::rload` 2 units at 0.335 / 0.620; `pl::tailmirror` reference 1, legs 2 2, at 0.335) and counts each via layer from the GDS per bus (found by its label) against the devices: per active pair device a Via1 on its collector bar and one on its base bar, each under a Via2 on its side's buses (n Via2 on each of C1 C2 B1 B2, 4n + 2 Via1), per follower device one Via2 on each bus, per load segment one on A or B, ng/2 per mirror unit on its leg's bus and one Via1 per reference drain; `::test_via_keeps_its_size_half_a_step_off_the_grid` places 48 lone vias (Via1 to Via3) at centres half a step off in x and y. On the code before the repair 7 of its 8 tests failed (C2 0 of 2, 0 of 4 and 0 of 1; the clock pair's C1 0 of 1; the follower's VDD 0 of 2 at 0.315; the load's A 0 of 2; the mirror's OUT2 0 of 2; 32 of the 48 lone vias without a cut and 10 with a pad 0.295 um or off the cut's centre); the follower at 0.335 with -collector C passed there as rounding happened to fall. The issue's own call (4 units abba, Nx 10) drew 12 Via2 before and 16 after (a trial run, not a test). Every GDS that `make layout` wrote before the repair (the 21 signed-off cells and the ring's own cell) is the same after it, shape for shape on every layer (KLayout XOR of the two builds). The library cell `pl_diffpair_n2_nx1_bw0p335_bs0p62` (`layout/diffpair_n2_bw0p335.tcl`, `cells/pl_diffpair_n2_nx1_bw0p335_bs0p62.spice`) passes DRC, LVS (6 devices and 6 ports) and extraction in `signoff run signoff/primitives.toml` on the repair, which ends in SIGNOFF PASS | covered |
