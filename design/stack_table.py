@@ -15,7 +15,8 @@ operating point, each clock phase first. Sizes that break a limit are refused, n
 
 design/size_slice.py calls, for its point p (measure/slice_point.py's checked dict):
     rows = stack_table.build(p)          the table (list of dicts, one per entry)
-    print(stack_table.text(rows))        the table, the tightest entry per corner, the hand check
+    print(stack_table.text(rows))        the table, each npn13G2 side's least saturation margin,
+                                         the tightest entry per corner, the hand check
     stack_table.refuse(rows)             raises Refused naming every entry past a limit
     stack_table.write(rows)              writes design/stack_table.csv
 
@@ -35,7 +36,8 @@ clocked runs; one thread each, folders under build/stack_table/):
   taken alone, with the nodeset at its own input, agreed with the run's within 0.1 mV on every
   node (a one-off check at the three corners, not kept);
 - operating points: the clock held in track (CK at ck_hi, CKB at ck_lo), VREF on each of the
-  lowest, middle and top taps, VIN at vin_lo, at VREF (the trip) and at vin_hi; then a dc sweep of
+  lowest, middle and top taps, VIN at vin_lo, at VREF (the trip) and at vin_hi, each saving every
+  node and every npn13G2 unit's collector current (@q.<unit>.qnpn13g2[ic]); then a dc sweep of
   VIN over VREF +- SWEEP_V on each tap, whose QP - QN zero gives the trip. With no mismatch the
   slice is symmetric, so the trip sits at VREF (the 'trip' rows read the distance), and the
   table's trip entries are taken at VIN = VREF. The distance does not matter at 30 mV: at the
@@ -49,25 +51,35 @@ clocked runs; one thread each, folders under build/stack_table/):
 
 Entries (one row each): kind 'node' (every net of the slice and of the bench around it, V), 'vce'
 (each npn13G2 side: the units of a side share collector and emitter; dummies with every terminal
-on VSS left out), 'vds' (each mirror leg and the reference), 'vbc' (the common-base stage's base
-to collector, the saturation criterion below), 'vce_ckhi' / 'vce_cklo' (largest VCE over a clocked
-run, CK starting high / low), 'trip' (trip - VREF). Limits (a row is refused when its margin is
-negative; a value on the limit passes):
+on VSS left out), 'vds' (each mirror leg and the reference), 'vbc' (each npn13G2 side's base to
+collector, the saturation criterion below; the row also holds its unit's collector current,
+ic_a), 'vce_ckhi' / 'vce_cklo' (largest VCE over a clocked run, CK starting high / low), 'trip'
+(trip - VREF). Limits (a row is refused when its margin is negative; a value on the limit passes):
 - VCE (static and clocked) at most the specification's vce_* rows' limit (signoff/slice.limits.toml,
   1.5 V), every npn13G2 of the bench, the receiving pair included;
 - VDS at least VDS_MIN_V = 0.3 V on every mirror leg (architecture 3.1: every mirror leg keeps
   >= 0.3 V of headroom; the mirror's legs were sized for it, row mirror_compliance_drop);
-- the common-base stage does not saturate: its bases sit on VDD and its collectors on OP/ON, so
-  the on side's base-collector junction is forward-biased by the load's drop. Criterion: V(B) -
-  V(C) at most vbc_limit(corner), the forward bias at which the junction's currents from the kit's
-  VBIC card (the base-collector diode's IBCI/NCI and IBCN/NCN terms and the reverse transport
-  current IS/NR, each mapped to the temperature as the VBIC model maps them) reach SAT_FRACTION
-  (10 %) of the stage unit's base current (IBEI/NEI, IBEN/NEN at the collector current), so that
-  the junction takes at most a tenth of what the base carries and the stage stays in its forward
-  region. The base current is the one at half the preamp tail on a unit (the trip's current: the
-  full-scale on side carries twice as much, so the limit is lower than that side's own, by
-  about VT ln 2), at the corner's temperature plus the unit's self-heating at that current and a
-  VCE of the VCE limit (the card's rth). A higher junction temperature lowers the limit.
+- no npn13G2 of the bench saturates (issue 22 item 3), at every operating point: each side of the
+  input pair (the VIN side is forward-biased base-collector at the top of the range, the VREF side
+  on the top tap), the common-base stage (bases on VDD, collectors on OP/ON: the on side is
+  forward-biased by the load's drop), the track pair (its on side's base on the higher of OP/ON,
+  its collector one latch swing under VDD), the cross-coupled pair, the clock pair, the followers,
+  and the decide bench's receiving pair on QP/QN (the table holds it for its VCE; a saturated
+  receiver would misread QP/QN, so it is held to the same criterion). Criterion (unit_limit, the
+  one derivation every side uses): V(B) - V(C) at the terminals at most the forward bias at which
+  the base-collector junction's currents from the kit's VBIC card (the diode's IBCI/NCI and
+  IBCN/NCN terms and the reverse transport current IS/NR, each mapped to the temperature as the
+  VBIC model maps them) reach SAT_FRACTION (10 %) of the unit's base current (IBEI/NEI, IBEN/NEN
+  at its collector current), so that the junction takes at most a tenth of what the base carries
+  and the device stays in its forward region. The collector current is each unit's own, read from
+  the operating point (ngspice's @q[ic]; the least of a side's units, all equal without mismatch),
+  not the point's currents over unit counts: the current of a side depends on the case (at full
+  scale one side of a pair carries the whole tail and the other almost none, at the trip half
+  each, on the taps' one-LSB cases in between) and on the clock (held in track, the clock pair
+  sends the latch tail to the track pair and almost none to the cross pair), which no unit count
+  gives. The temperature is the corner's plus the unit's self-heating at that current and a VCE of
+  the VCE limit (the card's rth). Less current or a hotter junction lowers the limit; a unit that
+  carries none (ic <= 0) passes only with its junction not forward-biased.
 
 The hand check (architecture 8) at tt, VREF on the middle tap, VIN at vin_hi: the preamp's on-side
 output V(ON) = VDD - I_tail x alpha^2 x R0 (R0 from study/kitcard.py's segment_ohm for the load
@@ -99,11 +111,11 @@ TABLE = ROOT / "design" / "stack_table.csv"
 COMMAND = "python3 design/stack_table.py --write"
 RUNS = ROOT / "build" / "stack_table"
 FIELDS = ("corner", "case", "vref_v", "vin_v", "kind", "name", "nodes", "value_v", "limit_v",
-          "margin_v", "at_ps")
+          "margin_v", "at_ps", "ic_a")
 KINDS = ("node", "vce", "vds", "vbc", "vce_ckhi", "vce_cklo", "trip")
 TOLERANCE_V = 0.030          # the table against a fresh schematic .op (architecture 3.1)
 VDS_MIN_V = 0.3              # mirror legs (architecture 3.1)
-SAT_FRACTION = 0.1           # the stage's BC junction current over its base current
+SAT_FRACTION = 0.1           # an npn13G2's BC junction current over its base current
 GMIN = "1e-15"
 SWEEP_V = 0.002              # the trip sweep: VREF +- 2 mV
 SWEEP_STEP_V = 0.0001
@@ -119,6 +131,9 @@ PHASES = {"vce_ckhi": "CK starts high (track first)", "vce_cklo": "CK starts low
 INST = "xs"                  # the slice's instance in the bench
 RX = "s"                     # the receiving stage's copy name (study/standin.py receiver())
 MOS = "sg13_hv_nmos"
+# the VBIC device inside the kit's npn13G2 subcircuit (sg13g2_hbt_mod.lib: `Qnpn13G2 c b e s1 t`);
+# ngspice gives a unit's collector current as @q.<unit path>.qnpn13g2[ic]
+NPN_Q = "qnpn13g2"
 # what each npn13G2 group of cells/slice.spice is (for the printed table only)
 ROLES = {"xpre.a": "preamp, VIN side", "xpre.b": "preamp, VREF side",
          "xcbn": "stage, ON side", "xcbp": "stage, OP side",
@@ -254,15 +269,22 @@ def vbc_limit(m, ib, fraction=SAT_FRACTION):
     return optimize.brentq(lambda v: bc_current(m, v) - target, 0.0, 2.0, xtol=1e-7)
 
 
-def stage_limit(p, corner, table=None):
-    """The stage's saturation limit at `corner` (V of base-collector forward bias): vbc_limit at
-    the base current of a stage unit carrying half the preamp tail, at the corner's temperature
-    plus that unit's self-heating at the VCE limit."""
-    c = corner_of(corner, table)
-    card = npn_card(c["hbt"])
-    ic = p["currents_a"]["preamp_tail"] / 2 / p["units"]["stage"]
-    heat = card["rth"] * ic * vce_limit()
-    m = vbic_at(card, c["temp"] + heat)
+def unit_limit(card, temp_c, ic, vce_max):
+    """The saturation limit (V of base-collector forward bias) of one npn13G2 unit of `card`
+    (npn_card) carrying collector current ic (A) at the ambient temp_c (C): vbc_limit at the
+    unit's base current at ic, with the card mapped to temp_c plus the unit's self-heating
+    rth x ic x vce_max (V; the table passes its VCE limit, the most VCE it lets a unit have, so
+    the heating is not underestimated). Every npn13G2 entry of the table takes its limit from
+    here. At ic <= 0 the limit is 0 V: as ic falls to 0 the base current, and with it the limit,
+    falls to 0, so a unit carrying no forward current passes only with its junction not
+    forward-biased."""
+    for name, v in (("ic", ic), ("temp_c", temp_c)):
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise ValueError(f"{name} = {v!r} must be a finite number")
+    _positive(vce_max=vce_max)
+    if ic <= 0:
+        return 0.0
+    m = vbic_at(card, temp_c + card["rth"] * ic * vce_max)
     return vbc_limit(m, base_current(m, ic))
 
 
@@ -311,11 +333,12 @@ def _clock_source(name, node, v1, v2):
             f"{EDGE_S:.6g} {EDGE_S:.6g} {PERIOD_S / 2 - EDGE_S:.6g} {PERIOD_S:.6g})\n")
 
 
-def deck(p, corner, kind="op", table=None, gmin=GMIN):
-    """The text of one run at `corner`: kind 'op' (the operating points and the trip sweeps) or
-    'vce_ckhi' / 'vce_cklo' (the clocked runs, CK starting high / low; their `save` line reads
-    @NODES@, which clocked_rows fills with the bench's nodes). `gmin` is pinned (GMIN) unless a
-    test moves it."""
+def deck(p, corner, kind="op", table=None, gmin=GMIN, trips=True):
+    """The text of one run at `corner`: kind 'op' (the operating points and, with `trips`, the
+    trip sweeps; its `save` line reads @CURRENTS@, which static_rows fills with every npn13G2
+    unit's collector current) or 'vce_ckhi' / 'vce_cklo' (the clocked runs, CK starting high /
+    low; their `save` line reads @NODES@, which clocked_rows fills with the bench's nodes).
+    `gmin` is pinned (GMIN) unless a test moves it."""
     if kind not in ("op",) + tuple(PHASES):
         raise ValueError(f"kind must be 'op' or one of {tuple(PHASES)}, not {kind!r}")
     lv = levels(p, corner, table)
@@ -325,11 +348,12 @@ def deck(p, corner, kind="op", table=None, gmin=GMIN):
         clock = (f"* clock held in track: CK high\nvck ck 0 dc {lv['ck_hi']:.6g}\n"
                  f"vckb ckb 0 dc {lv['ck_lo']:.6g}\n")
         title = f"Peaklatch stack table: the slice's operating points at {corner}"
-        control = []
+        # every node, and each npn13G2 unit's collector current (its saturation limit)
+        control = ["save all @CURRENTS@"]
         for name, vref, vin in cases(p, corner, table=table):
             control += [f"* {name}", f"alter vvref dc = {vref:.6g}", f"alter vvin dc = {vin:.6g}",
                         "op", "write stack.raw all", "set appendwrite"]
-        for t in TAPS:
+        for t in TAPS if trips else ():
             v = lv[t]
             control += [f"* trip sweep on {t}", f"alter vvref dc = {v:.6g}",
                         f"alter vvin dc = {v:.6g}",
@@ -419,20 +443,20 @@ def _group_name(path):
     return ".".join(parts)
 
 
-def devices(path, stage_cell):
+def devices(path):
     """The bench's entries from its deck at `path`: ({group: (c, e)} of every npn13G2 side that
-    carries current, {group: (d, s)} of every mirror leg, {group: (b, c)} of the stage cell's
-    sides, [node]). A group whose units do not share their nodes, or two groups with one name,
-    fail."""
+    carries current, {group: (d, s)} of every mirror leg, {group: (b, c)} of the same npn13G2
+    sides, {group: [unit instance path]} of their units, [node]). A group whose units do not
+    share their nodes, or two groups with one name, fail."""
     leaves, others = _leaves(path)
-    npn, mos, stage, nodes = {}, {}, {}, []
+    npn, mos, junctions, units, nodes = {}, {}, {}, {}, []
 
     def put(table, name, pair):
         if table.setdefault(name, pair) != pair:
             raise ValueError(f"the units of {name} do not share their nodes: {table[name]} and "
                              f"{pair}")
 
-    for inst, cell, ns, parent in leaves:
+    for inst, cell, ns, _ in leaves:
         for n in ns:
             if n != "0" and n not in nodes:
                 nodes.append(n)
@@ -441,16 +465,22 @@ def devices(path, stage_cell):
             if c == e:
                 continue                  # a dummy: every terminal on VSS
             put(npn, _group_name(inst), (c, e))
-            if parent == stage_cell:
-                put(stage, _group_name(inst), (b, c))
+            put(junctions, _group_name(inst), (b, c))
+            units.setdefault(_group_name(inst), []).append(inst)
         elif cell == MOS:
             d, s = ns[0], ns[2]
             if d != s:
                 put(mos, _group_name(inst), (d, s))
     nodes += sorted(n for n in others if n not in nodes)
-    if not npn or not mos or not stage:
-        raise ValueError(f"{path}: the bench has no npn13G2, mirror leg or stage device")
-    return npn, mos, stage, nodes
+    if not npn or not mos:
+        raise ValueError(f"{path}: the bench has no npn13G2 or no mirror leg")
+    return npn, mos, junctions, units, nodes
+
+
+def current_vector(unit):
+    """The name ngspice saves an npn13G2 unit's collector current under (`save` and the raw file's
+    i(...) vector), from the unit's instance path ('xs.xpre.xqa1')."""
+    return f"@q.{unit}.{NPN_Q}[ic]"
 
 
 # ---------------------------------------------------------------- reading the runs
@@ -495,23 +525,43 @@ def entry(corner, case, vref, vin, kind, name, nodes, value, limit=None, rule=No
         margin = value - limit
     return {"corner": corner, "case": case, "vref_v": vref, "vin_v": vin, "kind": kind,
             "name": name, "nodes": nodes, "value_v": value, "limit_v": limit,
-            "margin_v": margin, "at_ps": None}
+            "margin_v": margin, "at_ps": None, "ic_a": None}
 
 
-def static_rows(p, corner, folder, table=None, gmin=GMIN):
-    """The operating-point rows of one corner (one ngspice run in `folder`)."""
+def unit_currents(plot, units):
+    """[collector current (A)] of each unit (instance paths) at a plot's first point; fails on a
+    unit whose current the run did not save."""
+    out = []
+    for u in units:
+        name = f"i({current_vector(u)})"
+        if name not in plot.vectors:
+            raise ValueError(f"the run saved no collector current of {u} ({name})")
+        out.append(float(numpy.real(plot.vectors[name][0])))
+    return out
+
+
+def static_rows(p, corner, folder, table=None, gmin=GMIN, trips=True):
+    """The operating-point rows of one corner (one ngspice run in `folder`); with `trips` the
+    trip sweeps' rows too."""
     folder = Path(folder)
     (folder / "stack.raw").unlink(missing_ok=True)
-    kitsim.run(deck(p, corner, "op", table, gmin), folder)
-    npn, mos, stage, nodes = devices(folder / "run.sp", slice_cells.cell_names(p)["cb"])
+    folder.mkdir(parents=True, exist_ok=True)
+    text = deck(p, corner, "op", table, gmin, trips)
+    probe = folder / "probe.sp"
+    probe.write_text(text.replace("$ROOT", str(ROOT)))
+    npn, mos, junctions, units, nodes = devices(probe)
+    saved = " ".join(current_vector(u) for g in units for u in units[g])
+    kitsim.run(text.replace("@CURRENTS@", saved), folder)
     plots = vce_meter.read_raw(folder / "stack.raw")
     ops = [pl for pl in plots if pl.name.strip().lower() == "operating point"]
     sweeps = [pl for pl in plots if pl.name.strip().lower() == "dc transfer characteristic"]
     todo = cases(p, corner, table=table)
-    if len(ops) != len(todo) or len(sweeps) != len(TAPS):
+    taps = TAPS if trips else ()
+    if len(ops) != len(todo) or len(sweeps) != len(taps):
         raise ValueError(f"{folder}: {len(ops)} operating points and {len(sweeps)} sweeps, "
-                         f"{len(todo)} and {len(TAPS)} expected")
-    vmax, vbc_max = vce_limit(), stage_limit(p, corner, table)
+                         f"{len(todo)} and {len(taps)} expected")
+    amb = corner_of(corner, table)
+    card, vmax = npn_card(amb["hbt"]), vce_limit()
     rows = []
     for (case, vref, vin), pl in zip(todo, ops):
         v = _volts(pl)
@@ -524,11 +574,16 @@ def static_rows(p, corner, folder, table=None, gmin=GMIN):
         for g, (d, s) in mos.items():
             rows.append(entry(corner, case, vref, vin, "vds", g, f"{d} {s}",
                              _at(v, d, what) - _at(v, s, what), VDS_MIN_V, "min"))
-        for g, (b, c) in stage.items():
-            rows.append(entry(corner, case, vref, vin, "vbc", g, f"{b} {c}",
-                             _at(v, b, what) - _at(v, c, what), vbc_max, "max"))
+        for g, (b, col) in junctions.items():
+            # the least current of the side's units (equal without mismatch) gives the least limit
+            ic = min(unit_currents(pl, units[g]))
+            limit = unit_limit(card, amb["temp"], ic, vmax)
+            row = entry(corner, case, vref, vin, "vbc", g, f"{b} {col}",
+                        _at(v, b, what) - _at(v, col, what), limit, "max")
+            row["ic_a"] = ic
+            rows.append(row)
     lv = levels(p, corner, table)
-    for t, pl in zip(TAPS, sweeps):
+    for t, pl in zip(taps, sweeps):
         off = trip_offset(pl, lv[t])
         rows.append(entry(corner, f"{t}/trip", lv[t], lv[t] + off, "trip", "trip - vref",
                          f"qp_{RX} qn_{RX}", off))
@@ -545,7 +600,7 @@ def clocked_rows(p, corner, kind, folder, table=None):
     probe = folder / "probe.sp"
     probe.write_text(text.replace("$ROOT", str(ROOT)))
     devs = vce_meter.parse_netlist(probe)
-    npn, _, _, nodes = devices(probe, slice_cells.cell_names(p)["cb"])
+    npn, _, _, _, nodes = devices(probe)
     saved = " ".join(f"v({n})" for n in nodes)
     kitsim.run(text.replace("@NODES@", saved), folder)
     plots = vce_meter.read_raw(folder / "stack.raw")
@@ -610,8 +665,9 @@ def refusals(rows):
             raise ValueError(f"{r['corner']} {r['case']} {r['kind']} {r['name']}: margin {m!r}")
         if m < 0:
             sense = "under" if r["kind"] == "vds" else "over"
+            at = "" if r.get("ic_a") is None else f" at {r['ic_a']:.3g} A a unit"
             out.append(f"{r['corner']} {r['case']} {r['kind']} {r['name']} ({r['nodes']}): "
-                       f"{r['value_v']:.4f} V, {sense} the limit {r['limit_v']:.4f} V")
+                       f"{r['value_v']:.4f} V, {sense} the limit {r['limit_v']:.4f} V{at}")
     return out
 
 
@@ -637,6 +693,35 @@ def tightest(rows):
     return best
 
 
+def least_margins(rows, kind="vbc"):
+    """{name: {corner: the row of least margin}} over the rows of `kind` that have a limit, names
+    and corners in the order of the rows (the first of equal margins); fails when there is
+    none."""
+    out = {}
+    for r in rows:
+        if r["kind"] != kind or r.get("margin_v") is None:
+            continue
+        mine = out.setdefault(r["name"], {})
+        b = mine.get(r["corner"])
+        if b is None or r["margin_v"] < b["margin_v"]:
+            mine[r["corner"]] = r
+    if not out:
+        raise ValueError(f"no row of kind {kind!r} with a limit")
+    return out
+
+
+def least_of(per_corner):
+    """The row of least margin among least_margins' rows of one name (the first of equal
+    margins)."""
+    found = None
+    for r in per_corner.values():
+        if found is None or r["margin_v"] < found["margin_v"]:
+            found = r
+    if found is None:
+        raise ValueError("no row")
+    return found
+
+
 def largest(rows, kinds=tuple(PHASES)):
     """The row of the largest value among `kinds` (the clocked runs' VCE by default; the first
     of equal values); fails when there is none."""
@@ -649,25 +734,35 @@ def largest(rows, kinds=tuple(PHASES)):
     return found
 
 
+def _volt(v):
+    return "none" if v is None else f"{v:.4f} V"
+
+
 def compare(committed, fresh, tol=TOLERANCE_V):
-    """The differences between two tables: entries (corner, case, kind, name) in one only, and
-    values further apart than tol (V). Empty when they agree."""
+    """The differences between two tables: entries (corner, case, kind, name) in one only, values
+    further apart than tol (V), and limits further apart than tol or present in one only (a
+    saturation limit follows its unit's current). Empty when they agree."""
     def index(rows, what):
         out = {}
         for r in rows:
             key = (r["corner"], r["case"], r["kind"], r["name"])
             if key in out:
                 raise ValueError(f"{what} holds {key} twice")
-            out[key] = r["value_v"]
+            out[key] = (r["value_v"], r["limit_v"])
         return out
 
     a, b = index(committed, "the committed table"), index(fresh, "the fresh table")
     diffs = [f"{' '.join(k)}: only in the committed table" for k in a if k not in b]
     diffs += [f"{' '.join(k)}: only in the fresh run" for k in b if k not in a]
     for k in a:
-        if k in b and not abs(a[k] - b[k]) <= tol:
-            diffs.append(f"{' '.join(k)}: committed {a[k]:.4f} V, fresh {b[k]:.4f} V "
-                         f"({(b[k] - a[k]) * 1e3:+.1f} mV)")
+        if k not in b:
+            continue
+        (va, la), (vb, lb) = a[k], b[k]
+        if not abs(va - vb) <= tol:
+            diffs.append(f"{' '.join(k)}: committed {va:.4f} V, fresh {vb:.4f} V "
+                         f"({(vb - va) * 1e3:+.1f} mV)")
+        if (la is None) != (lb is None) or (la is not None and not abs(la - lb) <= tol):
+            diffs.append(f"{' '.join(k)}: limit committed {_volt(la)}, fresh {_volt(lb)}")
     return diffs
 
 
@@ -686,13 +781,15 @@ def write(rows, path=TABLE, command=COMMAND, point="design/slice_sizes.json"):
         lines.append(",".join([r["corner"], r["case"], _num(r["vref_v"]), _num(r["vin_v"]),
                                r["kind"], r["name"], r["nodes"], _num(r["value_v"]),
                                _num(r["limit_v"]), _num(r["margin_v"]),
-                               "" if r.get("at_ps") is None else f"{r['at_ps']:.1f}"]))
+                               "" if r.get("at_ps") is None else f"{r['at_ps']:.1f}",
+                               "" if r.get("ic_a") is None else f"{r['ic_a']:.6e}"]))
     Path(path).write_text("\n".join(lines) + "\n")
 
 
 def read(path=TABLE):
     """The rows of a table written by write(); fails on a missing file, another header, a row of
-    another length, an unknown kind or a number that does not read."""
+    another length, an unknown kind, a number that does not read, or a unit current (ic_a) on a
+    row other than a 'vbc' one or missing on one."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"the stack table {path} is missing: run `{COMMAND}`")
@@ -704,9 +801,9 @@ def read(path=TABLE):
         if r["kind"] not in KINDS:
             raise ValueError(f"{path} row {r['_row']}: unknown kind {r['kind']!r}")
         out = {k: r[k] for k in ("corner", "case", "kind", "name", "nodes")}
-        for k in ("vref_v", "vin_v", "value_v", "limit_v", "margin_v", "at_ps"):
+        for k in ("vref_v", "vin_v", "value_v", "limit_v", "margin_v", "at_ps", "ic_a"):
             text = r[k].strip()
-            if text == "" and k in ("limit_v", "margin_v", "at_ps"):
+            if text == "" and k in ("limit_v", "margin_v", "at_ps", "ic_a"):
                 out[k] = None
                 continue
             try:
@@ -718,6 +815,9 @@ def read(path=TABLE):
                 raise ValueError(f"{path} row {r['_row']}: {k} = {text!r} is not finite")
         if (out["limit_v"] is None) != (out["margin_v"] is None):
             raise ValueError(f"{path} row {r['_row']}: a limit without a margin or the reverse")
+        if (out["kind"] == "vbc") != (out["ic_a"] is not None):
+            raise ValueError(f"{path} row {r['_row']}: a unit current belongs to a 'vbc' row, "
+                             "and every 'vbc' row has one")
         rows.append(out)
     return rows
 
@@ -770,14 +870,17 @@ def _short(node):
 
 
 def _grid(part, column, title):
-    """Lines of one grid: a line per entry (kind, name), a column per column(row), the limit."""
+    """Lines of one grid: a line per entry (kind, name), a column per column(row), the limit; an
+    entry whose limit differs between columns (a saturation limit) has a second line, 'limit',
+    with each column's."""
     cols = list(dict.fromkeys(column(r) for r in part))
     entries = list(dict.fromkeys((r["kind"] if r["kind"] not in PHASES else "vce", r["name"])
                                  for r in part))
-    cell, first = {}, {}
+    cell, first, limits = {}, {}, {}
     for r in part:
         key = (r["kind"] if r["kind"] not in PHASES else "vce", r["name"])
         cell[key + (column(r),)] = r["value_v"]
+        limits.setdefault(key, {})[column(r)] = r["limit_v"]
         first.setdefault(key, r)
     w = 10
     lines = [title, f"{'entry':<22}{'nodes':<20}" + "".join(f"{c:>{w}}" for c in cols)
@@ -788,6 +891,12 @@ def _grid(part, column, title):
         nodes = " ".join(_short(x) for x in r["nodes"].split())
         vals = "".join(f"{cell[key + (c,)]:>{w}.3f}" if key + (c,) in cell else " " * w
                        for c in cols)
+        if len(set(limits[key].values())) > 1:
+            lines.append(f"{key[0] + ' ' + name:<22}{nodes:<20}{vals}{'(below)':>{w}}")
+            lims = "".join(f"{limits[key][c]:>{w}.3f}" if c in limits[key] else " " * w
+                           for c in cols)
+            lines.append(f"{'  limit':<42}{lims}")
+            continue
         lim = "" if r["limit_v"] is None else f"{r['limit_v']:>{w}.3f}"
         lines.append(f"{key[0] + ' ' + name:<22}{nodes:<20}{vals}{lim}")
     return lines
@@ -796,6 +905,26 @@ def _grid(part, column, title):
 def _col(case):
     """'tap_mid/vin_hi' -> 'mid/hi'."""
     return case.replace("tap_", "").replace("vin_", "")
+
+
+def saturation_lines(rows):
+    """Lines of the saturation check: a line per npn13G2 side with its least margin (V(B) - V(C)
+    under its own limit) over the table and where, then its least margin at each corner and
+    where."""
+    per = least_margins(rows, "vbc")
+    corners = list(dict.fromkeys(r["corner"] for r in rows if r["kind"] == "vbc"))
+    out = ["saturation: V(B) - V(C) of each npn13G2 side against its limit (the VBIC card's BC "
+           f"junction current at {SAT_FRACTION:g} of the base current, at the unit's collector "
+           "current of the .op); least margin (mV) and where, then per corner"]
+    for name, mine in per.items():
+        w = least_of(mine)
+        each = ", ".join(f"{c} {mine[c]['margin_v'] * 1e3:+.0f} ({mine[c]['case']})"
+                         for c in corners if c in mine)
+        at = "" if w.get("ic_a") is None else f", {w['ic_a']:.3g} A a unit"
+        out.append(f"  {name:<9}{ROLES.get(name, ''):<20}{w['margin_v'] * 1e3:+5.0f} at "
+                   f"{w['corner']} {w['case']} ({w['value_v']:.3f} V against {w['limit_v']:.3f} V"
+                   f"{at}); {each}")
+    return out
 
 
 def text(rows, p=None):
@@ -821,6 +950,8 @@ def text(rows, p=None):
             out.append(f"{corner}: trip - VREF (QP - QN zero of a dc sweep of VIN): "
                        + ", ".join(f"{r['case'].split('/')[0]} {r['value_v'] * 1e6:+.1f} uV"
                                    for r in trips))
+    if any(r["kind"] == "vbc" for r in rows):
+        out += [""] + saturation_lines(rows)
     out.append("")
     refused = refusals(rows)
     out.append("refused: " + ("none" if not refused else "\n  " + "\n  ".join(refused)))

@@ -134,6 +134,18 @@ def test_the_committed_report_is_the_generated_one():
         "design/slice_sizing.md is stale: run `python3 design/size_slice.py --report`"
 
 
+def test_the_report_says_when_the_records_refusals_are_not_the_tables():
+    import json
+    from design import stack_table
+    rec = json.loads(size_slice.RECORDS.read_text())
+    rows = stack_table.read()
+    note = "the records' stack-table refusals"
+    rec["stack_refusals"] = stack_table.refusals(rows)
+    assert note not in size_slice.report(rec, rows)
+    rec["stack_refusals"] = stack_table.refusals(rows) + ["tt tap_mid/vin_hi vce xtrk.a (lp ca)"]
+    assert note in size_slice.report(rec, rows)
+
+
 def test_the_report_refuses_records_of_another_point():
     import json
     from design import stack_table
