@@ -75,11 +75,12 @@ def fresh(runs):
     return runs[0]
 
 
-def _moved(rows, key, dv):
+def _moved(rows, key, dv, field="value_v"):
+    """A copy of rows with the entry `key` (corner, case, kind, name) moved by dv in `field`."""
     out = copy.deepcopy(rows)
     for r in out:
         if (r["corner"], r["case"], r["kind"], r["name"]) == key:
-            r["value_v"] += dv
+            r[field] += dv
             return out
     raise AssertionError(f"no entry {key}")
 
@@ -149,25 +150,16 @@ def test_compare_agrees_with_itself_and_within_tolerance(committed):
     assert st.compare(committed, _moved(committed, key, -0.029)) == []
 
 
-def _limit_moved(rows, key, dv):
-    out = copy.deepcopy(rows)
-    for r in out:
-        if (r["corner"], r["case"], r["kind"], r["name"]) == key:
-            r["limit_v"] += dv
-            return out
-    raise AssertionError(f"no entry {key}")
-
-
 @pytest.mark.parametrize("dv", [0.040, -0.040])
 def test_compare_fails_on_a_limit_moved_by_40_mv_either_way(committed, dv):
     # a saturation limit follows its unit's current, so the comparison holds limits too
     key = ("slow_hot", "tap_top/vin_lo", "vbc", "xpre.b")
-    moved = _limit_moved(committed, key, dv)
+    moved = _moved(committed, key, dv, field="limit_v")
     for a, b in ((committed, moved), (moved, committed)):
         diffs = st.compare(a, b)
         assert len(diffs) == 1 and diffs[0].startswith(
             "slow_hot tap_top/vin_lo vbc xpre.b: limit committed")
-    assert st.compare(committed, _limit_moved(committed, key, 0.029 * dv / 0.040)) == []
+    assert st.compare(committed, _moved(committed, key, 0.029 * dv / 0.040, field="limit_v")) == []
     gone = copy.deepcopy(committed)
     next(r for r in gone if r["kind"] == "vce")["limit_v"] = None
     assert len(st.compare(committed, gone)) == 1 and "fresh none" in st.compare(committed, gone)[0]
