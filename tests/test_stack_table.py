@@ -515,8 +515,8 @@ def _hand_limit(ic):
 
 def test_the_limit_at_one_point_against_a_hand_calculation(committed):
     # tt, middle tap, VIN at vin_hi: the VIN side's units carry the whole preamp tail, 80 uA
-    # each. By hand (_hand_limit): T = 27 + 11.35 kK/W x 80 uA x 1.5 V = 28.36 C, VBE 0.776 V,
-    # IB 85 nA (beta 943), and at the limit the reverse transport term IS exp(VBC / (NR Vt))
+    # each. The hand calculation (_hand_limit): T = 27 + 11.35 kK/W x 80 uA x 1.5 V = 28.36 C,
+    # VBE 0.776 V, IB 85 nA (beta 943), and at the limit the reverse transport term IS exp(VBC / (NR Vt))
     # carries nearly all of the 8.5 nA (IBCN 9 pA, IBCI 0.5 pA): 0.530 V. Twice the current
     # moves it by 15 mV, a swapped heating sign by 4.5 mV
     p = slice_point.load()
