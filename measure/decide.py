@@ -4,6 +4,12 @@ tap, decide.power_mw and decide.vce_max_v from one run.
 
 Usage: python3 measure/decide.py SIGNOFF_DIR     (reads SIGNOFF_DIR/run.sp and decide.raw)
 
+The command (signoff's post script) reads all three taps' rows and the lone slice. read() takes
+the copies to read (`copies`, all three unless given), for a run of the deck with fewer rows (the
+project's tests run one with the middle row and the lone slice alone): the schedule check, the
+noise check, errors and worst_<tap>_mv then cover those rows and the lone slice only; power_mw is
+the lone slice's and vce_max_v covers every npn13G2 of the run's netlist, as in the command.
+
 The schedule (one source): this module holds the pattern the deck applies (PERIOD_PS, EDGE_PS,
 DELAY_PS, CYCLE, CYCLES, D_V, NT_PS); the deck's input sources are the text pwl_text() writes
 and its tran stop is stop_ps() (tests/test_decide.py holds the deck to both), and every run is
@@ -252,16 +258,27 @@ class Wave:
         return float(np.interp(ts, self.t, self[node]))
 
 
-def check_run(wave, point):
-    """Fails unless the run is the schedule: the tran reaches stop_ps(); each middle slice's
-    VREF sits on its tap; each copy's clean input line holds each sample's level through its
-    sampling edge (LEVEL_TOL_V); CK - CKB is positive just before each sampling edge and
-    negative just after it, negative just before each strobe instant and positive just after,
-    and within CLOCK_MID_TOL of the swing of zero at each edge's middle."""
+def check_copies(copies):
+    """The copies to read as a tuple: one or more of COPIES, each once; fails otherwise (the lone
+    slice is always read, for the power and its noise source, and is not one of them)."""
+    copies = tuple(copies)
+    if not copies or len(set(copies)) != len(copies) or not set(copies) <= set(COPIES):
+        raise ValueError(f"copies {copies!r}: one or more of {', '.join(COPIES)}, each once")
+    return copies
+
+
+def check_run(wave, point, copies=tuple(COPIES)):
+    """Fails unless the run is the schedule: the tran reaches stop_ps(); for each copy of `copies`
+    (check_copies; all three unless given), its middle slice's VREF sits on its tap and its clean
+    input line holds each sample's level through its sampling edge (LEVEL_TOL_V); CK - CKB is
+    positive just before each sampling edge and negative just after it, negative just before
+    each strobe instant and positive just after, and within CLOCK_MID_TOL of the swing of zero at
+    each edge's middle."""
     if wave.t[-1] * 1e12 < stop_ps() - 0.01:
         raise DecideError(f"the run ends at {wave.t[-1] * 1e12:.1f} ps, before the schedule's "
                           f"{stop_ps():g} ps")
-    for copy, where in COPIES.items():
+    for copy in check_copies(copies):
+        where = COPIES[copy]
         tap = slice_point.tap(point, where)
         got = wave.at(f"x{copy}.vref3", 0.0)
         if abs(got - tap) > LEVEL_TOL_V:
@@ -344,12 +361,16 @@ def power_w(wave, supply="vdd1", source="i(vvdd1)"):
     return float(np.sum((ps[1:] + ps[:-1]) / 2 * np.diff(ts)) / (t1 - t0))
 
 
-def noise_check(wave, noise_plot):
+def noise_check(wave, noise_plot, sources=tuple(NOISE_LINES)):
     """(NA sized from the raw's .noise, {source: rms of its samples / NA}, largest correlation
-    between two sources): each trnoise source's waveform (its node less its clean line) read at
-    the multiples of NT_PS over the run. Fails unless the .noise gives one finite density at
-    NOISE_HZ, every ratio lies in NOISE_RMS_RANGE and no two sources correlate past
-    NOISE_CORR_MAX (each is sized from the density and drawn on its own)."""
+    between two sources): each trnoise source of `sources` (two or more keys of NOISE_LINES; all
+    unless given), its waveform (its node less its clean line) read at the multiples of NT_PS
+    over the run. Fails unless the .noise gives one finite density at NOISE_HZ, every ratio lies
+    in NOISE_RMS_RANGE and no two sources correlate past NOISE_CORR_MAX (each is sized from the
+    density and drawn on its own)."""
+    if len(sources) < 2 or not set(sources) <= set(NOISE_LINES):
+        raise ValueError(f"noise sources {tuple(sources)!r}: two or more of "
+                         f"{', '.join(NOISE_LINES)}")
     f = np.asarray(noise_plot.vectors.get("frequency", []), dtype=float)
     s = np.asarray(noise_plot.vectors.get("inoise_spectrum", []), dtype=float)
     if len(f) != 1 or len(s) != 1 or not abs(f[0] / NOISE_HZ - 1) < 1e-6:
@@ -360,7 +381,8 @@ def noise_check(wave, noise_plot):
     n = int(wave.t[-1] * 1e12 // NT_PS)
     times = np.arange(1, n + 1) * NT_PS * 1e-12
     samples, ratios = {}, {}
-    for src, (node, clean) in NOISE_LINES.items():
+    for src in sources:
+        node, clean = NOISE_LINES[src]
         x = np.interp(times, wave.t, wave[node] - wave[clean])
         samples[src] = x
         ratios[src] = float(np.sqrt(np.mean(x ** 2)) / na)
@@ -379,26 +401,28 @@ def noise_check(wave, noise_plot):
     return na, ratios, corr
 
 
-def read(folder, point=None):
+def read(folder, point=None, copies=tuple(COPIES)):
     """All the figures of one run in `folder`: {errors, worst_<tap>_mv, power_mw, vce_max_v}
-    and the details (decisions, noise, the VCE device) for stderr."""
+    and the details (decisions, noise, the VCE device) for stderr. `copies` (check_copies): the
+    rows to read, all three unless given (the module's docstring says what they cover)."""
     folder = Path(folder)
     point = point or slice_point.load()
+    copies = check_copies(copies)
     devices = vce.parse_netlist(folder / NETLIST)
     plots = vce.read_raw(folder / RAW)
     noise_plot, tran = plots_of(plots)
     wave = Wave(tran)
-    check_run(wave, point)
-    na, ratios, corr = noise_check(wave, noise_plot)
-    decs = decisions(wave, point)
+    check_run(wave, point, copies)
+    na, ratios, corr = noise_check(wave, noise_plot, copies + (LONE,))
+    decs = decisions(wave, point, copies)
     figures = {"errors": sum(not d.correct for d in decs)}
-    for copy, where in COPIES.items():
-        figures[f"worst_{where}_mv"] = worst(decs, copy)[0] * 1e3
+    for copy in copies:
+        figures[f"worst_{COPIES[copy]}_mv"] = worst(decs, copy)[0] * 1e3
     figures["power_mw"] = power_w(wave) * 1e3
     vmax, where = vce.vce_max(devices, plots)
     figures["vce_max_v"] = vmax
     return figures, dict(decisions=decs, na=na, ratios=ratios, corr=corr, vce_where=where,
-                         devices=len(devices))
+                         devices=len(devices), copies=copies)
 
 
 def report(details):
@@ -408,7 +432,8 @@ def report(details):
     out = []
     kinds = [("fs", "hi", ""), ("fs", "lo", "")] + [("test", a, n) for a in ("hi", "lo")
                                                     for n in ("other", "own")]
-    for copy, where in COPIES.items():
+    for copy in details.get("copies", tuple(COPIES)):
+        where = COPIES[copy]
         parts = []
         for kind, after, nxt in kinds:
             got = [d for d in decs if d.copy == copy and d.sample.kind == kind

@@ -47,10 +47,7 @@ def run(deck: Path, folder: Path, cells: str, extra: str = "", temp=27, seed=Non
         raise FileNotFoundError("ngspice is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    lines = deck.read_text().splitlines(keepends=True)
-    body = "".join(lines[1:]).replace("$ROOT", str(ROOT))
-    text = lines[0] + header(temp, seed=seed, mos=mos) + cells + "\n" + extra + "\n" + body
-    (folder / "run.sp").write_text(text)
+    (folder / "run.sp").write_text(deck_text(deck, cells, extra, temp, seed, mos))
     env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
                           capture_output=True, text=True, timeout=HANG_S)
@@ -59,6 +56,13 @@ def run(deck: Path, folder: Path, cells: str, extra: str = "", temp=27, seed=Non
     if done.returncode != 0 or re.search(r"(?m)^Error|error:", log):
         raise RuntimeError(f"ngspice failed in {folder}:\n{log[-2000:]}")
     return {k: float(v) for k, v in NUMBER.findall(done.stdout)}, log
+
+
+def deck_text(deck: Path, cells: str, extra: str = "", temp=27, seed=None, mos="mos_tt"):
+    """The netlist that run() writes as run.sp and runs (its arguments as run()'s)."""
+    lines = deck.read_text().splitlines(keepends=True)
+    body = "".join(lines[1:]).replace("$ROOT", str(ROOT))
+    return lines[0] + header(temp, seed=seed, mos=mos) + cells + "\n" + extra + "\n" + body
 
 
 def cells(*names):

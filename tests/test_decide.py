@@ -6,21 +6,24 @@ outputs, noise and supply, read by the post script end to end; each fault of the
 or missing raw file, a missing node, a level off the schedule, the strobe on the wrong clock
 edge, noise off its sizing) must fail it with no figure.
 
-One ngspice test runs the deck itself at tt (tests/benchrun.py, about 75 s on one core) and a
+One ngspice test runs the deck at tt with its middle row and the lone slice alone (a variant
+written into the test's folder, _one_tap_deck: the rows share nothing but ideal sources, so the
+middle row's decisions are the whole deck's; about a third of the whole deck's run time) and a
 second simulation, the study stand-in at the slice's point (study/standin.py) through the same
-pattern (about 10 s), read independently (its strobe found from its own clock), and compares
+pattern, read independently (its strobe found from its own clock), side by side, and compares
 the middle tap's decisions. It fails when ngspice or the kit is missing.
 """
 import math
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from benchrun import ROOT, cells, run
+from benchrun import ROOT, cells, deck_text, run
 
 sys.path.insert(0, str(ROOT))
 from measure import slice_point  # noqa: E402
@@ -265,6 +268,7 @@ def synth(levels=None, clock_shift_ps=0.0, noise_scale=1.0, same_noise=False, po
 
 
 def _folder(tmp_path, raw):
+    tmp_path.mkdir(parents=True, exist_ok=True)
     (tmp_path / "run.sp").write_text(NETLIST.read_text())
     (tmp_path / "decide.raw").write_bytes(raw)
     return tmp_path
@@ -363,6 +367,79 @@ def test_noise_off_its_sizing_or_not_independent_fails(tmp_path, kw):
     assert code == 1 and out == "" and "noise" in err
 
 
+# ---- read's copies: a run of the deck with the middle row and the lone slice alone
+
+OTHER_ROWS = tuple(f"{n}_{c}" for c in ("lo", "top")
+                   for n in ("vin", "vinn", "qp", "qn")) + ("xlo.vref3", "xtop.vref3")
+
+
+def test_one_copy_reads_a_run_without_the_other_rows(tmp_path):
+    levels = {c: [0.2] * d.count() for c in d.COPIES}
+    levels["mid"][5] = 0.1249            # sample 6 of the middle tap: wrong
+    raw, want = synth(levels, drop=OTHER_ROWS)
+    folder = _folder(tmp_path, raw)
+    figures, details = d.read(folder, POINT, copies=("mid",))
+    assert set(figures) == {"errors", "worst_mid_mv", "power_mw", "vce_max_v"}
+    assert figures["errors"] == 1
+    assert figures["worst_mid_mv"] == pytest.approx(124.9, abs=0.01)
+    assert figures["power_mw"] == pytest.approx(want["power_mw"], rel=1e-6)
+    assert figures["vce_max_v"] == pytest.approx(1.3, abs=1e-9)
+    assert set(details["ratios"]) == {"mid", d.LONE} and details["copies"] == ("mid",)
+    assert {x.copy for x in details["decisions"]} == {"mid"}
+    assert any(line.startswith("decide: mid tap: ") for line in d.report(details))
+    # signoff's reading (every row) of the same run fails on the first missing row's node
+    with pytest.raises(d.DecideError, match="xlo.vref3"):
+        d.read(folder, POINT)
+    code, _, out, err = _main(folder)
+    assert code == 1 and out == "" and "xlo.vref3" in err
+
+
+def test_copies_read_only_their_rows_and_all_three_are_the_default(tmp_path):
+    levels = {c: [0.2] * d.count() for c in d.COPIES}
+    levels["lo"][3] = 0.1249             # wrong, in a row not read below
+    levels["top"][1] = -0.3              # wrong, in a row not read below
+    levels["mid"][7] = 0.1251            # right, the least of the middle tap
+    raw, _ = synth(levels)
+    folder = _folder(tmp_path, raw)
+    figures, _ = d.read(folder, POINT, copies=("mid",))
+    assert figures["errors"] == 0 and figures["worst_mid_mv"] == pytest.approx(125.1, abs=0.01)
+    figures, _ = d.read(folder, POINT, copies=("lo", "top"))
+    assert figures["errors"] == 2 and set(figures) == {"errors", "worst_low_mv", "worst_top_mv",
+                                                       "power_mw", "vce_max_v"}
+    every, _ = d.read(folder, POINT)
+    assert d.read(folder, POINT, copies=("top", "mid", "lo"))[0] == every
+    assert every["errors"] == 2 and set(every) == set(d.FIGURES)
+
+
+def test_a_read_copy_is_still_checked_against_the_schedule(tmp_path):
+    # the checks that the whole reading makes hold for the copies read: a level off the schedule,
+    # noise off its sizing
+    raw, _ = synth(level_error=(("mid", 10), 0.1e-3), drop=OTHER_ROWS)
+    with pytest.raises(d.DecideError, match="sampling edge 10"):
+        d.read(_folder(tmp_path / "level", raw), POINT, copies=("mid",))
+    raw, _ = synth(noise_scale=0.5, drop=OTHER_ROWS)
+    with pytest.raises(d.DecideError, match="noise source of mid"):
+        d.read(_folder(tmp_path / "noise", raw), POINT, copies=("mid",))
+
+
+@pytest.mark.parametrize("copies", [(), ("mid", "mid"), (d.LONE,), ("mid", d.LONE), ("middle",),
+                                    ("lo", "mid", "top", "mid")])
+def test_copies_off_the_deck_s_rows_fail(tmp_path, copies):
+    raw, _ = synth()
+    with pytest.raises(ValueError, match="copies"):
+        d.read(_folder(tmp_path, raw), POINT, copies=copies)
+
+
+def test_noise_check_needs_two_sources_of_the_deck():
+    raw, _ = synth()
+    noise_plot, tran = d.plots_of(vce.parse_raw(raw))
+    wave = d.Wave(tran)
+    assert set(d.noise_check(wave, noise_plot, ("mid", d.LONE))[1]) == {"mid", d.LONE}
+    for bad in (("mid",), ("mid", "nowhere")):
+        with pytest.raises(ValueError, match="noise sources"):
+            d.noise_check(wave, noise_plot, bad)
+
+
 def test_identical_subcircuits_read_once_and_different_ones_fail(tmp_path):
     devs = vce.parse_netlist(NETLIST)
     assert sorted(p for p, _, _ in devs) == ["xa.xq1", "xb.xq1", "xrx"]
@@ -409,17 +486,65 @@ def _rising_crossings_ps(t, x):
     return (t[i] - x[i] * (t[i + 1] - t[i]) / (x[i + 1] - x[i])) * 1e12
 
 
-@pytest.fixture(scope="module")
-def runs(tmp_path_factory):
-    deck_dir = tmp_path_factory.mktemp("deck")
-    # the slice's primitive cells at the point (design/slice_cells.py), then the slice and row
+# The deck's lines that the variant with the middle row and the lone slice alone changes; every
+# other line it drops belongs to the low or the top row (_one_tap_deck checks both).
+ONE_TAP_EDITS = {
+    "foreach r xlo xmid xtop": "foreach r xmid",
+    "foreach x lo mid top one": "foreach x mid one",
+    "save vdd vdd1 vrx ck ckb vin_lo vin_mid vin_top vinn_lo vinn_mid vinn_top vin1 vvdd1#branch":
+        "save vdd vdd1 vrx ck ckb vin_mid vinn_mid vin1 vvdd1#branch",
+}
+# a name of the low or the top row (the input range's and the clock's low levels, vin_lo and
+# ck_lo, are the levels' parameters, not the low row's)
+ONE_TAP_DROPS = re.compile(r"\b(?!vin_lo\b|ck_lo\b)(x?lo|x?top|\w+_lo|\w+_top)\b")
+
+
+def _one_tap_deck(folder):
+    """benches/decide.sp without its low and top rows (their sections from '* ---- the low tap'
+    and '* ---- the top tap' to the next section, their noise sources' alter lines, their nodes in
+    the save lines), written into `folder`. The rows share only ideal sources (VDD, the clock,
+    the receiving stages' rail), so the middle row and the lone slice are the same circuit as in
+    the whole deck; the noise sizing (.noise of the lone slice) and the power stay."""
+    lines = DECK.read_text().splitlines()
+    out, skip, dropped = [lines[0] + " (test variant: middle row and lone slice)"], False, []
+    for line in lines[1:]:
+        if line.startswith("* ---- "):
+            skip = line.startswith(("* ---- the low tap", "* ---- the top tap"))
+        text = line.strip()
+        if skip or text.startswith(("alter @vnz_lo[", "alter @vnz_top[")):
+            dropped.append(line)
+        elif text in ONE_TAP_EDITS:
+            out.append(line.replace(text, ONE_TAP_EDITS[text]))
+        else:
+            out.append(line)
+    cards = [ln for ln in dropped if ln.strip() and not ln.startswith("*")]
+    assert len(cards) == 2 * 13 + 2 and all(ONE_TAP_DROPS.search(ln) for ln in cards), cards
+    assert sum(ln.strip() in ONE_TAP_EDITS.values() for ln in out) == len(ONE_TAP_EDITS)
+    path = Path(folder) / "decide_mid.sp"
+    path.write_text("\n".join(out) + "\n")
+    return path
+
+
+def _row_cells():
+    """The slice's primitive cells at the point (design/slice_cells.py), then the slice and row."""
     from design import slice_cells
     prims = sorted(set(slice_cells.cell_names(POINT).values()))
-    row = cells(*prims, "slice", "slice_row5")
-    run(DECK, deck_dir, row)
-    figures, details = d.read(deck_dir, POINT)
+    return cells(*prims, "slice", "slice_row5")
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    """The deck's middle row and lone slice at tt (_one_tap_deck) and the stand-in, side by side
+    (one ngspice thread each); the deck's run read for its middle row (read's copies)."""
+    deck_dir = tmp_path_factory.mktemp("deck")
     sd = tmp_path_factory.mktemp("standin")
-    kitsim.run(_standin_deck(POINT), sd)
+    variant = _one_tap_deck(tmp_path_factory.mktemp("variant"))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(run, variant, deck_dir, _row_cells()),
+                pool.submit(kitsim.run, _standin_deck(POINT), sd)]
+        for job in jobs:
+            job.result()
+    figures, details = d.read(deck_dir, POINT, copies=("mid",))
     tran = [p for p in vce.read_raw(sd / "standin.raw") if p.name == "Transient Analysis"][0]
     return figures, details, tran
 
@@ -464,12 +589,36 @@ def test_deck_levels_agree_with_the_stand_in(runs):
 
 def test_deck_figures_at_tt(runs):
     figures, details, _ = runs
-    assert set(figures) == set(d.FIGURES)
-    assert 0 <= figures["errors"] <= 3 * d.count()
+    assert set(figures) == {"errors", "worst_mid_mv", "power_mw", "vce_max_v"}
+    assert 0 <= figures["errors"] <= d.count()
     assert 1.0 < figures["power_mw"] < 6.0
     assert 0.8 < figures["vce_max_v"] < 1.6
-    # every npn13G2 of the run: three rows, the lone slice and four receiving pairs
-    # every npn13G2 of 16 slices (three rows of five and the lone one) and 4 receiving pairs
-    assert details["devices"] == 16 * _slice_npn() + 4 * 2
+    # every npn13G2 of the run: the middle row's five slices, the lone one and two receiving pairs
+    assert details["devices"] == 6 * _slice_npn() + 2 * 2
+    assert set(details["ratios"]) == {"mid", d.LONE}
     assert all(d.NOISE_RMS_RANGE[0] <= r <= d.NOISE_RMS_RANGE[1]
                for r in details["ratios"].values())
+
+
+def test_whole_deck_netlist_holds_every_npn(tmp_path):
+    # the netlist of the whole deck as tests/benchrun.py writes it (not run): every npn13G2 of
+    # 16 slices (three rows of five and the lone one) and 4 receiving pairs, as the reader counts
+    # them in signoff's run
+    (tmp_path / "run.sp").write_text(deck_text(DECK, _row_cells()))
+    assert len(vce.parse_netlist(tmp_path / "run.sp")) == 16 * _slice_npn() + 4 * 2
+
+
+def test_one_tap_deck_keeps_every_other_line(tmp_path):
+    # the variant's lines are the deck's, less the low and top rows' and with ONE_TAP_EDITS
+    deck = DECK.read_text().splitlines()
+    mine = _one_tap_deck(tmp_path).read_text().splitlines()
+    assert mine[0].startswith(deck[0])
+    edited = set(ONE_TAP_EDITS.values())
+    assert all(ln in deck or ln.strip() in edited for ln in mine[1:])
+    assert not any(ONE_TAP_DROPS.search(ln) for ln in mine[1:]
+                   if ln.strip() and not ln.startswith("*"))
+    # the middle row, the lone slice, the noise sizing and the supply lines stay whole
+    for head in ("vvin_mid ", "xmid ", "vnz_one ", "xone ", "vvdd1 ", "noise v(xone.op",
+                 "alter @vnz_mid[", "alter @vnz_one[", "tran 1p "):
+        assert [ln for ln in deck if ln.startswith(head)] == \
+            [ln for ln in mine if ln.startswith(head)] != [], head
