@@ -159,8 +159,9 @@ build/rules/%.guardring.txt: build/gds/%.gds rules/guardring.drc
 	@mkdir -p $(dir $@)
 	klayout -b -r rules/guardring.drc -rd gds=$< | tee $@
 check: $(RING_STAMPS)
-# tests/test_guardring_rules.py reads the ring cell and the bare pair from the build
-test: build/gds/pl_guardring_diffpair_n4_nx1.gds build/gds/pl_diffpair_n4_nx1.gds
+# tests/test_guardring_rules.py reads the ring cell and the bare pair from the build, and the
+# deck's run on the ring cell from its stamp
+test: build/gds/pl_guardring_diffpair_n4_nx1.gds build/gds/pl_diffpair_n4_nx1.gds $(RING_STAMPS)
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -q -rxX tests

@@ -1,8 +1,12 @@
 """rules/guardring.drc, the project's guard-ring rule: the signed-off ring cell passes; copies of it
 damaged at test time (tests/cases/guardring/damage.py), the bare pair (only its devices' own merged
-rings) and missing or garbled files fail, each with its line. Every deck run works in its own
-folder with a fresh empty HOME for KLayout; the runs are made once, side by side, and each test
-reads its runs' results. The build's GDS files are read, never written."""
+rings) and missing or garbled files fail, each with its line. The signed-off ring cell's pass is
+the build's own run of the deck (`make guardring`'s stamp, which `make test` needs); every case
+is run once more, all of them in one KLayout process (tests/cases/guardring/run_many.rb: a
+KLayout start takes about 3 s of one core, the deck a fraction of that), each test reading its
+cases' results, and that process's results are held to the command's own: the stamp's line for
+the ring cell, and one case run alone as `klayout -b -r rules/guardring.drc` (exit code and
+lines). KLayout runs with a fresh empty HOME. The build's GDS files are read, never written."""
 import os
 from concurrent.futures import ThreadPoolExecutor
 import subprocess
@@ -15,9 +19,11 @@ from gdsread import python_with_klayout
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "rules" / "guardring.drc"
 DAMAGE = ROOT / "tests" / "cases" / "guardring" / "damage.py"
+MANY = ROOT / "tests" / "cases" / "guardring" / "run_many.rb"
 RING_CELL = ROOT / "build" / "gds" / "pl_guardring_diffpair_n4_nx1.gds"
 BARE_PAIR = ROOT / "build" / "gds" / "pl_diffpair_n4_nx1.gds"
 NAME = "pl_guardring_diffpair_n4_nx1"
+STAMP = ROOT / "build" / "rules" / f"{NAME}.guardring.txt"   # make guardring: the deck's pass line
 
 
 def built(path):
@@ -26,17 +32,19 @@ def built(path):
     return path
 
 
-def damaged(tmp_path, mode, value=None, src=RING_CELL):
-    out = tmp_path / f"{mode}.gds"
-    cmd = [python_with_klayout(), str(DAMAGE), mode, str(built(src)), str(out)]
-    if value is not None:
-        cmd.append(str(value))
-    subprocess.run(cmd, check=True, cwd=tmp_path, timeout=120)
-    return out
+def damage_many(folder, jobs):
+    """Make the damaged copies of jobs, [(out, mode, value)], from the ring cell in one
+    damage.py run (--many)."""
+    listing = folder / "damage.txt"
+    listing.write_text("".join("\t".join([mode, str(built(RING_CELL)), str(out)]
+                                         + ([] if value is None else [str(value)])) + "\n"
+                               for out, mode, value in jobs))
+    subprocess.run([python_with_klayout(), str(DAMAGE), "--many", str(listing)], check=True,
+                   cwd=folder, timeout=300)
 
 
 def deck(tmp_path, gds, cell=None):
-    """Run the deck; return its exit code and its stdout lines."""
+    """Run the deck as the command; return its exit code, its stdout lines and its stderr."""
     home = tmp_path / "home"
     home.mkdir(exist_ok=True)
     cmd = ["klayout", "-b", "-r", str(DECK), "-rd", f"gds={gds}"]
@@ -47,8 +55,52 @@ def deck(tmp_path, gds, cell=None):
     return done.returncode, done.stdout.splitlines(), done.stderr
 
 
-# Every deck run of this file, made once and side by side (a KLayout start alone takes about 4 s of
-# one core): name -> (how its GDS is made, -rd cell=). "built" reads a cell of the build as it is.
+def deck_many(folder, cases):
+    """Run the deck on each case of {name: (gds, cell)} in one KLayout process (run_many.rb);
+    return {name: (exit code, stdout lines, stderr)} as deck() returns them. Fails unless the
+    process ends cleanly with every case reported once."""
+    home = folder / "home"
+    home.mkdir(exist_ok=True)
+    listing, out = folder / "cases.txt", folder / "results.txt"
+    listing.write_text("".join(f"{name}\t{gds}\t{cell or ''}\n"
+                               for name, (gds, cell) in cases.items()))
+    cmd = ["klayout", "-b", "-r", str(MANY), "-rd", f"deck={DECK}", "-rd", f"cases={listing}",
+           "-rd", f"out={out}"]
+    done = subprocess.run(cmd, cwd=folder, capture_output=True, text=True, timeout=600,
+                          env=dict(os.environ, HOME=str(home)))
+    assert done.returncode == 0 and out.is_file(), (done.stdout, done.stderr)
+    got, name = {}, None
+    for line in out.read_text().splitlines():
+        if line.startswith("@@CASE "):
+            _, name, code = line.split(" ")
+            assert name not in got, name
+            got[name] = (int(code), [], [])
+            part = 1
+        elif line == "@@STDERR":
+            part = 2
+        elif line == "@@END":
+            name = None
+        else:
+            got[name][part].append(line)
+    assert set(got) == set(cases), (set(cases) ^ set(got))
+    return {k: (rc, lines, "".join(e + "\n" for e in err)) for k, (rc, lines, err) in got.items()}
+
+
+def stamp():
+    """The build's run of the deck on the signed-off ring cell (make guardring), as deck() returns
+    a run: the stamp is the deck's output, kept only when it exits 0 (the Makefile's rule); it must
+    be newer than the cell and the deck."""
+    if not STAMP.is_file():
+        raise FileNotFoundError(f"{STAMP} is not built: run `make guardring` first")
+    newest = max(built(RING_CELL).stat().st_mtime, DECK.stat().st_mtime)
+    if STAMP.stat().st_mtime < newest:
+        raise FileNotFoundError(f"{STAMP} is older than the cell or the deck: run `make guardring`")
+    return 0, STAMP.read_text().splitlines(), ""
+
+
+# Every case of this file, its GDS made once and side by side, then the deck on all of them in
+# one KLayout process: name -> (how its GDS is made, what, -rd cell=). "built" reads a cell of the
+# build as it is.
 CASES = {
     "ring": ("built", RING_CELL, None),
     "gap": ("damage", "gap", None),
@@ -70,7 +122,13 @@ CASES = {
 }
 
 
-def make_and_run(root, name):
+# the case also run alone as the command, against the one process's result
+ALONE = "gap"
+
+
+def make_gds(root, name):
+    """(the GDS, -rd cell=) of case `name` in its own folder; a damaged copy is listed in
+    `root`'s damage jobs (made_all makes them)."""
     kind, what, arg = CASES[name]
     folder = root / name
     folder.mkdir()
@@ -78,7 +136,7 @@ def make_and_run(root, name):
     if kind == "built":
         gds, cell = built(what), arg
     elif kind == "damage":
-        gds = damaged(folder, what, arg)
+        gds = folder / f"{what}.gds"
     elif kind == "missing":
         gds = folder / "none.gds"
     elif kind == "garbled":
@@ -88,15 +146,34 @@ def make_and_run(root, name):
         data = built(RING_CELL).read_bytes()
         gds = folder / "truncated.gds"
         gds.write_bytes(data[:len(data) // 2])
-    return deck(folder, gds, cell)
+    return gds, cell
 
 
 @pytest.fixture(scope="module")
-def results(tmp_path_factory):
+def made(tmp_path_factory):
+    """Every case's GDS (the damaged copies in one damage.py run) and the folder."""
     root = tmp_path_factory.mktemp("guardring")
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
-        done = {name: pool.submit(make_and_run, root, name) for name in CASES}
-    return {name: job.result() for name, job in done.items()}
+    cases = {name: make_gds(root, name) for name in CASES}
+    damage_many(root, [(cases[name][0], what, arg) for name, (kind, what, arg) in CASES.items()
+                       if kind == "damage"])
+    return root, cases
+
+
+@pytest.fixture(scope="module")
+def results_and_alone(made):
+    """{case: the one process's result} and the ALONE case run as the command, side by side."""
+    root, cases = made
+    (root / "many").mkdir()
+    (root / "alone").mkdir()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        many = pool.submit(deck_many, root / "many", cases)
+        alone = pool.submit(deck, root / "alone", *cases[ALONE])
+        return many.result(), alone.result()
+
+
+@pytest.fixture(scope="module")
+def results(results_and_alone):
+    return results_and_alone[0]
 
 
 def assert_fails(result, says):
@@ -114,9 +191,19 @@ def assert_passes(result):
     return out[0]
 
 
-def test_signed_off_ring_cell_passes(results):
-    line = assert_passes(results["ring"])
+def test_signed_off_ring_cell_passes():
+    line = assert_passes(stamp())
     assert "10 devices in its hole (10 npn)" in line
+
+
+def test_one_process_reports_what_the_command_reports(results_and_alone):
+    # the ring cell: the build's command run (the stamp) and the one process give the same line;
+    # a failing case: the command alone and the one process give the same exit code and lines
+    results, alone = results_and_alone
+    assert results["ring"][:2] == stamp()[:2]
+    assert_fails(alone, "has no hole (a gap cuts it)")
+    assert results[ALONE][:2] == alone[:2]
+    assert "ERROR" not in results[ALONE][2]
 
 
 def test_gap_cut_through_the_ring_fails(results):

@@ -1,6 +1,9 @@
 """Test inputs for rules/guardring.drc: damaged copies of a ring cell's GDS, made at test time.
 
     python3 tests/cases/guardring/damage.py MODE SRC OUT [VALUE]
+    python3 tests/cases/guardring/damage.py --many FILE    (one MODE SRC OUT [VALUE] a line,
+                                                            tab-separated; a Python start each
+                                                            copy would take is saved)
 
 The ring is found as the deck finds it: of the Activ (1/0) and pSD (14/0) shapes with a hole, the
 one with the largest outline. Coordinates are the top cell's. Modes:
@@ -190,5 +193,17 @@ def main(argv):
     ly.write(out)
 
 
+def main_many(path):
+    """main() for each line of the file at `path` (MODE SRC OUT [VALUE], tab-separated), in
+    order; the first failure stops the run, as it would stop main()."""
+    with open(path) as f:
+        for line in f:
+            if line.strip():
+                main([sys.argv[0]] + line.rstrip("\n").split("\t"))
+
+
 if __name__ == "__main__":
-    main(sys.argv)
+    if len(sys.argv) == 3 and sys.argv[1] == "--many":
+        main_many(sys.argv[2])
+    else:
+        main(sys.argv)
