@@ -11,8 +11,8 @@ not the raw file's, the clock off its edges, a missing node) failing with no fig
 
 With ngspice (tests/benchrun.py, the committed schematic cells, tt, no mismatch): the offset deck
 with a known offset of +0.6 mV and of -0.6 mV in series with VIN returns it within 0.05 mV
-(architecture 8; three runs side by side, about 30 s each on one core); a known offset of
-32.5 mV, just past the search's +-32 mV span, fails with a clear message and no figure; the hyst
+(architecture 8); a known offset of 32.5 mV, just past the search's +-32 mV span, fails with a
+clear message and no figure (the four runs side by side, one ngspice thread each); the hyst
 deck's step mode returns +0.6 mV within 0.05 mV for its trips after full scale high and low (a
 listed miss: one trip moved by 0.65 mV) and its thermal_tail stands near a hand figure from the
 card; and the kit's mismatch under `.option seed` (design review M1): two operating points at one
@@ -548,13 +548,25 @@ def _run_offset(folder, known_v):
     return _post("offset", folder / "run")
 
 
-def test_known_offset_comes_back_within_0p05_mv(tmp_path):
+# the offset deck's runs with a known offset in series with VIN: none, +-0.6 mV (architecture 8)
+# and 32.5 mV, just past the search's span
+KNOWN = {"none": 0.0, "plus": 0.6e-3, "minus": -0.6e-3, "past_span": 32.5e-3}
+
+
+@pytest.fixture(scope="module")
+def offset_runs(tmp_path_factory):
+    """The offset deck with each known offset of KNOWN, the four runs side by side (one ngspice
+    thread each); {name: (exit code, figures, stderr)} of the post script."""
+    root = tmp_path_factory.mktemp("offset_runs")
+    with ThreadPoolExecutor(max_workers=len(KNOWN)) as pool:
+        futs = {k: pool.submit(_run_offset, root / k, v) for k, v in KNOWN.items()}
+        return {k: f.result() for k, f in futs.items()}
+
+
+def test_known_offset_comes_back_within_0p05_mv(offset_runs):
     """Architecture 8: +0.6 mV and -0.6 mV in series with VIN, each returned within 0.05 mV of
     the run without it (tt, nominal: 0.05 mV bracket)."""
-    known = {"none": 0.0, "plus": 0.6e-3, "minus": -0.6e-3}
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        futs = {k: pool.submit(_run_offset, tmp_path / k, v) for k, v in known.items()}
-        got = {k: f.result() for k, f in futs.items()}
+    got = {k: offset_runs[k] for k in ("none", "plus", "minus")}
     for k, (code, figs, err) in got.items():
         assert code == 0, f"{k}: {err}"
     base = got["none"][1]["vos_mv"]
@@ -563,15 +575,16 @@ def test_known_offset_comes_back_within_0p05_mv(tmp_path):
     assert got["minus"][1]["vos_mv"] - base == pytest.approx(0.6, abs=0.05)
 
 
-def test_offset_just_past_the_span_fails_with_no_figure(tmp_path):
-    code, figs, err = _run_offset(tmp_path, 32.5e-3)
+def test_offset_just_past_the_span_fails_with_no_figure(offset_runs):
+    code, figs, err = offset_runs["past_span"]
     assert code == 1 and not figs
     assert "no trip bracketed within the span" in err and "+-32 mV" in err
 
 
-def _hyst_deck(folder, trips, known_v=0.0):
-    """The hyst deck with only the listed trips (indices of tr.HYST_TRIPS) and a known offset in
-    series with VIN, written into `folder`; returns its path."""
+def _hyst_deck(folder, trips, known_v=0.0, start_v=0.0):
+    """The hyst deck with only the listed trips (indices of tr.HYST_TRIPS), each search started
+    at start_v from the tap (the bench's own start: 0) with the bench's first step, and a known
+    offset in series with VIN, written into `folder`; returns its path."""
     folder.mkdir(parents=True, exist_ok=True)
     row = ROW.read_text().replace("xrow vin vref1", "xrow vink vref1")
     (folder / "trip_row.inc").write_text(row + f"\nvknown vink vin dc {known_v!r}\n")
@@ -584,7 +597,8 @@ def _hyst_deck(folder, trips, known_v=0.0):
              f"let ts_fsel = vector({n}) * 0", f"let ts_osel = vector({n}) * 0"]
     for k, t in enumerate(trips):
         sign, dwell = tr.HYST_TRIPS[t]
-        lines += [f"let ts_s[{k}] = {tr.HYST_FIRST_STEP_V[t]!r}", f"let ts_fsel[{k}] = {sign}",
+        lines += [f"let ts_c[{k}] = {start_v!r}",
+                  f"let ts_s[{k}] = {tr.HYST_FIRST_STEP_V[t]!r}", f"let ts_fsel[{k}] = {sign}",
                   f"let ts_osel[{k}] = {int(dwell)}"]
     lines += ["let ts_w = 0.05e-3", "let ts_lim = 32e-3", "let ts_nmax = 24",
               f"let ts_ntrips = {n}"]
@@ -593,11 +607,11 @@ def _hyst_deck(folder, trips, known_v=0.0):
     return folder / "deck.sp"
 
 
-def _hyst_trips(folder, trips, known_v=0.0):
-    deck = _hyst_deck(folder / "deck", trips, known_v)
+def _hyst_trips(folder, trips, known_v=0.0, start_v=0.0):
+    deck = _hyst_deck(folder / "deck", trips, known_v, start_v)
     run(deck, folder / "run", cells(*CELLS))
     rec = tr.read_records(folder / "run" / "hyst_steps.txt", "hyst")
-    found = tr.trips(rec, [0.0] * len(trips), [tr.HYST_FIRST_STEP_V[t] for t in trips],
+    found = tr.trips(rec, [start_v] * len(trips), [tr.HYST_FIRST_STEP_V[t] for t in trips],
                      tr.STOP_NOMINAL_V)
     plots = vce.read_raw(folder / "run" / "hyst.raw")
     return [t.middle for t in found], plots, rec
@@ -624,11 +638,23 @@ meas dc vbe28 find v(b) when i(vc)=-IC
 def hyst_runs(tmp_path_factory):
     """The hyst deck's step mode at tt, no mismatch, two runs side by side: trips 0, 1 and 3
     (after full scale high and low from an operating point at the tap, and after a dwell at full
-    scale low), and trips 0 and 1 with +0.6 mV in series with VIN (the search needs two trips)."""
+    scale low), each search from the tap as the bench's, and trips 0 and 1 with +0.6 mV in series
+    with VIN (the search needs two trips), each search from the tap moved by the known offset,
+    -0.6 mV.
+
+    Why the second run's start does not move its trips: in step mode every test is its own
+    transient from its own operating point, so a test's decision does not depend on the tests
+    made before it, and from either start, with the bench's first step (0.1 mV) doubling and
+    then halving to the 0.05 mV bracket, every level tested lies on the same 0.05 mV grid from
+    the tap: the search ends on the grid cell where the decisions change sign, wherever it
+    starts. In the runs made when this start was chosen (tt), the start at the tap took 7 and 9
+    tests and this one 5 and 5; both ended on the same brackets, trip 0 -0.50 to -0.45 mV and
+    trip 1 -0.75 to -0.70 mV, and every level both tested got the same QP3 - QN3 to the six
+    digits of the records."""
     root = tmp_path_factory.mktemp("hyst_runs")
     with ThreadPoolExecutor(max_workers=2) as pool:
         a = pool.submit(_hyst_trips, root / "none", [0, 1, 3])
-        b = pool.submit(_hyst_trips, root / "plus", [0, 1], 0.6e-3)
+        b = pool.submit(_hyst_trips, root / "plus", [0, 1], 0.6e-3, -0.6e-3)
         return dict(none=a.result(), plus=b.result(), root=root)
 
 
