@@ -1,6 +1,12 @@
 """The Tcl primitives' parameter handling and views, run in Magic in a folder of the test's own:
 wrong parameters must stop the procedure, names must encode the parameters, and the .mag view a
-Magic user loads must extract to the devices the GDS holds."""
+Magic user loads must extract to the devices the GDS holds.
+
+The npn13G2 device at Nx 1, which six tests place, is drawn once (pl::npn: the kit's PCell
+through KLayout, the larger part of such a test's time) and its files are copied into each of
+those tests' build folder before its Magic run, as the build's device step (layout/device.tcl)
+writes them before the cells that place it; each test still draws its own cells. The tests that
+draw other devices (rppd, sg13_hv_nmos rows, Nx 10) draw them in their own folder."""
 import os
 import re
 import shutil
@@ -29,6 +35,33 @@ def magic(tmp_path, body):
                           timeout=300, env=dict(os.environ, PDK_ROOT=str(PDK_ROOT)))
     out = [line[4:] for line in done.stdout.splitlines() if line.startswith("OUT:")]
     return out
+
+
+NPN = "pl_npn13g2_le0p90_nx1"
+
+
+@pytest.fixture(scope="module")
+def npn_build(tmp_path_factory):
+    """A build folder holding the npn13G2 device at Nx 1 (GDS, geometry, .mag), from pl::npn."""
+    root = tmp_path_factory.mktemp("npn")
+    assert magic(root, "puts OUT:[pl::npn 1 0.9]") == [NPN]
+    return root / "build"
+
+
+@pytest.fixture
+def npn(npn_build, tmp_path):
+    """npn_build's device files copied into tmp_path's build folder; the .mag's GDS path names the
+    copy."""
+    for sub, ext in (("gds/dev", "gds"), ("gds/dev", "tcl"), ("layout", "mag")):
+        src = npn_build / sub / f"{NPN}.{ext}"
+        dst = tmp_path / "build" / sub / f"{NPN}.{ext}"
+        dst.parent.mkdir(parents=True, exist_ok=True)
+        data = src.read_bytes()
+        if ext == "mag":
+            assert str(npn_build).encode() in data
+            data = data.replace(str(npn_build).encode(), str(tmp_path / "build").encode())
+        dst.write_bytes(data)
+    return tmp_path
 
 
 WRONG = [
@@ -154,7 +187,7 @@ def test_wrong_parameters_stop_the_procedure(wrong_calls, index):
     assert says in got, (call, got)
 
 
-def test_names_encode_the_parameters(tmp_path):
+def test_names_encode_the_parameters(npn, tmp_path):
     out = magic(tmp_path, "puts OUT:[pl::diffpair -units 1 -le 0.9]\n"
                           "puts OUT:[pl::diffpair -units 4 -pattern abba]\n"
                           "puts OUT:[pl::guardring -box {0 0 12.5 4} -width 0.6]")
@@ -184,7 +217,7 @@ def test_rppd_names_encode_the_parameters_and_the_device_carries_extblock(tmp_pa
     assert b"\x00\x06\x0d\x02\x00\x6f\x00\x06\x0e\x02\x00\x00" in gds
 
 
-def test_mag_view_extracts_the_devices_and_ports(tmp_path):
+def test_mag_view_extracts_the_devices_and_ports(npn, tmp_path):
     # draw a 2-unit pair, then in a second Magic run load only its .mag view and extract it
     assert magic(tmp_path, "puts OUT:[pl::diffpair -units 2]") == ["pl_diffpair_n2_nx1"]
     layout = tmp_path / "build" / "layout"
@@ -204,7 +237,7 @@ def test_mag_view_extracts_the_devices_and_ports(tmp_path):
         [["b1", "c1", "e", "vss"]] * 2 + [["b2", "c2", "e", "vss"]] * 2 + [["vss"]] * 2)
 
 
-def test_mirror_and_clock_pair_names_encode_the_parameters(tmp_path):
+def test_mirror_and_clock_pair_names_encode_the_parameters(npn, tmp_path):
     # a small mirror (reference 1 unit, one leg of 2) and the smallest clock pair
     out = magic(tmp_path, "puts OUT:[pl::tailmirror -w 2 -l 0.5 -ref 1 -legs {2}]\n"
                           "puts OUT:[pl::tailmirror -w 2 -l 0.5 -ng 4 -ref 2 -legs {2 3 3}]\n"
@@ -258,7 +291,7 @@ NAMED = [
 ]
 
 
-def test_names_carry_every_parameter_that_changes_the_drawing(tmp_path):
+def test_names_carry_every_parameter_that_changes_the_drawing(npn, tmp_path):
     body = "\n".join(f"puts OUT:[{call}]" for call, _ in NAMED)
     out = magic(tmp_path, body)
     assert out == [name for _, name in NAMED]
@@ -301,7 +334,7 @@ def pair_sides_as_drawn(gds):
     return sides
 
 
-def test_pair_patterns_as_drawn(tmp_path):
+def test_pair_patterns_as_drawn(npn, tmp_path):
     # abba: common centroid with the second half the first's mirror image, A and B exchanged
     # (A B B A | B A A B), as pl::rload draws it; the plain A B B A A B B A put A beside both
     # dummies. abab is unchanged.
@@ -351,7 +384,7 @@ def extracted_ports(tmp_path, name):
     return re.search(rf"^\.subckt {name} (.*)$", netlist, re.M).group(1).split()
 
 
-def test_follower_collector_port_names_the_pin_and_the_cell(tmp_path):
+def test_follower_collector_port_names_the_pin_and_the_cell(npn, tmp_path):
     # -collector C (the preamp's common-base stage): the collector bus's pin is C, not VDD, the
     # name carries _cb, and the ports come B E C VSS; the default keeps its name and B E VDD VSS
     out = magic(tmp_path, "puts OUT:[pl::follower -units 2 -collector C]\n"
