@@ -163,8 +163,9 @@ check: $(RING_STAMPS)
 # deck's run on the ring cell from its stamp
 test: build/gds/pl_guardring_diffpair_n4_nx1.gds build/gds/pl_diffpair_n4_nx1.gds $(RING_STAMPS)
 
+# --durations=10: the log names the ten slowest tests (pytest's share of the CI budget)
 test: $(SETUP)
-	$(PYTHON) -m pytest -q -rxX tests
+	$(PYTHON) -m pytest -q -rxX --durations=10 tests
 
 # The studies' reports (committed, each with its generator; `make study` remakes them, `check`
 # does not: their tests run in `test`). Each report names its run.
