@@ -124,8 +124,14 @@ tail 0.5 mA, 0.1 mA followers, a 50 uA reference on IBIAS, R0 300 ohm, RL 400 oh
 3.875 mW at 2.5 V from the point's currents. `design/slice_sizing.md` says why each size is what it is, with the
 attempts before it and the studies' functions re-evaluated at the point (offset budget:
 root-sum-square 1.517 mV at slow_hot for the middle slice of `slice_row5`, linear sum 2.141 mV;
-memory, kick, stack table); `design/stack_table.py` holds the stack table. The studies of issue
-15 ran at the starting point, kept in `design/start_sizes.json`.
+memory, kick, stack table); `design/stack_table.py` holds the stack table. Since issue 22 the
+stack table holds every npn13G2 side of the slice and the receiving pair to one saturation
+criterion from the VBIC card (base-collector current at 10 % of the unit's base current, at
+its own collector current from the operating point) at every row, and it refuses the chosen
+point: the cross pair at slow_hot in track, almost off (71 nA a unit) while the latch's swing
+forward-biases its base-collector junction by 0.19-0.22 V against a limit of 0.158 V
+(`python3 design/stack_table.py --write`, issue 22; a listed miss in the tests, doc/review.md
+row 22.3). The studies of issue 15 ran at the starting point, kept in `design/start_sizes.json`.
 
 The slice's configuration, `signoff/slice.toml` (run by `make check` after the primitives'),
 lists `slice` and `slice_row5` with their generated schematics and no layout yet, so each row runs
