@@ -176,7 +176,7 @@ wrong a corner). That CI run took 3394 s; pytest 1040 s of it beside the sign-of
 spec 2296 s and its faults 798 s: within the 60 minutes, by little (doc/review.md, F9). Issue
 22's CI run pinned to 2 cores (`taskset -c 6,7 bash .ci/run` on a clean clone of f5d1123) took
 3213 s, pytest 707 s of it (doc/review.md, row 22.7); the slice's spec passed 11 of its 25 items,
-as in issue 17's run.
+the rest standing in `signoff/pending`.
 
 Why the stage (from `study/kickback.md` and `study/memory.md`, stand-in of `study/standin.py`,
 schematic): without it the clock edge's common-mode step on OP/ON reaches VREF through the input
