@@ -17,7 +17,7 @@ The second review's cases are in `doc/design_review.rst`.
 | F6 | kickback with VIN held static, feedthrough printed apart | the slice's kick bench, not built yet. `study/kickback.py` (report `study/kickback.md`, runs `python3 study/kickback.py --record` and `python3 study/ladder.py --record`, the stand-in of `study/standin.py` at `design/slice_sizes.json`'s point, schematic, no extraction) measures both apart on the clocked stand-in: with VIN static (middle tap +-2 mV, each end of the range) the lone slice kicks its tap 0.082-0.086 mV per ohm of tap resistance without the common-base stage and 0.0099-0.0107 mV per ohm with 2 units (1 and 3 units within about 10 %); the input-edge feedthrough left at the next sampling instant is the project's own figure `feedthrough_mv` beside it (it alone would allow 85 ohm segments). The mechanism is measured (OP/ON's common-mode motion 76-88 mV peak to peak without the stage, the stage emitters' 3.4-4.3 mV with it, the current into VREF) and held to a calculation from the kit's card: the base-collector capacitance times the collector's measured rates times R_tap gives +0.237 / -0.632 mV against +0.226 / -0.598 mV simulated (tt, no stage, 8 ohm), and the feedthrough's peak 1.83 against 1.96 mV; `tests/test_kickback.py` holds both within 0.67-1.5 with their signs. The bank's middle tap (every slice kicks on the same edge) is estimated from the transfer resistances and each slice's current, 8.8-10.6 times the lone slice, and held to a 19-slice ngspice run on an ideal ladder (0.372 against 0.387 mV); `study/ladder.py` then chooses 0.935 ohm segments, a 34.2 mA ladder. A lever measured beside it, not in the point: the preamp's tail leg on its own gate through 5 kohm of rppd lowers the bank to 0.116 mV per ohm (tt estimate; 4.3 ohm, 7.4 mA). Row `kickback` stands in `signoff/pending` with these figures | partly; the slice's bench is not built yet |
 | F7 | each primitive ties its own substrate; the guard ring held by `rules/guardring.drc` with tests; fault `guard_ring_deleted` | `pl::diffpair` contacts its devices' shared substrate ring on VSS, `pl::follower` and `pl::clockpair` (a `pl::diffpair` cell placed whole) do the same, `pl::tailmirror` draws a p+ tie under its VSS bar, and `pl::rload` and `pl::rseg` draw their own p+ tie with the generator's rppd ring off (LVS of every primitive passes with no global substrate net, primitives run); `pl::guardring` and `pl_guardring_diffpair_n4_nx1` (DRC, LVS, extraction pass, primitives run). `rules/guardring.drc` (KLayout) runs in `make check` on every cell that carries a ring (today `pl_guardring_diffpair_n4_nx1`): one closed Activ-in-pSD ring, contacted at least every 2 um under Metal1 and on VSS, whose one hole holds every npn13G2, rppd and MOS and nothing of Activ, GatPoly or pSD outside it (so the pair's own merged device rings, one hole a device, do not pass). `tests/test_guardring_rules.py`: the ring cell passes; a 1 um gap, the ring deleted, a device moved outside, the bare pair, a ring cut off from VSS, a ring without contacts, a contact gap just past the criterion, a resistor or MOS outside, and a missing, garbled, truncated or empty GDS each fail with their line. Fault `guard_ring_deleted` in `signoff/primitives.toml` (patch `tests/faults/guard_ring_deleted.patch` on the ring cell's layout script) is caught by the deck while LVS stays matched (primitives run) | covered for the primitives; the slice's own ring entry waits for the slice's layout |
 | F8 | wiring asymmetry shows as extracted capacitance: pair_cap_balance, load_cap_balance within 2 % | `benches/pair.sp` figure `cimb_pct` (row `pair_cap_balance`: 0.17 to 0.20 % over the three corners, primitives run) and the project's row `pair4_cap_balance`; the capacitance method is checked against a known 20 fF within 1 % and the 2 % bar from both sides in `tests/test_pair_bench.py`. `benches/rload.sp` figure `cimb_pct` (row `load_cap_balance`, the 400 ohm preamp load: 0.22 % at worst over the three corners, primitives run of the issue that added the rppd cells) and the project's row `load_rl_cap_balance` (the 500 ohm latch load: 0.19 %); the rppd cells are extracted with wire resistance too (`parasitics = "rc"`). `tests/test_rload_bench.py` adds a known capacitor at each of the four output nodes, 1.9 % and 2.1 % worth, and reads it within 1 % and the figure within 0.02 points. Two drawing changes came from this row: the first drawing read 0.77 % (abab) and 5.0 % (A B B A A B B A); in its extraction the outer bus saw 9 % more capacitance to VSS than the inner one, and that pattern puts A at both ends, beside the dummies. A VSS line outside each bus and the abba pattern A B B A, B A A B (the second half the first's mirror image with A and B exchanged) brought them to the figures above | covered for both matched primitives drawn so far |
-| F9 | CI within 60 minutes on 2 cores, per-bench budget, measured at each review with `taskset -c 0,1` | On issue 22 (the saturation check on every npn13G2, the import layering, pytest's share cut, the library cell `pl_diffpair_n2_nx1_bw0p335_bs0p62`), `bash .ci/run` on a clean clone of f5d1123 with an empty HOME took 3213 s pinned to 2 cores (`taskset -c 6,7`; primitives' drc 64 s, lvs 42 s, pex 49 s, spec 276 s, faults 14 s; the slice's spec 2141 s and faults 745 s; pytest 707 s beside them, 918 passed and 9 listed misses, row 22.7): within the 60 minutes by 387 s. the primitive benches run 3 corners, 40 mismatch samples at tt (pair, rload) and 40 at slow_hot (pair); rseg, mirror, follower and clockpair at the corners only. On issue 17 (the offset and hyst benches: `signoff/slice.toml` runs the offset bench at the three corners without mismatch and on 40 mismatch samples a corner, the hyst bench at the three corners, and the faults `preamp_emitters_halved` (3 offset runs) and `latch_tail_halved` (3 decide runs)), `bash .ci/run` on a clean clone with an empty HOME took 3394 s pinned to 2 cores (commit 5302d64: primitives' drc 42 s, lvs 36 s, pex 43 s, spec 255 s, faults 6 s; the slice's spec 2296 s and faults 798 s; pytest 1040 s beside them, 867 passed and the 6 listed misses): within the 60 minutes by 206 s, so the next issues' benches need the time that issue 22 frees in pytest. On 8 cores, commit 117d676 (after 5302d64 only docs, comments, tests and benchrun's time-out changed) took 1129 s (primitives' drc 22 s, lvs 6 s, pex 8 s, spec 58 s, faults 9 s; the slice's spec 754 s, faults 294 s; pytest 818 s, 867 passed and the 6 listed misses), with the slice's figures equal to the 2-core run's; commit 0f30269 had failed there, its decide deck test passing benchrun's old 300 s time-out beside the sign-off, now a 30-minute hang guard; e6cfd53 (the offset bench's DC trip from a sweep over the span) had taken 1170 s. Per run in that 2-core run (from writing run.sp to the end of run.log; two runs side by side, pytest on the same two cores for its first 17 minutes): the offset bench's mismatch samples 24.1 s on average (tt 22.7, slow_hot 20.9, fast_cold 28.6 s; 10 to 63 s) against the plan's 20 s, over by 21 %; its nominal runs 29 to 43 s; the hyst bench 91 to 121 s against 40 s; decide 325 to 352 s (80 to 107 s alone in issue 16; three taps a run) and noise 39 to 52 s. What the searches could drop: an offset sample computes the row's operating point twice (the DC trip's and the transient's, 3 to 4 s each at tt, 800 to 1300 Newton iterations: the cells' end-dummy npn13G2 need gmin stepping), and the DC trip's second point falls to gmin stepping at fast_cold too; a hyst test spends about half its time on its own operating point, which the neutral start (M4) needs, and the dwell trips at a 0.1 mV bracket would take two tests fewer each. On issue 16 (the sized slice: `signoff/slice.toml` runs after the primitives, its noise bench at three corners, 19-28 s a run on one core, and its decide bench at three corners, 80-107 s a run on one core for three taps in one run, about 27-36 s a tap against the plan's 40 s; the sizing's recorded runs do not run in CI, their tests do), `bash .ci/run` on a clean clone with an empty HOME took 332 s on 8 cores (commit 29015d9: primitives' drc 10 s, lvs 3 s, pex 4 s, spec 33 s, faults 7 s; the slice's spec 152 s; beside pytest's 327 s, 817 passed and the 5 listed misses) and 625 s pinned to 2 cores (the same commit: primitives' drc 27 s, lvs 22 s, pex 27 s, spec 162 s, faults 6 s; the slice's spec 432 s; pytest 523 s). On issue 15 (the slice's point, the stage's cell, the memory and kickback studies: their tests run in pytest, their recorded runs do not run in CI), `bash .ci/run` on a clean clone with an empty HOME took 187 s on 8 cores (commit 8dab106: signoff's drc 18 s, lvs 3 s, pex 5 s, spec 62 s, faults 8 s, beside pytest's 179 s, 596 passed and the 5 listed misses) and 329 s pinned to 2 cores (the same commit: drc 80 s, lvs 28 s, pex 61 s, spec 293 s, faults 9 s, pytest 264 s). On the issue that repaired the third review's findings (R3.1 to R3.4: the abba pair's new row, the library mirror with internal dummies, the new layout and bench tests), `bash .ci/run` on a clean clone with an empty HOME took 179 s on 8 cores (commit 473c954: signoff's drc 20 s, lvs 3 s, pex 5 s, spec 62 s, faults 9 s, beside pytest's 170 s, 434 passed and the 5 listed misses) and 316 s pinned to 2 cores (commit cda4837, which differs from 473c954 in the pair bench's tests and one comment only: drc 101 s, lvs 32 s, pex 42 s, spec 278 s, faults 7 s, pytest 257 s). On the issue that added the offset-budget and averaging studies (their tests run in pytest; the recorded Monte Carlo and ladder runs do not run in CI), `bash .ci/run` on a clean clone with an empty HOME took 139 s on 8 cores (signoff's drc 18 s, lvs 3 s, pex 4 s, spec 49 s, faults 9 s, beside pytest's 130 s) and 251 s pinned to 2 cores (drc 78 s, lvs 26 s, pex 29 s, spec 218 s, faults 8 s, pytest 207 s). On the issue that added the mirror, follower and clock pair, `bash .ci/run` on a clean clone with an empty HOME took 115 s on 8 cores (signoff's drc 28 s, lvs 3 s, pex 4 s, spec 51 s, faults 10 s, beside pytest's 106 s) and 273 s pinned to 2 cores (drc 78 s, lvs 62 s, pex 74 s, spec 227 s, faults 11 s, pytest 171 s). On the issue that added the rppd cells, `bash .ci/run` on a clean clone with an empty HOME took 79 s on 8 cores (signoff's spec check 50.2 s, drc 28.8 s, lvs 3.9 s, pex 5.5 s, faults 9.1 s, beside pytest's 71 s) and 218 s pinned to 2 cores (spec 165.3 s, drc 49.8 s, lvs 19.6 s, pex 22.8 s, faults 9.8 s, pytest 105 s); make runs sign-off and pytest side by side, so these times overlap. The slice and bank budgets are not measured yet | partly |
+| F9 | CI within 60 minutes on 2 cores, per-bench budget, measured at each review with `taskset -c 0,1` | On issue 22 (the saturation check on every npn13G2, the import layering, pytest's share cut, the library cell `pl_diffpair_n2_nx1_bw0p335_bs0p62`), `bash .ci/run` on a clean clone of f5d1123 with an empty HOME took 3213 s pinned to 2 cores (`taskset -c 6,7`; primitives' drc 64 s, lvs 42 s, pex 49 s, spec 276 s, faults 14 s; the slice's spec 2141 s and faults 745 s; pytest 707 s beside them, 918 passed and 9 listed misses, row 22.7): within the 60 minutes by 387 s. On 8 cores, commit 69debbc (after f5d1123 only docs) took 1037 s (the slice's spec 676 s, faults 286 s; pytest 446 s beside them). the primitive benches run 3 corners, 40 mismatch samples at tt (pair, rload) and 40 at slow_hot (pair); rseg, mirror, follower and clockpair at the corners only. On issue 17 (the offset and hyst benches: `signoff/slice.toml` runs the offset bench at the three corners without mismatch and on 40 mismatch samples a corner, the hyst bench at the three corners, and the faults `preamp_emitters_halved` (3 offset runs) and `latch_tail_halved` (3 decide runs)), `bash .ci/run` on a clean clone with an empty HOME took 3394 s pinned to 2 cores (commit 5302d64: primitives' drc 42 s, lvs 36 s, pex 43 s, spec 255 s, faults 6 s; the slice's spec 2296 s and faults 798 s; pytest 1040 s beside them, 867 passed and the 6 listed misses): within the 60 minutes by 206 s, so the next issues' benches need the time that issue 22 frees in pytest. On 8 cores, commit 117d676 (after 5302d64 only docs, comments, tests and benchrun's time-out changed) took 1129 s (primitives' drc 22 s, lvs 6 s, pex 8 s, spec 58 s, faults 9 s; the slice's spec 754 s, faults 294 s; pytest 818 s, 867 passed and the 6 listed misses), with the slice's figures equal to the 2-core run's; commit 0f30269 had failed there, its decide deck test passing benchrun's old 300 s time-out beside the sign-off, now a 30-minute hang guard; e6cfd53 (the offset bench's DC trip from a sweep over the span) had taken 1170 s. Per run in that 2-core run (from writing run.sp to the end of run.log; two runs side by side, pytest on the same two cores for its first 17 minutes): the offset bench's mismatch samples 24.1 s on average (tt 22.7, slow_hot 20.9, fast_cold 28.6 s; 10 to 63 s) against the plan's 20 s, over by 21 %; its nominal runs 29 to 43 s; the hyst bench 91 to 121 s against 40 s; decide 325 to 352 s (80 to 107 s alone in issue 16; three taps a run) and noise 39 to 52 s. What the searches could drop: an offset sample computes the row's operating point twice (the DC trip's and the transient's, 3 to 4 s each at tt, 800 to 1300 Newton iterations: the cells' end-dummy npn13G2 need gmin stepping), and the DC trip's second point falls to gmin stepping at fast_cold too; a hyst test spends about half its time on its own operating point, which the neutral start (M4) needs, and the dwell trips at a 0.1 mV bracket would take two tests fewer each. On issue 16 (the sized slice: `signoff/slice.toml` runs after the primitives, its noise bench at three corners, 19-28 s a run on one core, and its decide bench at three corners, 80-107 s a run on one core for three taps in one run, about 27-36 s a tap against the plan's 40 s; the sizing's recorded runs do not run in CI, their tests do), `bash .ci/run` on a clean clone with an empty HOME took 332 s on 8 cores (commit 29015d9: primitives' drc 10 s, lvs 3 s, pex 4 s, spec 33 s, faults 7 s; the slice's spec 152 s; beside pytest's 327 s, 817 passed and the 5 listed misses) and 625 s pinned to 2 cores (the same commit: primitives' drc 27 s, lvs 22 s, pex 27 s, spec 162 s, faults 6 s; the slice's spec 432 s; pytest 523 s). On issue 15 (the slice's point, the stage's cell, the memory and kickback studies: their tests run in pytest, their recorded runs do not run in CI), `bash .ci/run` on a clean clone with an empty HOME took 187 s on 8 cores (commit 8dab106: signoff's drc 18 s, lvs 3 s, pex 5 s, spec 62 s, faults 8 s, beside pytest's 179 s, 596 passed and the 5 listed misses) and 329 s pinned to 2 cores (the same commit: drc 80 s, lvs 28 s, pex 61 s, spec 293 s, faults 9 s, pytest 264 s). On the issue that repaired the third review's findings (R3.1 to R3.4: the abba pair's new row, the library mirror with internal dummies, the new layout and bench tests), `bash .ci/run` on a clean clone with an empty HOME took 179 s on 8 cores (commit 473c954: signoff's drc 20 s, lvs 3 s, pex 5 s, spec 62 s, faults 9 s, beside pytest's 170 s, 434 passed and the 5 listed misses) and 316 s pinned to 2 cores (commit cda4837, which differs from 473c954 in the pair bench's tests and one comment only: drc 101 s, lvs 32 s, pex 42 s, spec 278 s, faults 7 s, pytest 257 s). On the issue that added the offset-budget and averaging studies (their tests run in pytest; the recorded Monte Carlo and ladder runs do not run in CI), `bash .ci/run` on a clean clone with an empty HOME took 139 s on 8 cores (signoff's drc 18 s, lvs 3 s, pex 4 s, spec 49 s, faults 9 s, beside pytest's 130 s) and 251 s pinned to 2 cores (drc 78 s, lvs 26 s, pex 29 s, spec 218 s, faults 8 s, pytest 207 s). On the issue that added the mirror, follower and clock pair, `bash .ci/run` on a clean clone with an empty HOME took 115 s on 8 cores (signoff's drc 28 s, lvs 3 s, pex 4 s, spec 51 s, faults 10 s, beside pytest's 106 s) and 273 s pinned to 2 cores (drc 78 s, lvs 62 s, pex 74 s, spec 227 s, faults 11 s, pytest 171 s). On the issue that added the rppd cells, `bash .ci/run` on a clean clone with an empty HOME took 79 s on 8 cores (signoff's spec check 50.2 s, drc 28.8 s, lvs 3.9 s, pex 5.5 s, faults 9.1 s, beside pytest's 71 s) and 218 s pinned to 2 cores (spec 165.3 s, drc 49.8 s, lvs 19.6 s, pex 22.8 s, faults 9.8 s, pytest 105 s); make runs sign-off and pytest side by side, so these times overlap. The slice and bank budgets are not measured yet | partly |
 | F10 | offset budget at slow_hot, root-sum-square <= 1.6 mV, linear sum beside it | `study/offset_budget.py` (report `study/offset_budget.md`, run `python3 study/offset_budget.py`): each contributor for this kit (npn13G2 area sigma 0.1 from the card, dVBE per ln(area) at each unit current from the card at each corner, rppd load mismatch from the card, the gains G and A with rppd loads, the mirror legs and followers named as moving only gains or output levels), RSS and the thesis's linear sum with and without the averaging factor of `study/averaging.py` (R0/R1 = 1: F 0.59, L 0.85 at slow_hot for the middle of `slice_row5`), for 2, 3, 4, 6 and 8 units a side at slow_hot, tt and fast_cold. At slow_hot the preamp gain is 2.38 against 2.89 at tt, and the RSS of the middle of `slice_row5` with every pair at N units is 3.18, 2.48, 2.10, 1.68 and 1.44 mV for N = 2, 3, 4, 6, 8 (linear sums 4.49, 3.50, 2.96, 2.37, 2.03 mV): only 8 units meet 1.6 mV at the plan's currents. One-point check: the budget against 40 seeds of a preamp-and-latch schematic in track mode (`study/slice_track.py --record`, seeds 1..40): preamp trip 2.80 mV against 2.67, latch trip 3.34 against 2.90 at slow_hot, all within two standard errors (the stand-in of `study/standin.py` with the common-base stage since issue 15); `tests/test_offset_budget.py` holds it and the runners to estimates from the card. Its pair inputs beside the measured rows: `pair_offset_sigma` 1.66 / 2.24 mV and `pair4_offset_sigma` 1.67 / 2.24 mV (tt / slow_hot, primitives run) against the budget's 1.36 / 1.83 and 2.03 / 2.72 mV, each within two standard errors of a 40-sample sigma; at the sized point `design/size_slice.py --record` calls the same functions (report `design/slice_sizing.md`): root-sum-square 1.517 mV and linear sum 2.141 mV at slow_hot for the middle slice of `slice_row5` (1.086 / 1.534 mV at tt, 0.838 / 1.178 mV at fast_cold), and `--write` refuses a point over 1.6 mV (`tests/test_size_slice.py`); its attempts at 8 units a side read 1.608 mV (cross pair 2 units) and 1.581 mV (3 units). The slice's own row: offset_sigma/schematic from 40 seeds of `benches/offset.sp` a corner reads 1.136 / 1.564 / 0.919 mV at tt / slow_hot / fast_cold (slice run), 1.05 / 1.03 / 1.10 times the budget's root-sum-square at the point (1.086 / 1.517 / 0.838 mV), within the 11 % scatter of a 40-sample sigma at each corner; at slow_hot, the budget's corner, 1.564 against 1.517 mV. A run of the same samples with the search started from a DC sweep over the span (commit e6cfd53) read 1.128 / 1.558 / 0.926 mV: the start moves some samples' 0.5 mV bracket | covered on the schematic; the extracted row waits for the layout |
 | F11 | the stack table covers all three corners; -40 C is the tight one | The stack table (`design/stack_table.py`, above) runs tt, slow_hot and fast_cold: the least mirror headroom is at fast_cold (preamp tail 0.594 V) and so is the largest VCE (1.338 V, the CKB-side clock device at the first edge of a clocked run with CK starting high, middle tap, VIN at vin_hi); the base-collector biases are tightest against their limits at slow_hot (the limit falls with temperature): the cross pair in track, 0.217 V against 0.158 V, refused (row 22.3); the stage's least margin 37 mV on its off side, its on side 177 mV (`python3 design/stack_table.py --write`, issue 22). The primitives' part is unchanged: the clock pair's tail node 0.73 V at fast_cold (`benches/clockpair.sp`), `mirror_compliance_drop` 5.2-6.4 % (primitives run) | covered on the schematic |
 
