@@ -57,7 +57,9 @@ A B B A B A A B), `pl_diffpair_n2_nx2` (two emitters a device), `pl_guardring_di
 guard ring around the 4-unit pair), the rppd load pairs `pl_rload_w1p00_l5p86_u4` (the preamp
 load R0, 400 ohm a side, abab) and `pl_rload_w1p00_l7p42_u4_abba` (the latch load RL, 500 ohm a
 side, common-centroid), the segments `pl_rseg_w2p00_l0p50` (the averaging chain's half segment,
-100 ohm) and `pl_rseg_w4p00_l0p50` (a ladder segment, 50 ohm), and
+100 ohm) and `pl_rseg_w4p00_l0p50` (a 50 ohm segment; the bank's ladder needs segments of at most
+the averaging study's 0.935 ohm, and on a ladder of 50 ohm segments the slice decides wrongly
+after a full-scale sample, issue 30's runs), and
 `pl_rseg_chain4_w2p00_l0p50` (four chain segments joined by abutment alone), the slice's tail
 mirror `pl_tailmirror_w10p00_l1p50_r1_8_12_3_3` (sg13_hv_nmos, one 0.05 mA reference unit and legs
 of 8, 12, 3 and 3 units: the preamp tail 0.4 mA, the latch tail 0.6 mA, the two follower sinks
@@ -117,7 +119,9 @@ The slice's point lives in one file, `design/slice_sizes.json`, written by `desi
 (`--write`) with the slice's generated schematics `cells/slice.spice` and `cells/slice_row5.spice`
 (five slices abutted) and the benches' `benches/lib/slice_levels.inc` (design review K3). The
 topology was settled in issue 15: input range 1.4 to 1.912 V (LSB 32 mV, taps 1.432 to 1.880 V,
-the middle 1.656 V), clock CK/CKB between VDD - 1.2 and VDD - 0.9 V, and a common-base stage of
+the middle 1.656 V), clock CK/CKB between VDD - 1.2 and VDD - 0.9 V
+with 25 ps edges (0 to 100 %; slower edges or a sine clock between these levels leave decisions
+under the valid level, issue 30's runs on the extracted primitive cells), and a common-base stage of
 two npn13G2 units a side (bases on VDD) between the preamp's input pair and R0. Issue 16 sized it:
 10/2/3/2/2 units a side (preamp, stage, track, cross, clock), the preamp tail 0.8 mA, the latch
 tail 0.5 mA, 0.1 mA followers, a 50 uA reference on IBIAS, R0 300 ohm, RL 400 ohm, R1/2 150 ohm;
@@ -138,7 +142,8 @@ lists `slice` and `slice_row5` with their generated schematics and no layout yet
 on the schematic as the item ROW/schematic and the row itself stands in `signoff/pending` until
 the layout is drawn; it ends in SIGNOFF OPEN. On issue 16 (`signoff run signoff/slice.toml`, no
 mismatch, schematic): decide_4gsps/schematic 0 wrong decisions at tt, slow_hot and fast_cold
-(`benches/decide.sp`: three `slice_row5` rows at the lowest, middle and top taps, 16 tests at 2 mV
+(on the primitives' schematics; with the extracted primitive cells it fails at slow_hot, as does
+hysteresis: `signoff/pending`; `benches/decide.sp`: three `slice_row5` rows at the lowest, middle and top taps, 16 tests at 2 mV
 a tap after full scale of either sign and followed by full scale of either sign, noise on; the
 least level at the receiving pair's strobe 135.8 mV at fast_cold against the 125 mV valid level),
 power/schematic 3.917-3.926 mW (the lone slice with its reference share), vce_decide 1.331 V at

@@ -69,3 +69,9 @@ A random draw of twelve parameter sets over the seven primitives (Python `random
 | 22.5 | the kit's rppd 'greater than vmax' warnings for R0 and RL: what vmax bounds, its value, whether the loads stay inside the model's validity, with the largest value seen and the run that saw it | `design/slice_sizing.md`, section 'The loads in the rppd model's range' (written by `design/size_slice.py --report`): r3_cmc's `vmax` bounds each body end against the control node (the substrate pin bn), the kit leaves it at the model's 9.9e9 V default and no equation reads it; every warning in the runs read (noise at tt and decide at the three corners on the point of 0ac3296, each warning valued by a copy of r3_cmc.va with a display line; an earlier slice sign-off's logs) came from diverged Newton iterates in gmin stepping or DC-sweep iterations, none from an accepted point; largest on accepted points RL 2.553 V (decide, fast_cold), R0 2.526 V (decide, slow_hot). `tests/test_size_slice.py::test_the_report_s_vmax_note_holds_for_the_kit` reads the kit's card and the model's default | covered (the kit's own rppd-to-substrate rating in its process specification was not read) |
 | 22.6 | bench headers state stale figures (noise 1.553-1.556 nV/sqrt(Hz), decide 1.55); a figure given once, in the report a run writes, with the run named | `benches/noise.sp` and `benches/decide.sp` headers say what the bench does and why, and name the printed figure instead (`s_in_v2_hz`, `band_hi_hz`); the densities, bandwidths, poles, trial rms values and run times are gone; the sinc^4 figure is a hand calculation at 10 GHz (1.6 %, -3 dB at 64 GHz); `benches/offset.sp`'s fault-run figure is given in words. No test: a header's prose is read, not run | covered |
 | 22.7 | pytest's share of CI within the budget (architecture 6: build and tests 4 core-minutes) without dropping what a test holds; pytest's ten slowest tests in CI's log | `make test` runs `pytest -q -rxX --durations=10`. The decide deck test runs a variant of `benches/decide.sp` with the middle row and the lone slice alone, read by `measure/decide.py`'s `copies` (tested: one row, the given rows only, bad values fail, the noise check needs two sources; against the whole deck the middle row's 33 levels differed by 0.12 mV on average, 0.57 mV at most, against the test's 15 mV, in the runs made when it was chosen), the stand-in beside it; the offset deck's four known-offset runs share one fixture side by side; the hyst step mode's run with +0.6 mV starts its searches at the tap moved by -0.6 mV (every level on the same 0.05 mV grid; the same brackets and the same listed miss, -0.65 mV); the guard-ring tests read the ring cell's pass from `make guardring`'s stamp (a stale stamp refused) and run their other cases in one KLayout process (`tests/cases/guardring/run_many.rb`, held to the command's own output by a test); the pair bench's runs side by side after the plain one; the npn13G2 device drawn once for six layout tests; the stack table's tests one set of runs side by side (row 22.3). Nothing was removed: the collected test ids before are all still there. Pinned to 2 cores beside the sign-off (`taskset -c 6,7 bash .ci/run` on a clean clone of f5d1123, empty HOME): pytest 707 s wall, 918 passed and 9 listed misses, against 1040 s in issue 17's 2-core run (5302d64); on its own pinned to 2 cores the suite's user CPU fell from 824-836 s to 488-564 s (two runs each, machine shared). Still over the budget: with the layout build about 9-10 core-minutes against 4; the largest left are the hyst step mode's runs (15 operating points of the row, about 5 s each), the decide variant (85 s of CPU), the offset deck's four runs (86 s) and the stack table's ten runs | repaired in part: pytest about halved, over its budget by about 5-6 core-minutes; CI within the 60 minutes on 2 cores by 387 s |
+
+## Documents: conditions of the slice's figures (issue 30)
+
+| finding | what it asked | covered by | state |
+|---|---|---|---|
+| 30.1 | state that decide_4gsps and hysteresis fail at slow_hot on the extracted primitive cells, and the ladder and clock the slice needs | `signoff/pending` rows decide_4gsps and hysteresis; README's cell list and topology; issue 30's runs, not repeated here | documented |
